@@ -1,0 +1,78 @@
+lna: input match, noise figure and drain current of the LNA with its coils
+* lna + its four coils (Lg, Ls, La, Lout, Q = 10) + iref (EN high) + mixer and
+* iffilt as its load; the ifamp input is a 200 fF stand-in per side (the
+* ifamp's Cc 2.05 pF in series with its gate, about 0.22 pF). 50 ohm source
+* on the pin through Lg (R1); LO static (LOP = vdd, LON = 0, through 50 ohm)
+* for the small-signal analyses, so .noise is an estimate of the clocked
+* front end with the P switch held on. Code 8 on TRIM3..0. ITEST at vdd through
+* a 0 V ammeter: its current is M1's own (R2).
+* Prints: s11_db, worst |S11| from 2.4 to 2.5 GHz (AC, 101 points);
+*         nf_db, 10*log10(inoise^2/(4kT*50)) at 2.45 GHz from .noise (sparse
+*         solver, no KLU), T the simulated temperature;
+*         id_ma, the ITEST current from a 1 us transient (mean of 0.8-1 us).
+.include ../cells/coil.spice
+
+vdd   vdd 0 {vdd}
+vit   itest_s 0 {vdd}
+vam   itest_s itest 0
+ven   en 0 {vdd}
+vt3   trim3 0 {vdd}
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+vs    rf_s 0 dc 0 ac 1
+rs    rf_s rfin 50
+
+* coils (docs/lna.md)
+xlg   rfin rfg coil l=6.9n
+xls   src 0 coil l=1.5n
+xla   d1 s2 coil l=3n
+xlout lnaout itest coil l=4.3n
+
+xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref
+* unused iref outputs into NMOS diode loads (as the blocks' own diodes)
+xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xlna  rfg src d1 s2 lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
+
+vlop  lop_s 0 {vdd}
+vlon  lon_s 0 0
+rlop  lop_s lop 50
+rlon  lon_s lon 50
+xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
+xflt  mixp mixn ifp ifn 0 iffilt
+* ifamp input stand-in (ideal C, bench load)
+cifp  ifp 0 200f
+cifn  ifn 0 200f
+* estimated wire loads of the top-level nets, as in the top
+cw_mixp mixp 0 5f  $ estimated wire load
+cw_mixn mixn 0 5f  $ estimated wire load
+cw_ifp  ifp 0 5f   $ estimated wire load
+cw_ifn  ifn 0 5f   $ estimated wire load
+cw_eni  eni 0 10f  $ estimated wire load
+cw_enb  enb 0 10f  $ estimated wire load
+cw_ibl  ibn_lna 0 5f $ estimated wire load
+
+* thermometer for 4kT (bench only, not connected to the circuit)
+btk   tk 0 v={temper}
+rtk   tk 0 1k
+
+.control
+op
+let tkelvin = v(tk) + 273.15
+set tkv = "$&tkelvin"
+ac lin 101 2.4e9 2.5e9
+let s11 = 2*v(rfin) - 1
+let s11_db = vecmax(db(s11))
+print s11_db
+noise v(lnaout) vs lin 1 2.45e9 2.45e9
+let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$tkv*50))
+print nf_db
+tran 1n 1u 0.8u
+let id_ma = mean(i(vam))*1000
+print id_ma
+.endc
+.end

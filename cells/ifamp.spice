@@ -1,0 +1,68 @@
+* ifamp: AC-coupled NMOS differential pair with res_high_po loads, 20 MHz IF.
+* Used twice (the second stage limits). Design note: docs/ifamp.md.
+* IBP takes 10 uA sourced by iref into the diode MD; the tail MT mirrors it x20.
+* ENB high = power-down: MD's gate (IBP) tied to VSS (no tail, no bias branch),
+* the bias PMOS gate and VCM (so the pair's gates, through RB) tied to VDD.
+* The gates start high at enable, so the tail is in saturation as soon as its
+* current comes, and the output common mode does not wait for the AC coupling.
+.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB
+
+* ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF,
+* so Cc = 4 pF loses 0.6 dB; tau = RB*(Cc+Cg) = 40k*4.3p = 172 ns, high-pass
+* near 0.9 MHz, settled to 2% in 0.7 us after enable.
+XCP INP GP sky130_fd_pr__cap_mim_m3_1 w=45 l=45          $ Cc 4.05 pF (2 fF/um2)
+XCN INN GN sky130_fd_pr__cap_mim_m3_1 w=45 l=45          $ Cc 4.05 pF
+XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l=40      $ RB 40 kohm: tau 172 ns
+XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l=40      $ RB 40 kohm
+
+* ---- pair: 100 uA each; W/L = 1000 puts it near weak inversion,
+* gm/Id about 20 (gm about 2 mS at tt); L = 0.15 for the least gate C.
+* M1's drain is OUTN so that OUTP-OUTN follows INP-INN (non-inverting).
+XM1 OUTN GP S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair, 15 fingers of 10 um
+XM2 OUTP GN S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair
+
+* ---- loads: RL = 2.8 kohm (w=2, l=16), with the pair's ro = 11 k:
+* gain gm*(RL||ro) = 2.28m*2.24k = 5.1 at the gate, +13 dB after Cc.
+* Limited swing per side is near Id*RL (the ratio of gain to swing is gm/Id,
+* so +13 dB cannot limit at 60-100 mV per side, see docs/ifamp.md).
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=16     $ RL 2.8 kohm
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=16     $ RL 2.8 kohm
+* band limit: (RL||ro)*(Cband + own and next-stage load) puts -3 dB near 80 MHz
+XCBP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16       $ Cband 0.51 pF
+XCBN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16       $ Cband 0.51 pF
+
+* ---- tail: 20 x MD at the same L and current density (200 uA)
+XMT S IBP VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=11.6 pd=98 ps=98     $ tail 200 uA, 8 fingers of 10 um
+XMD IBP IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58     $ diode for the 10 uA from iref (about 0.72 V at tt)
+
+* ---- pair bias VCM = Vgs(MR) + 10 uA * RX. MR is the pair at its current density
+* (15/150 of its width at 10/100 of its current) and its source sits near the
+* pair's, so the pair's source is about 10 uA*RX = 0.3 V: the tail's headroom.
+* After enable VCM falls from VDD with tau = (RX + 1/gm(MR))*2*(Cc+Cg) = 0.28 us.
+XMS PB IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 uA sink (= MD)
+XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ PMOS diode, 10 uA
+XMP2 VCM PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA into the bias stack
+XMR VCM VCM SX VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.18 as=2.18 pd=19 ps=19 $ replica of the pair, 10 uA
+XRX SX SY VSS sky130_fd_pr__res_high_po_0p35 l=30        $ RX 30 kohm: 0.3 V at 10 uA
+XMSY SY ENL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the stack in power-down (VCM high); about 0.3 kohm on
+XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10         $ 0.2 pF: holds VCM against the gates' 20 MHz kick
+
+* ---- power-down (PMOS at L = 0.3: at L = 0.15 an off PMOS leaks 52 nA/um at ff_hot)
+XMPD1 IBP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties MD/MT/MS gate low
+XMPD2 VCM ENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties VCM (pair gates via RB) high
+XMPD3 PB ENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties PMOS bias gate high
+XMI1 ENL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ENL = not ENB
+XMI2 ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ ENL = not ENB
+
+* ---- estimated wire loads (schematic, until drawn)
+Cw_gp GP VSS 5f   $ estimated wire load
+Cw_gn GN VSS 5f   $ estimated wire load
+Cw_s S VSS 10f    $ estimated wire load
+Cw_vcm VCM VSS 5f $ estimated wire load
+Cw_pb PB VSS 3f   $ estimated wire load
+Cw_sx SX VSS 2f   $ estimated wire load
+Cw_sy SY VSS 1f   $ estimated wire load
+Cw_enl ENL VSS 2f $ estimated wire load
+Cw_op OUTP VSS 10f $ estimated wire load
+Cw_on OUTN VSS 10f $ estimated wire load
+.ends ifamp

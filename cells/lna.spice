@@ -1,0 +1,117 @@
+* lna: 2.45 GHz cascode LNA with inductive source degeneration, Cd across
+* M1's Cgs and an interstage coil La between M1 (D1) and M2 (S2).
+* Sized from "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
+* Front-End", Section 2, eqs. 1 to 13 (numbers in docs/lna.md).
+* Coils Lg (RFIN-RFG), Ls (SRC-VSS), La (D1-S2), Lout (OUT-ITEST) are in the top.
+* Bias: IBN takes 5 uA from iref into a PMOS diode; PMOS legs of 16 fixed units
+* plus 1,2,4,8 units set by TRIM0..3 feed the M3 diode: I_M3 = Iu*(16+code),
+* Iu = 5 uA, code 8 = 120 uA; M3 mirrors to M1 through RB (about 1.5 mA at tt).
+* M2's gate G2 is a bias (2 units into M5 + R5), shared with M3's cascode M4.
+* Power-down (ENI low, ENB high): IBN pulled to VDD (legs off), source switches
+* open, NB pulled to VSS (M1 gate to VSS through RB), G2 pulled to VSS.
+.subckt lna RFG SRC D1 S2 OUT VDD VSS IBN TRIM3 TRIM2 TRIM1 TRIM0 ENI ENB
+
+* ---- input: DC block, Cd, M1
+* CB 6.6 pF = 13*Ct (R1, >= 10*Ct); Ct*CB/(Ct+CB) = 0.46 pF (0.50 pF with the
+* gate-to-ground and Miller parts) resonates with Lt = Lg+Ls = 8.4 nH.
+XCB RFG G1 sky130_fd_pr__cap_mim_m3_1 w=57.3 l=57.3
+* Cd 0.38 pF across Cgs1 (0.11 pF with overlap): Ct = Cgs1+Cd = 0.50 pF,
+* input Q = 1/(4 pi Rs f0 Ct) = 1.3 (< 5).
+XCD G1 SRC sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
+* M1 148/0.15, 37 fingers of 4 um: gm 20.7 mS at 1.48 mA (tt), fT(Ct) = gm/(2 pi Ct) = 6.6 GHz.
+XM1 D1 G1 SRC VSS sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=37 ad=22.04 as=22.04 pd=163 ps=163
+* M2 common gate 60/0.15, 15 fingers of 4 um: 1/gm2 about 61 ohm, Cgg2 about 44 fF.
+XM2 OUT G2 S2 VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
+* output tank capacitor 0.87 pF: with M2's drain, the damping leg and the mixer,
+* about 0.98 pF at OUT, which resonates with Lout = 4.3 nH at 2.45 GHz.
+XCT OUT VSS sky130_fd_pr__cap_mim_m3_1 w=20.74 l=20.74
+* tank damping, 1 kohm DC-blocked by 3 pF (22 ohm at 2.45 GHz): loaded Q near 5,
+* so the +-11% MIM corners that move the tank by +-6% cost about 1 dB, not 3;
+* no DC path, so ITEST still carries M1's current alone.
+XRD OUT ND VSS sky130_fd_pr__res_high_po_1p41 l=3.14
+XCDD ND VSS sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+
+* ---- M1 gate bias: low-voltage cascode mirror. M3 (gate NB) sits under M4, a
+* copy of M2 at its current density with the same gate G2, so M3's drain Y and
+* M1's drain D1 both sit at V(G2) - Vgs: Vds3 = Vds1 at every code, corner and
+* supply (channel-length modulation then cancels from the M3-to-M1 ratio).
+* RB from NB to M1's gate; RB*(CB+Ct) = 15k*7.1p = 107 ns at tt, 135 ns at
+* res/cap high (< 150 ns).
+XRB NB G1 VSS sky130_fd_pr__res_high_po_0p35 l=14.1
+* M3 12/0.15, 3 fingers of 4 um: 1/12.33 of M1, same finger and length.
+XM3 Y NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* M4 4/0.15: M2's finger, 1/15 of M2 (about M2's current density at I_M3).
+XM4 NB G2 Y VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* NB decoupling 1 pF: keeps M3 and leg noise off M1's gate; dominant pole of
+* the M3-M4 loop.
+XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* power-down: NB (and through RB, M1's gate) to VSS.
+XMNPD NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascode gate G2 = Vgs5 + I5*R5: 2 units (10 uA) into the diode M5 over R5,
+* so D1 and Y sit near 0.35 V (0.29 to 0.42 V over corners), independent of
+* VDD; the leg keeps 0.25 V of Vsd at ss_cold (vdsat 0.12 V).
+XSV SV ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMV G2 IBN SV VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XM5 G2 G2 R5T VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR5 R5T VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
+* G2 decoupling 1 pF: M2's gate at RF ground (65 ohm at 2.45 GHz).
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* power-down: G2 to VSS.
+XMGPD G2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- PMOS mirror: unit 8/1 at 5 uA (|Vth| near 1 V: IBN sits at 0.66 V at tt,
+* 0.37 V at ss_cold, 0.94 V at ff_hot), each unit with a source switch 2/0.15
+* so that every leg, the diode too, sees the same drop (about 9 mV).
+XSD SD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD IBN IBN SD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* power-down: IBN (every leg gate) to VDD.
+XMPPD IBN ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed leg, 16 units
+XSF SF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMF NB IBN SF VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+* trim bit 0, 1 unit
+XI0P TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI0N TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS0 S0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM0 NB IBN S0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* trim bit 1, 2 units
+XI1P TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI1N TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1 S1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMB1 NB IBN S1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* trim bit 2, 4 units
+XI2P TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI2N TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 S2B TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMB2 NB IBN S2B VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* trim bit 3, 8 units
+XI3P TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XI3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 S3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMB3 NB IBN S3 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+
+* ---- estimated wire loads
+Cw_g1 G1 VSS 10f $ estimated wire load
+Cw_rfg RFG VSS 10f $ estimated wire load
+Cw_d1 D1 VSS 10f $ estimated wire load
+Cw_s2 S2 VSS 10f $ estimated wire load
+Cw_out OUT VSS 15f $ estimated wire load
+Cw_src SRC VSS 10f $ estimated wire load
+Cw_g2 G2 VSS 5f $ estimated wire load
+Cw_y Y VSS 3f $ estimated wire load
+Cw_sv SV VSS 2f $ estimated wire load
+Cw_r5t R5T VSS 2f $ estimated wire load
+Cw_nd ND VSS 5f $ estimated wire load
+Cw_nb NB VSS 10f $ estimated wire load
+Cw_ibn IBN VSS 10f $ estimated wire load
+Cw_sd SD VSS 2f $ estimated wire load
+Cw_sf SF VSS 5f $ estimated wire load
+Cw_s0 S0 VSS 2f $ estimated wire load
+Cw_s1 S1 VSS 2f $ estimated wire load
+Cw_s2b S2B VSS 2f $ estimated wire load
+Cw_s3 S3 VSS 3f $ estimated wire load
+Cw_tb0 TB0 VSS 2f $ estimated wire load
+Cw_tb1 TB1 VSS 2f $ estimated wire load
+Cw_tb2 TB2 VSS 2f $ estimated wire load
+Cw_tb3 TB3 VSS 2f $ estimated wire load
+.ends lna
