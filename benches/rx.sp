@@ -32,27 +32,27 @@ rrf   rf_s rfin 50
 xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
 cfl   flag 0 50f                            $ FLAG drives 50 fF
 
-.save v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)
+.save v(vdd) v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)
 .tran 1n 6.2u 0 20p                        $ 20 ps steps at most; 1 ns output grid for the plot
 
 .control
 run
 let vh = 0.5*v(vdd)[0]
 * flag edges over the whole run, power-down and start-up included
-let hi = v(flag) gt vh[0]
+let hi = v(flag) gt vh
 let n = length(hi)
 let d = abs(hi[1,n-1] - hi[0,n-2])
 let nedge = mean(d)*length(d)
 let false_edges = nedge - 6
 * flag delay after each tone edge at the pin (50 % of the keying edge)
-meas tran don1 trig at=4.1u targ v(flag) val=$&vh[0] rise=1 td=4.1u
-meas tran doff1 trig at=4.4u targ v(flag) val=$&vh[0] fall=1 td=4.4u
-meas tran don2 trig at=4.7u targ v(flag) val=$&vh[0] rise=1 td=4.7u
-meas tran doff2 trig at=5.0u targ v(flag) val=$&vh[0] fall=1 td=5.0u
-meas tran don3 trig at=5.3u targ v(flag) val=$&vh[0] rise=1 td=5.3u
-meas tran doff3 trig at=5.6u targ v(flag) val=$&vh[0] fall=1 td=5.6u
+meas tran don1 trig at=4.1u targ v(flag) val=$&vh rise=1 td=4.1u
+meas tran doff1 trig at=4.4u targ v(flag) val=$&vh fall=1 td=4.4u
+meas tran don2 trig at=4.7u targ v(flag) val=$&vh rise=1 td=4.7u
+meas tran doff2 trig at=5.0u targ v(flag) val=$&vh fall=1 td=5.0u
+meas tran don3 trig at=5.3u targ v(flag) val=$&vh rise=1 td=5.3u
+meas tran doff3 trig at=5.6u targ v(flag) val=$&vh fall=1 td=5.6u
 * ready: EN at the pin (50 % of its edge, 100.5 ns) to READY at vdd/2
-meas tran tready trig at=100.5n targ v(xdut.ready) val=$&vh[0] rise=1
+meas tran tready trig at=100.5n targ v(xdut.ready) val=$&vh rise=1
 let ready_us = 1e6*tready
 let edge_ns = 1e9*max(max(max(don1,doff1),max(don2,doff2)),max(don3,doff3))
 * settling: 3 us after enable (3.1 us) against the mean of 3.6 to 4.1 us
