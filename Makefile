@@ -1,11 +1,19 @@
 # pearl-wake wurx
 #   make        the whole receiver at the typical corner (bench rx), and its plot
 #   make test   what CI runs: the Python tests, then signoff on each configuration
+#   make crossings  each block's shortest bench at the crossing corners, once,
+#                   outside CI (docs/crossings.md records the figures)
+#   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
+#                   outside CI, and the lot summaries (review D4; docs/lna.md)
+#   make notes      the design notes' own benches (docs/*.md)
 PY ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean
+.PHONY: all rx test pytest signoff clean crossings trim300 notes
+J ?= 2
+XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
+XBENCHES ?= startup supply lna lnastab pdown conv trim
 all: rx
 
 rx:
@@ -25,6 +33,27 @@ signoff:
 test: pytest
 	@mkdir -p build
 	$(MAKE) signoff
+
+crossings:
+	@mkdir -p build/crossings
+	@set -e; for b in $(XBENCHES); do \
+	  signoff sim signoff/crossings/wurx-crossings.toml $$b --corner $(XCORNERS) -j $(J) \
+	    --out build/crossings/$$b | tee build/crossings/$$b.txt; \
+	done
+
+trim300:
+	@mkdir -p build/trim300
+	signoff sim signoff/wurx.toml trim --corner ss_cold --at vdd=1.62 --samples 300 -j $(J) \
+	  --out build/trim300/ss_cold | tee build/trim300/ss_cold.txt
+	signoff sim signoff/wurx.toml trim --corner ff_hot --at vdd=1.98 --samples 300 -j $(J) \
+	  --out build/trim300/ff_hot | tee build/trim300/ff_hot.txt
+	$(PY) -m wurx.trimlot build/trim300/ss_cold/spec/trim | tee build/trim300/ss_cold.lot
+	$(PY) -m wurx.trimlot build/trim300/ff_hot/spec/trim | tee build/trim300/ff_hot.lot
+
+notes:
+	@mkdir -p build/notes
+	signoff sim signoff/notes/wurx-notes.toml lna_op --schematic --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
+	  --out build/notes/lna_op | tee build/notes/lna_op.txt
 
 clean:
 	rm -rf build

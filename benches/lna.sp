@@ -1,14 +1,15 @@
 lna: input match, noise figure and drain current of the LNA with its coils
 * lna + its four coils (Lg, Ls, La, Lout, Q = 10) + iref (EN high) + mixer and
-* iffilt as its load; the ifamp input is a 200 fF stand-in per side (the
-* ifamp's Cc 2.05 pF in series with its gate, about 0.22 pF). 50 ohm source
+* iffilt as its load, and the first ifamp's own input behind them (biased by
+* iref, its outputs loaded by the second ifamp: review D6). 50 ohm source
 * on the pin through Lg (R1); LO static (LOP = vdd, LON = 0, through 50 ohm)
 * for the small-signal analyses, so .noise is an estimate of the clocked
 * front end with the P switch held on. Code 8 on TRIM3..0. ITEST at vdd through
 * a 0 V ammeter: its current is M1's own (R2).
 * Prints: s11_db, worst |S11| from 2.4 to 2.5 GHz (AC, 101 points);
-*         nf_db, 10*log10(inoise^2/(4kT*50)) at 2.45 GHz from .noise (sparse
-*         solver, no KLU), T the simulated temperature;
+*         nf_db at 2.45 GHz from .noise (sparse solver, no KLU), referred to
+*         a 290 K source (review D5): F_T = inoise^2/(4kT*50) with the source
+*         at the simulated T, F = 1 + (F_T - 1)*T/290;
 *         id_ma, the ITEST current from a 1 us transient (mean of 0.8-1 us).
 .include ../cells/coil.spice
 
@@ -30,9 +31,8 @@ xla   d1 s2 coil l=3n
 xlout lnaout itest coil l=4.3n
 
 xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref
-* unused iref outputs into NMOS diode loads (as the blocks' own diodes)
-xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* iref outputs of the blocks not in this bench into NMOS diode loads (as the
+* blocks' own diodes)
 xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -44,9 +44,9 @@ rlop  lop_s lop 50
 rlon  lon_s lon 50
 xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
 xflt  mixp mixn ifp ifn 0 iffilt
-* ifamp input stand-in (ideal C, bench load)
-cifp  ifp 0 200f
-cifn  ifn 0 200f
+* the IF stages as the filter's load (review D6)
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp
+xif2  if1p if1n ifop ifon vdd 0 ibp_if2 enb ifamp
 * estimated wire loads of the top-level nets, as in the top
 cw_mixp mixp 0 5f  $ estimated wire load
 cw_mixn mixn 0 5f  $ estimated wire load
@@ -55,6 +55,10 @@ cw_ifn  ifn 0 5f   $ estimated wire load
 cw_eni  eni 0 10f  $ estimated wire load
 cw_enb  enb 0 10f  $ estimated wire load
 cw_ibl  ibn_lna 0 5f $ estimated wire load
+cw_if1p if1p 0 5f  $ estimated wire load
+cw_if1n if1n 0 5f  $ estimated wire load
+cw_ib1  ibp_if1 0 5f $ estimated wire load
+cw_ib2  ibp_if2 0 5f $ estimated wire load
 
 * thermometer for 4kT (bench only, not connected to the circuit)
 btk   tk 0 v={temper}
@@ -69,7 +73,8 @@ let s11 = 2*v(rfin) - 1
 let s11_db = vecmax(db(s11))
 print s11_db
 noise v(lnaout) vs lin 1 2.45e9 2.45e9
-let nf_db = 10*log10(inoise_spectrum^2/(4*1.380649e-23*$tkv*50))
+let f_t = inoise_spectrum^2/(4*1.380649e-23*$tkv*50)
+let nf_db = 10*log10(1 + (f_t - 1)*$tkv/290)
 print nf_db
 tran 1n 1u 0.8u
 let id_ma = mean(i(vam))*1000

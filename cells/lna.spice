@@ -3,9 +3,9 @@
 * Sized from "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
 * Front-End", Section 2, eqs. 1 to 13 (numbers in docs/lna.md).
 * Coils Lg (RFIN-RFG), Ls (SRC-VSS), La (D1-S2), Lout (OUT-ITEST) are in the top.
-* Bias: IBN takes 5 uA from iref into a PMOS diode; PMOS legs of 16 fixed units
-* plus 1,2,4,8 units set by TRIM0..3 feed the M3 diode: I_M3 = Iu*(16+code),
-* Iu = 5 uA, code 8 = 120 uA; M3 mirrors to M1 through RB (about 1.5 mA at tt).
+* Bias: IBN takes 10 uA from iref into a PMOS diode (one unit); PMOS legs of 22
+* fixed units plus 2,4,8,16 units set by TRIM0..3 feed M3: I_M3 = Iu*(22+2*code),
+* Iu = 10 uA, code 8 = 380 uA; M3 mirrors to M1 through RB (about 1.56 mA at tt).
 * M2's gate G2 is a bias (2 units into M5 + R5), shared with M3's cascode M4.
 * Power-down (ENI low, ENB high): IBN pulled to VDD (legs off), source switches
 * open, NB pulled to VSS (M1 gate to VSS through RB), G2 pulled to VSS.
@@ -38,20 +38,25 @@ XCDD ND VSS sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
 * RB from NB to M1's gate; RB*(CB+Ct) = 15k*7.1p = 107 ns at tt, 135 ns at
 * res/cap high (< 150 ns).
 XRB NB G1 VSS sky130_fd_pr__res_high_po_0p35 l=14.1
-* M3 12/0.15, 3 fingers of 4 um: 1/12.33 of M1, same finger and length.
-XM3 Y NB VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* M4 4/0.15: M2's finger, 1/15 of M2 (about M2's current density at I_M3).
-XM4 NB G2 Y VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M3 36/0.15, 9 fingers of 4 um: 1/4.11 of M1, same finger and length. Its
+* W*L (5.4 um2) sets the largest mismatch term of the untrimmed bias: sigma(Vt)
+* 1.6 mV, about 2 % in current at M1's gm/Id of 14 (review D4; the first cut's
+* 12/0.15 gave 3.6 %). 380 uA x 4.11 = 1.56 mA at code 8: the mid code sits
+* about 4 % above the 1.5 mA target at tt, which centres the reach on the
+* signed untrimmed spread (ss parts low, ff parts high; docs/lna.md).
+XM3 Y NB VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.22 as=5.22 pd=47.2 ps=47.2
+* M4 16/0.15, 4 fingers: M2's finger, about M2's current density at I_M3.
+XM4 NB G2 Y VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.61 as=3.19 pd=22.6 ps=27.3
 * NB decoupling 1 pF: keeps M3 and leg noise off M1's gate; dominant pole of
 * the M3-M4 loop.
 XCNB NB VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * power-down: NB (and through RB, M1's gate) to VSS.
 XMNPD NB ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode gate G2 = Vgs5 + I5*R5: 2 units (10 uA) into the diode M5 over R5,
+* cascode gate G2 = Vgs5 + I5*R5: 1 unit (10 uA) into the diode M5 over R5,
 * so D1 and Y sit near 0.35 V (0.29 to 0.42 V over corners), independent of
 * VDD; the leg keeps 0.25 V of Vsd at ss_cold (vdsat 0.12 V).
 XSV SV ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMV G2 IBN SV VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMV G2 IBN SV VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XM5 G2 G2 R5T VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR5 R5T VSS VSS sky130_fd_pr__res_high_po_0p35 l=40
 * G2 decoupling 1 pF: M2's gate at RF ground (65 ohm at 2.45 GHz).
@@ -59,36 +64,40 @@ XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * power-down: G2 to VSS.
 XMGPD G2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- PMOS mirror: unit 8/1 at 5 uA (|Vth| near 1 V: IBN sits at 0.66 V at tt,
-* 0.37 V at ss_cold, 0.94 V at ff_hot), each unit with a source switch 2/0.15
-* so that every leg, the diode too, sees the same drop (about 9 mV).
-XSD SD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD IBN IBN SD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* ---- PMOS mirror (review D4): unit 16/2 (two fingers of 8 um) at 10 uA, the
+* diode's own size: W*L = 32 um2 gives sigma(Vt) 1.0 mV, half the first cut's
+* 8/1 unit. IBN sits near 0.6 V at tt. Every unit has its own source switch
+* 4/0.15 (two fingers of 2 um), so every leg, the diode too, sees the same
+* drop (about 9 mV). Drawn as one common-centroid array with M3 (layout/).
+XSD SD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMD IBN IBN SD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 * power-down: IBN (every leg gate) to VDD.
 XMPPD IBN ENI VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* fixed leg, 16 units
-XSF SF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-XMF NB IBN SF VDD sky130_fd_pr__pfet_01v8 w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-* trim bit 0, 1 unit
+* fixed leg, 22 units (I_M3 = Iu*(22 + 2*code)): reach -42 % / +37 % of the
+* mid code, step 2/(22 + 2*code) (7.7 % at code 2, where the fastest parts
+* trim), so half a step stays under 4 %; review D4, docs/lna.md
+XSF SF ENB VDD VDD sky130_fd_pr__pfet_01v8 w=88 l=0.15 nf=44 ad=12.76 as=13.34 pd=100.8 ps=104.4
+XMF NB IBN SF VDD sky130_fd_pr__pfet_01v8 w=352 l=2 nf=44 ad=51.04 as=51.62 pd=364.3 ps=370.4
+* trim bit 0, 2 units
 XI0P TB0 TRIM0 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI0N TB0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS0 S0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM0 NB IBN S0 VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* trim bit 1, 2 units
+XS0 S0 TB0 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XM0 NB IBN S0 VDD sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+* trim bit 1, 4 units
 XI1P TB1 TRIM1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI1N TB1 TRIM1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS1 S1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-XMB1 NB IBN S1 VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* trim bit 2, 4 units
+XS1 S1 TB1 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XMB1 NB IBN S1 VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* trim bit 2, 8 units
 XI2P TB2 TRIM2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI2N TB2 TRIM2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2 S2B TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
-XMB2 NB IBN S2B VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* trim bit 3, 8 units
+XS2 S2B TB2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+XMB2 NB IBN S2B VDD sky130_fd_pr__pfet_01v8 w=128 l=2 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+* trim bit 3, 16 units
 XI3P TB3 TRIM3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XI3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3 S3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
-XMB3 NB IBN S3 VDD sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+XS3 S3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.9
+XMB3 NB IBN S3 VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=38.28 pd=265.3 ps=273.6
 
 * ---- estimated wire loads
 Cw_g1 G1 VSS 10f $ estimated wire load

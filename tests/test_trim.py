@@ -83,6 +83,14 @@ def test_same_worst_residual_in_both_orders():
     assert trim.worst([-0.02, 0.04, -0.01]) == 0.04
 
 
+def test_worst_tie_of_opposite_signs_does_not_follow_the_order():
+    # review D7: +2 % and -2 % give the same answer in both orders
+    assert trim.worst([0.02, -0.02]) == 0.02
+    assert trim.worst([-0.02, 0.02]) == 0.02
+    assert trim.worst([0.01, -0.05, 0.05, -0.03]) == 0.05
+    assert trim.worst([-0.03, 0.05, -0.05, 0.01]) == 0.05
+
+
 def test_missing_measurement_fails():
     table = curve(1.0)
     del table[7]
@@ -117,11 +125,11 @@ def test_non_finite_reading_fails(bad):
         trim.search(trim.table_measure(table), TARGET)
 
 
-@pytest.mark.parametrize("factor", [0.49, 2.01])
-def test_reading_outside_half_to_twice_target_fails(factor):
+@pytest.mark.parametrize("factor", [0.29, 3.01])
+def test_reading_outside_plausible_range_fails(factor):
     table = curve(1.0)
     table[7] = Reading(7, factor * TARGET)
-    with pytest.raises(TrimError, match="outside 0.5 to 2"):
+    with pytest.raises(TrimError, match="outside 0.3 to 3"):
         trim.search(trim.table_measure(table), TARGET)
 
 

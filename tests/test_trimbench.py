@@ -22,9 +22,17 @@ def test_known_figures():
     assert f["code"] == 6
     assert f["error_pct"] == pytest.approx(100 * (1.10 * 22 / 24 - 1), rel=1e-9)
     assert f["untrimmed_pct"] == pytest.approx(10.0, rel=1e-9)
+    assert f["untrimmed_signed_pct"] == pytest.approx(10.0, rel=1e-9)
     assert f["span_down_pct"] == pytest.approx(100 * 8 / 24, rel=1e-9)  # 33.3 %
     assert f["span_up_pct"] == pytest.approx(100 * 7 / 24, rel=1e-9)  # 29.2 %
     assert f["drift_pct"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_untrimmed_keeps_its_sign():
+    # a part 10 % low at the mid code prints -10, not +10 (review D4)
+    f = trimbench.figures(lot(0.90, 0.90, 0.90))
+    assert f["untrimmed_signed_pct"] == pytest.approx(-10.0, rel=1e-9)
+    assert f["untrimmed_pct"] == pytest.approx(10.0, rel=1e-9)
 
 
 def test_drift_takes_the_larger_move_in_both_orders():

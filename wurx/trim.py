@@ -7,7 +7,7 @@ The procedure binary-searches the code whose reading lies nearest the target.
 
 Guards (design review R6), each a TrimError:
 - every reading carries the code echoed by the same analysis; a wrong echo,
-  a non-finite value, a value outside 0.5 to 2 times the target, or a value
+  a non-finite value, a value outside 0.3 to 3 times the target, or a value
   equal to the reading before it (a stale measurement) is refused;
 - codes 0 and 15 are read first, and a target outside I(0)..I(15) fails
   "out of span";
@@ -26,6 +26,7 @@ from typing import Callable, Iterable, Sequence
 CODE_MIN = 0
 CODE_MAX = 15
 CODE_MID = 8
+READ_LO, READ_HI = 0.3, 3.0  # plausible readings, as fractions of the target
 
 
 class TrimError(RuntimeError):
@@ -77,9 +78,11 @@ class _Reader:
         i = r.current
         if not isinstance(i, (int, float)) or not math.isfinite(i):
             raise TrimError(f"code {code}: reading {i!r} is not a finite number")
-        if not (0.5 * self.target <= i <= 2.0 * self.target):
+        # plausible readings: the reach (I(0) at 0.58 of the mid code, review
+        # D4) of a part 30 % low or high still lies inside 0.3 to 3 times
+        if not (READ_LO * self.target <= i <= READ_HI * self.target):
             raise TrimError(
-                f"code {code}: reading {i:.4g} A outside 0.5 to 2 times the target {self.target:.4g} A"
+                f"code {code}: reading {i:.4g} A outside 0.3 to 3 times the target {self.target:.4g} A"
             )
         if self.readings and i == self.readings[-1][1]:
             raise TrimError(
@@ -113,14 +116,16 @@ def search(measure: Measure, target: float) -> TrimResult:
 
 
 def worst(values: Iterable[float]) -> float:
-    """The value of largest magnitude, with its sign; fails on an empty or garbled list."""
+    """The value of largest magnitude, with its sign; fails on an empty or garbled list.
+    Equal magnitudes of opposite sign give the positive one, whatever the order
+    (review D7), so the reported sign never follows the input order."""
     vals = list(values)
     if not vals:
         raise TrimError("no values to judge")
     for v in vals:
         if not isinstance(v, (int, float)) or not math.isfinite(v):
             raise TrimError(f"value {v!r} is not a finite number")
-    return max(vals, key=abs)
+    return max(vals, key=lambda v: (abs(v), v))
 
 
 def worst_residual(results: Sequence[TrimResult]) -> float:

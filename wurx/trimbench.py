@@ -13,6 +13,7 @@ same analysis and the ITEST current. The search then reads that table at
   span_down_pct  (I(8) - I(0)) / I(8)
   span_up_pct    (I(15) - I(8)) / I(8)
   untrimmed_pct  |I(8) - target| / target
+  untrimmed_signed_pct  (I(8) - target) / target, signed (review D4)
   drift_pct      largest |I_T(found) - I_27(found)| / I_27(found), T = -40, 85 C
 
 Any failure (ngspice error, a missing or garbled reading, a trim guard)
@@ -123,6 +124,7 @@ def figures(tables: dict, target: float = TARGET_A) -> dict:
         "span_down_pct": (i8 - i0) / i8 * 100,
         "span_up_pct": (i15 - i8) / i8 * 100,
         "untrimmed_pct": abs(i8 - target) / target * 100,
+        "untrimmed_signed_pct": (i8 - target) / target * 100,
         "drift_pct": abs(trim.worst(drift)) * 100,
         "code": res.code,
     }
