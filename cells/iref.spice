@@ -3,7 +3,7 @@
 * the READY timer. Equations and simulated figures: docs/iref.md.
 *
 * Core: I = n*UT*ln(K)/R, K = 8 (M2 = 8 x M1), R = res_high_po.
-* Outputs: IBN_LNA sinks 2 x Ic, IBP_* source 4 x Ic each (Ic = core branch).
+* Outputs: IBN_LNA sinks 4 x Ic, IBP_* source 4 x Ic each (Ic = core branch).
 * Power-down (EN low): VP tied to VDD, VN tied to VSS, start-up node and timer
 * node F tied low, timer cap precharged to VDD: no bias path, no floating gate.
 * Junction areas: 0.29 um diffusion each side of a finger (ad = as = 0.29*W,
@@ -66,11 +66,12 @@ XMPO1 IBP_IF1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMPO2 IBP_IF2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO3 IBP_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO4 IBP_CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* IBN_LNA: 2 x M1 -> 5 uA sunk from the LNA's PMOS diode; W = 84 (2 x 40 + 5 %)
-* for its lower Vds under the cascode MC5 (gate VBN), needed as the LNA node
-* moves with VDD
-XMO5 D5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=1 nf=8 ad=24.4 as=24.4 pd=173 ps=173
-XMC5 IBN_LNA VBN D5 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+* IBN_LNA: 4 x M1 -> 10 uA sunk from the LNA's PMOS diode (one trim unit at
+* 10 uA: review D4, the larger unit halves the mirror's mismatch); W = 168
+* (4 x 40 + 5 %) for its lower Vds under the cascode MC5 (gate VBN), needed as
+* the LNA node moves with VDD
+XMO5 D5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=1 nf=16 ad=48.7 as=48.7 pd=346 ps=346
+XMC5 IBN_LNA VBN D5 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=165 ps=165
 
 * ---- READY timer: Ct precharged to VDD while EN is low, discharged through
 * Rt = RA + RB when EN is high; the tap (RB/Rt of VC) drives MDET, whose trip
