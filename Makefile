@@ -1,16 +1,19 @@
 # pearl-wake wurx
 #   make        the whole receiver at the typical corner (bench rx), and its plot
-#   make test   what CI runs: the Python tests, then signoff on each configuration
+#   make test   what CI runs: the Python tests, the drawn core's GDS, then signoff on each configuration
+#   make gds    the drawn core (lna, mixer) from layout/core.py into build/gds/
 #   make crossings  each block's shortest bench at the crossing corners, once,
 #                   outside CI (docs/crossings.md records the figures)
 #   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
 #                   outside CI, and the lot summaries (review D4; docs/lna.md)
 #   make notes      the design notes' own benches (docs/*.md)
 PY ?= python3
+# the layout script needs the klayout module: $PYTHON_EXE where the tools set it, else python3
+GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean crossings trim300 notes
+.PHONY: all rx test pytest signoff clean gds crossings trim300 notes
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim
@@ -30,8 +33,12 @@ signoff:
 	  tail -n 1 build/signoff-$$(basename $$c .toml).log | grep -Eq '^SIGNOFF (PASS|OPEN)' || exit 1; \
 	done
 
+gds:
+	$(GDSPY) layout/core.py
+
 test: pytest
 	@mkdir -p build
+	$(MAKE) gds
 	$(MAKE) signoff
 
 crossings:

@@ -5,7 +5,11 @@ degeneration, a MIM capacitor Cd across M1's gate-source and an interstage coil
 La between M1's drain (D1) and M2's source (S2), sized from the input-match and
 noise equations of "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
 Front-End", Section 2 (equations 1 to 13). All figures below are schematic
-simulations (ngspice, kit models, estimated wire loads), run 2026-12-22.
+simulations (ngspice, kit models, estimated wire loads), run 2026-12-22 with
+`signoff sim` on the committed benches named beside them (bench `lna`,
+`lnastab` and `trim` through signoff/wurx.toml; `lna_op` through
+signoff/notes/wurx-notes.toml, `make notes`; the 300-sample lots by
+`make trim300`). The drawn and extracted core is in docs/layout.md.
 
 ## Coils (instantiated in the top, `coil`, Q = 10 at 2.45 GHz, same R at DC)
 
@@ -24,109 +28,139 @@ simulations (ngspice, kit models, estimated wire loads), run 2026-12-22.
 - M1 148/0.15 um, 37 fingers of 4 um; Cd 0.38 pF (MIM) from G1 to SRC.
 - M2 60/0.15 um, 15 fingers; gate G2 is a bias (below), decoupled by 1 pF.
 - Output: Ctank 0.87 pF (MIM) at OUT, and a damping leg of 1 kohm
-  (res_high_po) in series with 3 pF (MIM) to VSS: the tank's loaded Q is near
-  5, so the +-11% MIM corners (which move the tank by about +-6%) cost 1.4 to
-  1.5 dB at 2.45 GHz instead of 2.6 to 3.0 dB (docs/failures/lna-tank-detuning.md).
-  The leg has no DC path, so ITEST carries M1's current alone (R2).
-- Bias: IBN takes 5 uA from iref into a PMOS diode (unit 8/1 um). PMOS legs of
-  the same unit, 16 fixed + 1, 2, 4, 8 switched by TRIM0..3 (each unit with a
-  2/0.15 um source switch; TRIM bits through inverters), feed M3:
-  I_M3 = Iu*(16 + code), 120 uA at code 8. M3 (12/0.15 um, M1's finger, 1/12.33)
-  sits under a cascode M4 (4/0.15 um, M2's finger) whose gate is G2, as M2's
-  is: D1 and M3's drain Y both sit at V(G2) - Vgs, so Vds3 = Vds1 at every
-  code, corner and supply (low-voltage cascode mirror). G2 = Vgs5 + I5*R5 with
-  2 units (10 uA) into the diode M5 over R5 (40 um of 0.35 um res_high_po):
-  D1 near 0.38 V at tt (0.29 to 0.42 V over corners), independent of VDD.
-  The first cut (M3 a plain diode, M2's gate at VDD) compressed the trim span
-  (docs/failures/lna-trim-span-compression.md).
+  (res_high_po) in series with 3 pF (MIM) to VSS, so that the +-11% MIM
+  corners, which move the tank by about +-6%, cost about 1.5 dB rather than
+  3 dB (docs/failures/lna-tank-detuning.md). The leg has no DC path, so ITEST
+  carries M1's current alone (R2).
+- Bias (review D4, below): IBN takes 10 uA from iref into a PMOS diode, one
+  unit of 16/2 um (two fingers of 8 um). PMOS legs of the same unit, 22 fixed
+  + 2, 4, 8, 16 switched by TRIM0..3 (every unit with its own 4/0.15 um source
+  switch; TRIM bits through inverters), feed M3: I_M3 = Iu (22 + 2 code),
+  380 uA at code 8. M3 (36/0.15 um, M1's finger, 1/4.11 of M1) sits under a
+  cascode M4 (16/0.15 um, M2's finger) whose gate is G2, as M2's is: D1 and
+  M3's drain Y both sit at V(G2) - Vgs, so Vds3 = Vds1 at every code, corner
+  and supply (low-voltage cascode mirror; the first cut's plain diode
+  compressed the trim span, docs/failures/lna-trim-span-compression.md).
+  G2 = Vgs5 + I5 R5 with one unit (10 uA) into the diode M5 over R5 (40 um of
+  0.35 um res_high_po).
 - Power-down (ENI low, ENB high): IBN pulled to VDD (every leg gate), all source
   switches open, NB to VSS (so M1's gate to VSS through RB), G2 to VSS. No gate
-  floats. LNA with mixer at ff_hot, 85 C, EN low (ideal enables, dev deck
-  build/dev/front/pd2.sp): 88 nA from VDD, 9.4 nA from ITEST.
+  floats. The whole receiver's power-down current is the `pdown` row (below).
 
 ## Equations with this design's numbers (tt, 1.8 V, 27 C, code 8, real iref)
 
-Operating point (bench circuit, dev deck build/dev/front/doc_tt.sp): I_D1 =
-1.48 mA, gm1 = 20.7 mS, Cgs1 = 77 fF intrinsic + 36.5 fF overlap, Cgd1 = 36.5
-fF (overlap), Cgb1 = 30.5 fF, gd0 = 17.9 mS (Vds -> 0 at the same Vgs), Vds1 =
-0.38 V, gm2 = 16.4 mS. Cd = 0.38 pF, CB = 6.60 pF, f0 = 2.45 GHz,
-w0 = 1.539e10 rad/s, Rs = 50 ohm.
+Operating point from bench `lna_op` (tt, schematic): I_D1 = 1.525 mA,
+gm1 = 21.2 mS, Cgs1 = 77.7 fF (intrinsic; the gate's total Cgg1 = 108 fF with
+overlaps), Vds1 = 0.38 V, gm2 = 16.7 mS, G2 at 1.25 V. Cd = 0.38 pF,
+CB = 6.60 pF, f0 = 2.45 GHz, w0 = 1.539e10 rad/s, Rs = 50 ohm.
 
 | eq. | quantity | from the equation | simulated (schematic) |
 |---|---|---|---|
 | (2) | Lt = Lg + Ls | 8.4 nH | - |
-| (3) | Ct = Cgs1 + Cd | 0.113 + 0.382 = 0.495 pF | effective 0.54 pF: the Xin = 0 point sits at 2.455 GHz, which with 8.4 nH and CB in series needs 0.54 pF; the 45 fF more are Cgb1, the G1 and RFG wire loads and Cgd1 with the gain to D1 |
-| (4) | Rt = Rg + Rl | Rl = 12.9 ohm (Q = 10 coils); Rg 2.9 ohm (eq. 5) not in the model | Lg and Ls noise terms 0.25 (eq.: Rl/Rs = 0.26) |
-| (5) | Rg = Ro W/(3 n^2 L) | Ro = 48.2 ohm/sq, n = 37: 11.5 ohm with gates contacted on one end, 2.9 ohm on both ends (the plan's layout) | not simulated: the kit model has rgatemod = 0 and extraction is C only; adds about 0.06 to F (0.2 dB) |
-| (6) | f0 = 1/(2 pi sqrt(Lt Ct CB/(Ct+CB))) | 2.55 GHz with Ct = 0.495 pF | 2.455 GHz (Im Zin = 0), S11 minimum -36.6 dB at 2.459 GHz |
-| (7) | Rs = Rt + gm1 Ls/Ct | 12.9 + 62.7 = 75.6 ohm | Re Zin = 48.4 ohm at 2.45 GHz (47.9 at 2.4, 49.1 at 2.5) |
-| (9) | Q = 1/(4 pi Rs f0 Ct) | 1.31 (under 5) | S11 <= -14.1 dB from 2.4 to 2.5 GHz at every corner |
-| (10) | fT = gm1/(2 pi Ct) | 6.65 GHz | - |
-| (11) | F = 1 + Rt/Rs + gamma gd0 Rs (f0/fT)^2 | 1 + 0.26 + 0.12 (gamma = 1) = 1.38, 1.4 dB | F = 1.90, NF 2.79 dB |
-| (13) | Zin2 = 1/(gm2 + j w Cgs2) | 61 ohm, Cgs2 44 fF (Cgg2) | La = 3 nH against 0.1 nH: gain +1.2 dB (23.5 / 22.3), NF -0.05 dB (2.80 / 2.85), Re Zin 48.4 / 55.0 ohm; 8 nH: 25.8 dB, 2.74 dB, 37.0 ohm, S11 -16 dB |
+| (3) | Ct = Cgs1 + Cd | 0.078 + 0.382 = 0.46 pF (intrinsic Cgs) | the Xin = 0 point sits near 2.45 GHz (Xin = -1.0 ohm at 2.45 GHz, `lna_op`), which with 8.4 nH and CB in series needs about 0.54 pF: the rest is the gate's overlap and bulk capacitance, the G1 and RFG wiring and Cgd1 with the gain to D1 |
+| (4) | Rt = Rg + Rl | Rl = 12.9 ohm (Q = 10 coils); Rg (eq. 5) not in the model | - |
+| (5) | Rg = Ro W/(3 n^2 L) | Ro = 48.2 ohm/sq, n = 37: 11.5 ohm with gates contacted on one end, 2.9 ohm on both ends (as drawn, docs/layout.md) | not simulated: the kit model has rgatemod = 0 and the extraction is C only; about 0.06 more on F (0.2 dB) |
+| (6) | f0 = 1/(2 pi sqrt(Lt Ct CB/(Ct+CB))) | 2.67 GHz with Ct = 0.46 pF | near 2.45 GHz (Im Zin = 0) |
+| (7) | Rs = Rt + gm1 Ls/Ct | 12.9 + 69 = 82 ohm | Re Zin = 48.8 ohm at 2.45 GHz (48.3 at 2.4, 49.5 at 2.5; `lna_op`) |
+| (9) | Q = 1/(4 pi Rs f0 Ct) | 1.4 (under 5) | S11 at most -14.0 dB from 2.4 to 2.5 GHz at every corner (`lna`) |
+| (10) | fT = gm1/(2 pi Ct) | 7.3 GHz | - |
+| (11) | F = 1 + Rt/Rs + gamma gd0 Rs (f0/fT)^2 | with gd0 taken as gm1 (not simulated) and gamma = 1: 1 + 0.26 + 0.12 = 1.38, 1.4 dB | NF 2.84 dB at tt (`lna`, referred to 290 K) |
+| (13) | Zin2 = 1/(gm2 + j w Cgs2) | 60 ohm | - |
 
 Ls was chosen on the simulated Zin, not on eq. (7) alone: eq. (7) would give
-Ls = (50 - 12.9)/(2 pi fT) = 0.9 nH, but the gate-to-ground share of the gate
-capacitance and the current through Cgd1 (M1's overlap, 36.5 fF, with the
-complex gain to D1 set by La and M2) take about 40% off gm1 Ls/Ct; La raises
-that share (Re Zin 55.0 ohm at La = 0.1 nH, 48.4 at 3 nH, 37.0 at 8 nH), as
-the reference notes for its Fig. 5 to 7. Lg then set Im Zin = 0 at 2.45 GHz.
+Ls = (50 - 12.9)/(2 pi fT), under 1 nH, but the gate-to-ground share of the
+gate capacitance and the current through Cgd1 with the complex gain to D1
+(set by La and M2) take about 40% off gm1 Ls/Ct; La raises that share, as the
+reference notes for its Fig. 5 to 7. Lg then set Im Zin = 0 at 2.45 GHz. The
+first cut's sweep of La (0.1, 3 and 8 nH) was made in a scratch deck that was
+not kept, so its figures are not given here. The model's short-channel
+channel noise at L = 0.15 um is well above eq. (11)'s long-channel term,
+which is why the simulated F sits above the equation's.
 
-Noise at tt, terms of F - 1 = 0.90 (.noise contributions at 2.45 GHz over the
-source's): M1
-0.46 (eq. 11 with gamma = 1 gives 0.12: the model's short-channel channel noise
-at L = 0.15 um is about four times the long-channel term), Lg 0.21, Lout 0.07,
-M2 0.05, damping leg 0.045, Ls 0.04, RB 0.02, iffilt R 0.01. Eq. 11 stops at
-the input stage, which is why Lout, M2 and the load are not in it.
+## Simulated figures (schematic, 2026-12-22)
 
-## Simulated figures (bench lna, schematic, 2026-12-22)
+Bench `lna` (real iref, code 8, 50 ohm source on the pin, LO static with
+LOP = vdd and LON = 0, the mixer, iffilt and both ifamps as the load, review
+D6), `lna_op` for the gain, `lnastab` for stability:
 
-`signoff sim build/dev/front.toml lna --corner tt,ss_cold,ss_hot,ff_hot`,
-runs in build/signoff/dev-front.sim.lna/spec/lna/CORNER/. Real iref, code 8,
-50 ohm source on the pin, LO static (LOP = vdd, LON = 0), mixer + iffilt +
-200 fF ifamp stand-in per side as load.
+| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | gain pin to OUT at 2.45 GHz (`lna_op`) | mu_min, 0.1-10 GHz (`lnastab`) |
+|---|---|---|---|---|---|
+| tt | -24.2 | 2.84 | 1.525 | 23.5 dB | 1.017 |
+| ss_cold | -16.3 | 2.78 | 1.050 | 21.9 dB | 1.012 |
+| ss_hot | -17.7 | 3.72 | 1.559 | 22.3 dB | 1.012 |
+| ff_hot | -14.0 | 2.83 | 2.174 | 22.1 dB | 1.023 |
 
-| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz) | id_ma | gain pin to OUT at 2.45 GHz (AC, dev deck) |
+Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, mu >= 1: met at all four
+corners on the schematic. NF is from .noise with the LO static, i.e. the P
+switch held on: an estimate for the clocked front end (ngspice has no periodic
+noise analysis). It is referred to a 290 K source (review D5): the bench takes
+F_T = inoise^2/(4kT 50) with the source at the simulated temperature T and
+prints F = 1 + (F_T - 1) T/290; the first cut printed F_T (3.25 dB at ss_hot
+against 3.72 dB now, 3.29 dB at ss_cold against 2.78 dB).
+
+Stability (`lnastab`): the LNA with its four coils as a two-port between RFIN
+and OUT (OUT through a 1 nF bench DC block), both ports 50 ohm, S-parameters
+from two AC runs, mu = (1 - |S11|^2)/(|S22 - D S11*| + |S12 S21|) by the
+post script wurx/stability.py (scikit-rf). mu is 1.3 below 3 GHz and falls
+towards 1 only as |S22| approaches 1 at 10 GHz (the tank's capacitance
+shorts the output); |S12| stays under -48 dB. The least value sits at 10 GHz
+at every corner: 1.012 to 1.023, and 1.012 to 1.024 at the crossings
+(docs/crossings.md).
+
+The current follows iref's PTAT/R current (1.05 mA at ss_cold, 2.17 mA at
+ff_hot untrimmed at code 8); trim (below) centres it at 27 C.
+
+## Trim (review D4)
+
+I_M3 = Iu (22 + 2 code), Iu = 10 uA: nominal reach 16/38 = 42% down and
+14/38 = 37% up from the mid code; one step is 2/(22 + 2 code) of the current,
+7.7% at code 2 where the fastest parts trim, so half a step stays under 4%.
+The mid code sits about 4% above the 1.5 mA target at tt, which centres the
+reach on the signed untrimmed spread: the reference's current at 27 C follows
+res_high_po, so parts at the res-high corners sit low and parts at the
+res-low corners sit high (ss with res and cap low, a crossing, sits as high as
+ff_hot: docs/crossings.md).
+
+The first cut (commit 413e7e8: F = 16 units of 5 uA, M3 12/0.15, PMOS unit 8/1) reached
+-32% / +27% against an untrimmed spread of -20% to +35% over 90 runs, and its
+30-sample runs at ss_cold put the 3-sigma tail past the upward reach. Two
+attempts led to the present legs, each with `signoff sim signoff/wurx.toml
+trim --corner tt,ss_cold,ff_hot` (30 runs a corner):
+
+| attempt | legs, M3, unit | reach down / up (least) | signed untrimmed at ss_cold / ff_hot (mean, sigma) | result |
 |---|---|---|---|---|
-| tt | -24.3 | 2.79 | 1.479 | 23.5 dB |
-| ss_cold | -16.1 | 3.29 | 1.025 | 21.6 dB |
-| ss_hot | -17.4 | 3.25 | 1.518 | 22.0 dB |
-| ff_hot | -14.1 | 2.43 | 2.117 | 22.2 dB |
+| first cut | 16 + 1..8 units of 5 uA, 12/0.15, 8/1 | 31.5 / 26.8% | about -11%, 5.4% / +22%, 6.6% | 3-sigma tail at ss_cold beyond the upward reach |
+| 1 | 32 + 2..16 units of 10 uA, 48/0.15, 16/2 | 31.9 / 27.1% | -11%, 4.2% / +23%, 5.5% | sigma down by a quarter; the reach unchanged, the ss tail still past it |
+| 2 | 25 + 2..16 units of 10 uA, 40/0.15, 16/2 | 37.1 / 31.3% | -10%, 4.4% / +23%, 5.6% | up reach 2 points over the 3-sigma tail at ss_cold |
+| 3 (kept) | 22 + 2..16 units of 10 uA, 36/0.15, 16/2 | 40.0 / 33.6% | -8%, 4.5% / +25%, 5.7% | margins near 7 and 10 points at 3 sigma |
 
-Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB: met at all four corners
-on the schematic. NF is from .noise with the LO static, i.e. the P switch held
-on: an estimate for the clocked front end (ngspice has no periodic noise
-analysis). T in 4kT is the simulated temperature (the 50 ohm source makes its
-noise at that temperature too).
+Attempt 3 also brought code 0 of the slowest parts below half the target,
+which the trim procedure's plausibility guard refused; the guard now takes
+0.3 to 3 times the target (docs/failures/trim-guard-after-wider-reach.md).
 
-The gain column is from build/dev/front/lna_dev_iref.sp (same circuit, 150 fF
-stand-in): AC, LO static. With the LO clocked (transient, -70 dBm at 2.43 GHz,
-build/dev/front/chain_dev.sp) the pin-to-OUT gain at 2.43 GHz is 23.6 dB at tt
-and 22.6 dB at ss_hot: the switching mixer loads the tank about as the static
-one does (about 1% more RF swing in the mixer dev deck).
+Rows (`trim`, 30 runs a corner at 1.62, 1.8 and 1.98 V, 27 C, tt, ss_cold and
+ff_hot): error after trim at most 3.35% (ff_hot, 1.98 V), reach at least
+40.0% down and 33.6% up.
 
-The current follows iref: with an ideal 5 uA sink M1 takes 1.44 to 1.55 mA at
-every corner (dev deck build/dev/front/lna_dev.sp); the spread above (1.03 mA
-at ss_cold, 2.12 mA at ff_hot) is iref's current over temperature at the time
-of the run.
+300 parts a corner, once (`make trim300`: `signoff sim ... trim --corner
+ss_cold --at vdd=1.62 --samples 300` and ff_hot at 1.98 V, summarised by
+`python3 -m wurx.trimlot`, the lot summary):
 
-## Trim (dev deck, ideal 5 uA, 27 C, ITEST current)
+| lot (300 parts, 27 C) | out of span | worst residual after trim | untrimmed mean | sigma | least | greatest | margin down | margin up |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold, 1.62 V | 0 | -2.34% | -11.55% | 4.08% | -22.46% | 0.00% | 40.0 points | 7.1 points |
+| ff_hot, 1.98 V | 0 | +3.37% | +23.77% | 5.16% | +10.33% | +37.92% | 12.1 points | 44.4 points |
 
-I_M3 = Iu (16 + code): 79.9 / 119.7 / 154.5 uA at codes 0 / 8 / 15 (tt). ITEST
-at codes 0 / 8 / 15, tt 1.8 V: 1.001 / 1.475 / 1.882 mA, span -32.1% / +27.6%
-(the M3 leg alone: -33.3% / +29.2%; the rest is the DC drop in Ls). Over tt, ss
-and ff at 1.62, 1.8 and 1.98 V: down 32.1 to 32.2%, up 27.6 to 27.7%; ITEST at
-code 8 from 1.456 to 1.546 mA. Not run: mismatch samples (the trim bench's).
+Run folders build/trim300/ss_cold and build/trim300/ff_hot (schematic,
+2026-12-22). Over the same lots the rows' own figures: error after trim at
+most 3.37%, reach at least 39.5% down and 33.1% up.
 
-## Enable (dev deck build/dev/front/en.sp, real iref, EN step at 0.1 us)
-
-ITEST 3.1 us after EN against its 3.5-4 us mean: -0.14% (tt), -0.21% (ss_cold),
--0.04% (ff_hot). While G2 is still low at start-up M4 is off and NB rises
-towards VDD, so M1's current overshoots by 17% (tt) to 39% (ff_hot) near
-0.6 us before it settles; no row limits it. A 10% step of the bias current
-settles to 2% in 186 to 415 ns with no overshoot (M3-M4 loop well damped).
+The margins are the least distance, in points of the mid-code current, by
+which the reach passes what the lot's farthest part needs: both are above the
+5 points the review asks for.
 
 ## Not done
 
-No layout (Rg above is an estimate), no mismatch runs, no crossing corners
-outside the four, the trim bench and the rx/conv benches are not this block's.
+Rg is an estimate (no gate resistance in the model); the mismatch of the
+drawn array is that of the kit's statistical model, not of the layout; the
+noise contributions by device are not broken down by a committed bench.

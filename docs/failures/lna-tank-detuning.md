@@ -1,7 +1,8 @@
 # lna: the output tank left 2.45 GHz at the MIM corners
 
-Seen (first cut, dev deck build/dev/front/lna_dev.sp, ideal 5 uA, schematic,
-2026-12-22): tank = Lout 4.3 nH with a 0.87 pF MIM Ctank and the mixer as the
+Seen (first cut, while it was designed, 2026-12-22; the scratch deck, with an
+ideal 5 uA bias, was not kept, so its figures cannot be re-made here and are
+given as recorded then): tank = Lout 4.3 nH with a 0.87 pF MIM Ctank and the mixer as the
 only load. Gain pin to OUT at 2.45 GHz 27.2 dB at tt, 23.6 dB at ss_hot; the
 gain peak moved to 2.333 GHz at ss (cap high) and 2.603 GHz at ff (cap low),
 costing 2.6 to 3.0 dB at 2.45 GHz.
@@ -11,6 +12,7 @@ tank capacitance, so the tank moves +-6%, about one half-bandwidth at the
 tank's loaded Q of 8.6 (Q = 10 coil and the light mixer load).
 
 Fix: a damping leg at OUT, 1 kohm res_high_po in series with 3 pF MIM (no DC
-path, so ITEST still carries M1's current alone): loaded Q near 5, gain 23.5 dB
-at tt and 21.6 to 22.2 dB at the other corners (about the +22 dB of the plan),
-the detuning cost 1.4 to 1.5 dB. The leg adds 0.045 to F (0.1 dB).
+path, so ITEST still carries M1's current alone): loaded Q near 5. Gain pin
+to OUT at 2.45 GHz with the leg, bench `lna_op` (make notes, schematic): 23.5
+dB at tt, 21.9 to 22.3 dB at the other corners (about the +22 dB of the
+plan).

@@ -1,7 +1,8 @@
 # lna: the trim reached only +24% above the mid code
 
-Seen (first cut, dev deck build/dev/front/lna_dev.sp, ideal 5 uA, tt 1.8 V,
-schematic, 2026-12-22): M3 a plain NMOS diode, M2's gate at VDD. I_M3 at codes
+Seen (first cut, while it was designed, 2026-12-22; the scratch deck, with an
+ideal 5 uA bias at tt 1.8 V, was not kept, so its figures are given as
+recorded then and cannot be re-made here): M3 a plain NMOS diode, M2's gate at VDD. I_M3 at codes
 0 / 8 / 15 was 79.9 / 119.7 / 154.5 uA (-33% / +29%, as planned), but ITEST
 (M1) was 1.057 / 1.493 / 1.855 mA: -29.2% / +24.2%, under the 25% of the
 trim_span_up row. ITEST also moved 13% from 1.62 to 1.98 V.
@@ -15,7 +16,6 @@ Q = 10) takes about 1% more. L = 0.18 um halved gds but still gave only
 Fix: a low-voltage cascode mirror. M3 sits under M4, a copy of M2's finger
 whose gate is M2's gate G2; G2 is a bias (2 units into a diode M5 over R5), so
 D1 and M3's drain sit at the same V(G2) - Vgs and Vds1 = Vds3 at every code,
-corner and supply. M1 back at L = 0.15 um (NF 2.80 dB against 3.05 dB at
-0.18). Now -32.1% / +27.6% at tt, +27.4 to +27.8% over tt, ss, ff at 1.62 to
-1.98 V and the four corners; ITEST at code 8 1.46 to 1.55 mA with the ideal
-5 uA (docs/lna.md).
+corner and supply, and M1 stays at L = 0.15 um. With today's legs (review D4)
+the reach is at least 40.0% down and 33.6% up over tt, ss_cold and ff_hot at
+1.62, 1.8 and 1.98 V (bench `trim`, 30 runs a corner, docs/lna.md).
