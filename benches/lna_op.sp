@@ -1,11 +1,11 @@
-lna_op: the LNA design note's operating point, input impedance and gain
+lna_op: the LNA design note's operating point (schematic)
 * The circuit of bench lna (lna + coils + iref + mixer + iffilt + both
 * ifamps, 50 ohm on the pin, LO static, code 8, ITEST at vdd), for the
 * figures of docs/lna.md that bench lna does not print. Run with
 * --schematic (device parameters are read by their schematic names):
 *   make notes (signoff sim signoff/notes/wurx-notes.toml lna_op --schematic)
-*   vg2_v (M2's bias gate), rin_2g40/2g45/2g50 and xin_2g45 (ohm, Zin at
-*   RFIN), gain_out_db (pin to OUT at 2.45 GHz, LO static).
+* Prints: id1_ma, gm1_ms, cgg1_ff, cgs1_ff, vds1_v, gm2_ms and vg2_v (M2's
+* bias gate). Zin and the gain to OUT are printed by bench lna.
 .include ../cells/coil.spice
 
 vdd   vdd 0 {vdd}
@@ -16,9 +16,9 @@ vt3   trim3 0 {vdd}
 vt2   trim2 0 0
 vt1   trim1 0 0
 vt0   trim0 0 0
-vs    rf_s 0 dc 0 ac 1
+vs    rf_s 0 dc 0
 rs    rf_s rfin 50
-xlg   rfin rfg coil l=6.9n
+xlg   rfin rfg coil l=6.3n
 xls   src 0 coil l=1.5n
 xla   d1 s2 coil l=3n
 xlout lnaout itest coil l=4.3n
@@ -52,13 +52,5 @@ let vds1_v = v(d1) - v(src)
 let gm2_ms = @m.xlna.xm2.msky130_fd_pr__nfet_01v8[gm]*1000
 let vg2_v = v(xlna.g2)
 print id1_ma gm1_ms cgg1_ff cgs1_ff vds1_v gm2_ms vg2_v
-ac lin 3 2.4e9 2.5e9
-let zin = 50*v(rfin)/(1 - v(rfin))
-let rin_2g40 = real(zin[0])
-let rin_2g45 = real(zin[1])
-let rin_2g50 = real(zin[2])
-let xin_2g45 = imag(zin[1])
-let gain_out_db = db(v(lnaout)[1]/v(rfin)[1])
-print rin_2g40 rin_2g45 rin_2g50 xin_2g45 gain_out_db
 .endc
 .end

@@ -24,7 +24,7 @@ v2    s2 0 dc 0 ac 0
 r2    s2 p2 50
 cb2   p2 lnaout 1n
 
-xlg   rfin rfg coil l=6.9n
+xlg   rfin rfg coil l=6.3n
 xls   src 0 coil l=1.5n
 xla   d1 s2n coil l=3n
 xlout lnaout itest coil l=4.3n

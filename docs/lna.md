@@ -4,18 +4,20 @@ Cell `cells/lna.spice`, bench `benches/lna.sp`. Cascode with inductive source
 degeneration, a MIM capacitor Cd across M1's gate-source and an interstage coil
 La between M1's drain (D1) and M2's source (S2), sized from the input-match and
 noise equations of "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
-Front-End", Section 2 (equations 1 to 13). All figures below are schematic
-simulations (ngspice, kit models, estimated wire loads), run 2026-12-22 with
-`signoff sim` on the committed benches named beside them (bench `lna`,
-`lnastab` and `trim` through signoff/wurx.toml; `lna_op` through
-signoff/notes/wurx-notes.toml, `make notes`; the 300-sample lots by
-`make trim300`). The drawn and extracted core is in docs/layout.md.
+Front-End", Section 2 (equations 1 to 13). All figures below are ngspice
+simulations with the kit's models, run 2026-12-22 with `signoff sim` on the
+committed benches named beside them (bench `lna`, `lnastab` and `trim`
+through signoff/wurx.toml; `lna_op` through signoff/notes/wurx-notes.toml,
+`make notes`; the 300-sample lots by `make trim300`). Each table says whether
+the lna was the schematic (junction areas, estimated wire loads) or the
+extracted layout (docs/layout.md): the trim runs and the equations' operating
+point are schematic, the S11, NF, gain and stability table extracted.
 
 ## Coils (instantiated in the top, `coil`, Q = 10 at 2.45 GHz, same R at DC)
 
 | coil | value | series R | role |
 |---|---|---|---|
-| Lg (RFIN to RFG) | 6.9 nH | 10.6 ohm | Lt = Lg + Ls resonates with the input capacitance |
+| Lg (RFIN to RFG) | 6.3 nH | 9.7 ohm | Lt = Lg + Ls resonates with the input capacitance; set on the extracted lna (below) |
 | Ls (SRC to VSS) | 1.5 nH | 2.3 ohm | real part of Zin (eq. 7) |
 | La (D1 to S2) | 3.0 nH | 4.6 ohm | interstage match (eq. 13), +1.2 dB gain against 0.1 nH |
 | Lout (OUT to ITEST) | 4.3 nH | 6.6 ohm | output tank at 2.45 GHz |
@@ -49,22 +51,24 @@ signoff/notes/wurx-notes.toml, `make notes`; the 300-sample lots by
 
 ## Equations with this design's numbers (tt, 1.8 V, 27 C, code 8, real iref)
 
-Operating point from bench `lna_op` (tt, schematic): I_D1 = 1.525 mA,
+Operating point from bench `lna_op` (tt, schematic: device parameters are
+read by their schematic names; the extracted core draws the same 1.525 mA):
+I_D1 = 1.525 mA,
 gm1 = 21.2 mS, Cgs1 = 77.7 fF (intrinsic; the gate's total Cgg1 = 108 fF with
 overlaps), Vds1 = 0.38 V, gm2 = 16.7 mS, G2 at 1.25 V. Cd = 0.38 pF,
 CB = 6.60 pF, f0 = 2.45 GHz, w0 = 1.539e10 rad/s, Rs = 50 ohm.
 
 | eq. | quantity | from the equation | simulated (schematic) |
 |---|---|---|---|
-| (2) | Lt = Lg + Ls | 8.4 nH | - |
-| (3) | Ct = Cgs1 + Cd | 0.078 + 0.382 = 0.46 pF (intrinsic Cgs) | the Xin = 0 point sits near 2.45 GHz (Xin = -1.0 ohm at 2.45 GHz, `lna_op`), which with 8.4 nH and CB in series needs about 0.54 pF: the rest is the gate's overlap and bulk capacitance, the G1 and RFG wiring and Cgd1 with the gain to D1 |
+| (2) | Lt = Lg + Ls | 7.8 nH (8.4 nH on the schematic before the layout) | - |
+| (3) | Ct = Cgs1 + Cd | 0.078 + 0.382 = 0.46 pF (intrinsic Cgs) | the Xin = 0 point sits near 2.45 GHz (Xin = +1.1 ohm at 2.45 GHz, extracted, `lna`), which with 7.8 nH and CB in series needs about 0.6 pF: the rest is the gate's overlap and bulk capacitance, the G1 and RFG wiring and Cgd1 with the gain to D1 |
 | (4) | Rt = Rg + Rl | Rl = 12.9 ohm (Q = 10 coils); Rg (eq. 5) not in the model | - |
 | (5) | Rg = Ro W/(3 n^2 L) | Ro = 48.2 ohm/sq, n = 37: 11.5 ohm with gates contacted on one end, 2.9 ohm on both ends (as drawn, docs/layout.md) | not simulated: the kit model has rgatemod = 0 and the extraction is C only; about 0.06 more on F (0.2 dB) |
 | (6) | f0 = 1/(2 pi sqrt(Lt Ct CB/(Ct+CB))) | 2.67 GHz with Ct = 0.46 pF | near 2.45 GHz (Im Zin = 0) |
-| (7) | Rs = Rt + gm1 Ls/Ct | 12.9 + 69 = 82 ohm | Re Zin = 48.8 ohm at 2.45 GHz (48.3 at 2.4, 49.5 at 2.5; `lna_op`) |
-| (9) | Q = 1/(4 pi Rs f0 Ct) | 1.4 (under 5) | S11 at most -14.0 dB from 2.4 to 2.5 GHz at every corner (`lna`) |
+| (7) | Rs = Rt + gm1 Ls/Ct | 12.9 + 69 = 82 ohm | Re Zin = 41.9 ohm at 2.45 GHz, extracted (`lna`) |
+| (9) | Q = 1/(4 pi Rs f0 Ct) | 1.4 (under 5) | S11 at most -14.4 dB from 2.4 to 2.5 GHz at every corner (`lna`, extracted) |
 | (10) | fT = gm1/(2 pi Ct) | 7.3 GHz | - |
-| (11) | F = 1 + Rt/Rs + gamma gd0 Rs (f0/fT)^2 | with gd0 taken as gm1 (not simulated) and gamma = 1: 1 + 0.26 + 0.12 = 1.38, 1.4 dB | NF 2.84 dB at tt (`lna`, referred to 290 K) |
+| (11) | F = 1 + Rt/Rs + gamma gd0 Rs (f0/fT)^2 | with gd0 taken as gm1 (not simulated) and gamma = 1: 1 + 0.25 + 0.12 = 1.37, 1.4 dB | NF 2.98 dB at tt (`lna`, extracted, referred to 290 K) |
 | (13) | Zin2 = 1/(gm2 + j w Cgs2) | 60 ohm | - |
 
 Ls was chosen on the simulated Zin, not on eq. (7) alone: eq. (7) would give
@@ -77,35 +81,46 @@ not kept, so its figures are not given here. The model's short-channel
 channel noise at L = 0.15 um is well above eq. (11)'s long-channel term,
 which is why the simulated F sits above the equation's.
 
-## Simulated figures (schematic, 2026-12-22)
+## Simulated figures (extracted lna and mixer, 2026-12-22)
 
 Bench `lna` (real iref, code 8, 50 ohm source on the pin, LO static with
 LOP = vdd and LON = 0, the mixer, iffilt and both ifamps as the load, review
-D6), `lna_op` for the gain, `lnastab` for stability:
+D6) and `lnastab`, through signoff/wurx.toml, where the lna and the mixer are
+the extracted layout (docs/layout.md), the rest schematic:
 
-| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | gain pin to OUT at 2.45 GHz (`lna_op`) | mu_min, 0.1-10 GHz (`lnastab`) |
-|---|---|---|---|---|---|
-| tt | -24.2 | 2.84 | 1.525 | 23.5 dB | 1.017 |
-| ss_cold | -16.3 | 2.78 | 1.050 | 21.9 dB | 1.012 |
-| ss_hot | -17.7 | 3.72 | 1.559 | 22.3 dB | 1.012 |
-| ff_hot | -14.0 | 2.83 | 2.174 | 22.1 dB | 1.023 |
+| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | Zin at 2.45 GHz | gain pin to OUT at 2.45 GHz | mu_min, 0.1-10 GHz |
+|---|---|---|---|---|---|---|
+| tt | -19.8 | 2.98 | 1.525 | 41.9 + j1.1 ohm | 23.8 dB | 1.013 |
+| ss_cold | -14.4 | 2.94 | 1.043 | 39.1 + j9.7 ohm | 20.9 dB | 1.010 |
+| ss_hot | -15.8 | 3.92 | 1.552 | 41.3 + j8.5 ohm | 21.2 dB | 1.009 |
+| ff_hot | -14.7 | 2.93 | 2.184 | 41.7 - j9.6 ohm | 23.8 dB | 1.017 |
+
+The drawn core adds 279 fF from RFG to G1 (across CB) and 66 fF from G1 to
+VSS (signoff's wiring capacitance, docs/layout.md), which moved the match:
+with the schematic's Lg = 6.9 nH the extracted S11 was -15.6 dB at tt and
+-11.4 dB at ss_cold. Lg = 6.3 nH (a dev sweep of 6.3 and 6.6 nH on the
+extracted core at the four corners; 6.3 balanced ss_cold and ff_hot) brought
+it back to the figures above. On the schematic with Lg = 6.9 nH the same
+bench gave -24.2 / -16.3 / -17.7 / -14.0 dB and NF 2.84 / 2.78 / 3.72 /
+2.83 dB (tt / ss_cold / ss_hot / ff_hot, before the layout).
 
 Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, mu >= 1: met at all four
-corners on the schematic. NF is from .noise with the LO static, i.e. the P
+corners on the extracted core. NF is from .noise with the LO static, i.e. the P
 switch held on: an estimate for the clocked front end (ngspice has no periodic
 noise analysis). It is referred to a 290 K source (review D5): the bench takes
 F_T = inoise^2/(4kT 50) with the source at the simulated temperature T and
 prints F = 1 + (F_T - 1) T/290; the first cut printed F_T (3.25 dB at ss_hot
-against 3.72 dB now, 3.29 dB at ss_cold against 2.78 dB).
+against 3.72 dB referred to 290 K on the same schematic, 3.29 dB at ss_cold
+against 2.78 dB).
 
 Stability (`lnastab`): the LNA with its four coils as a two-port between RFIN
 and OUT (OUT through a 1 nF bench DC block), both ports 50 ohm, S-parameters
 from two AC runs, mu = (1 - |S11|^2)/(|S22 - D S11*| + |S12 S21|) by the
 post script wurx/stability.py (scikit-rf). mu is 1.3 below 3 GHz and falls
 towards 1 only as |S22| approaches 1 at 10 GHz (the tank's capacitance
-shorts the output); |S12| stays under -48 dB. The least value sits at 10 GHz
-at every corner: 1.012 to 1.023, and 1.012 to 1.024 at the crossings
-(docs/crossings.md).
+shorts the output); |S12| stays under -48 dB (tt, schematic). The least value
+sits at 10 GHz at every corner: 1.009 to 1.017 extracted (table), 1.012 to
+1.023 on the schematic, and at the crossings in docs/crossings.md.
 
 The current follows iref's PTAT/R current (1.05 mA at ss_cold, 2.17 mA at
 ff_hot untrimmed at code 8); trim (below) centres it at 27 C.
