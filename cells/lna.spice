@@ -99,28 +99,4 @@ XI3N TB3 TRIM3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 XS3 S3 TB3 VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=32 ad=9.28 as=9.86 pd=73.28 ps=77.9
 XMB3 NB IBN S3 VDD sky130_fd_pr__pfet_01v8 w=256 l=2 nf=32 ad=37.12 as=38.28 pd=265.3 ps=273.6
 
-* ---- estimated wire loads
-Cw_g1 G1 VSS 10f $ estimated wire load
-Cw_rfg RFG VSS 10f $ estimated wire load
-Cw_d1 D1 VSS 10f $ estimated wire load
-Cw_s2 S2 VSS 10f $ estimated wire load
-Cw_out OUT VSS 15f $ estimated wire load
-Cw_src SRC VSS 10f $ estimated wire load
-Cw_g2 G2 VSS 5f $ estimated wire load
-Cw_y Y VSS 3f $ estimated wire load
-Cw_sv SV VSS 2f $ estimated wire load
-Cw_r5t R5T VSS 2f $ estimated wire load
-Cw_nd ND VSS 5f $ estimated wire load
-Cw_nb NB VSS 10f $ estimated wire load
-Cw_ibn IBN VSS 10f $ estimated wire load
-Cw_sd SD VSS 2f $ estimated wire load
-Cw_sf SF VSS 5f $ estimated wire load
-Cw_s0 S0 VSS 2f $ estimated wire load
-Cw_s1 S1 VSS 2f $ estimated wire load
-Cw_s2b S2B VSS 2f $ estimated wire load
-Cw_s3 S3 VSS 3f $ estimated wire load
-Cw_tb0 TB0 VSS 2f $ estimated wire load
-Cw_tb1 TB1 VSS 2f $ estimated wire load
-Cw_tb2 TB2 VSS 2f $ estimated wire load
-Cw_tb3 TB3 VSS 2f $ estimated wire load
 .ends lna

@@ -16,8 +16,4 @@ XMN IFN LON RFM VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 XSB BT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1 BT RFM VSS sky130_fd_pr__res_high_po_0p35 l=300.5
 XR2 RFM VSS VSS sky130_fd_pr__res_high_po_0p35 l=49.3
-Cw_rfm RFM VSS 10f $ estimated wire load
-Cw_bt BT VSS 2f $ estimated wire load
-Cw_ifp IFP VSS 5f $ estimated wire load
-Cw_ifn IFN VSS 5f $ estimated wire load
 .ends mixer

@@ -1,0 +1,73 @@
+mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20 MHz
+* The drawn mixer between its real neighbours, as schematics: in front the
+* lna (with its four coils, Q = 10) biased by iref, a -70 dBm 2.43 GHz tone at
+* the pin through 50 ohm (linear); behind it iffilt, loaded by the first
+* ifamp stage (its input: AC coupling and pair), itself loaded by the second,
+* both biased by iref.
+* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges. Code 8,
+* enabled from the start (operating point first, so the bias is settled).
+* gain_db: amplitude of v(ifp)-v(ifn) (the filter outputs, the ifamp input)
+* at 20 MHz against v(lnaout) (the mixer's RF pin) at 2.43 GHz, each by a
+* single-bin Fourier integral over the same 200 ns window, 1.0 to 1.2 us
+* (4 IF cycles, 486 RF cycles: whole cycles of both). The window waits five
+* time constants of the ifamp's input coupling (RB*Cc about 0.2 us), which
+* starts off balance from the operating point (LON high, LOP low at t = 0).
+.include ../cells/coil.spice
+.include ../cells/lna.spice
+.include ../cells/iref.spice
+.include ../cells/iffilt.spice
+.include ../cells/ifamp.spice
+
+.param tlo = {1/2.45e9}
+.param vrf = {2*sqrt(2*50*10**(-70/10)*1e-3)}
+
+vdd   vdd 0 {vdd}
+ven   en 0 {vdd}
+vt3   trim3 0 {vdd}
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+vrf   rf_s 0 sin(0 {vrf} 2.43e9)
+rs    rf_s rfin 50
+vlop  lop_s 0 pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
+vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
+rlop  lop_s lop 50
+rlon  lon_s lon 50
+
+* coils (docs/lna.md); Lout's top at vdd (ITEST tied to VDD in use)
+xlg   rfin rfg coil l=6.3n
+xls   src 0 coil l=1.5n
+xla   d1 s2 coil l=3n
+xlout lnaout vdd coil l=4.3n
+
+xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref
+* unused iref outputs into NMOS diode loads (as the blocks' own diodes)
+xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+xlna  rfg src d1 s2 lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
+xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
+xflt  mixp mixn ifp ifn 0 iffilt
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp
+xif2  if1p if1n ifop ifon vdd 0 ibp_if2 enb ifamp
+
+.save v(lnaout) v(ifp) v(ifn)
+.tran 10p 1.2u 0 10p
+
+.control
+run
+let vif = v(ifp) - v(ifn)
+let w_if = 2*3.14159265358979*20e6
+let w_rf = 2*3.14159265358979*2.43e9
+let ifc = vif*cos(w_if*time)
+let ifs = vif*sin(w_if*time)
+let rfc = v(lnaout)*cos(w_rf*time)
+let rfs = v(lnaout)*sin(w_rf*time)
+meas tran a_ifc integ ifc from=1.0u to=1.2u
+meas tran a_ifs integ ifs from=1.0u to=1.2u
+meas tran a_rfc integ rfc from=1.0u to=1.2u
+meas tran a_rfs integ rfs from=1.0u to=1.2u
+let gain_db = 20*log10(sqrt(a_ifc^2 + a_ifs^2)/sqrt(a_rfc^2 + a_rfs^2))
+print gain_db
+.endc
+.end
