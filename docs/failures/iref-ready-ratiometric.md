@@ -19,3 +19,8 @@ t = Rt·Ct·ln(VDD/Vtrip). The locked corners' supplies (1.62 V at ss, 1.98 V at
 ff_hot) and the ss threshold shift compensate Rt·Ct: 2.22 to 2.50 us over the
 four corners (signoff startup). The cost is supply sensitivity (about 2 x
 dVDD/VDD): the supply crossings miss the window (docs/iref.md lists them).
+
+Superseded (D3 revision): the absolute trip was replaced by a ratiometric RC
+on an NMOS gate cap (no oxide corner in the kit, flat above 0.9 V), so only
+res_high_po's spread is left: 2.09 to 2.90 us over the four locked corners at
+1.62 and 1.98 V and the four crossings (startup bench, docs/iref.md).
