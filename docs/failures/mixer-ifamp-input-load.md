@@ -16,9 +16,13 @@ RC, about 2 (R + Ron) = 8.5 kohm, since each side is driven half the time.
 The divider 40k / (40k + 8.5k) alone costs about 1.7 dB, which takes the
 held 4/pi (+2.1 dB) less the filter loss to about 0 dB.
 
-**Fix (not done; the ifamp and iffilt are other blocks).** Raise the ifamp's
-input impedance at the IF (a larger RB with a smaller Cc keeps RB*Cc and the
-3 us settling), or lower the held source impedance (the filter R), or carry
-the loss in the IF gain budget. The chain row (conv.gain_db >= 30 dB) already
-includes this loss. The row stays at the budget's +1 dB and is listed as
-pending until one of these lands.
+**Fix.** The filter R went from 4 kohm to 1 kohm (cells/iffilt.spice), which
+lowers the held source impedance to about 2 (R + Ron) = 2.5 kohm against the
+ifamp's 40 kohm. Bench `mixer` with the extracted mixer, a dev configuration
+that swapped the filter (signoff sim, 2026-12-22): +0.75 dB at tt with 2 kohm,
++1.08 dB with 1.5 kohm, and with 1 kohm +1.43 (tt), +1.34 (ss_cold), +1.15
+(ss_hot), +1.32 dB (ff_hot) against -0.44 dB at tt with 4 kohm. The RF node's
+amplitude moved by 0.15 dB at most, so the tank hardly feels the lower R.
+R * C = 0.3 ns still exceeds half an LO period, so each side still holds.
+The figures of the kept circuit are those of `signoff run signoff/mixer.toml`
+in the clean-clone CI run (README).
