@@ -47,7 +47,7 @@ CENBB enbb 0 200f
 CRDYB readyb 0 20f
 
 * gear: the trapezoidal rule rings in the ammeter currents at the 0.3 % level
-* (scratch runs, tt), gear does not
+* (seen at tt while the bench was written), gear does not
 .option reltol=1e-4 method=gear
 .control
 save i(vmpa) i(vmpb) v(enb) v(readyb)

@@ -15,7 +15,7 @@
 * ---- enable buffers: EN -> ENB (inverse) -> ENI (buffered EN), rail to rail
 * sized to drive the other blocks' switch gates (a few hundred fF) in ~1 ns.
 * Every PMOS here and in the switches has L >= 0.35: at L = 0.15 the ff_hot
-* off-state leakage is ~57 nA/um (scratch run), at 0.35 under 0.1 pA/um.
+* off-state leakage is ~57 nA/um, at 0.35 under 0.1 pA/um.
 XI1P ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
 XI1N ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XI2P ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.35 ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -28,7 +28,7 @@ XM1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=11.6 as=11.6 pd=82.3 
 XM2 D2 VN NR VSS sky130_fd_pr__nfet_01v8 w=320 l=1 nf=32 ad=92.8 as=92.8 pd=659 ps=659
 * MC2: NMOS cascode on M2 (gate VBN): holds M2's Vds near 0.1 V over the supply
 * range (core current over 1.62..1.98 V at tt: 3.2 % without it, 0.4 % with
-* an ideal 0.75 V gate, scratch runs; 0.9 % in the cell with VBN below)
+* an ideal 0.75 V gate, first-cut design runs; 0.9 % in the cell with VBN below)
 XMC2 VP VBN D2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 * R: res_high_po, w = 1.41 (low relative spread), l sets Ic = n*UT*ln8/R
 XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=114

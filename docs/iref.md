@@ -86,14 +86,15 @@ rising and VDD reaching 1.62 V, at every process corner and both supply ends.
 
 The first cut's timer discharged a MIM cap from VDD through res_high_po to an
 absolute trip level, t = Rt·Ct·ln(VDD/Vtrip): its delay grew with VDD (2 x
-dVDD/VDD, ss at 1.98 V gave 3.5 to 3.7 us). A fraction-of-VDD trip removes the
-supply but leaves Rt·Ct, and with a MIM cap the kit moves R and C together
-(res/cap high at ss, low at ff): max/min 1.58 over the locked corners and
-about 1.79 with the crossings (res_high_po 1.38 times MIM 1.30), against the
-window's 3/2 = 1.5 (docs/failures/iref-ready-ratiometric.md). A timer that
-integrates a reference current (I = n·UT·ln8/R) into a cap is again R·C, and
-adds the reference's start-up delay and overshoot, which move with corner and
-supply (docs/failures/iref-ready-integrator-startup.md).
+dVDD/VDD; ss at 1.98 V fell outside the window in first-cut scratch runs,
+not re-made). A fraction-of-VDD trip removes the supply but leaves Rt·Ct, and
+with a MIM cap the kit moves R and C together (res/cap high at ss, low at
+ff): the ratio of the corners' delays exceeds the window's 3/2 = 1.5 (about
+1.79 with the crossings from res_high_po's 1.38 times the MIM's 1.30;
+docs/failures/iref-ready-ratiometric.md). A timer that integrates a
+reference current (I = n·UT·ln8/R) into a cap is again R·C, and adds the
+reference's start-up delay and overshoot, which move with corner and supply
+(docs/failures/iref-ready-integrator-startup.md).
 
 The cell therefore keeps the ratiometric RC (no VDD, no reference in the
 timing) but takes the capacitance from an NMOS gate in inversion, whose value
@@ -105,8 +106,8 @@ READY rises when VC falls below KT = k·VDD (k = RK2/(RK1+RK2) = 0.65):
     t = Rt·Ct·ln(1/k),  Rt = res_high_po 1.41 x 2360 um (550 kohm at tt),
     Ct = NMOS 4 x 30/10 um (about 9.2 pF), ln(1/0.65) = 0.431
 
-and ARM itself rises a settle time tf (0.11 to 0.18 us, below) after the
-supply-good flag and EN: READY comes tf + t after EN.
+and ARM itself rises a settle time tf (below) after the supply-good flag and
+EN: READY comes tf + t after EN.
 
 VC stays above 0.65 x 1.62 = 1.05 V, inside the flat part of the gate's C. The
 spread that remains is res_high_po's own: at w = 1.41 um about 1.38 from its
@@ -144,25 +145,23 @@ reset through three conditions, each with a defined level or time:
 - Supply-good level G, without the core. MD (nfet 2/4 um) on a tap a·VDD of
   its own divider (1 Mohm, a = 0.451) against RL (2 Mohm): G falls once a·VDD
   passes MD's threshold at about 0.5 uA. Once good, MH shorts RS1H (a = 0.501),
-  so the falling trip is 0.9 times the rising one (about 0.12 to 0.14 V
-  lower, 1.13 to 1.37 V: scratch runs of the cell, not a committed figure). The detector does not wait on the reference: an EN step is not
-  delayed by the core's start and overshoot
+  so the falling trip is 0.9 times the rising one (the falling trip itself
+  is not read by a committed bench). The detector does not wait on the
+  reference: an EN step is not delayed by the core's start and overshoot
   (docs/failures/iref-ready-integrator-startup.md), and a return of VDD with
   EN tied high is not mistaken for an enable (the attempt-1 mask Q is gone).
-  MD's threshold sets the trip (0.63 to 0.73 V over the corners): it moves
-  with process and temperature, so it is placed with the whole spread under
-  1.62 V and the falling trip above the 1.0 V of the dip.
-- Comparator valid. X is also held while CO is low with ARM low: below about
-  1.3 to 1.5 V the comparator's PMOS mirror has no headroom with VC at VDD and
-  CO reads "tripped" with VC above KT (docs/failures/iref-ready-comparator-low-supply.md),
-  so a release there would raise READY at once. The release waits until the
+  MD's threshold sets the trip: it moves with process and temperature, so it
+  is placed with the whole spread under 1.62 V and the falling trip above the 1.0 V of the dip.
+- Comparator valid. X is also held while CO is low with ARM low: at a low
+  supply (the level depends on the corner) the comparator's PMOS mirror has
+  no headroom with VC at VDD and CO reads "tripped" with VC above KT
+  (docs/failures/iref-ready-comparator-low-supply.md), so a release there would raise READY at once. The release waits until the
   timer's own comparator reads the precharged VC above KT.
 - Settle time tf. X is held at VSS while RST = GG or NOR(CO, ARM) is high,
   and charges from VDD through RF (290 kohm) into CF (NMOS gate, about 1 pF)
-  once RST falls; ARM rises when X passes its inverter's trip, 0.11 to 0.18 us
-  later (scratch runs of the cell, not a committed figure). Meanwhile MPRE
-  keeps VC at VDD, so the ratiometric discharge starts from the settled
-  supply: a release on the edge itself would start VC below the final VDD
+  once RST falls; ARM rises when X passes its inverter's trip, tf later (tf
+  on its own is not read by a committed bench). Meanwhile MPRE keeps VC at
+  VDD, so the ratiometric discharge starts from the settled supply: a release on the edge itself would start VC below the final VDD
   and end early by Rt·Ct·ln(VDD/Vrelease). X starts from VSS, a fixed level,
   so tf does not depend on the VDD at the release. The same tf follows EN
   (VDD already good), and Rt was shortened so that tf + t is centred.
@@ -264,9 +263,9 @@ a committed bench.
 - Slow supply ramps: READY comes about 1.6 to 2.4 us after the supply-good
   rising trip (1.26 to 1.52 V), before VDD reaches 1.62 V at most corners
   (table above); FLAG on a slow ramp with the whole receiver was not run.
-- tf and the detector's trip levels on their own are from scratch runs of the
-  cell (not committed); the committed figures are the READY delays and the
-  slow-ramp trip above.
+- tf, the detector's falling trip and MD's threshold on their own were read
+  only in scratch runs of the cell (not kept) and are not given; the
+  committed figures are the READY delays and the slow-ramp trip above.
 - Mismatch of the timer, the supply-good detector and the settle filter; no
   layout, no extracted run. The rx bench (whose ready row also sees tf) was
   not re-run after this revision.
