@@ -32,8 +32,9 @@ rlop  lop_s lop 50
 rlon  lon_s lon 50
 xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
 xflt  mixp mixn ifp ifn 0 iffilt
-xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp
-xif2  if1p if1n ifop ifon vdd 0 ibp_if2 enb ifamp
+* the two IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice)
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  if1p if1n ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
 cw_mixp mixp 0 5f  $ estimated wire load, as in the top
 cw_mixn mixn 0 5f  $ estimated wire load, as in the top
 cw_ifp  ifp 0 5f   $ estimated wire load, as in the top

@@ -5,15 +5,23 @@
 * the bias PMOS gate and VCM (so the pair's gates, through RB) tied to VDD.
 * The gates start high at enable, so the tail is in saturation as soon as its
 * current comes, and the output common mode does not wait for the AC coupling.
-.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB
+.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB wc=45 lrb=40 lrl=16 wcb=16
+* Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
+* lrl = length of RL, wcb = side of each band MIM Cband. The two stages in
+* wurx_if (cells/wurx.spice) differ only in these (review D1, docs/ifamp.md):
+*   first  wc=45 lrb=100 lrl=24 wcb=11: Cc 4.05 pF, RB 100 kohm (tau about
+*          435 ns: a small residue of a burst's edges), RL 4.2 kohm;
+*   second wc=30 lrb=8 lrl=16 wcb=16: Cc 1.8 pF, RB 8 kohm (tau about 22 ns
+*          with the first stage's output: the residue of a full-scale burst
+*          clears in 75 ns), RL 2.8 kohm, the limiting stage.
+* The defaults are the first cut's sizes (both stages alike, tau 172 ns).
 
-* ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF,
-* so Cc = 4 pF loses 0.6 dB; tau = RB*(Cc+Cg) = 40k*4.3p = 172 ns, high-pass
-* near 0.9 MHz, settled to 2% in 0.7 us after enable.
-XCP INP GP sky130_fd_pr__cap_mim_m3_1 w=45 l=45          $ Cc 4.05 pF (2 fF/um2)
-XCN INN GN sky130_fd_pr__cap_mim_m3_1 w=45 l=45          $ Cc 4.05 pF
-XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l=40      $ RB 40 kohm: tau 172 ns
-XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l=40      $ RB 40 kohm
+* ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF:
+* Cc 4.05 pF loses 0.6 dB, 1.8 pF 1.4 dB.
+XCP INP GP sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc, 2 fF/um2
+XCN INN GN sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc
+XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB, about 1 kohm/um
+XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB
 
 * ---- pair: 100 uA each; W/L = 1000 puts it near weak inversion,
 * gm/Id about 20 (gm about 2 mS at tt); L = 0.15 for the least gate C.
@@ -21,15 +29,17 @@ XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l=40      $ RB 40 kohm
 XM1 OUTN GP S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair, 15 fingers of 10 um
 XM2 OUTP GN S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair
 
-* ---- loads: RL = 2.8 kohm (w=2, l=16), with the pair's ro = 11 k:
-* gain gm*(RL||ro) = 2.28m*2.24k = 5.1 at the gate, +13 dB after Cc.
+* ---- loads: RL = 2.8 kohm at l=16 (w=2), with the pair's ro = 11 k:
+* gain gm*(RL||ro) = 2.28m*2.24k = 5.1 at the gate; the first stage's
+* 4.2 kohm (l=24) wins back the second stage's coupling loss.
 * Limited swing per side is near Id*RL (the ratio of gain to swing is gm/Id,
 * so +13 dB cannot limit at 60-100 mV per side, see docs/ifamp.md).
-XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l=16     $ RL 2.8 kohm
-XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l=16     $ RL 2.8 kohm
-* band limit: (RL||ro)*(Cband + own and next-stage load) puts -3 dB near 80 MHz
-XCBP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16       $ Cband 0.51 pF
-XCBN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16       $ Cband 0.51 pF
+XRLP VDD OUTP VSS sky130_fd_pr__res_high_po w=2 l={lrl}     $ RL, 175 ohm/um
+XRLN VDD OUTN VSS sky130_fd_pr__res_high_po w=2 l={lrl}     $ RL
+* band limit: (RL||ro)*(Cband + own and next-stage load): -3 dB at 62 MHz
+* (first, 0.24 pF) and 128 MHz (second, 0.51 pF, envdet as load) at tt
+XCBP OUTP VSS sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb}       $ Cband
+XCBN OUTN VSS sky130_fd_pr__cap_mim_m3_1 w={wcb} l={wcb}       $ Cband
 
 * ---- tail: 20 x MD at the same L and current density (200 uA)
 XMT S IBP VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=1 nf=8 ad=11.6 as=11.6 pd=98 ps=98     $ tail 200 uA, 8 fingers of 10 um
@@ -38,7 +48,8 @@ XMD IBP IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * ---- pair bias VCM = Vgs(MR) + 10 uA * RX. MR is the pair at its current density
 * (15/150 of its width at 10/100 of its current) and its source sits near the
 * pair's, so the pair's source is about 10 uA*RX = 0.3 V: the tail's headroom.
-* After enable VCM falls from VDD with tau = (RX + 1/gm(MR))*2*(Cc+Cg) = 0.28 us.
+* After enable VCM falls from VDD with tau = (RX + 1/gm(MR))*2*(Cc+Cg), 0.28 us
+* with 4 pF Cc; the first stage's gates follow with its tau.
 XMS PB IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 uA sink (= MD)
 XMP1 PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16  $ PMOS diode, 10 uA
 XMP2 VCM PB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16 $ 10 uA into the bias stack

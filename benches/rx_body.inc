@@ -1,0 +1,90 @@
+* rx_body: the rx bench's stimulus, probes and figures, shared by benches/rx.sp
+* (the product top wurx) and benches/rx_offset.sp (wurx_front, a DC source in
+* series with THR, cmp). The including deck defines xdut with wurx's ports
+* (vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag) and the nets
+* xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready.
+.param tlo = {1/2.45e9}
+.param pin_dbm = -45
+.param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}  $ EMF for pin_dbm into a matched 50 ohm pin
+
+vdd   vdd 0 {vdd}
+vmi   vdd itest 0                           $ ammeter: ITEST tied to VDD, the LNA's own current
+ven   en_s 0 pwl(0 0 100n 0 101n {vdd})     $ enable with a 1 ns edge
+ren   en_s en 100
+vt3   trim3 0 {vdd}                         $ code 8 = 1000
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+* LO: square through 50 ohm, 50 ps edges
+vlop  lop_s 0 pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
+vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
+rlop  lop_s lop 50
+rlon  lon_s lon 50
+
+* RF: a 2.43 GHz tone keyed by a 2 ns-edged envelope, through 50 ohm
+vkey  key 0 pwl(0 0 4.099u 0 4.101u 1 4.399u 1 4.401u 0 4.699u 0 4.701u 1 4.999u 1 5.001u 0
++ 5.299u 0 5.301u 1 5.599u 1 5.601u 0)
+brf   rf_s 0 v = {vrf} * v(key) * sin(2*3.14159265358979*2.43e9*time)
+rrf   rf_s rfin 50
+
+cfl   flag 0 50f                            $ FLAG drives 50 fF
+
+.save v(vdd) v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)
+.tran 1n 6.2u 0 20p                        $ 20 ps steps at most; 1 ns output grid for the plot
+
+.control
+run
+let vh = 0.5*v(vdd)[0]
+* flag edges over the whole run, power-down and start-up included
+let hi = v(flag) gt vh
+let n = length(hi)
+let d = abs(hi[1,n-1] - hi[0,n-2])
+let nedge = mean(d)*length(d)
+let false_edges = nedge - 6
+* flag delay after each tone edge at the pin (50 % of the keying edge)
+meas tran don1 trig at=4.1u targ v(flag) val=$&vh rise=1 td=4.1u
+meas tran doff1 trig at=4.4u targ v(flag) val=$&vh fall=1 td=4.4u
+meas tran don2 trig at=4.7u targ v(flag) val=$&vh rise=1 td=4.7u
+meas tran doff2 trig at=5.0u targ v(flag) val=$&vh fall=1 td=5.0u
+meas tran don3 trig at=5.3u targ v(flag) val=$&vh rise=1 td=5.3u
+meas tran doff3 trig at=5.6u targ v(flag) val=$&vh fall=1 td=5.6u
+* ready: EN at the pin (50 % of its edge, 100.5 ns) to READY at vdd/2
+meas tran tready trig at=100.5n targ v(xdut.ready) val=$&vh rise=1
+let ready_us = 1e6*tready
+let edge_ns = 1e9*max(max(max(don1,doff1),max(don2,doff2)),max(don3,doff3))
+* settling: 3 us after enable (3.1 us) against the mean of 3.6 to 4.1 us
+let ilna = i(vmi)
+let ifcm = 0.5*(v(xdut.ifop) + v(xdut.ifon))
+let vdet = v(xdut.det)
+meas tran ilna_3 avg ilna from=3.095u to=3.105u
+meas tran ilna_f avg ilna from=3.6u to=4.1u
+meas tran ifcm_3 avg ifcm from=3.095u to=3.105u
+meas tran ifcm_f avg ifcm from=3.6u to=4.1u
+meas tran det_3 avg vdet from=3.095u to=3.105u
+meas tran det_f avg vdet from=3.6u to=4.1u
+let settle_lna_pct = 100*abs(ilna_3 - ilna_f)/abs(ilna_f)
+let settle_ifcm_pct = 100*abs(ifcm_3 - ifcm_f)/abs(ifcm_f)
+let settle_det_pct = 100*abs(det_3 - det_f)/abs(det_f)
+* active power from 3.6 us to the end, VDD and ITEST (the ammeter is inside VDD)
+let pdd = -i(vdd)*v(vdd)
+meas tran pavg avg pdd from=3.6u to=6.2u
+let power_mw = 1e3*pavg
+* the slicer window in the first burst (docs/cmp.md): THR over DET at rest,
+* DET's mean step, its ripple and its lowest trough over THR in the burst's
+* second half (FLAG high)
+meas tran thr_f avg v(xdut.thr) from=3.6u to=4.1u
+meas tran det_b avg vdet from=4.25u to=4.4u
+meas tran det_hi max vdet from=4.25u to=4.4u
+meas tran det_lo min vdet from=4.25u to=4.4u
+let dmt = v(xdut.det) - v(xdut.thr)
+meas tran dmt_lo min dmt from=4.25u to=4.4u
+let voff_mv = 1e3*(thr_f - det_f)
+let step_mv = 1e3*(det_b - det_f)
+let ripple_mv = 1e3*(det_hi - det_lo)
+let trough_mv = 1e3*dmt_lo
+print edge_ns false_edges ready_us settle_lna_pct settle_ifcm_pct settle_det_pct power_mw voff_mv step_mv ripple_mv trough_mv
+* a 1 ns grid of the keying, DET, THR and FLAG for the datasheet's plot
+linearize v(key) v(xdut.det) v(xdut.thr) v(flag)
+wrdata rx_wave.txt v(key) v(xdut.det) v(xdut.thr) v(flag)
+.endc

@@ -1,13 +1,23 @@
 # cmp: PMOS-input comparator with the ready gate, and the slicer window
 
 Cell `cells/cmp.spice`, `.subckt cmp INP INN READY FLAG VDD VSS IBP ENB`,
-INP = DET, INN = THR. Every figure is a schematic simulation (ngspice, kit
-models, junction areas, estimated wire loads), run 2026-12-22 with ideal
-10 uA sources in place of `iref`, in scratch dev decks: `back` (the back end
-with a keyed stand-in IF, see docs/envdet.md for its run folders) and `cmp_os`
-(cmp alone, INP ramped 40 mV over 2 us about INN = vdd - 1.0 V and back,
-READY high; run folders build/signoff/dev-back.sim.cmp_os, four corners, and
-dev-back.mc.cmp_os, 10 mismatch samples at tt).
+INP = DET, INN = THR. In the receiver `wurx` = `wurx_front` + `cmp`
+(cells/wurx.spice), so that a bench can put a DC source between THR and the
+comparator (rx_offset, review C2) with no switch in the product.
+
+Every figure is a schematic simulation (ngspice, kit models, junction
+areas, estimated wire loads) of a committed bench run through signoff,
+biased by the real `iref` (review D6; no ideal 10 uA source anywhere):
+
+- `slicer` (benches/slicer.sp): iref, iffilt fed from 300 ohm per side at
+  rest, wurx_if (both ifamp stages and envdet), cmp, FLAG 50 fF; a source in
+  series with THR at the comparator ramps from +10 mV to -30 mV at 5 mV/us
+  after READY. It prints voff_mv (THR - DET at rest), trip_mv (the rise of
+  DET over rest that sets FLAG: Voff plus the comparator's offset), cmp_os_mv
+  (trip_mv - voff_mv) and h_mv. Mismatch: `--samples 30`.
+- `back` (benches/back.sp): the same back end with a keyed 20 MHz IF.
+- `rx`, `rx_offset` (benches/rx.sp, benches/rx_offset.sp): the receiver;
+  rx_offset is rx with the source vos between THR and the comparator.
 
 ## Circuit
 
@@ -16,8 +26,7 @@ dev-back.mc.cmp_os, 10 mismatch samples at tt).
 - First stage: PMOS pair MP1/MP2, 300/0.15 um each (W·L = 45 um²), body at
   their common source, tail MPT 30 uA; NMOS mirror load MN1/MN2 (6/2 um).
   O1 rises when DET > THR.
-- Second stage: MN3 (= MN1, 15 uA at balance) against MP3 (15 uA), so the
-  trip is at balance; O2 falls when DET > THR.
+- Second stage: MN3 (= MN1) against MP3 (15 uA); O2 falls when DET > THR.
 - Logic of kit MOS: inverter to D1, NAND3 of D1, READY and ENL, inverter to
   FLAG (drives 50 fF, rail to rail). ENL = not ENB, made inside. FLAG is low
   whenever READY is low or ENB is high, whatever the inputs do.
@@ -25,75 +34,85 @@ dev-back.mc.cmp_os, 10 mismatch samples at tt).
   high, so no node floats. Off PMOS in the logic have L = 0.3 um.
 
 L = 0.15 um for the input pair: in this kit the pfet_01v8 |Vt| is lowest at
-short L (|Vgs| 0.60 V at 10 uA in 100/0.15 um at tt against 0.98 V at L = 0.5,
-ss_cold 0.83 V), and DET sits at 0.545 V at ss_cold. Tail headroom (op of
-the back end): Vsd 0.27 V against Vdsat 0.14 V at ss_cold, 0.47/0.16 V tt,
-0.54/0.18 V ss_hot, 0.68/0.18 V ff_hot.
+short L, and DET sits at 0.60 V at ss_hot and 0.64 V at ss_cold (slicer,
+back), which leaves the tail its headroom.
 
-## Offset and speed
+## Offset (slicer, schematic)
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| trip on the rising ramp (mV, INP - INN) | 0.80 | 1.13 | 0.81 | 0.64 |
-| trip on the falling ramp (mV) | -0.28 | -0.20 | -0.52 | -0.36 |
-| current from VDD (uA, + 10 uA from iref) | 42 | 38 | 40 | 46 |
+| Voff = THR - DET at rest | 16.96 mV | 14.24 | 19.44 | 19.67 |
+| trip (DET rise that sets FLAG) | 17.37 mV | 14.88 | 19.77 | 19.98 |
+| comparator offset, systematic (trip - Voff) | 0.41 mV | 0.64 | 0.34 | 0.31 |
+| h (THR, FLAG low less FLAG high) | 5.19 mV | 3.77 | 5.87 | 6.62 |
 
-The two trips differ by the delay on a 20 mV/us ramp; their mean is the
-systematic offset, 0.14 to 0.46 mV. Random offset over 10 samples at tt:
-sigma 1.06 mV (cmp_os, dev-back.mc.cmp_os). Pelgrom with the kit's numbers
-(pfet 5.856 mV·um, nfet 3.356 mV·um): pair 5.856/sqrt(45) x sqrt(2) =
-1.23 mV; loads 3.356/sqrt(12) x sqrt(2) = 1.37 mV, referred to the input by
-gm_n/gm_p = 12/20: 0.82 mV; together 1.49 mV.
+The trip includes the comparator's delay on the 5 mV/us ramp (about 0.1 mV:
+it moved by 0.14 mV between 10 and 5 mV/us at tt). A DC sweep of the same
+source gave a systematic offset near -5 mV at tt that the ramp does not
+show; its operating points fell back to gmin stepping at every point, and
+the sweep is not used.
 
-From the DET/THR crossing to FLAG at vdd/2 (back, 22 mV): 15 to 22 ns on the
-off edge, where DET decays slowly through THR (17 ns tt, 18.5 ss_cold,
-22 ss_hot, 15 ff_hot), and 7 to 9 ns on the on edge. The flag delays of the
-whole back end are in docs/envdet.md.
+Mismatch, 30 samples (slicer, `--samples 30`, the same draws at each
+corner):
 
-## Slicer window (review R3)
+| | tt mean | tt sigma | ss_hot mean | ss_hot sigma | ss_hot min .. max |
+|---|---|---|---|---|---|
+| Voff | 16.86 mV | 1.07 mV | 19.35 mV | 1.06 mV | 17.08 .. 21.16 |
+| comparator offset | 0.44 mV | 1.21 mV | 0.35 mV | 1.21 mV | -2.04 .. 3.06 |
+| trip (the slicer offset) | 17.30 mV | 1.29 mV | 19.70 mV | 1.29 mV | 16.80 .. 21.85 |
+| h | 5.22 mV | 0.15 mV | 5.90 mV | 0.16 mV | 5.62 .. 6.19 |
 
-Numbers at ss_hot with the smaller IF (15 mV peak differential at the first
-ifamp), schematic, run folders dev-back.back.ss_hot_15m and
-dev-back.mc.ss_hot_15m (5 mismatch samples); sigma_off from the 10-sample
-runs at tt (mismatch is the same draw law at every corner).
+sigma_off, the spread of the trip, gathers detector to replica, comparator
+and the IF offset (the second ifamp's mismatch is inside the back end):
+1.29 mV, so 3 sigma_off = 3.9 mV from the run. The Pelgrom estimate with the
+kit's numbers (pfet 5.856 mV·um, nfet 3.356 mV·um): detector to replica
+0.98 mV, comparator pair 1.23 mV and loads 0.82 mV referred to the input,
+together 1.78 mV, 3 sigma 5.3 mV. The rx_offset rows apply **±5.5 mV**: the
+larger of the two rounded up, since 30 samples put sigma's upper 95% bound
+at 1.34 x 1.29 = 1.73 mV (5.2 mV at 3 sigma).
 
-sigma_off gathers detector to replica, comparator and IF offset:
+## Slicer window at ss_hot (review R3), with the real reference
 
-| term | from simulation | Pelgrom, kit numbers |
+THR is where FLAG sets: trip = Voff + comparator offset above DET's rest.
+While FLAG is high THR is lower by h. The two inequalities of the plan, with
+the ss_hot figures above and the back-end's smallest step (vif 15 mV at the
+iffilt input, back, ss_hot) and the receiver's step at -45 dBm (rx, ss_hot):
+
+| | back, vif 15 mV | rx, -45 dBm |
 |---|---|---|
-| detector to replica, IF offset included | 0.83 mV (sigma of Voff, 10 samples, tt); 0.73 mV (5, ss_hot) | 0.98 mV |
-| comparator | 1.06 mV (10 samples, tt) | 1.49 mV |
-| IF offset alone | inside the first row | 0.07 mV: the second ifamp's DC offset (4.7 mV differential, sigma) moves DET by (d/2)²/(2U) |
-| sigma_off | 1.35 mV | 1.78 mV |
-| 3 sigma_off (used below: the larger) | 4.0 mV | 5.3 mV |
+| DET at rest | 602.4 mV | 602.5 mV |
+| trip | 19.77 mV (nominal; 19.70 mV mean of 30 samples) | - |
+| h | 5.9 mV | - |
+| step Δ (mean DET in the burst - rest) | 57.9 mV | 140.8 mV |
+| ripple at DET, peak to peak | 21.0 mV | 31.2 mV |
+| lowest DET trough over THR in the burst | 34.1 mV | 112.2 mV |
 
-| | value at ss_hot, 15 mV |
-|---|---|
-| baseline (DET, IF off) | 607.9 mV |
-| THR - baseline (Voff) | 19.4 mV (5 samples 18.1 to 20.0) |
-| h | 5.9 mV (5 samples 5.7 to 6.1) |
-| smallest step Δmin (mean DET in the burst - baseline) | 61.5 mV (5 samples: 58.8 at least) |
-| 40 MHz ripple at DET, peak to peak | 23.9 mV (5 samples: 27.3 at most) |
+1. FLAG falls after a burst: rest + 3 sigma_off + h < rest + trip:
+   5.5 + 5.9 = 11.4 mV < 19.7 mV, margin 8.3 mV (16.80 mV at the lowest
+   sample: 5.4 mV). At ss_cold, where U and so Voff and h are smallest:
+   5.5 + 3.8 = 9.3 < 14.2 mV, margin 4.9 mV.
+2. FLAG stays high in the burst: trip + 3 sigma_off + ripple < Δ:
+   19.7 + 5.5 + 21.0 = 46.2 mV < 57.9 mV, margin 11.7 mV; seen directly, the
+   lowest trough stays 34.1 mV above THR (THR being low by h), against
+   3 sigma_off + (trip - Voff) of about 6 mV. In the receiver at -45 dBm
+   (rx, ss_hot): 19.7 + 5.5 + 31.2 = 56.4 mV < 140.8 mV; trough 112.2 mV.
+   The back bench's 15 mV IF is about 4 dB under what -45 dBm gives at
+   ss_hot (conv 49.2 dB less back_ac's 26.1 dB of IF gain: 25 mV).
+3. h larger than the ripple: not met (5.9 against 21.0 mV); the reason that
+   stands is in docs/envdet.md (pending `slicer-hysteresis`).
 
-1. baseline + 3 sigma_off + h < THR: 5.3 + 5.9 = 11.2 mV < 19.4 mV, margin
-   8.2 mV (6.9 mV with the lowest sampled Voff). At ss_cold, where U and
-   so Voff and h are smallest: 5.3 + 4.2 = 9.5 < 14.6 mV, margin 5.1 mV.
-2. THR + 3 sigma_off + ripple < baseline + Δmin: 19.4 + 5.3 + 23.9 =
-   48.6 mV < 61.5 mV, margin 12.9 mV; with the sampled extremes (Voff 20.0,
-   ripple 27.3, step 58.8) 52.6 < 58.8 mV, margin 6.2 mV.
-3. Seen directly: the lowest DET trough in the burst stays 36.3 mV above THR
-   (THR being low by h while FLAG is high) at ss_hot 15 mV; 35.3 mV at least
-   over the 5 samples; 36.1 mV at ff_hot with 22 mV.
-4. h larger than the ripple: not met (5.9 mV against 23.9 mV), see
-   docs/envdet.md; no extra FLAG edge in any run.
+Shown on the receiver by the rx_offset rows at ss_hot (schematic, -45 dBm):
+vos = -5.5 mV, worst edge 95.8 ns (off edges 95.6 to 95.8 ns, on edges
+16.2 ns), no false edge; vos = +5.5 mV, worst edge 77.0 ns (on edges 18.1
+ns), no false edge; rx itself at ss_hot (vos = 0): 84.5 ns.
 
-The window is wide because the limited swing is larger than planned
-(docs/ifamp.md): the step is 61 mV at its smallest, not the planned 17 mV.
-The IF level at which FLAG stops following the bursts at ss_hot lies between
-7 and 8.5 mV peak differential (scratch direct runs), 5 to 6.9 dB under the
-15 mV expected at -45 dBm.
+## Speed
+
+Flag delays of the back end (back) are in docs/envdet.md: on edges 23 to 29
+ns at worst, off edges 34 to 102 ns at the -45 dBm levels and 93 to 144 ns
+at 0.84 V over corners and IF phase.
 
 ## Not run
 
 Comparator noise; metastability on a DET that crosses THR very slowly; the
-real iref's ENB/READY edges.
+slicer bench at ss_cold over mismatch (its nominal is in the first table).

@@ -1,97 +1,175 @@
-# ifamp: AC-coupled NMOS pair, used twice
+# ifamp: AC-coupled NMOS pair, used twice with different sizes
 
-Cell `cells/ifamp.spice`, `.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB`.
+Cell `cells/ifamp.spice`, `.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB
+wc=45 lrb=40 lrl=16 wcb=16` (instance sizes: the coupling MIM's side, RB's
+length, RL's length, Cband's side, in um). The two instances are in
+`wurx_if` (cells/wurx.spice), the IF chain as wired in the receiver:
+
+| instance | Cc | RB | tau = RB (Cc + Cg) | RL | Cband |
+|---|---|---|---|---|---|
+| first (xif1) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 4.2 kohm (lrl = 24) | 0.24 pF (wcb = 11) |
+| second (xif2) | 1.8 pF (wc = 30) | 8 kohm (lrb = 8) | about 22 ns (17 ns, plus the first stage's 2.3 kohm in series) | 2.8 kohm (lrl = 16) | 0.51 pF (wcb = 16) |
+
 Every figure here is a schematic simulation (ngspice, kit models, junction
-areas, estimated wire loads), run 2026-12-22 with ideal 10 uA sources in place
-of `iref`, in two dev decks of the back end (two ifamp, envdet, cmp) that are
-scratch, not in the repository: `back` (transient, keyed IF) and `back_ac`
-(small signal), run through signoff with a dev configuration. The first ifamp
-is fed through 4 kohm and 0.1 pF per side, like `iffilt`; the second is loaded
-by `envdet`, `envdet` by `cmp`, FLAG by 50 fF.
+areas, estimated wire loads) of a committed bench, run through signoff
+(`signoff sim CONFIG BENCH --corner C`; the benches are listed with their
+TOML in the lead's configuration), biased by the real `iref` (review D6):
+
+- `back_ac` (benches/back_ac.sp): the back end as in wurx
+  (benches/back_core.inc: iref, the iffilt cell fed from 300 ohm per side,
+  wurx_if, cmp, FLAG 50 fF), small-signal gain and band, and the rest
+  levels;
+- `back` (benches/back.sp): the same back end with a keyed 20 MHz IF (three
+  bursts of 300 ns at the rx bench's times), parameters vif (peak
+  differential at the iffilt input) and ph (IF phase at the key edges);
+- `rx` (benches/rx.sp, the whole receiver), parameter pin_dbm.
 
 ## Circuit
 
-- Input: Cc = 4.05 pF (MIM) per side to the gate, RB = 40 kohm (res_high_po)
-  to VCM.
-- Pair M1/M2: 150/0.15 um (15 fingers), 100 uA each, gm/Id about 20.
-  M1's drain is OUTN, so the stage is non-inverting.
-- Loads RL = 2.8 kohm (res_high_po 2 x 16 um) to VDD; Cband = 0.51 pF (MIM)
-  per output sets the band edge.
+- Input: Cc (MIM) per side to the gate, RB (res_high_po 0.35 um) to VCM.
+- Pair M1/M2: 150/0.15 um (15 fingers), 100 uA each at 10 uA into IBP,
+  gm/Id about 20. M1's drain is OUTN, so the stage is non-inverting.
+- Loads RL (res_high_po 2 um wide) to VDD; Cband (MIM) per output sets the
+  band edge.
 - Tail MT 80/1 um, 20 x the diode MD (4/1 um) that takes the 10 uA at IBP.
 - VCM = Vgs(MR) + 10 uA x RX: MR (15/0.15 um) is the pair at its current
   density; RX = 30 kohm, so the pair's source sits near 0.3 V, the tail's
-  headroom. The 10 uA comes from MS (= MD) through a PMOS mirror.
-- Power-down (ENB high): IBP tied to VSS (no tail, no bias branch), the PMOS
-  bias gate and VCM tied to VDD (the pair's gates follow through RB), the
-  RX leg cut by MSY. ENL is made inside from ENB. Off PMOS have L = 0.3 um.
+  headroom.
+- Power-down (ENB high): IBP tied to VSS, the PMOS bias gate and VCM tied to
+  VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
+  L = 0.3 um.
+
+## Why the two stages differ (review D1)
+
+A burst that starts and stops leaves a charge on each Cc. For a sine of
+amplitude A into a high-pass of time constant tau the residue after the
+burst is up to A/(w tau); for the first stage's limited output, a square
+of amplitude B, up to B T/(4 tau), T = 50 ns; each decays with tau. With
+both stages at 172 ns, a 0.84 V peak differential IF (what the mixer gives
+at -10 dBm) left 68 mV at the second stage's gates and 313 mV of
+differential offset at IFO 50 to 100 ns after the burst (back, first-cut
+sizes, tt):
+DET, which follows the larger output, stayed above THR and the off edge
+took 228 ns at tt (docs/failures/ifamp-strong-tone-recovery.md).
+
+The three ways the review offered were weighed:
+
+- Symmetric limiting does not help: the residue comes from the burst's
+  edges, not from an asymmetric limiter (the limiter here is symmetric, and
+  the residue in the back bench follows the IF phase at the key edges).
+- A lower gain before the limiter cannot keep the first stage linear at
+  -10 dBm (the mixer gives 0.84 V there) and costs the -45 dBm limiting.
+- A faster coupling at the second stage does it: its own residue
+  B T/(4 tau2) is larger but decays within 3 tau2 (75 ns), and the first
+  stage's residue, which decays slowly, reaches the second stage's gates
+  differentiated, scaled by tau2/tau1. A fast coupling at the first stage
+  would be wrong: RB of a few kohm loads iffilt's 4 kohm and its held C,
+  and the first stage's residue A/(w tau1) grows as tau1 falls. So the
+  first stage keeps Cc = 4.05 pF and its RB rises to 100 kohm (tau1 about
+  435 ns), which cuts its residue 2.5 times and the part that passes the
+  second coupling about 6 times.
+
+The second coupling costs gain: Cc/(Cc + Cg) with Cg = 0.31 pF (Miller
+included) is -1.4 dB at 1.8 pF, its high-pass near 6 to 9 MHz -0.3 dB at
+20 MHz, and RB = 8 kohm loads the first stage's 2.8 kohm. The first stage's
+RL rises from 2.8 to 4.2 kohm (its Cband from 0.51 to 0.24 pF) to win it
+back: the chain's small-signal gain is 25.3 dB at tt against 25.8 dB
+before.
 
 ## Equations with numbers (tt) against simulation
 
-| quantity | equation | hand | simulated |
+| quantity | equation | hand | simulated (back_ac, tt) |
 |---|---|---|---|
-| pair gm, ro | op | - | 2.28 mS, 11.3 kohm (back_ac op, tt) |
-| gain at the gate | gm (RL ‖ ro) | 2.28m x 2.24k = 5.1 (14.2 dB) | - |
-| coupling loss | Cc/(Cc+Cg), Cg = 0.31 pF with Miller | -0.6 dB | gate/input -0.6 dB |
-| gain a stage at 20 MHz | both, less the band edge | about 13.3 dB | 12.7 dB (1st), 13.05 dB (2nd) |
-| high-pass | 1/(2 pi RB (Cc+Cg)) | 0.91 MHz (tau 174 ns) | 0.83 / 0.87 MHz |
-| band edge | loaded output | 80 MHz | 84 MHz (1st, 2nd stage as load), 109 MHz (2nd, envdet as load) |
-| output common mode | VDD - Id RL | 1.52 V | 1.513 V |
-| tail headroom | 10 uA x RX | 0.3 V | Vds 0.33 V, Vdsat 0.14 V |
-| input load on iffilt | Cc in series with Cg | 0.29 pF | 310 fF and 39 kohm per side at 20 MHz |
+| gain, first stage at 20 MHz | gm (RL ‖ ro ‖ Zin2) Cc/(Cc+Cg); RL 4.2 k, ro 11 k, Zin2 = RB2 + 1/(jw Cc2) = 8 k - j4.4 k | 2.28m x 2.3k x 0.93 = 4.9 (13.8 dB) | 13.76 dB |
+| gain, second stage at 20 MHz | gm (RL ‖ ro) Cc2/(Cc2+Cg) / sqrt(1 + (fhp/20 MHz)^2) | 5.1 x 0.85 x 0.94 = 4.1 (12.2 dB) | 11.55 dB |
+| high-pass, first | 1/(2 pi RB (Cc+Cg)) | 0.37 MHz | 0.33 MHz |
+| high-pass, second | 1/(2 pi (RB + 2.3 k)(Cc+Cg)), RB 8 k, Cc 1.8 pF | 7.3 MHz | 7.2 MHz |
+| band edge, first (second stage as load) | - | - | 62 MHz |
+| band edge, second (envdet as load) | - | - | 128 MHz |
+| output common mode, second | VDD - Id RL | 1.52 V | 1.512 V |
 
-Gain over corners (back_ac, run folder build/signoff/dev-back.sim.back+back_ac,
-first ifamp's input to the second's output, 20 MHz):
+The second stage's input (RB2 in series with Cc2) is the first stage's
+heaviest load at 20 MHz; that, not the larger RL, sets the first stage's
+gain. The second stage sits 0.6 dB under its hand figure, about what its
+own band edge and envdet's followers take.
 
-| corner | 1st stage | 2nd stage | total | high-pass 1st/2nd | band edge 1st/2nd |
-|---|---|---|---|---|---|
-| tt | 12.70 dB | 13.05 dB | 25.75 dB | 0.83 / 0.87 MHz | 84 / 109 MHz |
-| ss_cold | 14.16 | 14.56 | 28.72 | 0.69 / 0.73 | 72 / 94 |
-| ss_hot | 12.86 | 13.28 | 26.14 | 0.66 / 0.69 | 68 / 86 |
-| ff_hot | 11.48 | 11.80 | 23.28 | 1.02 / 1.08 | 100 / 130 |
+Gain over corners (back_ac, schematic, real iref):
 
-The spread follows RL (res corners -15%/+14%, +2.8% at 85 C) and gm/Id.
+| corner | 1st stage | 2nd stage | total, 20 MHz | high-pass 1st / 2nd | band edge 1st / 2nd | IBP |
+|---|---|---|---|---|---|---|
+| tt | 13.76 dB | 11.55 dB | 25.31 dB | 0.33 / 7.2 MHz | 62 / 128 MHz | 0.718 V |
+| ss_cold | 13.50 | 11.63 | 25.13 | 0.28 / 6.1 | 46 / 101 | 0.744 V |
+| ss_hot | 13.92 | 12.18 | 26.10 | 0.27 / 5.8 | 50 / 101 | 0.715 V |
+| ff_hot | 13.90 | 11.26 | 25.16 | 0.41 / 8.9 | 83 / 167 | 0.706 V |
 
-## Limited swing (not met: 60 to 100 mV per side was asked)
+The spread is under 1 dB: the real reference's current falls at ss_cold
+(less gm) where res_high_po is high (more RL), and rises at ff_hot where RL
+is low.
+
+## Limited swing and recovery (back)
+
+Swing per side at the second stage's output in the burst (half its peak to
+peak), and the worst flag edge of the back end over the IF phase at the key
+edges (0, pi/4, pi/2, 3 pi/4), schematic:
+
+| corner | vif 15 mV | 22 mV | 35 mV | 0.84 V (about -10 dBm) | worst edge, 15 to 35 mV | worst edge, 0.84 V |
+|---|---|---|---|---|---|---|
+| tt | 127 mV | 176 | 239 | 290 | 75 ns | 116 ns |
+| ss_cold | 121 | 163 | 207 | 231 | 102 | 143 |
+| ss_hot | 140 | 195 | 271 | 348 | 92 | 144 |
+| ff_hot | 128 | 180 | 257 | 350 | 55 | 93 |
+
+With the first-cut sizes the same bench at 0.84 V and tt gave 215, 174, 96
+and 200 ns over the four phases (the rx bench's key edges fall near phase
+0, the worst). Differential offset at IFO one IF cycle averaged 50 to 100 ns
+after the burst (out_ofs_mv, phase 0, 0.84 V): 75 mV (tt), 87 (ss_cold),
+140 (ss_hot), 49 (ff_hot), against 313 mV at tt before.
+
+Receiver (rx, schematic, no mismatch), worst edge and false edges:
+
+| corner | -45 dBm | -10 dBm | first cut, -10 dBm |
+|---|---|---|---|
+| tt | 75.5 ns, 0 | 122.5 ns, 0 | 227.6 ns, 0 |
+| ss_cold | 93.3 ns, 0 | 128.3 ns, 0 | not run |
+| ss_hot | 84.5 ns, 0 | 135.5 ns, 0 | not run |
+| ff_hot | 49.9 ns, 0 | 94.7 ns, 0 | not run |
+
+Active power at tt (rx.power_mw): 4.52 mW at -45 dBm, 5.02 mW at -10 dBm.
+Conversion gain (conv, schematic): 48.4 dB (tt), 45.9 (ss_cold), 49.2
+(ss_hot), 46.5 (ff_hot), against at least 30 dB.
+
+### The swing is not the planned 60 to 100 mV (pending `ifamp-swing`)
 
 For a resistively loaded pair the small-signal gain is A = gm RL and the
 swing per side when the tail is fully steered is a = Id RL, so A/a = gm/Id,
-at most 1/(n UT), about 25 to 28 /V here. A stage of +13 dB (A = 4.5)
-therefore limits at a >= A/(gm/Id) = 4.5/20 = 0.22 V per side; 60 to 100 mV
-per side would allow only A = 1.2 to 2 (+2 to +6 dB). The design keeps the
-gain (so that the second stage limits at ss_hot too) and accepts the larger,
-still bounded swing. Swing per side at the second ifamp's output, in the
-burst (back, 2026-12-22, schematic):
+at most 1/(n UT), about 25 /V. The limiting (second) stage has A = 4.5 at
+the gate, so a >= 4.5/20 = 0.22 V at full steering; 60 to 100 mV per side
+would allow only A = 1.2 to 2 (+2 to +6 dB a stage) and the -45 dBm tone
+would no longer limit at ss_hot (review C2). The design keeps the gain and
+bounds the swing by the tail: 121 to 271 mV at the -45 dBm levels, 231 to
+350 mV at -10 dBm. What the plan wanted from the small swing is held by
+rows instead: the off edge (rx.edge_ns at -45 and -10 dBm), the window
+(docs/cmp.md, rx_offset at ss_hot). Each stage draws about 225 uA from VDD
+at tt (tail 205 uA, two 10 uA bias branches) against the plan's 200 uA;
+the active power row holds (rx.power_mw).
 
-| case (IF at the first input, peak differential) | swing per side |
-|---|---|
-| tt, 22 mV | 188 mV |
-| ss_cold, 22 mV | 249 mV |
-| ss_hot, 22 mV / 15 mV | 202 / 146 mV |
-| ff_hot, 22 mV / 35 mV | 145 / 199 mV |
-
-At ss_hot with 15 mV the second stage is not fully limited (146 mV against
-about 230 mV full steering), and the swing spans 141 to 150 mV over 5
-mismatch samples there. What this costs downstream (a larger detector step,
-a slower off edge, more ripple) is in docs/envdet.md and docs/cmp.md.
-
-## Enable and settling (back, EN and ENB stepped at 0.1 us)
+## Enable and settling (back)
 
 VCM and the gates start at VDD, so the tail is saturated as soon as its
-current comes; VCM falls to its value with tau = (RX + 1/gm(MR)) x 2 (Cc+Cg),
-about 0.28 us. IF common mode 3 us after enable against the mean of 3.6 to
-4.1 us: 0.003% (tt), 0.004% (ss_cold), 0.006% (ss_hot), 0.001% (ff_hot), both
-stages under 0.016%; 0.007% at most over 5 mismatch samples at ss_hot (run
-folders build/signoff/dev-back.sim.back+back_ac, dev-back.mc.ss_hot_15m).
+current comes; VCM falls with (RX + 1/gm(MR)) x 2 (Cc + Cg), about 0.28 us,
+and the first stage's gates follow with tau1. IF common mode 3 us after
+enable against the mean of 3.6 to 4.1 us (settle_ifcm_pct): 0.0005% (tt),
+0.0035% (ss_cold), 0.0032% (ss_hot), 0.0002% (ff_hot).
 
 ## Current
 
-From VDD 225 uA a stage at tt (tail 205 uA, VCM branch 10 uA, PMOS diode
-branch 10 uA), plus the 10 uA from iref at IBP; 221 to 230 uA over corners.
-This is 12% over the plan's 200 uA. IBP sits at 0.72 V (tt), 0.77 V (ss_cold),
-0.71 V (ss_hot), 0.68 V (ff_hot). Power-down current of the whole back end
-(two ifamp, envdet, cmp) with ENB high: 0.09 nA at tt, 1.2 nA at ff_hot.
+Back end with iref (back_ac, idd_ua): 584 uA at tt, 419 (ss_cold), 598
+(ss_hot), 792 (ff_hot); the two stages are about 450 uA of it at tt.
+Power-down current of the whole receiver (pdown, schematic, 85 C): 0.20 uA
+at ff_hot, 0.03 uA at tt.
 
 ## Not run
 
-Noise (.noise) of the IF chain, the stages' linearity apart from the burst
-swing, and any run with the real iref, mixer and iffilt.
+Noise (.noise) of the IF chain; mismatch of the gain; the rx mismatch rows
+(5 samples at tt) after this change; rx and conv with the extracted LNA and
+mixer (every rx and conv figure here is on the schematics, `--schematic`).
