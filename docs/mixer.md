@@ -17,7 +17,7 @@ hand figures are marked as such.
   a port only (the fixed port list); nothing inside uses it.
 - iffilt: per side R = 1.0 kohm (res_high_po 0.35 x 0.76 um) from the switch
   output to OUT, C = 100 fF (MIM) at OUT, plus the ifamp input (its 4 pF Cc in
-  series with the pair's gate, and its 40 kohm bias resistor behind Cc). The
+  series with the pair's gate, and its 100 kohm bias resistor behind Cc). The
   first cut's 4 kohm lost 1.7 dB into that resistor
   (docs/failures/mixer-ifamp-input-load.md).
   Each C is charged only while its switch is on and holds otherwise, so it
@@ -31,9 +31,10 @@ hand figures are marked as such.
   (C = 100 fF + the ifamp gate through Cc + wire); IF pole near 215 MHz,
   under 0.04 dB at 20 MHz.
 - Hold condition: R C = 0.3 ns against half an LO period of 0.204 ns.
-- Held source impedance 2 (R + Ron) = 2.5 kohm against the ifamp's 40 kohm
-  bias resistor behind its 4 pF Cc: a divider of 0.5 dB.
-- Expected gain: 4/pi (+2.1 dB) less the divider: about +1.6 dB.
+- Held source impedance 2 (R + Ron) = 2.5 kohm against the first ifamp's
+  100 kohm bias resistor behind its 4 pF Cc (docs/ifamp.md): a divider of
+  0.2 dB.
+- Expected gain: 4/pi (+2.1 dB) less the divider: about +1.9 dB.
 
 ## Simulated (bench `mixer`, extracted mixer)
 
@@ -47,12 +48,12 @@ the mixer bench (the same bench and row as signoff/mixer.toml):
 
 | corner | mixer + filter gain (row mixer_gain, at least +1 dB) |
 |---|---|
-| tt | +1.43 dB |
-| ss_cold | +1.34 dB |
-| ss_hot | +1.15 dB |
-| ff_hot | +1.32 dB |
+| tt | +1.73 dB |
+| ss_cold | +1.62 dB |
+| ss_hot | +1.46 dB |
+| ff_hot | +1.65 dB |
 
-The 0.2 to 0.5 dB short of the hand figure was not broken down (the 50 ps LO
+The 0.2 to 0.4 dB short of the hand figure was not broken down (the 50 ps LO
 edges, the charge the switches inject at RFM, and the layout's 83 fF of
 wiring are the likely parts).
 

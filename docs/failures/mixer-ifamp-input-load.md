@@ -24,5 +24,7 @@ that swapped the filter (signoff sim, 2026-12-22): +0.75 dB at tt with 2 kohm,
 (ss_hot), +1.32 dB (ff_hot) against -0.44 dB at tt with 4 kohm. The RF node's
 amplitude moved by 0.15 dB at most, so the tank hardly feels the lower R.
 R * C = 0.3 ns still exceeds half an LO period, so each side still holds.
-The figures of the kept circuit are those of `signoff run signoff/mixer.toml`
-in the clean-clone CI run (README).
+Later the first ifamp's bias resistor went to 100 kohm for review D1
+(docs/ifamp.md), which lightens the load again: +1.46 (ss_hot) to +1.73 dB
+(tt) on the same bench. The figures of the kept circuit are those of
+`signoff run signoff/mixer.toml` in the clean-clone CI run (README).
