@@ -2,6 +2,8 @@
 #   make        the whole receiver at the typical corner (bench rx), and its plot
 #   make test   what CI runs: the Python tests, the drawn core's GDS, then signoff on each configuration
 #   make gds    the drawn core (lna, mixer) from layout/core.py into build/gds/
+#   make extract  Magic's extraction of the drawn core (signoff extract), with
+#               the parallel fingers merged (layout/merge.py) for the receiver's runs
 #   make crossings  each block's shortest bench at the crossing corners, once,
 #                   outside CI (docs/crossings.md records the figures)
 #   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
@@ -13,13 +15,13 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds crossings trim300 notes
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim
 all: rx
 
-rx:
+rx: extract
 	signoff sim signoff/wurx.toml rx --corner tt
 	$(PY) -m wurx.plot_rx build/signoff/wurx.sim.rx/spec/rx/tt docs/img/rx_tt.png
 
@@ -36,19 +38,25 @@ signoff:
 gds:
 	$(GDSPY) layout/core.py
 
+extract: gds
+	signoff extract signoff/lna.toml lna
+	signoff extract signoff/mixer.toml mixer
+	$(PY) layout/merge.py build/extracted/lna.spice build/extracted/lna.merged.spice
+	$(PY) layout/merge.py build/extracted/mixer.spice build/extracted/mixer.merged.spice
+
 test: pytest
 	@mkdir -p build
-	$(MAKE) gds
+	$(MAKE) extract
 	$(MAKE) signoff
 
-crossings:
+crossings: extract
 	@mkdir -p build/crossings
 	@set -e; for b in $(XBENCHES); do \
 	  signoff sim signoff/crossings/wurx-crossings.toml $$b --corner $(XCORNERS) -j $(J) \
 	    --out build/crossings/$$b | tee build/crossings/$$b.txt; \
 	done
 
-trim300:
+trim300: extract
 	@mkdir -p build/trim300
 	signoff sim signoff/wurx.toml trim --corner ss_cold --at vdd=1.62 --samples 300 -j $(J) \
 	  --out build/trim300/ss_cold | tee build/trim300/ss_cold.txt
@@ -57,7 +65,7 @@ trim300:
 	$(PY) -m wurx.trimlot build/trim300/ss_cold/spec/trim | tee build/trim300/ss_cold.lot
 	$(PY) -m wurx.trimlot build/trim300/ff_hot/spec/trim | tee build/trim300/ff_hot.lot
 
-notes:
+notes: extract
 	@mkdir -p build/notes
 	signoff sim signoff/notes/wurx-notes.toml lna_op --schematic --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
 	  --out build/notes/lna_op | tee build/notes/lna_op.txt
