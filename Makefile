@@ -18,7 +18,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
-XBENCHES ?= startup supply lna lnastab pdown conv trim
+XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
 all: rx
 
 rx: extract
@@ -55,6 +55,8 @@ crossings: extract
 	  signoff sim signoff/crossings/wurx-crossings.toml $$b --corner $(XCORNERS) -j $(J) \
 	    --out build/crossings/$$b | tee build/crossings/$$b.txt; \
 	done
+	signoff sim signoff/crossings/wurx-crossings.toml back --corner $(XCORNERS) --at vif=0.015,0.84 \
+	  -j $(J) --out build/crossings/back | tee build/crossings/back.txt
 
 trim300: extract
 	@mkdir -p build/trim300

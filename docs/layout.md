@@ -79,42 +79,33 @@ On the RF nodes: G1-VSS 66 fF (mostly CB's bottom plate over the
 substrate), OUT-VSS 44 fF, D1-SRC 28 fF (the two buses over M1).
 
 Row `s11` of `signoff/lna.toml` (bench `benches/lna.sp`, extracted lna, its
-neighbours as schematics), |S11| worst from 2.4 to 2.5 GHz, limit -8 dB:
+neighbours as schematics) and row `mixer_gain` of `signoff/mixer.toml` (bench
+`benches/mixer.sp`: the extracted mixer fed by the schematic lna with its
+coils and iref, loaded by iffilt and both ifamp stages, limit +1 dB, the
+budget's mixer and filter gain): their figures at every corner are those of
+the clean-clone CI run in README.md.
 
-| corner | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| S11, extracted | -15.34 dB | -11.39 dB | -12.26 dB | -19.41 dB |
+Two things changed once the core was drawn:
 
-At tt the schematic gives -20.67 dB (`signoff sim signoff/wurx.toml lna
---corner tt`); G1's plate and wire capacitance detunes the input match a
-little.
+- The extraction adds 279 fF from RFG to G1 and 66 fF from G1 to VSS, which
+  moved the input match (S11 -11.4 dB at ss_cold with the schematic's
+  Lg = 6.9 nH). Lg became 6.3 nH (docs/lna.md), which centres it again:
+  -14.4 dB at worst over the four corners, extracted.
+- The mixer row first read -0.42 to -0.82 dB: the real ifamp input loaded
+  the held filter. The filter's R went from 4 to 1 kohm, and later the first
+  ifamp's bias resistor to 100 kohm (docs/failures/mixer-ifamp-input-load.md).
 
-Row `mixer_gain` of `signoff/mixer.toml` (bench `benches/mixer.sp`: the
-extracted mixer fed by the schematic lna with its coils and iref, loaded by
-iffilt and both ifamp stages), RF node to the held IF at 20 MHz, limit +1 dB
-(the budget's mixer and filter gain):
-
-| corner | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| mixer and filter gain, extracted | -0.42 dB | -0.57 dB | -0.82 dB | -0.42 dB |
-
-The schematic mixer gives -0.11 dB at tt (`signoff sim signoff/mixer.toml
-mixer --corner tt --schematic`), so the layout costs 0.3 dB; the row misses
-the budget on the schematic too, because the real ifamp input loads the held
-filter (docs/failures/mixer-ifamp-input-load.md). The row is unmet.
-
-With both drawn cells extracted inside the receiver (the two `[[cell]]`
-layout keys added to `signoff/wurx.toml`, tried as a configuration that
-includes it), at tt:
-
-| bench (tt) | schematic | lna and mixer extracted |
-|---|---|---|
-| lna: S11 worst 2.4 to 2.5 GHz | -20.67 dB | -15.56 dB |
-| lna: NF at 2.45 GHz | 2.76 dB | 3.14 dB |
-| lna: M1 current | 1.52 mA | 1.52 mA |
-| conv: gain pin to IF at 20 MHz | 45.49 dB | 44.53 dB |
-
-The other corners of these two benches with the layout were not run.
+Inside the receiver (signoff/wurx.toml) the drawn cells are simulated from
+Magic's extraction with their parallel fingers merged into one device each
+(`make extract`: `signoff extract`, then layout/merge.py): every extracted
+capacitance is kept and the shorted dummies are left out, as LVS leaves
+them out. Magic writes one device a finger, about 290 in the lna against 41
+merged, and a transient of the receiver ran three times slower for it:
+bench conv at tt took 4 min 11 s with Magic's netlist and 1 min 25 s merged,
+with gains of 49.055 and 49.034 dB (`signoff sim` of conv at tt with each
+netlist, 2026-12-22). signoff requires that a netlist given so matches the
+schematic and holds at least half of Magic's capacitance (`signoff help
+drawn`).
 
 The planted layout fault (`tests/faults/trim_leg_via.patch`: the TRIM0 leg's
 switch gates lose their via) is caught by LVS (faults check of

@@ -1,7 +1,8 @@
 # Design review table
 
-The findings of the review of the plan (R1 to R7) and of its second round
-(C1, C2), each with the test or run that answers it. Figures are schematic
+The findings of the review of the plan (R1 to R7), of its second round
+(C1, C2) and of the review of the first cut (D1 to D9), each with the test or
+run that answers it. Figures are schematic
 runs of 2026-12-22 (`signoff sim signoff/wurx.toml BENCH --corner C`) unless a
 row says otherwise; what was not run is said.
 
@@ -14,10 +15,34 @@ row says otherwise; what was not run is said.
 | R5 | FLAG could pulse at enable | ready timer in `iref` gates FLAG in `cmp`; rx.false_edges counts edges from power-down on | built |
 | R6 | the trim search trusted stale readings | wurx/trim.py guards; tests/test_trim.py has one case each (wrong echo, repeat, non-finite, outside 0.5 to 2x, out of span, nearer of the last two) | built, tests pass |
 | R7 | CI would not fit 30 minutes | rx ends at 6.2 us, 50 ps LO edges, only probed nodes saved, trim loads ngspice once a sample, the logic fault is a command fault | built; CI prints its own duration |
-| C1 | the ready timer could release FLAG after 3 us | the timer discharges a MIM cap through res_high_po from VDD to a fixed trip (docs/iref.md); own row `ready` (rx.ready_us at most 3 us, every corner) | fixed at the four locked corners (startup bench: 2.22 to 2.50 us); crossed process and supply (ss at 1.98 V: 3.5 to 3.7 us) still miss, listed in signoff/pending |
-| C2 | the second IF stage did not limit at ss_hot | the two IF stages raised to about +13 dB each (26 dB small-signal at ss_hot, docs/ifamp.md), so the second stage limits at ss_hot at 15 mV differential input | gain raised; the rx row at ss_hot with the 3 sigma offset applied in each direction is not built yet, listed in signoff/pending |
+| C1 | the ready timer could release FLAG after 3 us | own row `ready` (rx.ready_us at most 3 us, every corner); the timer was redone for D3 (below) | met at every corner and both supply ends (row ready_supply_ends) |
+| C2 | the second IF stage did not limit at ss_hot | IF gain about 25 dB over the two stages (docs/ifamp.md); rows wake_offset and quiet_offset: rx at ss_hot with the 3-sigma slicer offset (5.5 mV, bench slicer, 30 samples with the real iref, docs/cmp.md) applied at THR in each direction | met (README) |
 
 The suggested fix of C1 (an RC charged to a fixed fraction of VDD) was tried
-first; its spread over the kit's RC corners was larger than the window
-(docs/failures/iref-ready-ratiometric.md), so the trip is fixed instead and
-the supply's share of the delay is stated in docs/iref.md.
+first with a MIM capacitor; its spread over the kit's RC corners was larger
+than the window (docs/failures/iref-ready-ratiometric.md). The timer of D3
+came back to a fixed fraction of VDD with an NMOS-gate capacitor, which does
+not move with the MIM corners, so only res_high_po's spread is left
+(docs/iref.md).
+
+## Review of the first cut (D1 to D9)
+
+Figures are schematic runs of 2026-12-22 unless a row says extracted; the
+clean-clone CI run's figures are in README.md.
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| D1 | a strong tone stretched the off edge past 200 ns | the burst's residue on the AC couplings, amplified by the second stage, held DET above THR (docs/failures/ifamp-strong-tone-recovery.md); the two ifamp stages sized apart: a slow first coupling (RB 100 kohm), a fast second one (Cc 1.8 pF, RB 8 kohm) (docs/ifamp.md); rows wake_strong and quiet_strong (bench rx at pin_dbm = -10, every corner) | met on the receiver with the extracted core (README) |
+| D2 | READY not armed on power-up with EN tied high | a supply-good detector in `iref`, independent of the core, re-arms the timer, which starts once the supply has settled (docs/iref.md); bench `supply`, rows supply_flag, supply_ready_ramp, supply_ready_dip, every corner | met at every corner and crossing on the 0.3 us ramp and the dip (attempt 2; attempt 1 in docs/failures/iref-supply-dip-rearm.md); on a slow ramp READY can rise before VDD reaches 1.62 V, listed in signoff/pending (ready-slow-ramp) |
+| D3 | READY too late at crossed process and supply | timer on an NMOS-gate capacitor discharged to a fixed fraction of VDD, so VDD drops out of the delay (docs/iref.md); row ready_supply_ends (startup.ready_us 2 to 3 us at 1.62 and 1.98 V, every corner) | met at every corner and crossing (docs/crossings.md) |
+| D4 | the trim reach was thin against the untrimmed spread | the trim bench prints the signed untrimmed error; larger mirror units and a smaller fixed leg (docs/lna.md, three attempts); `make trim300`: 300 parts at ss_cold and ff_hot, none out of span, margins 7.1 and 12.1 points | met |
+| D5 | NF referred to the simulated temperature | bench `lna` prints F = 1 + (F_T - 1) T/290 (row lna_nf; 3.72 dB at ss_hot, the worst) | met |
+| D6 | benches loaded blocks with stand-ins | `lna` and `mixer` load the filter with both real ifamp stages biased by iref; the back-end benches (`back`, `back_ac`, `slicer`) use the real iref and the cells as wired in the top; the slicer window (docs/cmp.md) redone with the real reference; the C2 rows wake_offset and quiet_offset (bench rx_offset, +-5.5 mV at THR, ss_hot) | met; the real load cost the mixer 1.7 dB, mended in iffilt (docs/failures/mixer-ifamp-input-load.md) |
+| D7 | the worst residual depended on the order for a tie | `trim.worst` gives the positive one of equal magnitudes; test_worst_tie_of_opposite_signs_does_not_follow_the_order | met, test passes |
+| D8 | the slicer threshold, not noise, sets the sensitivity | the model (issue 7) | later work: the model and the stretch row |
+| D9 | no channel or image selectivity | the I/Q channel and an IF band-pass | later work, outside this specification |
+
+Also asked with D1 to D9: the LNA's two-port stability (row lna_stability,
+bench `lnastab`: mu at least 1.012 from 0.1 to 10 GHz at every corner), the
+crossings (docs/crossings.md) and the start-up fault (tests/faults/
+startup_wrong_node.patch, a [[fault]] on the startup row).
