@@ -37,7 +37,7 @@ def main(argv):
     ax[2].plot(t, flag, color="tab:red")
     ax[2].set_ylabel("FLAG (V)")
     ax[2].set_xlabel("time (us); EN rises at 0.1 us")
-    fig.suptitle("wurx, bench rx at tt, schematic: -45 dBm keyed 300 ns on / off")
+    fig.suptitle("wurx, bench rx at tt, lna and mixer extracted: -45 dBm keyed 300 ns on / off")
     fig.tight_layout()
     fig.savefig(argv[2], dpi=80)
 

@@ -3,8 +3,9 @@
 `wurx` is a transistor-level hard macro for a wireless MCU: an on-off-keyed
 2.45 GHz burst at the antenna pin becomes a logic wake flag, settled within
 3 us of enable so that the MCU can duty-cycle it. Supply 1.62 to 1.98 V,
--40 to 85 C. This is a first cut: every block is a schematic, nothing is
-drawn yet.
+-40 to 85 C. The LNA (with its bias mirror and trim legs) and the mixer
+switches are the drawn core (layout/core.py, docs/layout.md); the other
+blocks are schematics. Every receiver row runs with the core extracted.
 
 ```
  RFIN ─Lg─┬─[lna: CB─M1(+Cd) ─La─ M2]─Lout─ITEST (LNA supply, = VDD in use)
@@ -21,40 +22,70 @@ across the input device's Cgs and an interstage coil La, sized from "A 1.2V
 equations 1 to 13 (docs/lna.md). Coils are lumped models with Q = 10
 (cells/coil.spice), outside the core.
 
-## Results (schematic)
+## Results (lna and mixer extracted, other blocks schematic)
+
+Every figure below is from one run: `.ci/run` on a clean clone of commit
+890e4e1, 2026-12-22, empty HOME (`signoff run` on signoff/lna.toml, mixer.toml
+and wurx.toml, whole; 30 min). In signoff/wurx.toml the lna and mixer are
+their extracted layout (Magic's extraction, parallel fingers merged,
+docs/layout.md) and iref, iffilt, ifamp, envdet and cmp their schematics
+(junction areas, estimated wire loads); signoff labels such rows "on the
+schematic", since not every block of the bench is drawn. signoff/lna.toml
+and mixer.toml hold the drawn cell alone extracted.
 
 | row | limit | worst over the four corners (where) | at tt |
 |---|---|---|---|
-| flag delay, worst edge (rx.edge_ns) | at most 200 ns | 81.4 ns (ss_cold) | 70.4 ns; 62.7 to 69.5 ns over 5 mismatch samples |
-| false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0; 0 in each of 5 mismatch samples |
-| READY after enable (rx.ready_us, own row) | at most 3 us | 2.50 us (ss_cold) | 2.47 us |
-| LNA current settling at 3 us (rx.settle_lna_pct) | at most 2 % | 0.23 % (ss_cold) | |
-| IF common mode settling at 3 us (rx.settle_ifcm_pct) | at most 2 % | 0.011 % (tt) | 0.011 % |
-| detector baseline settling at 3 us (rx.settle_det_pct) | at most 2 % | 0.024 % (tt) | 0.024 % |
-| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | | 3.95 mW |
+| flag delay, worst edge, -45 dBm (rx.edge_ns) | at most 200 ns | 78.5 ns (ss_cold) | 69.6 ns; 65.7 to 71.9 ns over 5 mismatch samples |
+| flag delay, worst edge, -10 dBm (own row, review D1) | at most 200 ns | 119.0 ns (ss_hot) | |
+| flag delay with the 3-sigma slicer offset, +-5.5 mV at THR (own row, C2) | at most 200 ns, ss_hot | 79.8 ns (-5.5 mV) | |
+| false FLAG edges, power-down and start-up included (rx.false_edges), also at -10 dBm and with the offset | 0 | 0 | 0 in each of 5 mismatch samples |
+| READY after enable (rx.ready_us, own row) | at most 3 us | 2.88 us (ss_hot) | |
+| READY after enable at 1.62 and 1.98 V (startup, own row, D3) | 2 to 3 us | 2.17 to 2.92 us (ss_hot, 1.98 V) | |
+| READY after a supply ramp / a dip to 1.0 V, EN tied high (supply, own rows, D2) | 2 to 3 us, no FLAG edge | 2.18 to 2.86 / 2.20 to 2.89 us, 0 edges | |
+| LNA current settling at 3 us (rx.settle_lna_pct) | at most 2 % | 0.056 % (ss_cold) | |
+| IF common mode settling at 3 us (rx.settle_ifcm_pct) | at most 2 % | 0.0035 % (ss_cold) | |
+| detector baseline settling at 3 us (rx.settle_det_pct) | at most 2 % | 0.0072 % (ss_cold) | |
+| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | | 4.52 mW |
 | power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.20 uA (ff_hot) | |
-| LNA S11, 2.4 to 2.5 GHz (lna.s11_db) | at most -8 dB (stretch -10) | -14.1 dB (ff_hot) | -24.3 dB |
-| LNA noise figure, .noise with the LO static, an estimate (lna.nf_db) | at most 6 dB | 3.29 dB (ss_cold) | |
-| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 45.3 dB (ss_cold) | |
-| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 2.57 % (ff_hot, 1.98 V) | 90 runs in all |
-| trim reach down / up (trim.span_*_pct) | at least 25 % | 31.5 % / 26.8 % (ff_hot, 1.62 V) | |
-| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 36.5 % / 17.8 to 22.6 % | |
-| reference start-up (startup.iref_err_pct) | at most 2 % | 0.26 % (ss_cold) | |
-| model against transistors (model.gain_err_db) | at most 1.5 dB | not built yet (signoff/pending) | |
+| LNA S11, 2.4 to 2.5 GHz (lna.s11_db) | at most -8 dB (stretch -10) | -14.4 dB (ss_cold); -14.3 dB in signoff/lna.toml | -19.7 dB |
+| LNA noise figure, .noise with the LO static, an estimate, 290 K (lna.nf_db) | at most 6 dB | 3.97 dB (ss_hot) | 2.99 dB |
+| LNA stability factor mu, 0.1 to 10 GHz (lnastab, own row) | at least 1 | 1.011 (ss_cold) | |
+| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 44.3 dB (ss_cold) | 49.0 dB |
+| mixer and filter gain into the real IF stage (signoff/mixer.toml, own row) | at least +1 dB | +1.54 dB (ss_hot) | |
+| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.11 % (ff_hot, 1.98 V) | 90 runs in all |
+| trim reach down / up (trim.span_*_pct) | at least 25 % | 39.9 % / 33.4 % (ff_hot, 1.62 V) | |
+| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 38.0 % / 18.1 to 22.2 % | |
+| reference start-up (startup.iref_err_pct) | at most 2 % | 0.017 % (tt) | |
+| DRC (KLayout, Magic), LVS (netgen) of lna and mixer | clean, match | clean, match | |
+| model against transistors (model.gain_err_db) | at most 1.5 dB | not built yet (signoff/pending, issue 7) | |
 
-All figures: `.ci/run` on a clean clone (signoff run signoff/wurx.toml, whole:
-tt, ss_cold, ss_hot, ff_hot, 5 mismatch samples of rx, 90 trim runs), run on
-2026-12-22, schematic netlists of every block (nothing extracted yet). The
-plot is that run's rx at tt.
+The planted faults are caught in that run: the trim search reversed (logic),
+the start-up device on the wrong node (circuit, startup row) and a trim
+leg's gate without its via (layout, LVS of lna). signoff/wurx.toml ends
+SIGNOFF OPEN with model_gain the only open row; lna and mixer end SIGNOFF
+PASS.
+
+Runs outside CI, recorded: the crossing corners (`make crossings`,
+docs/crossings.md, one miss listed), 300-part trim lots at ss_cold and
+ff_hot (`make trim300`, docs/lna.md: none out of span), the review's
+findings D1 to D9 (docs/review.md).
 
 What is not met or not built stands in signoff/pending, which CI prints.
 
 ![rx at tt](docs/img/rx_tt.png)
 
+![drawn core](docs/img/core.png)
+
 ## Commands
 
-    make          # the whole receiver at typical (bench rx) and its plot, docs/img/rx_tt.png
-    make test     # what CI runs: pytest, then signoff run on each configuration in signoff/
+    make            # the whole receiver at typical (bench rx) and its plot, docs/img/rx_tt.png
+    make test       # what CI runs: pytest, the drawn core's GDS and extraction, then
+                    # signoff run on each configuration in signoff/
+    make gds        # the drawn core from layout/core.py into build/gds/ (never committed)
+    make extract    # Magic's extraction of it, parallel fingers merged (layout/merge.py)
+    make crossings  # each block's shortest bench at the crossing corners (docs/crossings.md)
+    make trim300    # 300-part trim lots at ss_cold and ff_hot, summarised (docs/lna.md)
+    make notes      # the design notes' own benches (signoff/notes/)
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -64,7 +95,11 @@ the project uses and runs `make test`.
 ## Layout of the repository
 
 cells/ one block a file and the top (wurx.spice); benches/ one ngspice deck
-a bench; wurx/ the tester's trim procedure (trim.py), its bench (trimbench.py)
-and the plot; signoff/ the configuration, the locked limits' copy and the
-pending list; tests/ pytest, with cases/ (own inputs) and faults/ (planted
-patches); docs/ one design note a block, failures/, review.md.
+a bench; layout/ the klayout.db script of the drawn core, its plot and the
+finger merge; wurx/ the tester's trim procedure (trim.py), its bench
+(trimbench.py), the lot summary (trimlot.py), the LNA stability measurement
+(stability.py) and the plot; signoff/ the configurations (wurx, lna, mixer),
+the locked limits' copy, the pending list, and crossings/ and notes/ (run by
+make targets, outside CI); tests/ pytest, with cases/ (own inputs) and
+faults/ (planted patches); docs/ one design note a block, layout.md,
+crossings.md, failures/, review.md.
