@@ -8,14 +8,18 @@
 #                   outside CI (docs/crossings.md records the figures)
 #   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
 #                   outside CI, and the lot summaries (review D4; docs/lna.md)
-#   make notes      the design notes' own benches (docs/*.md)
+#   make notes      the design notes' own benches (docs/*.md) and the LNA's
+#                   S11/NF curves, docs/img/lna_sweep.png (docs/datasheet.md)
+#   make datasheet  the model bench at the four corners and conv at three levels
+#                   at tt, and the model's curves docs/img/model_gain.png and
+#                   model_rates.png (docs/datasheet.md, docs/model.md)
 PY ?= python3
 # the layout script needs the klayout module: $PYTHON_EXE where the tools set it, else python3
 GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
@@ -71,6 +75,18 @@ notes: extract
 	@mkdir -p build/notes
 	signoff sim signoff/notes/wurx-notes.toml lna_op --schematic --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
 	  --out build/notes/lna_op | tee build/notes/lna_op.txt
+	signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j $(J) \
+	  --out build/notes/lna_sweep | tee build/notes/lna_sweep.txt
+	$(PY) -m wurx.plot_lna build/notes/lna_sweep/spec/lna_sweep docs/img/lna_sweep.png
+
+datasheet: extract
+	@mkdir -p build/datasheet
+	signoff sim signoff/wurx.toml model --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
+	  --out build/datasheet/model | tee build/datasheet/model.txt
+	signoff sim signoff/wurx.toml conv --corner tt --at pin_dbm=-70,-50,-30 -j $(J) \
+	  --out build/datasheet/conv | tee build/datasheet/conv.txt
+	$(PY) -m wurx.plot_model build/datasheet/model build/datasheet/conv docs/img \
+	  "make datasheet, $$(date +%F), lna and mixer extracted"
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
-back_ac: small-signal gain and band of the two IF stages, and the detector's offset at rest
+back_ac: small-signal gain and band of the three IF stages, and the detector's offset at rest
 * Block bench of docs/ifamp.md and docs/envdet.md. The back end as in the
 * back bench (benches/back_core.inc: iref, iffilt from a 300 ohm source per
-* side, ifamp x2, envdet, cmp, FLAG 50 fF), enabled from the start. A
+* side, ifamp x3, envdet, cmp, FLAG 50 fF), enabled from the start. A
 * differential AC drive at the iffilt input; gains from the iffilt output
 * (the first ifamp's input) at 20 MHz, corners of each stage at 3 dB under
 * its own peak. The operating point gives the detector's rest levels.
@@ -32,27 +32,36 @@ print voff_mv det_v ifo_cm_v ifo_dc_mv ready_v flag_v ibp_if_v idd_ua
 ac dec 40 10k 1g
 let vin = v(ifp) - v(ifn)
 let v1 = v(xifc.if1p) - v(xifc.if1n)
+let vm = v(xifc.ifmp) - v(xifc.ifmn)
 let v2 = v(ifop) - v(ifon)
 let g1 = db(v1) - db(vin)
-let g2 = db(v2) - db(v1)
+let gm = db(vm) - db(v1)
+let g2 = db(v2) - db(vm)
 let gt = db(v2) - db(vin)
 meas ac g1_db find g1 at=20e6
+meas ac gm_db find gm at=20e6
 meas ac g2_db find g2 at=20e6
 meas ac gt_db find gt at=20e6
 meas ac g1pk max g1
+meas ac gmpk max gm
 meas ac g2pk max g2
 let t1 = g1pk - 3
+let tm = gmpk - 3
 let t2 = g2pk - 3
 meas ac hp1 when g1=$&t1 rise=1
 meas ac bw1 when g1=$&t1 fall=1
+meas ac hpm when gm=$&tm rise=1
+meas ac bwm when gm=$&tm fall=1
 meas ac hp2 when g2=$&t2 rise=1
 meas ac bw2 when g2=$&t2 fall=1
 let hp1_mhz = hp1/1e6
 let bw1_mhz = bw1/1e6
+let hpm_mhz = hpm/1e6
+let bwm_mhz = bwm/1e6
 let hp2_mhz = hp2/1e6
 let bw2_mhz = bw2/1e6
 * the first ifamp's input admittance per side at 20 MHz, as iffilt's load
 let yin = (i(vsp)) / (v(ifp) - 0)
-print g1_db g2_db gt_db hp1_mhz bw1_mhz hp2_mhz bw2_mhz
+print g1_db gm_db g2_db gt_db hp1_mhz bw1_mhz hpm_mhz bwm_mhz hp2_mhz bw2_mhz
 .endc
 .end

@@ -1,14 +1,16 @@
 conv: conversion gain, RF pin at 2.43 GHz to the differential IF at 20 MHz
 * The whole RF-to-IF chain inside wurx, enabled from the start, code 8. A
 * -70 dBm tone (linear: far under the second IF stage's limiting) through
-* 50 ohm; LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges.
+* 50 ohm (parameter pin_dbm: the datasheet's gain against level sets it);
+* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges.
 * gain_db: amplitude of v(ifop)-v(ifon) at 20 MHz against the pin voltage at
-* 2.43 GHz, each by a single-bin Fourier integral over the same 200 ns window
-* (4 IF cycles, 486 RF cycles: whole cycles of both).
+* 2.43 GHz, each by a single-bin Fourier integral over the same 200 ns window,
+* 0.2 to 0.4 us (4 IF cycles, 486 RF cycles: whole cycles of both).
 .include ../cells/wurx.spice
 
 .param tlo = {1/2.45e9}
-.param vrf = {2*sqrt(2*50*10**(-70/10)*1e-3)}
+.param pin_dbm = -70
+.param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}
 
 vdd   vdd 0 {vdd}
 vmi   vdd itest 0
@@ -17,7 +19,11 @@ vt3   trim3 0 {vdd}
 vt2   trim2 0 0
 vt1   trim1 0 0
 vt0   trim0 0 0
-vlop  lop_s 0 pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
+* LOP starts high and falls at tlo/2, LON falls at 0: both switches are on at
+* the operating point, so the held IF nodes start at the switch node's level
+* and the IF stages' slow input coupling has no step to recover from
+* (docs/failures/conv-unsettled-window.md); complementary from t = 0 on
+vlop  lop_s 0 pulse({vdd} 0 {tlo/2} 50p 50p {tlo/2-50p} {tlo})
 vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 rlop  lop_s lop 50
 rlon  lon_s lon 50
@@ -27,7 +33,7 @@ xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
 cfl   flag 0 50f
 
 .save v(rfin) v(xdut.ifop) v(xdut.ifon)
-.tran 10p 0.6u 0 10p
+.tran 10p 0.4u 0 10p
 
 .control
 run
@@ -38,10 +44,10 @@ let ifc = vif*cos(w_if*time)
 let ifs = vif*sin(w_if*time)
 let rfc = v(rfin)*cos(w_rf*time)
 let rfs = v(rfin)*sin(w_rf*time)
-meas tran a_ifc integ ifc from=0.4u to=0.6u
-meas tran a_ifs integ ifs from=0.4u to=0.6u
-meas tran a_rfc integ rfc from=0.4u to=0.6u
-meas tran a_rfs integ rfs from=0.4u to=0.6u
+meas tran a_ifc integ ifc from=0.2u to=0.4u
+meas tran a_ifs integ ifs from=0.2u to=0.4u
+meas tran a_rfc integ rfc from=0.2u to=0.4u
+meas tran a_rfs integ rfs from=0.2u to=0.4u
 let gain_db = 20*log10(sqrt(a_ifc^2 + a_ifs^2)/sqrt(a_rfc^2 + a_rfs^2))
 print gain_db
 .endc

@@ -38,7 +38,7 @@ xls   src 0 coil l=1.5n
 xla   d1 s2 coil l=3n
 xlout lnaout itest coil l=4.3n
 
-xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref
+xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 * iref outputs of the blocks not in this bench into NMOS diode loads (as the
 * blocks' own diodes)
 xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -53,9 +53,11 @@ rlon  lon_s lon 50
 xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
 xflt  mixp mixn ifp ifn 0 iffilt
 * the IF stages as the filter's load (review D6)
-* the two IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice)
-xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  if1p if1n ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
+* the three IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice):
+* the first stage's load is the middle stage
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
 * estimated wire loads of the top-level nets, as in the top
 cw_mixp mixp 0 5f  $ estimated wire load
 cw_mixn mixn 0 5f  $ estimated wire load
@@ -68,6 +70,9 @@ cw_if1p if1p 0 5f  $ estimated wire load
 cw_if1n if1n 0 5f  $ estimated wire load
 cw_ib1  ibp_if1 0 5f $ estimated wire load
 cw_ib2  ibp_if2 0 5f $ estimated wire load
+cw_ibm  ibp_ifm 0 5f $ estimated wire load
+cw_ifmp ifmp 0 5f  $ estimated wire load
+cw_ifmn ifmn 0 5f  $ estimated wire load
 
 * thermometer for 4kT (bench only, not connected to the circuit)
 btk   tk 0 v={temper}

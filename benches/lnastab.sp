@@ -29,12 +29,13 @@ xls   src 0 coil l=1.5n
 xla   d1 s2n coil l=3n
 xlout lnaout itest coil l=4.3n
 
-xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref
+xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 * unused iref outputs into NMOS diode loads (as the blocks' own diodes)
 xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5 ibp_ifm ibp_ifm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xlna  rfg src d1 s2n lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
 cw_eni  eni 0 10f  $ estimated wire load, as in the top
 cw_enb  enb 0 10f  $ estimated wire load, as in the top

@@ -18,7 +18,7 @@ startup bench: iref start-up on a slow supply ramp and on an enable step
 * ---- case (a): supply ramp, EN high
 VDDA vdda 0 pwl(0 0 100u {vdd})
 RENA vdda ena 1k
-XA vdda 0 ena enia enba readya ibna ip1a ip2a ip3a ip4a iref
+XA vdda 0 ena enia enba readya ibna ip1a ip2a ip3a ip4a ip5a iref
 VMNA vdda lna 0
 XLNA ibna ibna lna lna sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 VMPA ip1a l1a 0
@@ -26,6 +26,7 @@ XL1A l1a l1a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL2A ip2a ip2a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL3A ip3a ip3a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL4A ip4a ip4a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XL5A ip5a ip5a 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 CENIA enia 0 200f
 CENBA enba 0 200f
 CRDYA readya 0 20f
@@ -34,7 +35,7 @@ CRDYA readya 0 20f
 VDDB vddb 0 {vdd}
 VENB enpb 0 pulse(0 {vdd} 5u 1n 1n 200u 400u)
 RENB enpb enb 1k
-XB vddb 0 enb enib enbb readyb ibnb ip1b ip2b ip3b ip4b iref
+XB vddb 0 enb enib enbb readyb ibnb ip1b ip2b ip3b ip4b ip5b iref
 VMNB vddb lnb 0
 XLNB ibnb ibnb lnb lnb sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 VMPB ip1b l1b 0
@@ -42,6 +43,7 @@ XL1B l1b l1b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL2B ip2b ip2b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL3B ip3b ip3b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 XL4B ip4b ip4b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XL5B ip5b ip5b 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 CENIB enib 0 200f
 CENBB enbb 0 200f
 CRDYB readyb 0 20f

@@ -48,12 +48,13 @@ cfl   flag 0 50f
 * ---- slow ramp: iref alone, VDDS 0 -> vdd over 20 us, EN tied high
 vdds  vdds 0 pwl(0 0 20u {vdd})
 rens  vdds ens 10k
-xsl   vdds 0 ens enis enbs rdys ibns ip1s ip2s ip3s ip4s iref
+xsl   vdds 0 ens enis enbs rdys ibns ip1s ip2s ip3s ip4s ip5s iref
 xlns  ibns ibns vdds vdds sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
 xl1s  ip1s ip1s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xl2s  ip2s ip2s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xl3s  ip3s ip3s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 xl4s  ip4s ip4s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+xl5s  ip5s ip5s 0 0 sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 cenis enis 0 200f
 cenbs enbs 0 200f
 crdys rdys 0 20f

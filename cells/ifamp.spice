@@ -7,12 +7,15 @@
 * current comes, and the output common mode does not wait for the AC coupling.
 .subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB wc=45 lrb=40 lrl=16 wcb=16
 * Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
-* lrl = length of RL, wcb = side of each band MIM Cband. The two stages in
-* wurx_if (cells/wurx.spice) differ only in these (review D1, docs/ifamp.md):
-*   first  wc=45 lrb=100 lrl=24 wcb=11: Cc 4.05 pF, RB 100 kohm (tau about
-*          435 ns: a small residue of a burst's edges), RL 4.2 kohm;
-*   second wc=30 lrb=8 lrl=16 wcb=16: Cc 1.8 pF, RB 8 kohm (tau about 22 ns
-*          with the first stage's output: the residue of a full-scale burst
+* lrl = length of RL, wcb = side of each band MIM Cband. The three stages in
+* wurx_if (cells/wurx.spice) differ only in these (reviews D1, D8, docs/ifamp.md):
+*   first  wc=45 lrb=300 lrl=24 wcb=11: Cc 4.05 pF, RB 300 kohm (tau about
+*          1.3 us: a small residue of a burst's edges, which the middle
+*          stage's gain follows), RL 4.2 kohm;
+*   middle wc=45 lrb=100 lrl=24 wcb=11: Cc 4.05 pF, RB 100 kohm (tau about
+*          435 ns), RL 4.2 kohm (review D8: the sensitivity stretch);
+*   last   wc=30 lrb=8 lrl=16 wcb=16: Cc 1.8 pF, RB 8 kohm (tau about 22 ns
+*          with the stage before's output: the residue of a full-scale burst
 *          clears in 75 ns), RL 2.8 kohm, the limiting stage.
 * The defaults are the first cut's sizes (both stages alike, tau 172 ns).
 

@@ -3,14 +3,14 @@
 * supply-good detector and the READY timer. Equations and simulated figures: docs/iref.md.
 *
 * Core: I = n*UT*ln(K)/R, K = 8 (M2 = 8 x M1), R = res_high_po.
-* Outputs: IBN_LNA sinks 4 x Ic, IBP_* source 4 x Ic each (Ic = core branch).
+* Outputs: IBN_LNA sinks 4 x Ic, IBP_* (5, IFM the third ifamp's) 4 x Ic each (Ic = core branch).
 * Power-down (EN low): VP tied to VDD, VN tied to VSS, start-up node tied low,
 * timer cap precharged to VDD, supply-good divider and detector cut at their
 * foot (MKS), settle node X held low: no bias path, no floating gate.
 * Junction areas: 0.29 um diffusion each side of a finger (ad = as = 0.29*W,
 * pd = ps = 2*(W + 0.29*nf)), the same rule for every device.
 *
-.subckt iref VDD VSS EN ENI ENB READY IBN_LNA IBP_IF1 IBP_IF2 IBP_DET IBP_CMP
+.subckt iref VDD VSS EN ENI ENB READY IBN_LNA IBP_IF1 IBP_IF2 IBP_DET IBP_CMP IBP_IFM
 
 * ---- enable buffers: EN -> ENB (inverse) -> ENI (buffered EN), rail to rail
 * sized to drive the other blocks' switch gates (a few hundred fF) in ~1 ns.
@@ -62,11 +62,14 @@ XMO1 IBP_IF1 VP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 
 XMO2 IBP_IF2 VP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 XMO3 IBP_DET VP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 XMO4 IBP_CMP VP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329
+* IBP_IFM: the middle ifamp stage's 10 uA (review D8, the third IF stage), as the others
+XMO6 IBP_IFM VP VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=2 nf=16 ad=46.4 as=46.4 pd=329 ps=329
 * power-down: each IBP_* (the block's NMOS diode gate) tied to VSS by ENB
 XMPO1 IBP_IF1 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO2 IBP_IF2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO3 IBP_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO4 IBP_CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPO6 IBP_IFM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMPO1..4
 * IBN_LNA: 4 x M1 -> 10 uA sunk from the LNA's PMOS diode (one trim unit at
 * 10 uA: review D4, the larger unit halves the mirror's mismatch); W = 168
 * (4 x 40 + 5 %) for its lower Vds under the cascode MC5 (gate VBN), needed as
@@ -182,7 +185,7 @@ XR2N READY NARM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * ---- estimated wire loads (ideal C) on internal nodes that will be wired
 Cw_vn VN VSS 20f  $ estimated wire load (core, 5 output and copy gates)
-Cw_vp VP VDD 30f  $ estimated wire load (core, 4 outputs, MRUN)
+Cw_vp VP VDD 30f  $ estimated wire load (core, 5 outputs, MRUN)
 Cw_nr NR VSS 5f   $ estimated wire load
 Cw_d2 D2 VSS 5f   $ estimated wire load
 Cw_d5 D5 VSS 5f   $ estimated wire load

@@ -2,7 +2,7 @@
 
 The tester holds the ITEST pin at vdd and reads its current, which is the LNA
 input device M1's own drain current (design review R2). The 4-bit code sets
-the mirror legs, I_M3 = Iu * (16 + code), so the current rises with the code.
+the mirror legs, I_M3 = Iu * (22 + 2 code) (cells/lna.spice), so the current rises with the code.
 The procedure binary-searches the code whose reading lies nearest the target.
 
 Guards (design review R6), each a TrimError:

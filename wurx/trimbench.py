@@ -70,12 +70,13 @@ def deck(header: str, netlist: str, vdd: float, coils: dict) -> str:
         f"xls src 0 coil l={coils['ls']}",
         f"xla d1 s2 coil l={coils['la']}",
         f"xlout out itest coil l={coils['lout']}",
-        "xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp iref",
+        "xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref",
         # the other blocks' bias inputs as NMOS diodes, as in the receiver
         "xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
         "xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
         "xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
         "xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xd5 ibp_ifm ibp_ifm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
         "xlna rfg src d1 s2 out vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna",
         ".control",
     ]

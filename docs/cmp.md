@@ -106,6 +106,34 @@ vos = -5.5 mV, worst edge 95.8 ns (off edges 95.6 to 95.8 ns, on edges
 16.2 ns), no false edge; vos = +5.5 mV, worst edge 77.0 ns (on edges 18.1
 ns), no false edge; rx itself at ss_hot (vos = 0): 84.5 ns.
 
+## The window at -65 dBm (review D8), three IF stages
+
+With the middle ifamp stage (docs/ifamp.md) the slicer's threshold circuit
+is unchanged (Voff, h, the comparator), so the 3-sigma offset of ±5.5 mV
+stands; what moves is the step a weak tone makes. Receiver at -65 dBm
+(rx_offset, `--at pin_dbm=-65`, LNA and mixer extracted, the rest
+schematic), figures of the first burst:
+
+| corner | vos | worst edge | false edges | step Δ | ripple | lowest trough over THR |
+|---|---|---|---|---|---|---|
+| tt | +5.5 mV | 46.7 ns | 0 | 67.5 mV | 27.0 mV | 42.3 mV |
+| ss_cold | +5.5 mV | 46.5 ns | 0 | 43.3 mV | 14.9 mV | 25.5 mV |
+| ss_hot | +5.5 mV | 42.6 ns | 0 | 50.4 mV | 19.3 mV | 27.3 mV |
+| ff_hot | +5.5 mV | 34.7 ns | 0 | 59.6 mV | 34.8 mV | 29.4 mV |
+| ff_hot | -5.5 mV | 48.1 ns | 0 | 59.6 mV | 34.8 mV | 29.4 mV |
+| tt | -5.5 mV | 65.4 ns | 0 | 67.5 mV | 27.0 mV | 42.3 mV |
+| ss_cold | -5.5 mV | 74.6 ns | 0 | 43.3 mV | 14.9 mV | 25.5 mV |
+| ss_hot | -5.5 mV | 62.0 ns | 0 | 50.4 mV | 19.4 mV | 27.5 mV |
+
+rx_offset at -45 dBm, ss_hot (the rows wake_offset, quiet_offset): vos -5.5
+mV 130.7 ns, +5.5 mV 112.4 ns, no false edge. The slicer bench was not
+rerun with the three-stage chain (its threshold circuit is unchanged).
+The trough is DET - THR at the comparator's THR input less vos (the bench
+measures at THR inside wurx_front), so with vos = +5.5 mV the comparator
+sees it 5.5 mV lower: 20 mV (ss_cold) at the least, against 3 sigma_off
+plus the comparator's own offset, about 6 mV. Inequality 2 at ss_hot with
+the rx figures: 19.7 + 5.5 + 19.3 = 44.5 mV < 50.4 mV.
+
 ## Speed
 
 Flag delays of the back end (back) are in docs/envdet.md: on edges 23 to 29

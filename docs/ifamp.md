@@ -1,14 +1,15 @@
-# ifamp: AC-coupled NMOS pair, used twice with different sizes
+# ifamp: AC-coupled NMOS pair, used three times with different sizes
 
 Cell `cells/ifamp.spice`, `.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB
 wc=45 lrb=40 lrl=16 wcb=16` (instance sizes: the coupling MIM's side, RB's
-length, RL's length, Cband's side, in um). The two instances are in
+length, RL's length, Cband's side, in um). The three instances are in
 `wurx_if` (cells/wurx.spice), the IF chain as wired in the receiver:
 
 | instance | Cc | RB | tau = RB (Cc + Cg) | RL | Cband |
 |---|---|---|---|---|---|
 | first (xif1) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 4.2 kohm (lrl = 24) | 0.24 pF (wcb = 11) |
-| second (xif2) | 1.8 pF (wc = 30) | 8 kohm (lrb = 8) | about 22 ns (17 ns, plus the first stage's 2.3 kohm in series) | 2.8 kohm (lrl = 16) | 0.51 pF (wcb = 16) |
+| middle (xifm, review D8) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 4.2 kohm (lrl = 24) | 0.24 pF (wcb = 11) |
+| second, limiting (xif2) | 1.8 pF (wc = 30) | 8 kohm (lrb = 8) | about 22 ns (17 ns, plus the first stage's 2.3 kohm in series) | 2.8 kohm (lrl = 16) | 0.51 pF (wcb = 16) |
 
 Every figure here is a schematic simulation (ngspice, kit models, junction
 areas, estimated wire loads) of a committed bench, run through signoff
@@ -39,7 +40,7 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
   VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
   L = 0.3 um.
 
-## Why the two stages differ (review D1)
+## Why the stages differ (review D1)
 
 A burst that starts and stops leaves a charge on each Cc. For a sine of
 amplitude A into a high-pass of time constant tau the residue after the
@@ -75,6 +76,33 @@ included) is -1.4 dB at 1.8 pF, its high-pass near 6 to 9 MHz -0.3 dB at
 RL rises from 2.8 to 4.2 kohm (its Cband from 0.51 to 0.24 pF) to win it
 back: the chain's small-signal gain is 25.3 dB at tt against 25.8 dB
 before.
+
+## The middle stage (review D8, the sensitivity stretch)
+
+The slicer's threshold, not noise, set the sensitivity near -55 dBm at tt
+and -51 dBm at ss_hot (review D8); the stretch row wants -65 dBm with the
+3-sigma slicer offset. A third stage between the first and the limiting
+stage, with the first stage's sizes and its own 10 uA from iref (IBP_IFM),
+raises the gain ahead of the detector by 10 to 16 dB (conv at -70 dBm,
+61.5/55.7/60.5/62.1 dB at tt/ss_cold/ss_hot/ff_hot against 48.4/45.9/49.2/46.5;
+back_ac not rerun, the gain tables below are the two-stage chain's): the middle stage's own gain, and the first
+stage's rise now that its load is the middle stage's slow coupling (about
+25 kohm at 20 MHz, Cg through Cc) in place of the limiting stage's 8 kohm
+RB. It draws about 225 uA more (0.4 mW at 1.8 V).
+
+It has the slow coupling on purpose. With the fast one (Cc 1.8 pF, RB 8 kohm,
+as at the limiting stage) the -10 dBm off edge took 219 to 226 ns (back at
+0.84 V, ss_cold and ss_hot): the first stage's limited square leaves a
+residue B T/(4 tau) of about 150 mV at a 22 ns coupling, which saturates the
+middle stage, and the limiting stage's fast coupling turns that decaying
+pulse into an undershoot that keeps IFO apart for 200 ns
+(docs/failures/sensitivity-stretch.md). With the slow coupling the middle
+stage's residue is about 17 mV and reaches the limiting stage's gates
+differentiated, times tau2/tau1, as the first stage's does. Not met with
+it: rx at -10 dBm, ff_hot, worst edge 271.8 ns (LNA and mixer extracted;
+131.4 ns tt, 135.1 ss_cold, 135.6 ss_hot); the first stage's slow residue
+now passes the middle stage's gain (docs/failures/sensitivity-stretch.md,
+with a candidate mend: the first stage's RB at 300 kohm, back bench only).
 
 ## Equations with numbers (tt) against simulation
 
@@ -170,6 +198,10 @@ at ff_hot, 0.03 uA at tt.
 
 ## Not run
 
-Noise (.noise) of the IF chain; mismatch of the gain; the rx mismatch rows
-(5 samples at tt) after this change; rx and conv with the extracted LNA and
-mixer (every rx and conv figure here is on the schematics, `--schematic`).
+Noise (.noise) of the IF chain, before and after the middle stage (the
+noise at the detector rises with the gain; the model, wurx/model.py, weighs
+the false-wake rate); mismatch of the gain; with the middle stage: the back
+tables above at 15 to 35 mV (they are the two-stage chain's), the crossing
+corners (docs/crossings.md), the rx mismatch rows beyond samples 1 to 3 at
+tt (-45 dBm, LNA and mixer extracted: 109.1, 104.5, 113.1 ns, no false
+edge).

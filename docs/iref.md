@@ -43,7 +43,9 @@ M1 (40/1 um) and M2 (8 x M1, K = 8) in weak inversion, R = res_high_po
 w = 1.41 um, l = 114 um, PMOS mirror M3/M4 (40/2 um). M2 sits under an NMOS
 cascode MC2 whose gate VBN (about 0.75 V) comes from Ic/5 into a long NMOS
 diode (docs/failures/iref-supply-sensitivity.md). Outputs: IBP_* = 4 x Ic
-(PMOS 160/2 um each), IBN_LNA = 4 x Ic = 10 uA (NMOS 168/1 um under the
+(PMOS 160/2 um each; five: IBP_IF1, IBP_IFM, IBP_IF2 for the three ifamp
+stages, IBP_DET, IBP_CMP; IBP_IFM came with the middle ifamp stage, review
+D8, docs/ifamp.md), IBN_LNA = 4 x Ic = 10 uA (NMOS 168/1 um under the
 cascode MC5, 80/0.5 um).
 
 | output | run | 1.62 V | 1.98 V |
@@ -240,7 +242,7 @@ NMOS diode, read 3 us after "up" and 20 us later; method=gear
 
 ## Power-down
 
-EN low: VP tied to VDD, VN, VBN, S and the four IBP_* tied to VSS; VC held
+EN low: VP tied to VDD, VN, VBN, S and the five IBP_* tied to VSS; VC held
 at VDD by MPRE with MDIS open; the timer divider cut at its foot (MKD); the
 supply-good divider and MD cut at their common foot KBS (MKS), so G, KS and
 KBS float to VDD with no path; X held at VSS by MXR with MXS open; RUN at VSS

@@ -1,0 +1,236 @@
+# wurx: 2.45 GHz wake-up receiver macro, datasheet
+
+SKY130, transistor level. Every figure on this page names the bench and run
+that made it and says whether the lna and mixer were the extracted layout or
+the schematic; each comes from a bench or make target committed in this
+repository. The rows of the specification are in "Rows", filled from the
+clean-clone CI run.
+
+## What the macro is
+
+`wurx` is a transistor-level hard macro for a wireless microcontroller: an
+on-off-keyed 2.45 GHz burst at the antenna pin RFIN becomes a logic wake flag,
+FLAG, with at least 30 dB of RF-to-IF conversion gain, settled within 3 us of
+enable so that the MCU can duty-cycle it. A cascode LNA with inductive source
+degeneration, a capacitor Cd across the input device's Cgs and an interstage
+coil La feeds a single-balanced passive NMOS mixer, driven by a differential
+square LO from outside the macro (LOP, LON), and an RC filter that holds each
+half cycle's average; two AC-coupled, resistively loaded differential pairs
+amplify the 20 MHz IF (2.45 GHz LO, 2.43 GHz tone), the second limiting; a
+source-follower squaring envelope detector with a replica threshold and a
+hysteretic comparator make FLAG. A beta-multiplier current reference with
+start-up biases every block and feeds the LNA bias mirror through
+binary-weighted 4-bit trim legs set by pins (TRIM3..TRIM0); its ready timer
+holds FLAG low for 2 to 3 us after enable. The LNA (with its bias mirror and
+trim legs) and the mixer switches are the drawn core (layout/core.py,
+docs/layout.md); the other blocks are schematics. The four coils are lumped
+models (Q = 10) outside the drawn core. An I/Q channel and an on-chip
+duty-cycle sequencer are later work.
+
+```
+ RFIN ─Lg─┬─[lna: CB─M1(+Cd) ─La─ M2]─Lout─ITEST (LNA supply, = VDD in use)
+          Ls           │ out                          LOP/LON (0..vdd square)
+          ┴            └─Cc─[mixer: 2 NMOS switches]─IF±─[iffilt RC, held]─[ifamp]─[ifamp, limits]─IFO±
+ EN ─[iref: beta multiplier (weak inv.), start-up, EN/ENB, ready timer]─ Iu ─[lna: M3 mirror, 4-bit trim legs]
+ TRIM[3:0] ─────────────────────────────────────────────────────────────────┘
+ IFO± ─[envdet: SF squaring detector + replica threshold, FLAG-switched hysteresis]─ DET, THR ─[cmp]─ FLAG
+```
+
+Netlist: `.subckt wurx VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0
+FLAG` in cells/wurx.spice (the top, with the coils), leaf blocks in cells/.
+
+## Pins
+
+| pin | direction | domain | job |
+|---|---|---|---|
+| VDD | supply | VDD | the only supply, 1.62 to 1.98 V |
+| VSS | supply | VDD (ground) | ground of every block and of Ls |
+| ITEST | supply / test | VDD | the LNA stack's own supply, the top of Lout. Tied to VDD in use. On the tester held at VDD while its current, the LNA input device M1's own drain current, is read for trim (below). Counted in active and power-down current |
+| RFIN | in | RF | antenna pin, 50 ohm source; Lg in series (in the top, outside the drawn core), then DC-blocked inside `lna` by CB (6.6 pF) |
+| LOP, LON | in | logic (2.45 GHz LO) | differential square LO, 0 to VDD, driving the two mixer switches' gates; its drive current is not counted in active power |
+| EN | in | logic | high: active. Low: power-down, every bias path cut, every gate tied, FLAG low |
+| TRIM3..TRIM0 | in | logic | static LNA bias code, 0 to 15, TRIM3 the most significant bit; code 8 is the untrimmed mid code. The mirror gives I_M3 = Iu (22 + 2 code), Iu = 10 uA, so the LNA current rises with the code |
+| FLAG | out | logic | wake flag, rail to rail, drives 50 fF; low in power-down and until the reference's ready timer releases it, 2 to 3 us after EN rises |
+
+## Operating conditions
+
+Supply and temperature: VDD 1.62 to 1.98 V, -40 to 85 C. The corners of the
+specification (signoff/wurx.limits.toml, locked):
+
+| corner | process | VDD | temperature | res_high_po, MIM |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -40 C | high |
+| ss_hot | ss | 1.62 V | 85 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+
+The crossings that these ranges allow (slow and cold at high supply, fast and
+hot at low supply, passives against transistors) were run once outside CI
+(`make crossings`, docs/crossings.md).
+
+The pins as the receiver's benches drive them (benches/rx_body.inc, shared
+by `rx` and `rx_offset`; `lna`, `lnastab`, `conv`, `pdown` and `trim` hold
+the LO static or leave it out as their headers say):
+
+| pin | drive |
+|---|---|
+| VDD, ITEST | one supply; ITEST tied to VDD through the bench's 0 V ammeter |
+| RFIN | 50 ohm source; in `rx` a 2.43 GHz tone of -45 dBm, keyed 300 ns on and 300 ns off with 2 ns envelope edges (a -10 dBm tone in the own rows of review D1) |
+| LOP, LON | complementary 2.45 GHz squares, 0 to VDD, each through 50 ohm, 50 ps rise and fall |
+| EN | 0 to VDD step with a 1 ns edge through 100 ohm, rising at 0.1 us |
+| TRIM3..TRIM0 | static, code 8 (1000) in every bench but `trim` |
+| FLAG | 50 fF load |
+
+Coils. The four coils are instantiated in the top (`wurx_front`,
+cells/wurx.spice) as the lumped model `coil` (cells/coil.spice): L in series
+with R = 2 pi (2.45 GHz) L / 10, that is Q = 10 at 2.45 GHz, the same R at DC.
+Every figure of the receiver holds for these values:
+
+| coil | between | L | series R | job |
+|---|---|---|---|---|
+| Lg | RFIN and the LNA input RFG | 6.3 nH | 9.7 ohm | gate coil: Lg + Ls resonates with Ct CB/(Ct + CB) of the extracted lna |
+| Ls | M1's source SRC and VSS | 1.5 nH | 2.3 ohm | source degeneration: gm1 Ls/Ct sets the 50 ohm real part |
+| La | M1's drain D1 and M2's source S2 | 3 nH | 4.6 ohm | interstage coil between the common-source and common-gate devices |
+| Lout | the LNA output OUT and ITEST | 4.3 nH | 6.6 ohm | output tank with about 0.98 pF at OUT; its top is ITEST |
+
+## Trim procedure (tester)
+
+The procedure is product code, wurx/trim.py (`trim.search`); the trim bench
+wurx/trimbench.py runs it against ngspice. It trims at 27 C.
+
+1. Reading ITEST. With EN high and RFIN terminated in 50 ohm (the trim
+   bench: iref and lna with the four coils), the tester holds ITEST at VDD
+   and reads its current. The LNA stack is
+   supplied through Lout from ITEST alone (the tank's damping leg is
+   DC-blocked), so the reading is M1's own drain current: mirror mismatch,
+   the DC drop in Ls and the M3-to-M1 ratio are inside the loop. The target
+   is the designed mid-code bias, 1.5 mA. Each reading carries the code
+   echoed by the measurement that made it (the trim bench decodes it from
+   the TRIM pin voltages of the same operating point).
+2. Plausibility guard. A reading is refused, and the part rejected, when its
+   echoed code is not the code set, when it is not a finite number, when it
+   lies outside 0.3 to 3 times the target, or when it equals the reading
+   before it (a stale measurement).
+3. Span. Codes 0 and 15 are read first. If I(15) is not above I(0) the trim
+   fails ("current does not rise with the code"); if the target lies outside
+   I(0) to I(15) it fails "out of span".
+4. Binary search. The span [lo, hi] with I(lo) <= target <= I(hi) is halved
+   until lo and hi are adjacent codes; the nearer of the two is kept, so the
+   residual is at most half a step (one step is 2/(22 + 2 code) of the
+   current: 7.7 % at code 2, where the fastest parts trim). At most six codes
+   are read.
+5. Report. A trim returns the code, its current, the target, the signed
+   residual (current - target)/target and every reading in the order read;
+   a failed trim raises TrimError with its reason and never passes the part.
+   Over a lot, the worst residual is the one of largest magnitude, with its
+   sign (equal magnitudes of opposite sign give the positive one, whatever
+   the order). The code found is held on TRIM3..TRIM0 in use.
+
+The trim bench's rows, from the clean-clone CI run of commit 890e4e1,
+2026-12-22 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
+`trim`, lna extracted, iref schematic; tt, ss_cold and ff_hot at 1.62, 1.8
+and 1.98 V, 27 C, 10 mismatch samples each: 90 runs):
+
+| row | limit | worst (where) |
+|---|---|---|
+| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.11 % (ff_hot, 1.98 V) |
+| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 39.9 % / 33.4 % (ff_hot, 1.62 V) |
+| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 38.0 % / 18.1 to 22.2 % |
+
+The trimmed bias is set at 27 C only: over -40 to 85 C it moves by the drift
+above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
+(1.62 V) and ff_hot (1.98 V), `make trim300`, schematic, are in docs/lna.md:
+none out of span.
+
+## Rows
+
+Filled from the clean-clone CI run.
+
+## Model
+
+Filled from the clean-clone CI run.
+
+## LNA S11 and noise figure against frequency
+
+![LNA S11 and NF against frequency](img/lna_sweep.png)
+
+Bench `lna_sweep` (benches/lna_sweep.sp: bench `lna`'s circuit, the LNA with
+its four coils, iref, the mixer with the LO static, iffilt and both IF stages
+as the load, 50 ohm on the pin, code 8), run
+`signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j 1 --out build/notes/lna_sweep`
+(`make notes`), 2026-12-22: lna and mixer extracted (Magic's extraction,
+parallel fingers merged, `make extract`), iref, iffilt and ifamp schematic.
+AC and .noise from 2.0 to 2.9 GHz in 10 MHz steps; the noise figure is from
+.noise with the LO static (the P switch held on), an estimate for the
+clocked front end, referred to a 290 K source as in bench `lna`. The plot is
+wurx/plot_lna.py; the 2.4 to 2.5 GHz band is shaded, the limits dashed
+(S11 -8 dB, stretch -10 dB dotted; NF 6 dB). The run's printed figures:
+
+| corner | S11 at 2.45 GHz | S11 worst, 2.4-2.5 GHz | S11 deepest (at) | S11 at most -10 dB | NF at 2.45 GHz | NF worst, 2.4-2.5 GHz |
+|---|---|---|---|---|---|---|
+| tt | -20.9 dB | -19.7 dB | -20.9 dB (2.46 GHz) | 2.15 to 2.85 GHz | 3.04 dB | 3.11 dB |
+| ss_hot | -17.5 dB | -15.8 dB | -19.6 dB (2.36 GHz) | 2.06 to 2.73 GHz | 3.97 dB | 4.10 dB |
+| ss_cold | -15.8 dB | -14.4 dB | -17.5 dB (2.35 GHz) | 2.07 to 2.69 GHz | 2.99 dB | 3.10 dB |
+| ff_hot | -17.2 dB | -14.8 dB | -23.1 dB (2.58 GHz) | 2.26 to 2.90 GHz (sweep end) | 2.99 dB | 3.03 dB |
+
+The match's centre moves from 2.35 GHz at the slow corners (MIM high) to
+2.58 GHz at ff_hot (MIM low), the coils fixed; the band sits
+between, at least 4.4 dB inside the -10 dB stretch line at every corner. NF
+rises with frequency above the band, most at ss_hot (5.6 dB at 2.9 GHz).
+The "S11 at most -10 dB" column is read from the written curves
+(lna_sweep_s11.dat of each corner's run folder).
+
+## Drawn core
+
+![drawn core](img/core.png)
+
+The lna (188 x 172 um) and the mixer (43 x 38 um) as drawn by layout/core.py
+(`make gds`), rendered from that GDS by layout/plot.py. DRC (KLayout deck and
+Magic) clean and LVS (netgen) matched in the clean-clone CI run of commit
+890e4e1 (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
+matching choices in docs/layout.md.
+
+## FLAG waveform
+
+![rx at tt](img/rx_tt.png)
+
+Bench `rx` at tt, lna and mixer extracted, other blocks schematic, from the
+clean-clone CI run of commit 890e4e1, 2026-12-22 (README.md); wurx/plot_rx.py
+draws it from the run's rx_wave.txt (`make` reruns it). EN rises at 0.1 us,
+DET and THR settle, and three bursts of -45 dBm at 2.43 GHz, 300 ns on and
+300 ns off from 4.1 us, each give one FLAG pulse.
+
+## Known limits
+
+Selectivity (review D9). There is none: the IF passes 0.9 to 80 MHz and the
+mixer is single-balanced, so any carrier from about 2.37 to 2.53 GHz (the
+image at 2.47 GHz at full gain, a 50 MHz IF about 4 dB down) wakes the part at
+-45 dBm; Wi-Fi and Bluetooth traffic, not noise, set the false-wake rate. An
+I/Q channel (image rejection) and an IF band-pass around 20 MHz are later
+work, outside this specification's rows.
+
+Open items of signoff/pending (besides those of the model, issue 7):
+
+- `ready-slow-ramp`: on a 20 us supply ramp with EN tied high, READY (which
+  releases FLAG) rises at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight
+  corners and crossings (bench supply, schematic), since the supply-good trip
+  cannot sit at 1.62 V and still pass a 1.62 V supply; the rows on the 0.3 us
+  ramp and on the dip are met, and with EN raised once VDD is in range READY
+  comes 2 to 3 us after EN (the startup rows).
+- `slicer-hysteresis`: the FLAG-switched hysteresis (3.8 to 6.6 mV) is
+  smaller than the 40 MHz ripple at DET (20 to 42 mV; benches back and
+  back_ac, schematic); no extra FLAG edge appears at the rows' levels, and the
+  mend (a second envelope pole) is left with the sensitivity work.
+- `chatter-x-ff-hot-lv`: at the crossing ff, 1.62 V, 85 C, an IF burst about
+  3 dB under the -45 dBm level gives an extra FLAG rise and fall at each on
+  edge (bench back, schematic, `make crossings`,
+  docs/failures/envdet-onedge-chatter.md), the same cause as
+  slicer-hysteresis, not mended.
+- `ifamp-swing`: the limiting IF stage swings 121 to 271 mV a side at
+  -45 dBm and 231 to 350 mV at -10 dBm (benches back and rx, schematic)
+  against the planned 60 to 100 mV, and each IF stage draws about 225 uA
+  against the planned 200 uA; the flag-delay rows at -45 and -10 dBm and with
+  the slicer offset hold what the small swing was for.
+
+Not run for this page: the lna_sweep curves at the crossing corners and over
+mismatch, and with the LO clocked (ngspice has no periodic noise analysis).
