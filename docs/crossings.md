@@ -1,5 +1,8 @@
 # Crossing corners
 
+**Note (review D8).** The figures of this note were run on the two-stage IF chain, before the middle ifamp stage (docs/failures/sensitivity-stretch.md); they have not been rerun on the three-stage chain. The receiver's rows of the three-stage chain are in README.md (clean-clone CI run) and docs/model.md.
+
+
 The specification asks, before the corners count as closed, for each block's
 shortest bench once, outside CI, at the crossings its ranges allow. The four
 crossings are corners of signoff/crossings/wurx-crossings.toml, which

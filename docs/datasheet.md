@@ -15,8 +15,8 @@ enable so that the MCU can duty-cycle it. A cascode LNA with inductive source
 degeneration, a capacitor Cd across the input device's Cgs and an interstage
 coil La feeds a single-balanced passive NMOS mixer, driven by a differential
 square LO from outside the macro (LOP, LON), and an RC filter that holds each
-half cycle's average; two AC-coupled, resistively loaded differential pairs
-amplify the 20 MHz IF (2.45 GHz LO, 2.43 GHz tone), the second limiting; a
+half cycle's average; three AC-coupled, resistively loaded differential pairs
+amplify the 20 MHz IF (2.45 GHz LO, 2.43 GHz tone), the last limiting; a
 source-follower squaring envelope detector with a replica threshold and a
 hysteretic comparator make FLAG. A beta-multiplier current reference with
 start-up biases every block and feeds the LNA bias mirror through
@@ -30,7 +30,7 @@ duty-cycle sequencer are later work.
 ```
  RFIN ─Lg─┬─[lna: CB─M1(+Cd) ─La─ M2]─Lout─ITEST (LNA supply, = VDD in use)
           Ls           │ out                          LOP/LON (0..vdd square)
-          ┴            └─Cc─[mixer: 2 NMOS switches]─IF±─[iffilt RC, held]─[ifamp]─[ifamp, limits]─IFO±
+          ┴            └─Cc─[mixer: 2 NMOS switches]─IF±─[iffilt RC, held]─[ifamp]─[ifamp]─[ifamp, limits]─IFO±
  EN ─[iref: beta multiplier (weak inv.), start-up, EN/ENB, ready timer]─ Iu ─[lna: M3 mirror, 4-bit trim legs]
  TRIM[3:0] ─────────────────────────────────────────────────────────────────┘
  IFO± ─[envdet: SF squaring detector + replica threshold, FLAG-switched hysteresis]─ DET, THR ─[cmp]─ FLAG
@@ -126,36 +126,113 @@ wurx/trimbench.py runs it against ngspice. It trims at 27 C.
    sign (equal magnitudes of opposite sign give the positive one, whatever
    the order). The code found is held on TRIM3..TRIM0 in use.
 
-The trim bench's rows, from the clean-clone CI run of commit 890e4e1,
+The trim bench's rows, from the clean-clone CI run of commit 5f9619f,
 2026-12-22 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
 `trim`, lna extracted, iref schematic; tt, ss_cold and ff_hot at 1.62, 1.8
 and 1.98 V, 27 C, 10 mismatch samples each: 90 runs):
 
 | row | limit | worst (where) |
 |---|---|---|
-| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.11 % (ff_hot, 1.98 V) |
-| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 39.9 % / 33.4 % (ff_hot, 1.62 V) |
-| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 38.0 % / 18.1 to 22.2 % |
+| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.24 % (ff_hot, 1.62 V) |
+| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 40.1 % / 33.8 % (ff_hot, 1.62 V) |
+| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 33.0 % / 18.8 to 22.1 % |
 
 The trimmed bias is set at 27 C only: over -40 to 85 C it moves by the drift
 above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
 (1.62 V) and ff_hot (1.98 V), `make trim300`, schematic, are in docs/lna.md:
-none out of span.
+none out of span (run before the middle IF stage, whose bias leg iref gained
+since; the trim bench's circuit is otherwise the same).
 
 ## Rows
 
-Filled from the clean-clone CI run.
+Every row of the specification and the project's own, from one run:
+`.ci/run` on a clean clone of commit 5f9619f, 2026-12-22, empty HOME
+(`signoff run` on signoff/wurx.toml, lna.toml and mixer.toml, each ending
+SIGNOFF PASS; 47 min 8 s). The about column is the row's own text; the
+values are those of signoff's values.csv and table.md of that run, the
+worst with the corner (and parameter or mismatch sample) where it fell. In
+signoff/wurx.toml the lna and mixer are their extracted layout and the
+other blocks schematics (signoff's table says "on the schematic" for such
+rows); "model" rows are figures of the Python model (docs/model.md).
 
-## Model
+| row | about | limit | at tt | worst (where) | unit | from |
+|---|---|---|---|---|---|---|
+| wake_typical | Flag delay after each on and off edge of the keyed tone, worst edge, typical | at most 200 | 110 | 110 (tt) | ns | lna, mixer extracted; rest schematic |
+| wake | Flag delay after each on and off edge of the keyed tone, worst edge | at most 200 | 110 | 121.8 (ss_cold) | ns | lna, mixer extracted; rest schematic |
+| wake_mismatch | Flag delay after each edge, worst edge, over mismatch at typical | at most 200 | - | 113 (tt sample 3) | ns | lna, mixer extracted; rest schematic |
+| quiet_typical | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge, typical | at most 0 | 0 | 0 (tt) |  | lna, mixer extracted; rest schematic |
+| quiet | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge | at most 0 | 0 | 0 (tt) |  | lna, mixer extracted; rest schematic |
+| quiet_mismatch | Flag edges over the whole run beyond one for each tone edge, over mismatch at typical | at most 0 | - | 0 (tt sample 1) |  | lna, mixer extracted; rest schematic |
+| settle_lna | LNA drain current 3 us after enable, distance from final | at most 2 | 0.02342 | 0.1427 (ss_cold) | % | lna, mixer extracted; rest schematic |
+| settle_ifcm | IF common mode 3 us after enable, distance from final | at most 2 | 0.002579 | 0.01288 (ss_cold) | % | lna, mixer extracted; rest schematic |
+| settle_det | Detector baseline 3 us after enable, distance from final | at most 2 | 0.004717 | 0.02762 (ss_cold) | % | lna, mixer extracted; rest schematic |
+| active_power | Active power from the supply, LO drive excluded | at most 6 | 4.948 | 4.948 (tt) | mW | lna, mixer extracted; rest schematic |
+| powerdown | Supply current with enable low, at 85 C | at most 1 | 0.02798 | 0.2022 (ff_hot temp=85) | uA | lna, mixer extracted; rest schematic |
+| lna_s11 | LNA input reflection, worst from 2.4 to 2.5 GHz | at most -8 | -19.7 | -14.38 (ss_cold) | dB | lna, mixer extracted; rest schematic |
+| lna_s11_stretch | LNA input reflection, worst from 2.4 to 2.5 GHz (stretch) | at most -10 | -19.7 | -14.38 (ss_cold) | dB | lna, mixer extracted; rest schematic |
+| lna_nf | LNA noise figure at 2.45 GHz, from .noise | at most 6 | 3.038 | 3.973 (ss_hot) | dB | lna, mixer extracted; rest schematic |
+| conv_gain | Conversion voltage gain, RF pin to differential IF at 20 MHz | at least 30 | 65.9 | 63.19 (ss_cold) | dB | lna, mixer extracted; rest schematic |
+| trim_bias | LNA bias distance from target after trim, 27 C | at most 5 | - | 3.235 (ff_hot temp=27 vdd=1.62 sample 8) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
+| trim_span_down | Trim reach below the mid code, share of the mid-code current | at least 25 | - | 40.06 (ff_hot temp=27 vdd=1.62 sample 4) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
+| trim_span_up | Trim reach above the mid code, share of the mid-code current | at least 25 | - | 33.82 (ff_hot temp=27 vdd=1.62 sample 4) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
+| untrimmed_spread | LNA bias distance from target at the mid code, untrimmed (reported) | no limit | - | 33.03 (greatest of 90; least 0.061) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
+| trimmed_drift | Trimmed LNA bias, largest move from its 27 C value over -40 to 85 C (reported) | no limit | - | 22.11 (greatest of 90; least 18.78) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
+| startup | Reference current 3 us after supply and enable are up, distance from final, slow ramp and enable step | at most 2 | 0.008383 | 0.039 (ss_cold) | % | iref schematic, its loads |
+| model_gain | Magnitude of model minus transistor conversion gain at the same corner | at most 1.5 | 0.9192 | 0.9192 (tt) | dB | model against the transistors (chain run, lna and mixer extracted) |
+| sensitivity | Model sensitivity for miss and false-wake rates of 1e-3 at 250 kb/s, noise estimated from .noise (stretch) | at most -65 | -68.4 | -66.9 (ss_hot) | dBm | model (stretch; gates nothing) |
+| ready | READY, which releases FLAG, at most 3 us after enable at every corner (second review, case 1) | at most 3 | 2.473 | 2.881 (ss_hot) | us | lna, mixer extracted; rest schematic |
+| lna_stability | LNA with its coils as a two-port: least stability factor mu from 0.1 to 10 GHz (architecture, revisions after the first cut) | at least 1 | 1.014 | 1.011 (ss_cold) |  | lna, mixer extracted; rest schematic |
+| wake_strong | Flag delay after each on and off edge of a -10 dBm keyed tone, worst edge (review D1) | at most 200 | 105.5 | 133.9 (ss_hot pin_dbm=-10) | ns | lna, mixer extracted; rest schematic |
+| quiet_strong | Flag edges beyond one for each tone edge with a -10 dBm keyed tone, power-down and start-up included (review D1) | at most 0 | 0 | 0 (tt pin_dbm=-10) |  | lna, mixer extracted; rest schematic |
+| wake_offset | Flag delay after each edge, worst edge, with the 3-sigma slicer offset applied at THR in each direction, ss_hot (second review C2) | at most 200 | - | 130.7 (ss_hot vos=-0.0055) | ns | lna, mixer extracted; rest schematic |
+| quiet_offset | Flag edges beyond one for each tone edge with the 3-sigma slicer offset applied at THR in each direction, ss_hot (second review C2) | at most 0 | - | 0 (ss_hot vos=-0.0055) |  | lna, mixer extracted; rest schematic |
+| ready_supply_ends | READY 2 to 3 us after EN, at both supply ends (review D3) | at least 2, at most 3 | 2.46, 2.488 | 2.919 (ss_hot vdd=1.98) | us | iref schematic, its loads |
+| supply_flag | FLAG edges over a supply ramp and a 1 us dip to 1.0 V with EN tied high (review D2) | at most 0 | 0 | 0 (tt) |  | iref schematic, its loads |
+| supply_ready_ramp | READY after VDD crosses 1.62 V on its ramp, EN tied high (review D2) | at least 2, at most 3 | 2.469 | 2.858 (ss_hot) | us | iref schematic, its loads |
+| supply_ready_dip | READY after VDD is back above 1.62 V from a 1 us dip to 1.0 V, EN tied high (review D2) | at least 2, at most 3 | 2.487 | 2.886 (ss_hot) | us | iref schematic, its loads |
+| if1_gain | First IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 15.03 | 14.95 (ff_hot) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
+| ifm_gain | Middle IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 13.76 | 13.5 (ss_cold) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
+| if2_gain | Limiting (last) IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 11.55 | 11.26 (ff_hot) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
+| s11 (lna.toml) | Input match \|S11\| worst from 2.4 to 2.5 GHz, the extracted lna alone drawn | at most -8 | -19.48 | -14.28 (ss_cold) | dB | lna extracted; neighbours schematic |
+| mixer_gain (mixer.toml) | Mixer and filter conversion gain, RF node to the held IF at 20 MHz, the budget +1 dB | at least 1 | 2.073 | 1.811 (ff_hot) | dB | mixer extracted; neighbours schematic |
 
-Filled from the clean-clone CI run.
+## Model: conversion gain and wake rates against level
+
+The receiver's model (wurx/model.py, docs/model.md) takes its parameters from
+block runs at each corner (bench `model`) and agrees with the transistors'
+conversion gain within 0.56 to 0.92 dB (row model_gain, CI run below). The
+curves are model figures from `make datasheet`, 2026-12-22 (bench `model` at
+the four corners and bench `conv` at -70, -50 and -30 dBm at tt; lna and
+mixer extracted, other blocks schematic; the same design as the CI run);
+wurx/plot_model.py draws them.
+
+![conversion gain against level](img/model_gain.png)
+
+Conversion gain, pin to IFO at 20 MHz: the model at each corner (lines) and
+the transistors at tt (bench conv, points): 65.9 dB at -70 dBm (model
+64.96), 57.55 dB at -50 dBm and 37.82 dB at -30 dBm, where the limiting
+stage holds IFO's swing. The small-signal gain is 62.6 (ss_cold) to 65.0 dB
+(tt) in the model and 63.2 to 65.9 dB on the transistors (chain run of
+bench model).
+
+![miss and false-wake rates against level](img/model_rates.png)
+
+Miss and false-wake rates per bit at 250 kb/s (model, trimmed part, slicer
+offset 3 sigma against it in each case; noise from .noise, an estimate, the
+mixer being clocked): the miss rate falls through 1e-3 at -68.4 dBm (tt),
+-67.4 (ss_cold), -66.9 (ss_hot, ff_hot): the model's sensitivity, against
+the stretch row's -65 dBm. The false-wake rate is under 1e-12 at every level
+(drawn at the floor): the noise at DET with no tone stays about 40 sigma (tt)
+under the falling threshold. The receiver at the model's level, with the
+slicer offset against it (bench rx_offset at -68.0 dBm, tt, and -66.6 dBm,
+ss_hot), follows every edge (docs/model.md).
 
 ## LNA S11 and noise figure against frequency
 
 ![LNA S11 and NF against frequency](img/lna_sweep.png)
 
 Bench `lna_sweep` (benches/lna_sweep.sp: bench `lna`'s circuit, the LNA with
-its four coils, iref, the mixer with the LO static, iffilt and both IF stages
+its four coils, iref, the mixer with the LO static, iffilt and the three IF stages
 as the load, 50 ohm on the pin, code 8), run
 `signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j 1 --out build/notes/lna_sweep`
 (`make notes`), 2026-12-22: lna and mixer extracted (Magic's extraction,
@@ -187,7 +264,7 @@ The "S11 at most -10 dB" column is read from the written curves
 The lna (188 x 172 um) and the mixer (43 x 38 um) as drawn by layout/core.py
 (`make gds`), rendered from that GDS by layout/plot.py. DRC (KLayout deck and
 Magic) clean and LVS (netgen) matched in the clean-clone CI run of commit
-890e4e1 (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
+5f9619f (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
 matching choices in docs/layout.md.
 
 ## FLAG waveform
@@ -195,7 +272,7 @@ matching choices in docs/layout.md.
 ![rx at tt](img/rx_tt.png)
 
 Bench `rx` at tt, lna and mixer extracted, other blocks schematic, from the
-clean-clone CI run of commit 890e4e1, 2026-12-22 (README.md); wurx/plot_rx.py
+clean-clone CI run of commit 5f9619f, 2026-12-22 (README.md); wurx/plot_rx.py
 draws it from the run's rx_wave.txt (`make` reruns it). EN rises at 0.1 us,
 DET and THR settle, and three bursts of -45 dBm at 2.43 GHz, 300 ns on and
 300 ns off from 4.1 us, each give one FLAG pulse.
@@ -209,7 +286,7 @@ image at 2.47 GHz at full gain, a 50 MHz IF about 4 dB down) wakes the part at
 I/Q channel (image rejection) and an IF band-pass around 20 MHz are later
 work, outside this specification's rows.
 
-Open items of signoff/pending (besides those of the model, issue 7):
+Open items of signoff/pending:
 
 - `ready-slow-ramp`: on a 20 us supply ramp with EN tied high, READY (which
   releases FLAG) rises at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight
@@ -219,17 +296,20 @@ Open items of signoff/pending (besides those of the model, issue 7):
   comes 2 to 3 us after EN (the startup rows).
 - `slicer-hysteresis`: the FLAG-switched hysteresis (3.8 to 6.6 mV) is
   smaller than the 40 MHz ripple at DET (20 to 42 mV; benches back and
-  back_ac, schematic); no extra FLAG edge appears at the rows' levels, and the
-  mend (a second envelope pole) is left with the sensitivity work.
-- `chatter-x-ff-hot-lv`: at the crossing ff, 1.62 V, 85 C, an IF burst about
-  3 dB under the -45 dBm level gives an extra FLAG rise and fall at each on
-  edge (bench back, schematic, `make crossings`,
-  docs/failures/envdet-onedge-chatter.md), the same cause as
-  slicer-hysteresis, not mended.
+  back_ac, schematic, two-stage IF chain); no extra FLAG edge appears at the
+  rows' levels; near the model's sensitivity DET's mean sits near THR, where
+  the ripple can make FLAG chatter, which the model's rates (noise only) do
+  not count.
+- `chatter-x-ff-hot-lv`: at the crossing ff, 1.62 V, 85 C, a 15 mV IF burst
+  gave an extra FLAG rise and fall at each on edge (bench back, schematic,
+  two-stage IF chain, `make crossings`, docs/failures/envdet-onedge-chatter.md),
+  the same cause as slicer-hysteresis, not mended.
+- `crossings-three-stages`: the crossing corners were run on the two-stage
+  IF chain, not again after the middle IF stage (review D8).
 - `ifamp-swing`: the limiting IF stage swings 121 to 271 mV a side at
   -45 dBm and 231 to 350 mV at -10 dBm (benches back and rx, schematic)
   against the planned 60 to 100 mV, and each IF stage draws about 225 uA
-  against the planned 200 uA; the flag-delay rows at -45 and -10 dBm and with
+  against the planned 200 uA (two-stage chain's figures); the flag-delay rows at -45 and -10 dBm and with
   the slicer offset hold what the small swing was for.
 
 Not run for this page: the lna_sweep curves at the crossing corners and over

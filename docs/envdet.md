@@ -1,7 +1,10 @@
 # envdet: source-follower squaring detector with a replica threshold
 
+**Note (review D8).** The figures of this note were run on the two-stage IF chain, before the middle ifamp stage (docs/failures/sensitivity-stretch.md); they have not been rerun on the three-stage chain. The receiver's rows of the three-stage chain are in README.md (clean-clone CI run) and docs/model.md.
+
+
 Cell `cells/envdet.spice`, `.subckt envdet INP INN FLAG DET THR VDD VSS IBP ENB`,
-inside `wurx_if` (cells/wurx.spice) after the second ifamp. Every figure is
+inside `wurx_if` (cells/wurx.spice) after the last (limiting) ifamp. Every figure is
 a schematic simulation (ngspice, kit models, junction areas, estimated wire
 loads) of a committed bench run through signoff, biased by the real `iref`
 (review D6):

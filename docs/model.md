@@ -67,3 +67,83 @@ Both transients start the LO with both switches on at the operating point,
 so the IF starts balanced (docs/failures/conv-unsettled-window.md).
 
 ## Figures
+
+The model's figures at each corner, from the clean-clone CI run (bench
+`model`, lna and mixer extracted, other blocks schematic; the model's own
+numbers are model figures, chain_gain_db is the transistors'):
+
+`.ci/run` on a clean clone of commit 5f9619f, 2026-12-22, empty HOME
+(`signoff run signoff/wurx.toml`, SIGNOFF PASS):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| conversion gain, model, -70 dBm (gain_db) | 64.96 dB | 62.58 | 64.11 | 64.35 |
+| conversion gain, transistors, same corner (chain_gain_db) | 65.88 dB | 63.20 | 64.67 | 65.10 |
+| model minus transistors, magnitude (gain_err_db, row model_gain, at most 1.5 dB) | 0.92 dB | 0.62 | 0.56 | 0.76 |
+| LNA, pin to RF node, code 8 (lna_gain_db) | 23.22 dB | 20.88 | 21.29 | 22.89 |
+| mixer and filter (mixer_gain_db) | 1.56 dB | 1.73 | 1.53 | 1.45 |
+| IF stages first / middle / limiting (rows if1_gain, ifm_gain, if2_gain, at least 10 dB) | 15.03 / 13.76 / 11.55 dB | 14.99 / 13.50 / 11.63 | 15.29 / 13.92 / 12.18 | 14.95 / 13.90 / 11.26 |
+| limited differential swing, limiting stage (if2_limit_mv) | 706 mV | 561 | 841 | 845 |
+| detector U / eta (det_u_mv, det_eta) | 42.0 mV / 0.760 | 35.4 / 0.755 | 47.2 / 0.749 | 49.3 / 0.764 |
+| Voff / h (voff_mv, hyst_mv) | 16.96 / 5.30 mV | 14.24 / 3.90 | 19.44 / 5.98 | 19.67 / 6.73 |
+| noise at IFO, rms differential (noise_ifo_mv, estimate) | 13.6 mV | 9.5 | 14.1 | 15.6 |
+| trimmed bias residual (trim_eps_pct) | +1.65 % | +1.74 | +1.74 | -0.90 |
+| sensitivity, miss and false wake 1e-3 (row sensitivity, stretch, at most -65 dBm) | -68.4 dBm | -67.4 | -66.9 | -66.9 |
+
+The model is 0.56 to 0.92 dB under the transistors at every corner; the
+mixer block run, fed from 50 ohm instead of the LNA's tank, reads lower than
+bench mixer with the LNA in front (+1.81 to +2.19 dB in signoff/mixer.toml of
+the same CI run), which is most of it.
+
+## What sets the sensitivity now
+
+Before the middle IF stage (review D8) the slicer threshold set it: with
+two IF stages the model gave -54.7 dBm at tt and -53.0 dBm at ss_hot and
+ff_hot (bench model through `signoff sim`, 2026-12-22, on the two-stage
+design with the balanced LO start; docs/failures/sensitivity-stretch.md),
+with about 2.8 mV of noise at IFO against a tone of tens of mV: the rates
+fell from 1 to 1e-12 within 1 dB. With the middle stage the chain has about
+15 dB more gain ahead of the detector, and the noise at IFO grows with it
+(9.5 to 15.6 mV rms differential): at tt at -68 dBm the model's step is
+34 mV against a rise threshold of 22.5 mV (Voff + 3 sigma), 3.5 sigma of
+DET's noise (3.3 mV) above it. Noise and threshold now share the limit, so a
+smaller threshold alone would gain less than it would have before.
+
+## The transistors at the model's threshold
+
+`rx_offset` (the receiver with the slicer's 3-sigma offset, +5.5 mV at THR,
+the model's miss case) at the model's level, `signoff sim signoff/wurx.toml
+rx_offset --corner C --at pin_dbm=P --at vos=0.0055 --samples 0`,
+2026-12-22, lna and mixer extracted, other blocks schematic (the design of
+the CI run above): tt at -68.0 dBm, worst edge 41.9 ns, no false edge, DET's
+step 40.9 mV, its lowest trough 19.2 mV above THR; ss_hot at -66.6 dBm,
+44.8 ns, no false edge, step 38.3 mV, trough 16.8 mV. FLAG follows every
+edge. The transistors' step is 5 to 7 mV above the model's mean there (the
+model's gain is 0.5 to 0.9 dB under the transistors', and its detector law is
+a two-parameter fit), so the model's sensitivity is on the safe side by
+about 1 dB. ngspice's devices are silent in transient, so this run shows the
+threshold, not the noise.
+
+## Fault
+
+tests/faults/if_load_halved.patch (a deliberate test bug applied to a copy):
+the limiting stage's load resistors at half their length. In the CI run
+above ([[fault]] if_load_halved, row if2_gain alone) the model's figure of
+that stage fell to 7.59 dB (tt), 7.52 (ss_cold), 8.25 (ss_hot) and 7.45 dB
+(ff_hot), under the plan's +10 dB a stage at every corner: caught. The same
+runs moved the model's sensitivity to -64.6 (tt) and -63.3 to -63.4 dBm
+(the other corners), past the stretch line; the gain agreement stayed
+within 0.55 to 0.90 dB (the model sees the fault in its block run as the
+chain does). The transistor rows at -45 and -10 dBm were not run under the
+fault.
+
+## Not done
+
+- Noise of the clocked mixer (no periodic noise in ngspice); folding from
+  the LO's harmonics.
+- The ripple at DET near the threshold (signoff/pending slicer-hysteresis):
+  the rates count Gaussian noise only.
+- The slicer's offset sigma is the design value of docs/cmp.md, not rerun
+  at each corner.
+- Mismatch of the blocks' gains: the model runs the nominal part at each
+  corner, trimmed, with the 3-sigma slicer offset.
