@@ -32,7 +32,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,7 +39,7 @@ import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
 
 from wurx import model, trim
-from wurx.trimbench import TARGET_A
+from wurx.trimbench import TARGET_A, SpiceError, alter_code, reading_lines, run_ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "wurx.spice"
@@ -113,24 +112,8 @@ def need(vals: dict, *keys: str) -> list:
 
 
 def read_spectrum(path: Path) -> tuple:
-    """(f, y) from an ngspice wrdata file of one real vector: 'f y' lines."""
-    if not path.exists():
-        raise BenchError(f"{path.name}: not written")
-    rows = []
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        t = line.split()
-        try:
-            f, y = float(t[0]), float(t[1])
-        except (ValueError, IndexError) as e:
-            raise BenchError(f"{path.name} line {n}: garbled {line!r}") from e
-        if not (math.isfinite(f) and math.isfinite(y)):
-            raise BenchError(f"{path.name} line {n}: not finite")
-        rows.append((f, y))
-    if len(rows) < 2:
-        raise BenchError(f"{path.name}: {len(rows)} points")
-    a = np.array(rows)
+    """(f, y) from an ngspice wrdata file of one real vector."""
+    a = read_columns(path, 1, min_rows=2)
     return a[:, 0], a[:, 1]
 
 
@@ -259,10 +242,6 @@ def _trim_sources(vdd: float, code: int) -> list:
     return [f"vt{b} trim{b} 0 {vdd if (code >> b) & 1 else 0.0:g}" for b in range(4)]
 
 
-def _alter_code(vdd: float, code: int) -> list:
-    return [f"alter vt{b} dc={vdd if (code >> b) & 1 else 0.0:g}" for b in range(4)]
-
-
 def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
     lines = _head("model front: whole receiver, LO static, trim readings, LNA gain and noise",
                   header, netlist) + [
@@ -284,17 +263,11 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
         ".control",
         "option temp=27",
     ]
-    for code in range(16):
-        lines += _alter_code(vdd, code) + [
-            "op",
-            f"let echo = floor(v(trim0)/{vdd:g} + 0.5) + 2*floor(v(trim1)/{vdd:g} + 0.5)"
-            f" + 4*floor(v(trim2)/{vdd:g} + 0.5) + 8*floor(v(trim3)/{vdd:g} + 0.5)",
-            "let ia = i(vam)",
-            f'echo "trim_reading temp=27 code={code} echo=$&echo ia=$&ia"',
-        ]
+    for code in range(trim.CODE_MIN, trim.CODE_MAX + 1):
+        lines += reading_lines(vdd, code, 27.0, "i(vam)")
     lines.append(f"option temp={temp:g}")
     for code in (7, 9, 8):
-        lines += _alter_code(vdd, code) + [
+        lines += alter_code(vdd, code) + [
             "op",
             "let ia = i(vam)",
             f'echo "{TAG} lnaop code={code} ia=$&ia"',
@@ -427,16 +400,17 @@ def chain_deck(header: str, netlist: str, vdd: float) -> str:
 # ---- reading the runs ------------------------------------------------------
 
 
-def read_columns(path: Path, ncols: int) -> np.ndarray:
-    """wrdata of n vectors: 2n columns (time, value) repeated; returns
-    [time, v1, ..., vn]."""
+def read_columns(path: Path, ncols: int, min_rows: int = 10) -> np.ndarray:
+    """wrdata of n vectors: 2n columns (scale, value) repeated; returns
+    [scale, v1, ..., vn]. A missing file, a garbled or short one, or a
+    value that is not finite fails."""
     if not path.exists():
         raise BenchError(f"{path.name}: not written")
     try:
         a = np.loadtxt(path, ndmin=2)
     except ValueError as e:
         raise BenchError(f"{path.name}: garbled ({e})") from e
-    if a.shape[1] != 2 * ncols or a.shape[0] < 10 or not np.all(np.isfinite(a)):
+    if a.shape[1] != 2 * ncols or a.shape[0] < min_rows or not np.all(np.isfinite(a)):
         raise BenchError(f"{path.name}: {a.shape} where {ncols} vectors were written")
     return np.column_stack([a[:, 0]] + [a[:, 2 * k + 1] for k in range(ncols)])
 
@@ -466,22 +440,17 @@ def front_figures(log: str, work: Path) -> dict:
     }
 
 
-def mixer_gain(work: Path) -> float:
-    a = read_columns(work / "mixer_tran.txt", 3)
-    t0, t1 = 0.2e-6, 0.4e-6  # the IF starts balanced (LO), settled by 0.2 us
+def tran_ratio(path: Path) -> float:
+    """IF (differential, 20 MHz) over RF (2.43 GHz) amplitude from a wrdata
+    file of v(rf), v(ifp), v(ifn), over whole cycles of both, 0.2 to 0.4 us
+    (the IF starts balanced, settled by 0.2 us)."""
+    a = read_columns(path, 3)
+    t0, t1 = 0.2e-6, 0.4e-6
     rf = fourier_amp(a[:, 0], a[:, 1], F_RF, t0, t1)
     iff = fourier_amp(a[:, 0], a[:, 2] - a[:, 3], F_IF, t0, t1)
     if rf <= 0:
-        raise BenchError("mixer: no RF at its pin")
+        raise BenchError(f"{path.name}: no RF")
     return iff / rf
-
-
-def chain_gain_db(work: Path) -> float:
-    a = read_columns(work / "chain_tran.txt", 3)
-    t0, t1 = 0.2e-6, 0.4e-6  # the IF starts balanced (LO), settled by 0.2 us
-    rf = fourier_amp(a[:, 0], a[:, 1], F_RF, t0, t1)
-    iff = fourier_amp(a[:, 0], a[:, 2] - a[:, 3], F_IF, t0, t1)
-    return 20 * math.log10(iff / rf)
 
 
 def if_figures(log: str, work: Path, nstages: int, vdd: float) -> dict:
@@ -513,7 +482,6 @@ def if_figures(log: str, work: Path, nstages: int, vdd: float) -> dict:
         raise BenchError("FLAG never held high in the IF transients: no hysteresis reading")
     a_sat = []
     for k in range(nstages):
-        # the points of this stage past 1 dB of compression and the two below
         xs, ys = np.array(amps_in[k]), np.array(amps_out[k])
         a_sat.append(fit_limit(xs, ys, g[k]))
     u, eta = fit_detector(a_det, steps)
@@ -551,21 +519,6 @@ def blocks(front: dict, g_mix: float, back: dict) -> model.Blocks:
     return b
 
 
-def run(deck_text: str, name: str, work: Path) -> str:
-    path = work / f"{name}.sp"
-    path.write_text(deck_text)
-    r = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True,
-                       timeout=3600)
-    log = r.stdout + r.stderr
-    (work / f"{name}.log").write_text(log)
-    if r.returncode != 0:
-        raise BenchError(f"{name}: ngspice exit {r.returncode}; see {name}.log")
-    for bad in ("Error", "error:", "singular matrix", "Timestep too small"):
-        if bad in log:
-            raise BenchError(f"{name}: ngspice reported '{bad}'; see {name}.log")
-    return log
-
-
 def main() -> int:
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -575,17 +528,17 @@ def main() -> int:
     try:
         names = [st[0] for st in wurx_if_stages()]
         nst = len(names)
-        front = front_figures(run(front_deck(header, netlist, vdd, temp), "front", work), work)
-        run(mixer_deck(header, netlist, vdd), "mixer", work)
-        g_mix = mixer_gain(work)
-        back = if_figures(run(if_deck(header, netlist, vdd), "if", work), work, nst, vdd)
-        run(chain_deck(header, netlist, vdd), "chain", work)
-        chain = chain_gain_db(work)
+        front = front_figures(run_ngspice(front_deck(header, netlist, vdd, temp), "front", work), work)
+        run_ngspice(mixer_deck(header, netlist, vdd), "mixer", work)
+        g_mix = tran_ratio(work / "mixer_tran.txt")
+        back = if_figures(run_ngspice(if_deck(header, netlist, vdd), "if", work), work, nst, vdd)
+        run_ngspice(chain_deck(header, netlist, vdd), "chain", work)
+        chain = 20 * math.log10(tran_ratio(work / "chain_tran.txt"))
         b = blocks(front, g_mix, back)
         gain = model.conversion_gain_db(PIN_DBM, b)
         sens = model.model_sensitivity(b)
         var, _, _ = model.noise_per_side(b)
-    except (BenchError, trim.TrimError, model.ModelError) as e:
+    except (BenchError, SpiceError, trim.TrimError, model.ModelError) as e:
         print(f"model bench failed: {e}", file=sys.stderr)
         return 1
     if sens is None:

@@ -83,17 +83,49 @@ def deck(header: str, netlist: str, vdd: float, coils: dict) -> str:
     for t in TEMPS:
         lines.append(f"option temp={t:g}")
         for code in range(trim.CODE_MIN, trim.CODE_MAX + 1):
-            for b in range(4):
-                lines.append(f"alter vt{b} dc={vdd if (code >> b) & 1 else 0.0:g}")
-            lines += [
-                "op",
-                f"let echo = floor(v(trim0)/{vdd:g} + 0.5) + 2*floor(v(trim1)/{vdd:g} + 0.5)"
-                f" + 4*floor(v(trim2)/{vdd:g} + 0.5) + 8*floor(v(trim3)/{vdd:g} + 0.5)",
-                "let ia = -i(vitest)",
-                f'echo "trim_reading temp={t:g} code={code} echo=$&echo ia=$&ia"',
-            ]
+            lines += reading_lines(vdd, code, t, "-i(vitest)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def alter_code(vdd: float, code: int) -> list:
+    """Control lines that set a code on the TRIM pins' sources vt0..vt3."""
+    return [f"alter vt{b} dc={vdd if (code >> b) & 1 else 0.0:g}" for b in range(4)]
+
+
+def reading_lines(vdd: float, code: int, temp: float, current: str) -> list:
+    """Control lines for one reading: set the code, run an operating point,
+    and print the code decoded from the TRIM pins of that same analysis with
+    the ITEST current (the expression `current`), in trim.parse_readings'
+    format."""
+    return alter_code(vdd, code) + [
+        "op",
+        f"let echo = floor(v(trim0)/{vdd:g} + 0.5) + 2*floor(v(trim1)/{vdd:g} + 0.5)"
+        f" + 4*floor(v(trim2)/{vdd:g} + 0.5) + 8*floor(v(trim3)/{vdd:g} + 0.5)",
+        f"let ia = {current}",
+        f'echo "trim_reading temp={temp:g} code={code} echo=$&echo ia=$&ia"',
+    ]
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or reported an error."""
+
+
+def run_ngspice(deck_text: str, name: str, work: Path) -> str:
+    """Write NAME.sp in work, run ngspice on it there, keep NAME.log, and
+    return the log. Fails on a non-zero exit or an error in the log."""
+    path = work / f"{name}.sp"
+    path.write_text(deck_text)
+    r = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True,
+                       timeout=3600)
+    log = r.stdout + r.stderr
+    (work / f"{name}.log").write_text(log)
+    if r.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit {r.returncode}; see {name}.log")
+    for bad in ("Error", "error:", "singular matrix", "Timestep too small"):
+        if bad in log:
+            raise SpiceError(f"{name}: ngspice reported '{bad}'; see {name}.log")
+    return log
 
 
 def reading(table: dict, code: int) -> float:
@@ -138,19 +170,13 @@ def main() -> int:
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     coils = coil_values(root / "cells" / "wurx.spice")
-    path = work / "trim.sp"
-    path.write_text(deck(header, netlist, vdd, coils))
-    run = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True, timeout=1800)
-    (work / "trim.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        print(f"ngspice failed with exit {run.returncode}; see trim.log", file=sys.stderr)
-        return 1
-    for bad in ("Error", "error:", "singular matrix", "Timestep too small"):
-        if bad in run.stdout or bad in run.stderr:
-            print(f"ngspice reported '{bad}'; see trim.log", file=sys.stderr)
-            return 1
     try:
-        fig = figures(trim.parse_readings(run.stdout))
+        log = run_ngspice(deck(header, netlist, vdd, coils), "trim", work)
+    except SpiceError as e:
+        print(f"trim failed: {e}", file=sys.stderr)
+        return 1
+    try:
+        fig = figures(trim.parse_readings(log))
     except trim.TrimError as e:
         print(f"trim failed: {e}", file=sys.stderr)
         return 1

@@ -97,12 +97,11 @@ the same CI run), which is most of it.
 
 ## What sets the sensitivity now
 
-Before the middle IF stage (review D8) the slicer threshold set it: with
-two IF stages the model gave -54.7 dBm at tt and -53.0 dBm at ss_hot and
-ff_hot (bench model through `signoff sim`, 2026-12-22, on the two-stage
-design with the balanced LO start; docs/failures/sensitivity-stretch.md),
-with about 2.8 mV of noise at IFO against a tone of tens of mV: the rates
-fell from 1 to 1e-12 within 1 dB. With the middle stage the chain has about
+Before the middle IF stage (review D8) the slicer threshold set it: on the
+two-stage chain the model's rates fell from 1 to 1e-12 within 1 dB near
+-54 dBm, with a few mV of noise at IFO against a tone of tens of mV
+(development runs of bench model, recorded with the attempts in
+docs/failures/sensitivity-stretch.md; that design is no longer in the tree). With the middle stage the chain has about
 15 dB more gain ahead of the detector, and the noise at IFO grows with it
 (9.5 to 15.6 mV rms differential): at tt at -68 dBm the model's step is
 34 mV against a rise threshold of 22.5 mV (Voff + 3 sigma), 3.5 sigma of

@@ -39,7 +39,7 @@ clean-clone CI run's figures are in README.md.
 | D5 | NF referred to the simulated temperature | bench `lna` prints F = 1 + (F_T - 1) T/290 (row lna_nf; 3.72 dB at ss_hot, the worst) | met |
 | D6 | benches loaded blocks with stand-ins | `lna` and `mixer` load the filter with both real ifamp stages biased by iref; the back-end benches (`back`, `back_ac`, `slicer`) use the real iref and the cells as wired in the top; the slicer window (docs/cmp.md) redone with the real reference; the C2 rows wake_offset and quiet_offset (bench rx_offset, +-5.5 mV at THR, ss_hot) | met; the real load cost the mixer 1.7 dB, mended in iffilt (docs/failures/mixer-ifamp-input-load.md) |
 | D7 | the worst residual depended on the order for a tie | `trim.worst` gives the positive one of equal magnitudes; test_worst_tie_of_opposite_signs_does_not_follow_the_order | met, test passes |
-| D8 | the slicer threshold, not noise, sets the sensitivity | the model (wurx/model.py, bench `model`, docs/model.md) shows it: at the two-stage chain its miss rate fell from 1 to 1e-12 within about 1 dB at -54.7 dBm (tt) to -53.0 dBm (ss_hot, ff_hot), the noise at IFO some 30 dB under the tone there. The stretch was won by IF gain ahead of the detector: a middle ifamp stage with the first stage's slow coupling, and the first stage's RB raised to 300 kohm so that the -10 dBm off edge holds (docs/failures/sensitivity-stretch.md: attempt 1a failed, attempt 1 failed wake_strong at ff_hot, its mend met); `rx_offset` at -65 dBm with the 3-sigma offset in both directions shows FLAG on the transistors at every corner | met: the model's sensitivity and the rows in README; the stored-offset threshold was not needed |
+| D8 | the slicer threshold, not noise, sets the sensitivity | the model (wurx/model.py, bench `model`, docs/model.md) shows it: on the two-stage chain its miss rate fell from 1 to 1e-12 within about 1 dB, near -54 dBm, the noise far under the tone (development runs recorded in docs/failures/sensitivity-stretch.md). The stretch was won by IF gain ahead of the detector: a middle ifamp stage with the first stage's slow coupling, and the first stage's RB raised to 300 kohm so that the -10 dBm off edge holds (attempt 1a failed, attempt 1 failed wake_strong at ff_hot, attempt 2 met); the model gives -68.4 to -66.9 dBm in the clean-clone CI run (README), and `rx_offset` at the model's level with +5.5 mV at THR follows every edge (tt, ss_hot; docs/model.md) | met: the model's sensitivity and the rows in README; the stored-offset threshold was not needed |
 | D9 | no channel or image selectivity | the I/Q channel and an IF band-pass | later work, outside this specification |
 
 Also asked with D1 to D9: the LNA's two-port stability (row lna_stability,

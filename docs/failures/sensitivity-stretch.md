@@ -45,13 +45,12 @@ Cause: two fast couplings in a row. The first stage limits at -10 dBm; its
 square (about 0.6 V differential) leaves, through the middle stage's 22 ns
 coupling, a residue of 147 mV at the middle stage's gates when the burst
 stops (B T/(4 tau), one IF cycle averaged, 0 to 25 ns after the off edge),
-which saturates the middle stage for about 50 ns. The limiting stage's fast
-coupling differentiates that decaying pulse into an undershoot of -96 mV at
-its gates 75 ns after the edge, -440 mV at IFO, and DET, which follows the
-larger output, stays above THR until about 200 ns (a scratch copy of the
-back deck that printed these nodes at ss_hot; the committed bench prints the
+(hand figure), which saturates the middle stage for about 50 ns. The
+limiting stage's fast coupling differentiates that decaying pulse into an
+undershoot at its gates, and DET, which follows the larger output, stays
+above THR for about 200 ns. Bench back (ss_hot, vif 0.84 V) prints the
 limiting stage's gates and IFO 50 to 100 ns after the edge: gate_ofs -69 mV,
-out_ofs -383 mV, against 140 mV of out_ofs before the change).
+out_ofs -383 mV, against 140 mV of out_ofs before the change.
 
 ## Attempt 1: the middle stage with the first stage's sizes (target met; -10 dBm at ff_hot failed)
 
@@ -140,3 +139,13 @@ to 111.2 ns, no false edge (samples 5 at tt and those at ss_cold were
 stopped unfinished). Every other row of signoff/wurx.toml, the -65 dBm
 function by the model and the rows at -45 dBm, is the clean-clone CI run's
 (README.md, docs/model.md).
+
+## The model on the two-stage chain (before attempt 1)
+
+Bench model (wurx/modelbench.py) through `signoff sim signoff/wurx.toml
+model`, 2026-12-22, on the two-stage design with the balanced LO start
+(development runs; that design is no longer in the tree): sensitivity
+-54.7 dBm (tt), -53.8 (ss_cold), -53.0 (ss_hot, ff_hot); noise at IFO 2.0
+to 3.3 mV rms differential; model against transistors 0.55 to 0.89 dB. The
+miss rate fell from 1 to 1e-12 within about 1 dB: the threshold, not noise,
+set it (review D8).
