@@ -26,7 +26,10 @@ equations 1 to 13 (docs/lna.md). Coils are lumped models with Q = 10
 
 Every figure below is from one run: `.ci/run` on a clean clone of commit
 5f9619f, 2026-12-22, empty HOME (`signoff run` on signoff/lna.toml, mixer.toml
-and wurx.toml, whole; 47 min 8 s). In signoff/wurx.toml the lna and mixer are
+and wurx.toml, whole; 47 min 8 s). It was run again on 8fd971d (the review's
+mends: bench and script code shared, no circuit changed), 42 min 29 s, with
+the same values.csv in all three configurations, every row met and every
+fault caught. In signoff/wurx.toml the lna and mixer are
 their extracted layout (Magic's extraction, parallel fingers merged,
 docs/layout.md) and iref, iffilt, ifamp, envdet and cmp their schematics
 (junction areas, estimated wire loads); signoff labels such rows "on the
@@ -73,7 +76,7 @@ The sensitivity stretch (review D8) came from a middle IF stage ahead of
 the detector (docs/failures/sensitivity-stretch.md, docs/model.md); the
 receiver at the model's level with the slicer offset against it follows
 every edge (bench rx_offset at -68.0 dBm, tt, and -66.6 dBm, ss_hot).
-CI now takes 47 minutes against the 30 it aims at: the rx-length runs grew
+CI now takes 42 to 47 minutes against the 30 it aims at: the rx-length runs grew
 with the third stage, and the model bench and its fault add eight runs of
 about 6 minutes each.
 

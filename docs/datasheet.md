@@ -146,7 +146,7 @@ since; the trim bench's circuit is otherwise the same).
 ## Rows
 
 Every row of the specification and the project's own, from one run:
-`.ci/run` on a clean clone of commit 5f9619f, 2026-12-22, empty HOME
+`.ci/run` on a clean clone of commit 5f9619f (and again of 8fd971d, the same values), 2026-12-22, empty HOME
 (`signoff run` on signoff/wurx.toml, lna.toml and mixer.toml, each ending
 SIGNOFF PASS; 47 min 8 s). The about column is the row's own text; the
 values are those of signoff's values.csv and table.md of that run, the

@@ -72,7 +72,7 @@ The model's figures at each corner, from the clean-clone CI run (bench
 `model`, lna and mixer extracted, other blocks schematic; the model's own
 numbers are model figures, chain_gain_db is the transistors'):
 
-`.ci/run` on a clean clone of commit 5f9619f, 2026-12-22, empty HOME
+`.ci/run` on a clean clone of commit 5f9619f (and again of 8fd971d, the same values), 2026-12-22, empty HOME
 (`signoff run signoff/wurx.toml`, SIGNOFF PASS):
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
