@@ -274,3 +274,20 @@ def test_plot_inputs(tmp_path):
     (m / "model_blocks.json").write_text('{"corner": "tt"}')
     with pytest.raises(model.ModelError):
         plot_model.load_blocks(m)
+
+
+def test_stage_gains_in_order_and_missing_stage():
+    tags = mb.parse_tags("@@ stage n=2 g=4.8\n@@ stage n=1 g=5.6\n@@ stage n=3 g=3.7\n")
+    assert mb.stage_gains(tags, 3) == [5.6, 4.8, 3.7]
+    with pytest.raises(mb.BenchError):
+        mb.stage_gains(tags[:2], 3)
+
+
+def test_if_gain_deck_is_ac_alone():
+    deck = mb.if_gain_deck("h.spice", "n.spice", 1.8)
+    assert "ac lin 1 2e+07 2e+07" in deck and "tran" not in deck and "noise" not in deck
+    assert deck.count("@@ stage n=") == len(mb.wurx_if_stages())
+
+
+def test_modelbench_refuses_unknown_mode():
+    assert mb.main(["gains"]) == 2

@@ -327,10 +327,10 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
     return "\n".join(lines)
 
 
-def if_deck(header: str, netlist: str, vdd: float) -> str:
-    probes = stage_probes()
-    lines = _head("model if: the IF back end (iffilt from 300 ohm a side, wurx_if, cmp)",
-                  header, netlist) + [
+def _if_drive(vdd: float) -> list:
+    """The IF back end's drive and load: iffilt from 300 ohm a side at the
+    switch node's DC, the chain as wired in the top, the comparator."""
+    return [
         "vdd vdd 0 {vdd}",
         "ven en 0 {vdd}",
         f"vsp sp_s 0 dc 0.26 ac 0.5 sin(0.26 0 {F_IF:g} 0 0 0)",
@@ -340,6 +340,30 @@ def if_deck(header: str, netlist: str, vdd: float) -> str:
         f".include {BACK}",
         "xcmp det thr ready flag vdd 0 ibp_cmp enb cmp",
         "cfl flag 0 50f",
+    ]
+
+
+def _stage_gains(probes: list) -> list:
+    """AC at the IF: each stage's gain, loaded by the next, tagged 'stage'."""
+    lines = [f"ac lin 1 {F_IF:g} {F_IF:g}"]
+    for k, (pin, pout) in enumerate(probes, 1):
+        lines += [f"let g = mag({pout}/{pin})", f'echo "{TAG} stage n={k} g=$&g"']
+    return lines
+
+
+def if_gain_deck(header: str, netlist: str, vdd: float) -> str:
+    """The IF stages' gains alone (bench modelif): the operating point and
+    the AC of the if deck, without its noise and transients."""
+    lines = _head("model if gains: each IF stage's gain at 20 MHz, as the model takes it",
+                  header, netlist) + _if_drive(vdd) + [".control", "op", *_stage_gains(stage_probes()),
+                                                      f'echo "{TAG} done ifgain=1"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def if_deck(header: str, netlist: str, vdd: float) -> str:
+    probes = stage_probes()
+    lines = _head("model if: the IF back end (iffilt from 300 ohm a side, wurx_if, cmp)",
+                  header, netlist) + _if_drive(vdd) + [
         ".control",
         "op",
         "let det0 = v(det)",
@@ -347,10 +371,8 @@ def if_deck(header: str, netlist: str, vdd: float) -> str:
         "let rdy0 = v(ready)",
         "let flag0 = v(flag)",
         f'echo "{TAG} rest det=$&det0 thr=$&thr0 ready=$&rdy0 flag=$&flag0"',
-        f"ac lin 1 {F_IF:g} {F_IF:g}",
+        *_stage_gains(probes),
     ]
-    for k, (pin, pout) in enumerate(probes, 1):
-        lines += [f"let g = mag({pout}/{pin})", f'echo "{TAG} stage n={k} g=$&g"']
     lines += [
         "ac dec 20 1e5 1e9",
         f"let gifc = mag({probes[-1][1]}/{probes[0][0]})",
@@ -453,11 +475,16 @@ def tran_ratio(path: Path) -> float:
     return iff / rf
 
 
+def stage_gains(tags: list, nstages: int) -> list:
+    """Each IF stage's gain from the 'stage' lines, in the chain's order."""
+    return [need(one(tags, "stage", n=k), "g")[0] for k in range(1, nstages + 1)]
+
+
 def if_figures(log: str, work: Path, nstages: int, vdd: float) -> dict:
     tags = parse_tags(log)
     one(tags, "done", **{"if": 1})
     det0, thr0 = need(one(tags, "rest"), "det", "thr")
-    g = [need(one(tags, "stage", n=k), "g")[0] for k in range(1, nstages + 1)]
+    g = stage_gains(tags, nstages)
     fg, gifc = read_spectrum(work / "if_gain.txt")
     fn, sn = read_spectrum(work / "if_noise.txt")
     if len(fg) != len(fn) or np.max(np.abs(fg / fn - 1)) > 1e-6:
@@ -519,12 +546,38 @@ def blocks(front: dict, g_mix: float, back: dict) -> model.Blocks:
     return b
 
 
-def main() -> int:
+def main_ifgain(work: Path, vdd: float, header: str, netlist: str) -> int:
+    """Bench modelif: each IF stage's gain at 20 MHz from the model's own
+    IF deck (AC alone), the parameter g_if the model takes; printed as
+    <stage>_gain_db (if1, ifm, if2 as named in wurx_if)."""
+    try:
+        names = [st[0] for st in wurx_if_stages()]
+        tags = parse_tags(run_ngspice(if_gain_deck(header, netlist, vdd), "ifgain", work))
+        one(tags, "done", ifgain=1)
+        g = stage_gains(tags, len(names))
+    except (BenchError, SpiceError) as e:
+        print(f"modelif bench failed: {e}", file=sys.stderr)
+        return 1
+    for name, gk in zip(names, g):
+        if not (math.isfinite(gk) and gk > 0):
+            print(f"modelif bench failed: stage {name} gain {gk!r}", file=sys.stderr)
+            return 1
+        print(f"{name}_gain_db = {20 * math.log10(gk):.5g}")
+    return 0
+
+
+def main(argv: list | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["if"]):
+        print("usage: python3 -m wurx.modelbench [if]", file=sys.stderr)
+        return 2
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
+    if argv == ["if"]:
+        return main_ifgain(work, vdd, header, netlist)
     try:
         names = [st[0] for st in wurx_if_stages()]
         nst = len(names)
