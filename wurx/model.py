@@ -279,10 +279,15 @@ def samples_per_bit(b: Blocks) -> float:
 # ---- the receiver ------------------------------------------------------
 
 
+def if_amplitude(p_dbm: float, b: Blocks, trimmed: bool = False) -> float:
+    """Differential IF amplitude at the filter output (the first IF stage's
+    input) for a tone of p_dbm at the pin."""
+    return mixer(lna_gain(b, trimmed) * pin_amplitude(p_dbm, b.pin_ratio), b.g_mix)
+
+
 def ifo_amplitude(p_dbm: float, b: Blocks, trimmed: bool = False) -> float:
     """Differential IF amplitude at IFO for a tone of p_dbm at the pin."""
-    a_pin = pin_amplitude(p_dbm, b.pin_ratio)
-    return if_chain(mixer(lna_gain(b, trimmed) * a_pin, b.g_mix), b)
+    return if_chain(if_amplitude(p_dbm, b, trimmed), b)
 
 
 def small_signal_gain_db(b: Blocks) -> float:
@@ -296,15 +301,22 @@ def conversion_gain_db(p_dbm: float, b: Blocks) -> float:
     return 20 * math.log10(ifo_amplitude(p_dbm, b) / pin_amplitude(p_dbm, b.pin_ratio))
 
 
-def rates(p_dbm: float, b: Blocks) -> tuple:
-    """(miss rate, false-wake rate) per bit at p_dbm, the part trimmed and
-    with its offset against it."""
+def rates_at(p_dbm: float, b: Blocks, t_rise: float, t_fall: float, n: float) -> tuple:
+    """(miss rate, false-wake rate) at p_dbm, the part trimmed, for given
+    rise and fall thresholds (DET over rest) and n independent DET samples
+    in the span of an off bit that is watched."""
     var, s1_if, s1_sq = noise_per_side(b)
-    t_rise, t_fall, h = thresholds(b)
     a = ifo_amplitude(p_dbm, b, trimmed=True) / 2
     m1, s1 = det_stats(a, var, s1_if, s1_sq, b)
     m0, s0 = det_stats(0.0, var, s1_if, s1_sq, b)
-    return miss_rate(m1, s1, t_rise), false_rate(m0, s0, t_fall, h, samples_per_bit(b))
+    return miss_rate(m1, s1, t_rise), false_rate(m0, s0, t_fall, b.hyst, n)
+
+
+def rates(p_dbm: float, b: Blocks) -> tuple:
+    """(miss rate, false-wake rate) per bit at p_dbm, the part trimmed and
+    with its offset against it."""
+    t_rise, t_fall, _ = thresholds(b)
+    return rates_at(p_dbm, b, t_rise, t_fall, samples_per_bit(b))
 
 
 def sensitivity(levels, miss, false, limit: float = RATE_LIMIT):
