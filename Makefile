@@ -10,6 +10,9 @@
 #                   outside CI, and the lot summaries (review D4; docs/lna.md)
 #   make notes      the design notes' own benches (docs/*.md) and the LNA's
 #                   S11/NF curves, docs/img/lna_sweep.png (docs/datasheet.md)
+#   make noiserates the model's miss and false-wake rates counted on the IF
+#                   back end with a seeded noise record (review E5; docs/model.md),
+#                   NJ segment runs at once, at NOISE_CORNERS; outside CI
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -19,7 +22,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
@@ -87,6 +90,13 @@ datasheet: extract
 	  --out build/datasheet/conv | tee build/datasheet/conv.txt
 	$(PY) -m wurx.plot_model build/datasheet/model build/datasheet/conv docs/img \
 	  "make datasheet, $$(date +%F), lna and mixer extracted"
+
+NJ ?= 8
+NOISE_CORNERS ?= tt
+noiserates: extract
+	@mkdir -p build/noise
+	NOISE_JOBS=$(NJ) signoff sim signoff/notes/wurx-notes.toml noise --corner $(NOISE_CORNERS) \
+	  --out build/noise/run | tee build/noise/noise.txt
 
 clean:
 	rm -rf build
