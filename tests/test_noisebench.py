@@ -79,7 +79,7 @@ def test_pick_shift_and_levels():
     t_up = t + 0.25e-3
     assert model.rates_at(0.0, b, t_up, t_up, n)[1] < nb.FALSE_AIM
     lv = nb.pick_levels(b, shift)
-    assert lv == sorted(lv) and len(set(lv)) == 3
+    assert lv == sorted(lv) and len(set(lv)) == len(nb.MISS_AIMS)
     for p, aim in zip(lv, nb.MISS_AIMS):
         assert model.rates_at(p, b, t, t, n)[0] <= aim
         assert model.rates_at(p - 0.1, b, t, t, n)[0] > aim

@@ -15,8 +15,8 @@ signoff as a command bench (bench `noise` of signoff/notes/wurx-notes.toml,
      which give the model's parameters and so its rates;
   2. one shift of the slicer's threshold (a DC source in series with THR
      at the comparator, as bench rx_offset puts the slicer's offset there)
-     at which the model's false-wake rate can be counted, and three tone
-     levels at which its miss rate can (about 0.5, 0.1 and 0.02);
+     at which the model's false-wake rate can be counted, and two tone
+     levels at which its miss rate can (about 0.3 and 0.03);
   3. a calibration run (AC at 20 MHz): the gain from the bench's drive to
      the filter output, so the tone and the record are sized where the
      model takes them;
@@ -63,7 +63,7 @@ WATCH_FROM = 0.5e-6  # an off bit is watched from here to its end
 DECIDE = 5e-9  # a bit's decision: FLAG this long before its end (FLAG answers a key edge 10 ns or more later)
 BITS = int(os.environ.get("NOISE_BITS", "2000"))  # a record: 1000 on and 1000 off bits
 SEG_BITS = int(os.environ.get("NOISE_SEG_BITS", "250"))  # a segment (one ngspice run): 1 ms
-MISS_AIMS = (0.5, 0.1, 0.02)  # the model's miss rates the three levels are picked at
+MISS_AIMS = (0.3, 0.03)  # the model's miss rates the two levels are picked at
 FALSE_AIM = 0.03  # the model's false-wake rate the threshold shift is picked at
 SEED0 = 11  # segment k of record r runs with seed SEED0 + 100 r + k
 
