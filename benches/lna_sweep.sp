@@ -1,9 +1,10 @@
 lna_sweep: input match and noise figure of the LNA against frequency
-* The circuit of bench lna, unchanged: lna + its four coils (Lg, Ls, La,
-* Lout, Q = 10) + iref (EN high) + mixer and iffilt as its load, and the three
-* ifamps behind them (review D6). 50 ohm source on the pin through Lg; LO
-* static (LOP = vdd, LON = 0, through 50 ohm), so .noise is an estimate of
-* the clocked front end with the P switch held on. Code 8 on TRIM3..0.
+* The circuit of bench lna, unchanged (benches/lna_core.inc): the package,
+* the die's decoupling, lna_rf (the lna with its four on-chip spirals, Q = 10)
+* + iref (EN high) + mixer and iffilt as its load, and the three ifamps behind
+* them (review D6). 50 ohm source on the board's RFIN; LO static (LOP = vdd,
+* LON = 0, through 50 ohm), so .noise is an estimate of the clocked front end
+* with the P switch held on. Code 8 on TRIM3..0.
 * AC and .noise from 2.0 to 2.9 GHz, 91 points (10 MHz steps); the noise
 * figure is referred to a 290 K source as in bench lna (review D5):
 * F_T = inoise^2/(4kT*50) with the source at the simulated T,
@@ -16,7 +17,7 @@ lna_sweep: input match and noise figure of the LNA against frequency
 * Prints: s11_2g45_db and nf_2g45_db at 2.45 GHz; s11_band_db and
 *         nf_band_db, the worst of each from 2.4 to 2.5 GHz (11 points);
 *         s11_min_db and f_s11_min_ghz, the deepest match and where.
-.include ../cells/coil.spice
+.include ../cells/wurx.spice
 * the neighbours, for a configuration that lists only the lna (signoff/lna.toml);
 * where they are listed cells (signoff/wurx.toml) signoff supplies its own copies
 .include ../cells/iref.spice

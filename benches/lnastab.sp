@@ -1,12 +1,19 @@
-lnastab: the LNA with its coils as a two-port, S-parameters 0.1 to 10 GHz
-* lna + its four coils (Lg, Ls, La, Lout, Q = 10) + iref (EN high), code 8,
-* ITEST at vdd. Port 1: RFIN; port 2: OUT (the tank node) through a 1 nF bench
-* DC block (1.6 ohm at 0.1 GHz, part of the two-port). Both ports 50 ohm.
+lnastab: the LNA on its package as a two-port, S-parameters 0.1 to 40 GHz
+* The package (cells/package.spice: RFIN's bond, pad and ESD; the VDD, VSS and
+* ITEST bonds; the three VSSRF bonds, each lbrf) between the board and the
+* die, the die's own decoupling (die_decap) and lna_rf (the lna with its
+* on-chip spirals, Q = 10, and their substrate capacitance; cells/wurx.spice)
+* + iref (EN high) on the die's supply, code 8, ITEST at vdd on the board
+* (review E1). Port 1: RFIN on the board; port 2: OUT (the tank node, the
+* mixer's input) through a 1 nF bench DC block (1.6 ohm at 0.1 GHz, part of
+* the two-port). Both ports 50 ohm.
 * Two AC runs: drive port 1 (S11, S21), then port 2 (S22, S12); the S-matrix
 * goes to lnastab.txt and the post script (python3 -m wurx.stability) prints
 * mu_min, the least Edwards-Sinsky stability factor over the band, and the
-* frequency where it falls (architecture: mu >= 1 from 0.1 to 10 GHz).
-.include ../cells/coil.spice
+* frequency where it falls (mu >= 1 from 0.1 to 40 GHz, package in place).
+* lbrf: each VSSRF bond's inductance (make bondsweep sweeps it; docs/lna.md).
+.include ../cells/wurx.spice
+.param lbrf = 1n
 
 vdd   vdd 0 {vdd}
 vit   itest 0 {vdd}
@@ -16,38 +23,35 @@ vt2   trim2 0 0
 vt1   trim1 0 0
 vt0   trim0 0 0
 
-* port 1
+* port 1, on the board
 v1    s1 0 dc 0 ac 1
 r1    s1 rfin 50
-* port 2, DC-blocked
+* port 2, DC-blocked, at the tank node on the die
 v2    s2 0 dc 0 ac 0
 r2    s2 p2 50
 cb2   p2 lnaout 1n
 
-xlg   rfin rfg coil l=6.3n
-xls   src 0 coil l=1.5n
-xla   d1 s2n coil l=3n
-xlout lnaout itest coil l=4.3n
-
-xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
+xpkg  rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package lbrf={lbrf}
+xdec  vdd_d vss_d itest_d vssrf_d die_decap
+xiref vdd_d vss_d en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 * unused iref outputs into NMOS diode loads (as the blocks' own diodes)
-xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd5 ibp_ifm ibp_ifm 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xlna  rfg src d1 s2n lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
-cw_eni  eni 0 10f  $ estimated wire load, as in the top
-cw_enb  enb 0 10f  $ estimated wire load, as in the top
-cw_ibl  ibn_lna 0 5f $ estimated wire load, as in the top
+xd1 ibp_if1 ibp_if1 vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 ibp_if2 ibp_if2 vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ibp_det ibp_det vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibp_cmp ibp_cmp vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd5 ibp_ifm ibp_ifm vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlnarf rfin_d lnaout vdd_d vssrf_d vssls_d itest_d ibn_lna trim3 trim2 trim1 trim0 eni enb lna_rf
+cw_eni  eni vss_d 10f  $ estimated wire load, as in the top
+cw_enb  enb vss_d 10f  $ estimated wire load, as in the top
+cw_ibl  ibn_lna vss_d 5f $ estimated wire load, as in the top
 
 .control
-ac dec 40 0.1e9 10e9
+ac dec 40 0.1e9 40e9
 let s11 = 2*v(rfin) - 1
 let s21 = 2*v(p2)
 alter v1 ac = 0
 alter v2 ac = 1
-ac dec 40 0.1e9 10e9
+ac dec 40 0.1e9 40e9
 let s22 = 2*v(p2) - 1
 let s12 = 2*v(rfin)
 set wr_singlescale

@@ -1,6 +1,8 @@
 mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20 MHz
 * The drawn mixer between its real neighbours, as schematics: in front the
-* lna (with its four coils, Q = 10) biased by iref, a -70 dBm 2.43 GHz tone at
+* package (cells/package.spice) with the die's decoupling and lna_rf (the lna
+* with its on-chip spirals, Q = 10; cells/wurx.spice) biased by iref, all
+* on the die's supply, a -70 dBm 2.43 GHz tone at
 * the pin through 50 ohm (linear); behind it iffilt, loaded by the first
 * ifamp stage (its input: AC coupling and pair), itself loaded by the second,
 * both biased by iref.
@@ -12,7 +14,7 @@ mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20
 * (4 IF cycles, 486 RF cycles: whole cycles of both). The window waits five
 * time constants of the ifamp's input coupling (RB*Cc about 0.2 us), which
 * starts off balance from the operating point (LON high, LOP low at t = 0).
-.include ../cells/coil.spice
+.include ../cells/wurx.spice
 .include ../cells/lna.spice
 .include ../cells/iref.spice
 .include ../cells/iffilt.spice
@@ -34,25 +36,23 @@ vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 rlop  lop_s lop 50
 rlon  lon_s lon 50
 
-* coils (docs/lna.md); Lout's top at vdd (ITEST tied to VDD in use)
-xlg   rfin rfg coil l=6.3n
-xls   src 0 coil l=1.5n
-xla   d1 s2 coil l=3n
-xlout lnaout vdd coil l=4.3n
+* the package; ITEST tied to VDD on the board (in use)
+xpkg  rfin vdd 0 vdd rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package
+xdec  vdd_d vss_d itest_d vssrf_d die_decap
 
-xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
+xiref vdd_d vss_d en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 * unused iref outputs into NMOS diode loads (as the blocks' own diodes)
-xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 ibp_det ibp_det vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd4 ibp_cmp ibp_cmp vss_d vss_d sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-xlna  rfg src d1 s2 lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
-xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
-xflt  mixp mixn ifp ifn 0 iffilt
+xlnarf rfin_d lnaout vdd_d vssrf_d vssls_d itest_d ibn_lna trim3 trim2 trim1 trim0 eni enb lna_rf
+xmix  lnaout lop lon mixp mixn vdd_d vss_d eni enb mixer
+xflt  mixp mixn ifp ifn vss_d iffilt
 * the three IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice):
 * the first stage's load is the middle stage
-xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=300 lrl=24 wcb=11
-xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
+xif1  ifp ifn if1p if1n vdd_d vss_d ibp_if1 enb ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn vdd_d vss_d ibp_ifm enb ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
 
 .save v(lnaout) v(ifp) v(ifn)
 .tran 10p 1.2u 0 10p

@@ -73,7 +73,7 @@ def test_nan_outside_the_search_fails():
 
 
 def test_deck_sets_every_code_and_echoes_it():
-    d = trimbench.deck("h.spice", "n.spice", 1.8, {"lg": "1n", "ls": "2n", "la": "3n", "lout": "4n"})
+    d = trimbench.deck("h.spice", "n.spice", 1.8)
     assert d.count("\nop\n") == 16 * len(trimbench.TEMPS)
     # code 5 = 0101: vt0 and vt2 at vdd
     i = d.index('code=5 ')

@@ -259,7 +259,7 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
         "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx",
         "cfl flag 0 50f",
         "* .noise takes no net inside a subcircuit: a probe copies the LNA's output (no load)",
-        "eprobe lnaprobe 0 xdut.xfront.lnaout 0 1",
+        "eprobe lnaprobe 0 xdut.xdie.xfront.lnaout 0 1",
         ".control",
         "option temp=27",
     ]
@@ -272,7 +272,7 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
             "let ia = i(vam)",
             f'echo "{TAG} lnaop code={code} ia=$&ia"',
             f"ac lin 1 {F_RF:g} {F_RF:g}",
-            "let g = mag(v(xdut.xfront.lnaout)/v(rfin))",
+            "let g = mag(v(xdut.xdie.xfront.lnaout)/v(rfin))",
             "let pr = mag(v(rfin))",
             f'echo "{TAG} lna code={code} g=$&g pin=$&pr"',
         ]

@@ -1,8 +1,10 @@
 """The trim bench: the product trim procedure (wurx.trim) against ngspice.
 
 Run by signoff as a command bench, once for each corner and mismatch sample,
-in $SIGNOFF_DIR. The circuit is `iref` + `lna` with its four coils and the
-50 ohm load on the pin, ITEST held at vdd by the tester's ammeter, EN high.
+in $SIGNOFF_DIR. The circuit is the package (cells/package.spice) with the
+die's decoupling, `iref` and `lna_rf` (the lna with its on-chip spirals, as
+the top wires them: cells/wurx.spice) on the die's supply, the 50 ohm load on
+the pin, ITEST held at vdd on the board by the tester's ammeter, EN high.
 ngspice is loaded once: its control loop sets each code on the TRIM pins
 and each temperature, runs an operating point, and prints one line for each
 (trim_reading ...) with the code decoded from the TRIM pin voltages of that
@@ -33,31 +35,16 @@ from wurx import trim
 # The LNA's designed mid-code bias, the tester's target (M1's own current).
 TARGET_A = 1.5e-3
 TEMPS = (27.0, -40.0, 85.0)
-# The coils of the top level (cells/wurx.spice), whose values the bench takes.
-COILS = ("lg", "ls", "la", "lout")
+# The top level (cells/wurx.spice: package, die_decap, lna_rf), which the deck includes.
+TOP = Path(__file__).resolve().parent.parent / "cells" / "wurx.spice"
 
 
-def coil_values(top: Path) -> dict:
-    """Coil values as the top level instantiates them (xlg ... l=...)."""
-    vals = {}
-    for line in top.read_text().splitlines():
-        t = line.split()
-        if len(t) >= 4 and t[0].lower() in ("xlg", "xls", "xla", "xlout") and t[3] == "coil":
-            for w in t[4:]:
-                if w.startswith("l="):
-                    vals[t[0][1:].lower()] = w[2:]
-    missing = [k for k in COILS if k not in vals]
-    if missing:
-        raise trim.TrimError(f"{top}: no value for coil(s) {missing}")
-    return vals
-
-
-def deck(header: str, netlist: str, vdd: float, coils: dict) -> str:
+def deck(header: str, netlist: str, vdd: float) -> str:
     lines = [
-        "trim bench: iref + lna + coils, 50 ohm pin load, ITEST read at vdd",
+        "trim bench: package + iref + lna_rf, 50 ohm pin load, ITEST read at vdd on the board",
         f".include {header}",
         f".include {netlist}",
-        f".include {Path(__file__).resolve().parent.parent / 'cells' / 'coil.spice'}",
+        f".include {TOP}",
         "vdd vdd 0 {vdd}",
         "vitest itest 0 {vdd}",
         "ven en 0 {vdd}",
@@ -66,18 +53,16 @@ def deck(header: str, netlist: str, vdd: float, coils: dict) -> str:
         "vt2 trim2 0 0",
         "vt3 trim3 0 0",
         "rsrc rfin 0 50",
-        f"xlg rfin rfg coil l={coils['lg']}",
-        f"xls src 0 coil l={coils['ls']}",
-        f"xla d1 s2 coil l={coils['la']}",
-        f"xlout out itest coil l={coils['lout']}",
-        "xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref",
+        "xpkg rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package",
+        "xdec vdd_d vss_d itest_d vssrf_d die_decap",
+        "xiref vdd_d vss_d en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref",
         # the other blocks' bias inputs as NMOS diodes, as in the receiver
-        "xd1 ibp_if1 ibp_if1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
-        "xd2 ibp_if2 ibp_if2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
-        "xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
-        "xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
-        "xd5 ibp_ifm ibp_ifm 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
-        "xlna rfg src d1 s2 out vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna",
+        "xd1 ibp_if1 ibp_if1 vss_d vss_d sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xd2 ibp_if2 ibp_if2 vss_d vss_d sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xd3 ibp_det ibp_det vss_d vss_d sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xd4 ibp_cmp ibp_cmp vss_d vss_d sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xd5 ibp_ifm ibp_ifm vss_d vss_d sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6",
+        "xlnarf rfin_d out vdd_d vssrf_d vssls_d itest_d ibn_lna trim3 trim2 trim1 trim0 eni enb lna_rf",
         ".control",
     ]
     for t in TEMPS:
@@ -164,14 +149,12 @@ def figures(tables: dict, target: float = TARGET_A) -> dict:
 
 
 def main() -> int:
-    root = Path(__file__).resolve().parent.parent
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    coils = coil_values(root / "cells" / "wurx.spice")
     try:
-        log = run_ngspice(deck(header, netlist, vdd, coils), "trim", work)
+        log = run_ngspice(deck(header, netlist, vdd), "trim", work)
     except SpiceError as e:
         print(f"trim failed: {e}", file=sys.stderr)
         return 1
