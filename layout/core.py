@@ -279,21 +279,27 @@ def legs():
 
 
 def centroid():
-    """Common-centroid, interdigitated assignment: every leg takes pairs of
-    units that mirror through the array centre (so each centroid is the
-    centre); the two one-unit legs (diode, G2 leg) share the pair nearest it;
-    the other pairs go, in raster order, to the leg furthest behind its share."""
+    """Common-centroid, interdigitated assignment on an odd number of columns
+    (ROWS is odd too), so the array has a centre place: the diode (D, one
+    unit, the mirror's input) sits on it, so its centroid is the centre; every
+    other leg takes pairs of units that mirror through the centre (so each
+    centroid is the centre), except the one-unit G2 leg (V), which only sets a
+    bias voltage: it takes the pair nearest the centre, its mirror place a
+    dummy; the other pairs go, in raster order, to the leg furthest behind its
+    share."""
     lg = legs()
     n = sum(u for _, u, *_ in lg)
     cols = -(-n // ROWS)
-    cols += cols % 2
+    cols += 1 - cols % 2
+    assert ROWS % 2 == 1, 'the diode needs a centre place: ROWS must be odd'
     grid = [[None] * cols for _ in range(ROWS)]
     mirror = lambda r, c: (ROWS - 1 - r, cols - 1 - c)
     pairs = [((r, c), mirror(r, c)) for r in range(ROWS) for c in range(cols) if (r, c) < mirror(r, c)]
-    cr, cc = (ROWS - 1) / 2, (cols - 1) / 2
+    cr, cc = (ROWS - 1) // 2, (cols - 1) // 2
+    grid[cr][cc] = 'D'
     near = min(pairs, key=lambda p: (abs(p[0][0] - cr) + abs(p[0][1] - cc), p[0][1]))
     pairs.remove(near)
-    grid[near[0][0]][near[0][1]], grid[near[1][0]][near[1][1]] = 'D', 'V'
+    grid[near[0][0]][near[0][1]] = 'V'
     left = {name: u // 2 for name, u, *_ in lg if name not in 'DV'}
     for p, q in pairs:
         todo = [k for k in left if left[k] > 0]
@@ -302,6 +308,7 @@ def centroid():
         k = max(todo, key=lambda k: (left[k] / dict((a, b) for a, b, *_ in lg)[k], dict((a, b) for a, b, *_ in lg)[k]))
         left[k] -= 1
         grid[p[0]][p[1]] = grid[q[0]][q[1]] = k
+    assert not any(left.values()), 'the array has too few places'
     return grid
 
 
@@ -318,8 +325,9 @@ def lna():
     x += 2.0
     dum = [x]
     x += PX
+    off = (2 * cols) % 3                            # tie gaps k and cols - k both taken: a symmetric set
     for k in range(cols):
-        if k % 3 == 0 and k > 0:                    # well ties every 3 columns (LU.3: < 15 um), symmetric
+        if k % 3 == off and k > 0:                  # well ties every 3 columns (LU.3: < 15 um), symmetric
             taps.append(x + 0.2)
             x += 2.0
         xcol.append(x)
@@ -371,7 +379,7 @@ def lna():
             for xx in (xs[0], xs[2]):                                           # sources up to the leg's node
                 c.box('m1', xx - 0.13, yd + 7.9, xx + 0.13, bus[sr] + 0.42)
                 c.stack(xx - 0.18, bus[sr], xx + 0.18, bus[sr] + 0.42, 'm1', 'm2')
-            sw = c.mos(ux + 1.85, ysw, 2, 0.15, 2, True, bars='t')                # the unit's source switch
+            sw = c.mos(ux + 1.85, ysw, 2, 0.3, 2, True, bars='t')                 # the unit's source switch, L = 0.3 (E6)
             v0, sn, v1 = sw['x']
             for xx in (v0, v1):
                 c.box('m1', xx - 0.13, bus['VDD'], xx + 0.13, ysw + 0.1)
@@ -535,7 +543,7 @@ def lna():
     s5 = sm['M5']['x'][1]
     c.wire('m3', [(s5 + 0.05, yN - 1.3), (s5 + 0.05, yN - 2.2), (7.0, yN - 2.2), (7.0, yR + 0.3), (r5[0][0][0] + 0.125, yR + 0.3)], 0.5)
     c.box('m1', r5[1][0][0], yV + 0.4, r5[1][0][2], r5[1][0][3])           # R5's far end down to VSS
-    rd = c.res(xout + 2.0, yR, 1.41, 3.14)          # RD: OUT (bottom) to ND (top)
+    rd = c.res(xout + 2.0, yR, 1.41, 1.5)           # RD: OUT (bottom) to ND (top)
     # ---- MIM caps in a row above the channel
     yC = yR + 30.0
     cnb_t, cnb_b = c.mim(-50.0, yC, 22.21, 22.21)
@@ -546,7 +554,7 @@ def lna():
     cdd_t, cdd_b = c.mim(99.0, yC, 38.58, 38.58)
     # G1: CB's bottom plate down (met3) to M1's gate strap, RB's top, and Cd's top plate
     xg = x1 - 0.65
-    c.box('m3', xg - 0.25, yN + 1.0, xg + 0.25, yC)
+    c.box('m3', xg - 2.25, yN + 1.0, xg + 0.25, yC)                      # G1 feed 2.5 um wide (RF wire, docs/layout.md)
     c.stack(x1 - 0.9, yN + 1.0, x1 - 0.4, yN + 3.0, 'm1', 'm3')
     c.box('m1', rb[1][0], rb[1][1], xg + 0.25, rb[1][1] + 0.6)
     c.stack(xg - 0.25, rb[1][1], xg + 0.25, rb[1][1] + 0.6, 'm1', 'm3')
@@ -555,14 +563,14 @@ def lna():
     xcd = cd_t[0] + 1.0
     c.wire('m4', [(xg, yg + 0.25), (xcd, yg + 0.25), (xcd, cd_t[1] + 1.0)], 0.5)
     # SRC: M1's source bus to Cd's bottom plate (met3)
-    c.wire('m3', [(xsrc, yN + 1.0), (xsrc, yC - 3.0), (cd_b[2] - 1.0, yC - 3.0), (cd_b[2] - 1.0, yC)], 0.6)
+    c.wire('m3', [(xsrc, yN + 1.0), (xsrc, yC - 3.0), (cd_b[2] - 1.0, yC - 3.0), (cd_b[2] - 1.0, yC)], 2.0)   # RF wire, 2 um
     c.pin('m3', 'SRC', xsrc - 0.3, yN + 4.5, xsrc + 0.3, yN + 5.5)
     # OUT: M2's drain bus up to RD's bottom end and on to Ct's top plate
-    c.wire('m3', [(xout, yN + 3.0), (xout, yR + 1.0), (rd[0][0] + 0.3, yR + 1.0)], 0.6)
+    c.wire('m3', [(xout, yN + 3.0), (xout, yR + 1.0), (rd[0][0] + 0.3, yR + 1.0)], 2.0)   # RF wire, 2 um
     c.stack(rd[0][0], yR + 0.6, rd[0][0] + 0.6, yR + 1.3, 'm1', 'm3')
-    c.stack(xout - 0.3, yR + 3.0, xout + 0.3, yR + 3.6, 'm3', 'm4')
-    c.box('m3', xout - 0.3, yR + 0.7, xout + 0.3, yR + 3.6)
-    c.wire('m4', [(xout, yR + 3.3), (xout, yC - 2.0), (ct_t[0] + 1.0, yC - 2.0), (ct_t[0] + 1.0, ct_t[1] + 1.0)], 0.6)
+    c.stack(xout - 1.0, yR + 3.0, xout + 1.0, yR + 3.6, 'm3', 'm4')
+    c.box('m3', xout - 1.0, yR + 0.7, xout + 1.0, yR + 3.6)
+    c.wire('m4', [(xout, yR + 3.3), (xout, yC - 2.0), (ct_t[0] + 1.0, yC - 2.0), (ct_t[0] + 1.0, ct_t[1] + 1.0)], 2.0)
     c.pin('m3', 'OUT', xout - 0.3, yN + 4.5, xout + 0.3, yN + 5.5)
     # ND: RD's top end to Cdd's top plate
     t = rd[1]
@@ -582,13 +590,26 @@ def lna():
         c.stack(xb, yV, xb + 0.8, yV + 0.9, 'm2', 'm3')
     c.box('m2', -50.0, yV, -17.5, yV + 0.9)
     c.box('m2', 78.0, yV, cdd_b[2], yV + 0.9)
-    c.pin('m2', 'VSS', -49.0, yV, -48.0, yV + 0.9)
-    # top plates of Cnb (NB) and Cg2 (G2) down on met4 to their rails
-    for t_, yy, n in ((cnb_t, rNB, 'NB'), (cg2_t, rG2, 'G2')):
+    c.pin('m2', 'VSSRF', -49.0, yV, -48.0, yV + 0.9)                  # the cell's one ground, the LNA's RF ground (E1)
+    # top plate of Cnb (NB) down on met4 to its rail
+    for t_, yy, n in ((cnb_t, rNB, 'NB'),):
         xt = t_[0] + 2.0
         c.box('m4', xt - 0.3, yy, xt + 0.3, t_[1] + 1.0)
         c.stack(xt - 0.3, yy, xt + 0.3, yy + 0.5, 'm2', 'm4')
         c.box('m2', xt - 0.3, yy, tx[n], yy + 0.5)
+    # Cg2's damping (E1): RG2A and RG2B, res_high_po_5p73 of l = 1 side by
+    # side in the channel left of the NMOS row; bottom ends G2 (met3 down to
+    # the G2 rail), top ends G2C (met4 up to Cg2's top plate)
+    rg = [c.res(x_, yR, 5.73, 5.0) for x_ in (-19.0, -12.6)]
+    b0, b1 = rg[0][0], rg[1][0]
+    c.box('m1', b0[0], b0[1], b1[2], b0[1] + 0.6)
+    c.stack(-10.0, b0[1], -9.4, b0[1] + 0.6, 'm1', 'm3')
+    c.box('m3', -10.0, rG2, -9.4, b0[1] + 0.6)
+    c.stack(-10.0, rG2, -9.4, rG2 + 0.5, 'm2', 'm3')
+    t0, t1 = rg[0][1], rg[1][1]
+    c.box('m1', t0[0], t1[3] - 0.6, t1[2], t1[3])
+    c.stack(-16.6, t0[3] - 0.7, -15.9, t0[3], 'm1', 'm4')
+    c.box('m4', -16.6, t0[3] - 0.7, -15.9, cg2_t[1] + 1.0)
     # RFG: CB's top plate
     c.pin('m4', 'RFG', cb_t[0] + 1.0, cb_t[1] + 1.0, cb_t[0] + 3.0, cb_t[1] + 3.0)
     return c, trunks, rows, HA, WA, tx, yV
