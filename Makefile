@@ -10,6 +10,10 @@
 #                   outside CI, and the lot summaries (review D4; docs/lna.md)
 #   make notes      the design notes' own benches (docs/*.md) and the LNA's
 #                   S11/NF curves, docs/img/lna_sweep.png (docs/datasheet.md)
+#   make bondsweep  bench lnastab at the four corners with each VSSRF bond's
+#                   inductance swept (bench param lbrf), once, outside CI:
+#                   the largest ground inductance for mu >= 1 (review E1;
+#                   docs/lna.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -19,7 +23,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet bondsweep
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
@@ -78,6 +82,12 @@ notes: extract
 	signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j $(J) \
 	  --out build/notes/lna_sweep | tee build/notes/lna_sweep.txt
 	$(PY) -m wurx.plot_lna build/notes/lna_sweep/spec/lna_sweep docs/img/lna_sweep.png
+
+LBRF ?= 0.25n,0.5n,0.75n,1n,1.25n,1.5n,2n
+bondsweep: extract
+	@mkdir -p build/bondsweep
+	signoff sim signoff/wurx.toml lnastab --corner tt,ss_cold,ss_hot,ff_hot --at lbrf=$(LBRF) -j $(J) \
+	  --out build/bondsweep/lnastab | tee build/bondsweep/lnastab.txt
 
 datasheet: extract
 	@mkdir -p build/datasheet
