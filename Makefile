@@ -11,9 +11,9 @@
 #   make notes      the design notes' own benches (docs/*.md) and the LNA's
 #                   S11/NF curves, docs/img/lna_sweep.png (docs/datasheet.md)
 #   make bondsweep  bench lnastab at the four corners with each VSSRF bond's
-#                   inductance swept (bench param lbrf), once, outside CI:
-#                   the largest ground inductance for mu >= 1 (review E1;
-#                   docs/lna.md)
+#                   inductance swept (bench param lbrf), then each VSSLS
+#                   bond's (lbls), once, outside CI: the largest ground
+#                   inductance for mu >= 1 (review E1; docs/lna.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -83,11 +83,14 @@ notes: extract
 	  --out build/notes/lna_sweep | tee build/notes/lna_sweep.txt
 	$(PY) -m wurx.plot_lna build/notes/lna_sweep/spec/lna_sweep docs/img/lna_sweep.png
 
-LBRF ?= 0.25n,0.5n,0.75n,1n,1.25n,1.5n,2n
+LBRF ?= 0.25n,0.5n,1n,2n,4n,8n,20n,40n
+LBLS ?= 0.25n,0.5n,0.75n,1n,1.25n,1.5n,2n,3n
 bondsweep: extract
 	@mkdir -p build/bondsweep
 	signoff sim signoff/wurx.toml lnastab --corner tt,ss_cold,ss_hot,ff_hot --at lbrf=$(LBRF) -j $(J) \
 	  --out build/bondsweep/lnastab | tee build/bondsweep/lnastab.txt
+	signoff sim signoff/wurx.toml lnastab --corner tt,ss_cold,ss_hot,ff_hot --at lbls=$(LBLS) -j $(J) \
+	  --out build/bondsweep/lnastab_ls | tee build/bondsweep/lnastab_ls.txt
 
 datasheet: extract
 	@mkdir -p build/datasheet

@@ -8,8 +8,10 @@
 * the LNA's load, and the three IF stages behind them (review D6), all on the
 * die's supply; 50 ohm source vs on the pin; LO static (LOP = vdd, LON = 0,
 * through 50 ohm); code 8; ITEST at vdd through the 0 V ammeter vam; a
-* thermometer tk for 4kT. lbrf (each VSSRF bond) is a bench parameter.
+* thermometer tk for 4kT. lbrf and lbls (each VSSRF and VSSLS bond) are
+* bench parameters.
 .param lbrf = 1n
+.param lbls = 1n
 vdd   vdd 0 {vdd}
 vit   itest_s 0 {vdd}
 vam   itest_s itest 0
@@ -22,7 +24,7 @@ vs    rf_s 0 dc 0 ac 1
 rs    rf_s rfin 50
 
 * the package: board pins to the die's pads
-xpkg  rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package lbrf={lbrf}
+xpkg  rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package lbrf={lbrf} lbls={lbls}
 xdec  vdd_d vss_d itest_d vssrf_d die_decap
 
 xiref vdd_d vss_d en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref

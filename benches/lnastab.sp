@@ -11,9 +11,11 @@ lnastab: the LNA on its package as a two-port, S-parameters 0.1 to 40 GHz
 * goes to lnastab.txt and the post script (python3 -m wurx.stability) prints
 * mu_min, the least Edwards-Sinsky stability factor over the band, and the
 * frequency where it falls (mu >= 1 from 0.1 to 40 GHz, package in place).
-* lbrf: each VSSRF bond's inductance (make bondsweep sweeps it; docs/lna.md).
+* lbrf, lbls: each VSSRF and each VSSLS bond's inductance (make bondsweep
+* sweeps them; docs/lna.md).
 .include ../cells/wurx.spice
 .param lbrf = 1n
+.param lbls = 1n
 
 vdd   vdd 0 {vdd}
 vit   itest 0 {vdd}
@@ -31,7 +33,7 @@ v2    s2 0 dc 0 ac 0
 r2    s2 p2 50
 cb2   p2 lnaout 1n
 
-xpkg  rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package lbrf={lbrf}
+xpkg  rfin vdd 0 itest rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package lbrf={lbrf} lbls={lbls}
 xdec  vdd_d vss_d itest_d vssrf_d die_decap
 xiref vdd_d vss_d en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 * unused iref outputs into NMOS diode loads (as the blocks' own diodes)

@@ -89,10 +89,11 @@ XMGPD G2 ENB VSSRF VSSRF sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 * diode's own size: W*L = 32 um2 gives sigma(Vt) 1.0 mV, half the first cut's
 * 8/1 unit. IBN sits near 0.6 V at tt. Every unit has its own source switch
 * 4/0.3 (two fingers of 2 um), so every leg, the diode too, sees the same
-* drop (about 18 mV). Every switch is at L = 0.3 (review E6, the project's
-* leakage rule: at L = 0.15 the off trim legs leaked about 6 uA at code 0,
-* ff_hot); all of them, the diode's and the fixed leg's too, so that every
-* unit still sees the same drop. Drawn as one common-centroid array with M3
+* drop (an estimate: about twice the first cut's 9 mV). Every switch is at
+* L = 0.3 (review E6, the project's leakage rule; ff_hot, code 0: the four off
+* bit legs pass 37 pA into NB, 0.18 uA with L = 0.15, docs/lna.md); all of
+* them, the diode's and the fixed leg's too, so that every unit still sees
+* the same drop. Drawn as one common-centroid array with M3
 * (layout/).
 XSD SD ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMD IBN IBN SD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16

@@ -16,9 +16,10 @@
 * the DC resistance is 0.05 ohm). Pads: 50 fF (a 60 x 60 um top-metal pad
 * over the substrate, as typical QFN figures). ESD: 100 fF (the diode pair
 * of a signal pad), half to each rail.
-* lbrf: each VSSRF bond's self inductance (the bond sweep of docs/lna.md
-* varies it; benches set it through .param lbrf where they sweep).
-.subckt package RFIN VDD VSS ITEST rfin_d vdd_d vss_d itest_d vssrf_d vssls_d lbrf=1n
+* lbrf, lbls: each VSSRF and each VSSLS bond's self inductance (the bond
+* sweeps of docs/lna.md vary them, make bondsweep; benches set them through
+* .param lbrf and lbls where they sweep).
+.subckt package RFIN VDD VSS ITEST rfin_d vdd_d vss_d itest_d vssrf_d vssls_d lbrf=1n lbls=1n
 * ---- RFIN: one bond, the pad and its ESD diodes
 lb_rf   RFIN  rf_m  1n      $ bond: 1 mm of 25 um gold with the lead
 rb_rf   rf_m  rfin_d 0.2    $ its resistance at 2.45 GHz (skin effect)
@@ -59,9 +60,9 @@ k13     lb_g1 lb_g3 0.3
 * to 0.66 at 4 GHz, tt; docs/failures/lna-shared-ground-bond.md). Two bonds of
 * 1 nH with k = 0.3: 1n*(1+0.3)/2 = 0.65 nH, part of the source degeneration
 * (the Ls spiral is that much smaller).
-lb_s1   VSS   s1_m  1n      $ down-bond 1
+lb_s1   VSS   s1_m  {lbls}  $ down-bond 1
 rb_s1   s1_m  vssls_d 0.2   $ its resistance at RF
-lb_s2   VSS   s2_m  1n      $ down-bond 2
+lb_s2   VSS   s2_m  {lbls}      $ down-bond 2
 rb_s2   s2_m  vssls_d 0.2
 k_s12   lb_s1 lb_s2 0.3     $ mutual coupling of the two bonds
 .ends package

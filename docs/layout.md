@@ -13,16 +13,21 @@ once drawn).
 ## Floorplan
 
 - **lna** (188 x 172 um, 32,276 um2). Bottom: the PMOS bias array in one
-  n-well, 3 rows of 18 units plus a dummy at each row end. Left of it the
+  n-well, 3 rows of 19 places (54 units, 3 spare places as dummies) plus a
+  dummy at each row end. Left of it the
   met3 trunks that join each net's row buses, and the four TRIM inverters
-  and the IBN power-down PMOS. Above it a substrate-tie rail (VSS), then the
+  and the IBN power-down PMOS. Above it a substrate-tie rail (VSSRF), then the
   NMOS row: MNPD, MGPD, M5, then M3 and M4 on one diffusion, M1 (37 fingers
   of 4 um), M2 (15 fingers); above them the rails of G2, NB and ENB (met2),
-  the resistors RB, R5 (two strips) and RD (res_high_po), and the MIM row:
+  the resistors RB, R5 (two strips), RD and, left of them, RG2A and RG2B
+  (res_high_po_5p73, the cascode gate decap's damping), and the MIM row:
   Cnb, Cg2, CB (57.3 um square, right above M1), Cd, Ct, Cdd. Pins, labelled on
   metal in the top cell: RFG (CB's top plate, met4), SRC (met3), D1, S2
-  (met2), OUT (met3), VDD, IBN, ENB (met3 trunks), VSS (met2), TRIM0..3, ENI
-  (met1).
+  (met2), OUT (met3), VDD, IBN, ENB (met3 trunks), VSSRF (met2), TRIM0..3,
+  ENI (met1). The cell's one ground is VSSRF, the LNA's RF ground pin (review
+  E1): every substrate tie in the cell is on it (the substrate under the
+  cell is one node in Magic's extraction, no deep n-well), so every NMOS
+  source and body, resistor body and MIM bottom plate that was VSS is VSSRF.
 - **mixer** (43 x 38 um, 1,633 um2). The two switches on one diffusion,
   Cc below them, the bias divider (10 + 2 strips of res_high_po_0p35) beside
   Cc, the power-down PMOS at its foot.
@@ -39,17 +44,27 @@ once drawn).
   with the same finger (4 x 0.15 um), so M3 and M1 see the same gate length
   and finger edges.
 - PMOS mirror: every unit is 16/2 um in two 8 um fingers with its own
-  4/0.15 um source switch above it, as in the schematic. Units are placed in
-  pairs that mirror through the array centre, so every leg's centroid is the
-  centre; the diode (D) and the G2 leg (V), one unit each, take the central
-  pair; the other pairs go in raster order to the leg furthest behind its
-  share, which interleaves the legs (F fixed, B0..B3 the TRIM bits):
+  4/0.3 um source switch above it (L = 0.3 by the project's leakage rule,
+  review E6), as in the schematic. The array has an odd number of columns
+  (19) and rows (3), so it has a centre place: the diode (D, one unit, the
+  mirror's input) sits on it. Every other leg but V takes pairs of units that
+  mirror through the centre, so its centroid is the centre too; the G2 leg
+  (V, one unit, which only sets a bias voltage) takes the place beside the
+  diode, one pitch (5.8 um) off, its mirror place a dummy. The other pairs
+  go in raster order to the leg furthest behind its share, which interleaves
+  the legs (F fixed, B0..B3 the TRIM bits, `.` a dummy):
 
   ```
-  F   B3  B2  B1  B0  F   B3  F   B3  B2  F   F   B3  F   B3  B2  B1  F
-  B3  F   F   B3  B2  F   B3  F   D   V   F   B3  F   B2  B3  F   F   B3
-  F   B1  B2  B3  F   B3  F   F   B2  B3  F   B3  F   B0  B1  B2  B3  F
+  F   B3  B2  B1  B0  F   B3  F   B3  B2  F   F   B3  F   B3  B2  B1  F   B3
+  F   F   B3  B2  F   B3  F   .   V   D   .   .   F   B3  F   B2  B3  F   F
+  B3  F   B1  B2  B3  F   B3  F   F   B2  B3  F   B3  F   B0  B1  B2  B3  F
   ```
+
+  The script checks it (layout/core.py, centroid()); the three rows have the
+  same height (22.7 um) and the well-tie columns sit in gaps that mirror
+  through the centre column, so the centre place is the array's centre in
+  both directions. Before issue 11 the array had 18 columns, no centre
+  place, and the diode sat 3.9 um off the centre (the review's minor list, after E6).
 
   Dummy units (every terminal on VDD) close each row; n-well ties run in
   columns every three units, placed symmetrically (Magic's LU.3 asks for a
@@ -72,25 +87,36 @@ Commands: `make gds`, then `signoff run signoff/lna.toml -j 2` and
 | area (CELL.area_um2) | 32,276 um2 | 1,633 um2 |
 | wiring capacitance (CELL.wiring_fF) | 2,964 fF | 82.8 fF |
 
-The lna's 2,964 fF is the sum over all its nets; most of it sits on quiet
-nets: VDD-VSS 1,105 fF (n-well and buses), RFG-G1 279 fF (CB's plate edges,
-in parallel with its 6.6 pF), ND-VSS 137 fF (Cdd's edges, beside its 3 pF).
-On the RF nodes: G1-VSS 66 fF (mostly CB's bottom plate over the
-substrate), OUT-VSS 44 fF, D1-SRC 28 fF (the two buses over M1).
+The table is the last full `signoff run` (before issue 11). The lna as
+redrawn for issue 11 (VSSRF, RG2A/B, RD 1.5 um, switches at L = 0.3, wide RF
+wires, the 19-column array) was checked with `signoff run signoff/lna.toml
+--only drc,lvs` (2026-12-23): DRC passed (KLayout and Magic), LVS matched,
+area 32,276 um2 (the caps row still sets the width); its own full run
+(extraction figures, the s11 row, the planted fault) is the lead's. The
+planted fault was checked by hand on a copy: with the patch applied, `signoff
+run signoff/lna.toml --only lvs` failed (2026-12-23).
 
-Row `s11` of `signoff/lna.toml` (bench `benches/lna.sp`, extracted lna, its
-neighbours as schematics) and row `mixer_gain` of `signoff/mixer.toml` (bench
-`benches/mixer.sp`: the extracted mixer fed by the schematic lna with its
-coils and iref, loaded by iffilt and both ifamp stages, limit +1 dB, the
-budget's mixer and filter gain): their figures at every corner are those of
-the clean-clone CI run in README.md.
+The redrawn lna's capacitance in Magic's netlist (build/extracted/lna.spice,
+`make extract`, 2026-12-23) sums to 2,975 fF over all its nets; most of it
+sits on quiet nets: VDD-VSSRF 1,103 fF (n-well and buses), RFG-G1 279 fF
+and ND-VSSRF 137 fF (counted twice over the MIMs, below). On the RF nodes:
+G1-VSSRF 67 fF (mostly CB's bottom plate over the substrate), OUT-VSSRF
+45 fF, D1-SRC 28 fF (the two buses over M1), SRC-VSSRF 11 fF.
+
+Row `s11` of `signoff/lna.toml` (bench `benches/lna.sp`: the package, the
+extracted lna with its on-chip coils, its neighbours as schematics; figures
+in docs/lna.md) and row `mixer_gain` of `signoff/mixer.toml` (bench
+`benches/mixer.sp`: the extracted mixer fed through the package by the
+schematic lna with its on-chip coils and iref, loaded by iffilt and the IF
+stages, limit +1 dB, the budget's mixer and filter gain).
 
 Two things changed once the core was drawn:
 
 - The extraction adds 279 fF from RFG to G1 and 66 fF from G1 to VSS, which
   moved the input match (S11 -11.4 dB at ss_cold with the schematic's
   Lg = 6.9 nH). Lg became 6.3 nH (docs/lna.md), which centres it again:
-  -14.4 dB at worst over the four corners, extracted.
+  -14.4 dB at worst over the four corners, extracted (before the package;
+  with it the coils were retuned again, docs/lna.md).
 - The mixer row first read -0.42 to -0.82 dB: the real ifamp input loaded
   the held filter. The filter's R went from 4 to 1 kohm, and later the first
   ifamp's bias resistor to 100 kohm (docs/failures/mixer-ifamp-input-load.md).
@@ -106,6 +132,46 @@ with gains of 49.055 and 49.034 dB (`signoff sim` of conv at tt with each
 netlist, 2026-12-22). signoff requires that a netlist given so matches the
 schematic and holds at least half of Magic's capacitance (`signoff help
 drawn`).
+
+## RF wires (issue 11)
+
+The RF feeds are drawn wide, since the extraction is capacitance only and
+leaves their resistance unseen (review, minor list). Series resistance
+estimated from the script's own geometry with the kit's sheet resistance
+of met3 and met4 (0.047 ohm/sq; Magic's sky130A tech, `resist`):
+
+| wire | as drawn | length / width | squares | R now | R before (width) |
+|---|---|---|---|---|---|
+| G1: CB's bottom plate down to M1's gate strap (met3) | 2.5 um wide | 38.5 / 2.5 um | 15.4 | 0.72 ohm | 3.6 ohm (0.5 um) |
+| OUT: M2's drain bus to RD (met3) and on to Ct's top plate (met4) | 2 um | 7.5 + 40 / 2 um | 23.9 | 1.1 ohm | 3.7 ohm (0.6 um) |
+| SRC: M1's source bus to Cd's bottom plate (met3; Cd's current only, Ls takes the SRC pin beside M1) | 2 um | 59 / 2 um | 29.7 | 1.4 ohm | 4.6 ohm (0.6 um) |
+
+Not changed: M1's gate poly (37 fingers of 4 um contacted at both ends,
+about 2.9 ohm by eq. 5 of docs/lna.md) and the met2 buses over M1 and M2
+(1.2 um wide, 18 to 26 um long, under 1 ohm). The resistances are estimates
+from the drawing, not extracted: the RF benches do not see them.
+
+## MIM capacitors: met4 over met3 counted twice
+
+Magic's netlist puts a capacitance from each MIM's top plate (met4) to its
+bottom plate (met3) over the whole top plate: 279 fF across CB (RFG to G1),
+137 fF across Cdd (ND to VSSRF), 49 fF across Cg2 (G2C to VSSRF), 45 fF
+at OUT to VSSRF (Ct's share about 35 fF) (build/extracted/lna.spice,
+`make extract`, 2026-12-23). It is Magic's met4-over-met3 overlap figure,
+84.03 aF/um2 (sky130A.tech, `defaultoverlap allm4 metal4 allm3 metal3`),
+times the met4 area: 56.9 x 56.9 um over CB gives 272 fF plus its fringe.
+The kit's model of cap_mim_m3_1 is 2 fF/um2 times the capm area and nothing
+else (models_capacitors.spice, sw_cap_mim_ca), i.e. the capacitance between
+the capm plate and met3. Inside the capm footprint the capm plate, tied to
+met4 by the via3 array, lies between met4 and met3 and screens them, so the
+met4-to-met3 overlap there does not exist as a separate capacitance: the
+extraction counts about 4.2 % of every MIM twice (84 aF against 2 fF a um2).
+Only the fringe at the plates' edges is real (a few fF). The effect on the
+LNA is small (CB 6.9 pF against 6.6 pF in series with the 0.5 pF input;
+about 35 fF, 3.5 %, on the 1 pF tank: the tank's centre some 1.7 % high on
+silicon against the simulation); the match and tank were set on the
+extraction as it is. A tool item for the lead: extraction counts the MIM's
+met4-met3 overlap twice (about 0.084 fF/um2, 279 fF over CB).
 
 The planted layout fault (`tests/faults/trim_leg_via.patch`: the TRIM0 leg's
 switch gates lose their via) is caught by LVS (faults check of

@@ -13,14 +13,26 @@ the lna was the schematic (junction areas, estimated wire loads) or the
 extracted layout (docs/layout.md): the trim runs and the equations' operating
 point are schematic, the S11, NF, gain and stability table extracted.
 
-## Coils (instantiated in the top, `coil`, Q = 10 at 2.45 GHz, same R at DC)
+## Coils: on-chip spirals (lna_rf in cells/wurx.spice, `spiral`, Q = 10 at 2.45 GHz, same R at DC)
 
-| coil | value | series R | role |
-|---|---|---|---|
-| Lg (RFIN to RFG) | 6.3 nH | 9.7 ohm | Lt = Lg + Ls resonates with the input capacitance; set on the extracted lna (below) |
-| Ls (SRC to VSS) | 1.5 nH | 2.3 ohm | real part of Zin (eq. 7) |
-| La (D1 to S2) | 3.0 nH | 4.6 ohm | interstage match (eq. 13), +1.2 dB gain against 0.1 nH |
-| Lout (OUT to ITEST) | 4.3 nH | 6.6 ohm | output tank at 2.45 GHz |
+Since issue 11 (review E2) every coil is an on-chip spiral outside the drawn
+cell, lumped as before (L with the series R of Q = 10) with its shunt
+capacitance to the substrate (VSSRF), about 38 fF/nH, half at each end
+(cells/coil.spice: a 6 um met5 track, the kit's 6.32 aF/um2 and 38.85 aF/um
+a side in Magic's tech, the fringe halved by the neighbouring turns, about
+500 um of track a nH). The package (cells/package.spice, docs/package.md)
+adds RFIN's bond (1 nH) ahead of Lg and the two VSSLS bonds (0.65 nH
+together) under Ls. Values retuned with the package in place (below):
+
+| coil | value | series R | substrate C (each end) | role |
+|---|---|---|---|---|
+| Lg (RFIN pad to RFG) | 4.7 nH | 7.2 ohm | 89 fF | with RFIN's bond, Lt = 1 + 4.7 + 1.9 + 0.65 = 8.3 nH resonates with the input capacitance |
+| Ls (SRC to the VSSLS pad) | 1.9 nH | 2.9 ohm | 36 fF | with the VSSLS bonds, the real part of Zin (eq. 7) |
+| La (D1 to S2) | 3.0 nH | 4.6 ohm | 57 fF | interstage match (eq. 13) |
+| Lout (OUT to the ITEST pad) | 4.4 nH | 6.8 ohm | 84 fF | output tank near 2.4 GHz; its top on the die's ITEST decap |
+
+Before issue 11 the coils were ideal-grounded Q = 10 coils with no pad or
+bond: Lg 6.3, Ls 1.5, La 3.0, Lout 4.3 nH.
 
 ## Circuit
 
@@ -29,15 +41,35 @@ point are schematic, the S11, NF, gain and stability table extracted.
   res/cap high (limit 150 ns).
 - M1 148/0.15 um, 37 fingers of 4 um; Cd 0.38 pF (MIM) from G1 to SRC.
 - M2 60/0.15 um, 15 fingers; gate G2 is a bias (below), decoupled by 1 pF.
-- Output: Ctank 0.87 pF (MIM) at OUT, and a damping leg of 1 kohm
-  (res_high_po) in series with 3 pF (MIM) to VSS, so that the +-11% MIM
+- Output: Ctank 0.87 pF (MIM) at OUT, and a damping leg of 600 ohm
+  (res_high_po) in series with 3 pF (MIM) to VSSRF, so that the +-11% MIM
   corners, which move the tank by about +-6%, cost about 1.5 dB rather than
   3 dB (docs/failures/lna-tank-detuning.md). The leg has no DC path, so ITEST
-  carries M1's current alone (R2).
+  carries M1's current alone (R2). It was 1 kohm; 600 ohm lowers |S22| near
+  8.5 GHz, where mu fell just under 1 with the package in place (below).
+- Ground (review E1): the whole cell sits on VSSRF, the LNA's RF ground pad
+  (three bonds of its own): the tank capacitors, the cascode gate's decap,
+  every substrate tie (so every NMOS bulk and resistor body; the substrate
+  under the cell is one node in the extraction, no deep n-well), and the
+  bias NMOS, so M3's source sits on M1's ground. Ls returns on its own pad,
+  VSSLS (two bonds), not on VSSRF: shared, the input loop's current bounced
+  the tank's ground and mu fell to 0.66 at 4 GHz
+  (docs/failures/lna-shared-ground-bond.md).
+- Cascode gate: G2's 1 pF decap sits behind about 175 ohm (two
+  res_high_po_5p73 of l = 5 in parallel), which damps G2's resonances with
+  the ground bonds; 62 ohm (l = 1) gave 0.15 to 0.2 dB less NF but mu 0.9999
+  at ff_hot (`lnastab`, dev runs of 2026-12-23).
+- The macro's on-die decoupling (die_decap in cells/wurx.spice, kit MIM and
+  res_high_po in the top netlist, not drawn): ITEST to VSSRF 10 pF (the
+  tank's top at RF ground on the die) and 40 pF behind about 13 ohm, which
+  damps the 10 pF's 1.3 GHz resonance with the ITEST and VSSRF bonds; VDD to
+  VSS the same (docs/package.md).
 - Bias (review D4, below): IBN takes 10 uA from iref into a PMOS diode, one
   unit of 16/2 um (two fingers of 8 um). PMOS legs of the same unit, 22 fixed
-  + 2, 4, 8, 16 switched by TRIM0..3 (every unit with its own 4/0.15 um source
-  switch; TRIM bits through inverters), feed M3: I_M3 = Iu (22 + 2 code),
+  + 2, 4, 8, 16 switched by TRIM0..3 (every unit with its own 4/0.3 um source
+  switch, L = 0.3 by the project's leakage rule, review E6; the off legs
+  pass 37 pA at code 0, ff_hot, 0.18 uA at L = 0.15, below; TRIM bits
+  through inverters), feed M3: I_M3 = Iu (22 + 2 code),
   380 uA at code 8. M3 (36/0.15 um, M1's finger, 1/4.11 of M1) sits under a
   cascode M4 (16/0.15 um, M2's finger) whose gate is G2, as M2's is: D1 and
   M3's drain Y both sit at V(G2) - Vgs, so Vds3 = Vds1 at every code, corner
@@ -46,10 +78,17 @@ point are schematic, the S11, NF, gain and stability table extracted.
   G2 = Vgs5 + I5 R5 with one unit (10 uA) into the diode M5 over R5 (40 um of
   0.35 um res_high_po).
 - Power-down (ENI low, ENB high): IBN pulled to VDD (every leg gate), all source
-  switches open, NB to VSS (so M1's gate to VSS through RB), G2 to VSS. No gate
+  switches open, NB to VSSRF (so M1's gate to VSSRF through RB), G2 to VSSRF. No gate
   floats. The whole receiver's power-down current is the `pdown` row (below).
 
 ## Equations with this design's numbers (tt, 1.8 V, 27 C, code 8, real iref)
+
+This section is the first cut's, before the package (2026-12-22): the
+coils then were Lg 6.3, Ls 1.5 nH on an ideal ground. With the package the
+loop is Lt = 8.3 nH (RFIN's bond 1, Lg 4.7, Ls 1.9, the VSSLS bonds 0.65 nH)
+and the simulated figures are in the next section; the operating point
+below is the same circuit's (the package moves M1's current by under 2 %,
+`lna` id_ma 1.501 mA at tt against 1.525 mA).
 
 Operating point from bench `lna_op` (tt, schematic: device parameters are
 read by their schematic names; the extracted core draws the same 1.525 mA):
@@ -81,7 +120,91 @@ not kept, so its figures are not given here. The model's short-channel
 channel noise at L = 0.15 um is well above eq. (11)'s long-channel term,
 which is why the simulated F sits above the equation's.
 
-## Simulated figures (extracted lna and mixer, 2026-12-22)
+## Simulated figures with the package (extracted lna and mixer, 2026-12-23)
+
+Issue 11 (reviews E1, E2): every RF bench carries the package model
+(cells/package.spice, docs/package.md) between the board and the die, the
+die's own decoupling and the on-chip spirals (lna_rf, cells/wurx.spice).
+Bench `lna` (benches/lna_core.inc: real iref, code 8, 50 ohm source on the
+board's RFIN, LO static with LOP = vdd and LON = 0, the mixer, iffilt and the
+three ifamps as the load), `lnastab` and `conv`, each `signoff sim
+signoff/wurx.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot -j 2`, where the
+lna and the mixer are the extracted layout as redrawn for issue 11, the rest
+schematic:
+
+| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | Zin at the board's RFIN, 2.45 GHz | gain RFIN to OUT, 2.45 GHz | mu_min, 0.1-40 GHz (at) | conv gain_db |
+|---|---|---|---|---|---|---|---|
+| tt | -15.8 | 3.81 | 1.501 | 38.8 - j2.8 ohm | 17.5 dB | 1.005 (8.4 GHz) | 60.29 |
+| ss_cold | -19.2 | 3.78 | 1.035 | 41.9 + j4.0 ohm | 15.5 dB | 1.008 (20 GHz) | 58.12 |
+| ss_hot | -20.8 | 4.88 | 1.536 | 43.3 + j1.8 ohm | 15.9 dB | 1.005 (8.4 GHz) | 59.64 |
+| ff_hot | -11.5 | 3.72 | 2.137 | 33.6 - j9.5 ohm | 18.5 dB | 1.005 (8.9 GHz) | 60.80 |
+
+Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, conversion gain >= 30
+dB, mu >= 1: met at the four corners. Against the figures before the package
+(next section) the match holds, NF is 0.8 to 1 dB higher and the gain to
+OUT 5 to 6 dB lower. Neither is broken down by a committed run; of the dev
+runs, the cascode gate's 175 ohm against 62 ohm accounts for 0.15 to 0.2 dB
+of NF and the tank damping's 600 ohm against 1 kohm for about 1 dB of gain;
+the rest comes with the package and the spirals (bond and pad loss ahead of
+the LNA, the spirals' substrate capacitance, the retuned coils). The
+conversion gain keeps some 28 dB over its limit.
+
+Retune (dev runs of bench lna at tt and ss_cold, then the four corners,
+2026-12-23, Lg / Ls / Lout in nH): with the package and the first cut's
+values less the bonds (5.3 / 1.0 / 4.3) S11 was -7.0 dB at tt (Zin 34 + j34
+ohm): RFIN's bond adds to Lg, and the pad's 150 fF ahead of Lg turns the
+real part down. 3.2 / 1.3 / 4.0 gave 25 + j0 ohm; a larger Ls raised the real
+part but cost gain; Lout moves the real part too, through Cgd1 and the
+cascode (Rin 30.8, 34.7 and 41.2 ohm at tt for Lout 3.8, 4.0 and 4.4 nH),
+and ff_hot (cap low) sat lowest: 3.7 / 1.8 / 4.4 gave -17.9 / -21.1 / -24.4
+/ -11.7 dB (tt / ss_cold / ss_hot / ff_hot). Ls then moved to its own bonds
+(stability, below), which needed 4.7 / 1.9 / 4.4, the values kept.
+
+Stability (`lnastab`): the LNA on the package as a two-port from the board's
+RFIN to the tank node OUT (through a 1 nF bench DC block), both ports 50
+ohm, S-parameters from two AC runs, 0.1 to 40 GHz (40 points a decade),
+mu = (1 - |S11|^2)/(|S22 - D S11*| + |S12 S21|) by the post script
+wurx/stability.py (scikit-rf). Three design changes came out of it:
+
+1. Ls returned on the VSSRF bonds with the tank and the cascode gate gave
+   mu_min 0.644 to 0.776 at 3.99 GHz, and shorter bonds did not help
+   (docs/failures/lna-shared-ground-bond.md). Ls now returns on its own pad,
+   VSSLS (two bonds): mu_min 0.9928 to 1.001 at 8.4 to 8.9 GHz.
+2. G2's decap behind about 175 ohm (two res_high_po_5p73 of l = 5): a few
+   thousandths on mu (0.9962 with 62 ohm, 0.9994 with 175 ohm, tt, an earlier
+   tune).
+3. The tank damping resistor from 1 kohm to 600 ohm (l = 1.5 um): mu_min
+   from 0.994 to 1.005 at ff_hot, 1 dB less gain to OUT. Which parts of the
+   die mattered was found on copies of the run's deck (ngspice direct, tt and
+   ff_hot, not kept): with VSSRF's bonds near zero mu_min was 1.004, with the
+   tank capacitors on an ideal ground 1.002, with the VSS bond near zero
+   1.008, with no RFIN pad capacitance 1.007; moving the pad's capacitance
+   to VSSRF changed nothing.
+
+Ground inductance (`make bondsweep`: bench lnastab at the four corners with
+each bond's self inductance swept through bench parameters, 2026-12-23,
+extracted lna):
+
+| each VSSRF bond (three, k = 0.3) | 0.25 | 0.5 | 1 | 2 | 4 | 8 | 20 | 40 nH |
+|---|---|---|---|---|---|---|---|---|
+| least mu over the four corners | 1.005 | 1.005 | 1.005 | 1.004 | 1.004 | 1.004 | 1.004 | 1.004 |
+
+| each VSSLS bond (two, k = 0.3) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 2 | 3 nH |
+|---|---|---|---|---|---|---|---|---|
+| least mu over the four corners | 0.9979 | 0.9991 | 1.002 | 1.005 | 1.006 | 1.006 | 1.007 | 1.007 |
+| worst corner | ff_hot | ff_hot | ff_hot | tt, ss_hot, ff_hot | tt | ss_hot, ff_hot | ss_hot | ss_hot |
+
+With Ls off it, the VSSRF bonds no longer set the stability: mu stays at
+least 1.004 up to 40 nH a bond (the largest swept; 21 nH for the three),
+since no RF current of the input loop has to leave the die through them.
+The ground that counts is now VSSLS, which is part of the degeneration: mu
+falls under 1 at ff_hot with VSSLS bonds of 0.5 nH or less (0.9991 at 0.5 nH,
+8.9 GHz) and holds from 0.75 nH up (3 nH, the largest swept); the match was
+set for 1 nH bonds and was not swept with them. For the datasheet: each
+VSSLS bond 0.75 nH or more (0.49 nH or more for the pair), each VSSRF bond
+up to 40 nH at least.
+
+## Simulated figures before the package (extracted lna and mixer, 2026-12-22)
 
 Bench `lna` (real iref, code 8, 50 ohm source on the pin, LO static with
 LOP = vdd and LON = 0, the mixer, iffilt and both ifamps as the load, review
@@ -113,8 +236,9 @@ prints F = 1 + (F_T - 1) T/290; the first cut printed F_T (3.25 dB at ss_hot
 against 3.72 dB referred to 290 K on the same schematic, 3.29 dB at ss_cold
 against 2.78 dB).
 
-Stability (`lnastab`): the LNA with its four coils as a two-port between RFIN
-and OUT (OUT through a 1 nF bench DC block), both ports 50 ohm, S-parameters
+Stability before the package (`lnastab` as it was then): the LNA with its
+four coils on an ideal die ground as a two-port between RFIN and OUT (OUT
+through a 1 nF bench DC block), 0.1 to 10 GHz, both ports 50 ohm, S-parameters
 from two AC runs, mu = (1 - |S11|^2)/(|S22 - D S11*| + |S12 S21|) by the
 post script wurx/stability.py (scikit-rf). mu is 1.3 below 3 GHz and falls
 towards 1 only as |S22| approaches 1 at 10 GHz (the tank's capacitance
@@ -174,8 +298,31 @@ The margins are the least distance, in points of the mid-code current, by
 which the reach passes what the lot's farthest part needs: both are above the
 5 points the review asks for.
 
+With the package and the switches at L = 0.3 (issue 11; `signoff sim
+signoff/wurx.toml trim --corner tt,ff_hot -j 2`, 10 samples at 1.62, 1.8
+and 1.98 V each, extracted lna, 2026-12-23): error after trim at most 2.81 %
+(ff_hot, 1.8 V), reach at least 39.6 % down and 33.2 % up; ss_cold and the
+300-sample lots were not rerun. The trim deck now includes the top's
+package, die decoupling and lna_rf (wurx/trimbench.py), so ITEST is read on
+the board through its bond, as the tester reads it.
+
+Trim switches' leakage (review E6; ngspice on a copy of the deck of
+`signoff sim signoff/wurx.toml lna --corner ff_hot --schematic`, 1.98 V,
+85 C, TRIM = 0000, the four bit legs' drain current into NB, 2026-12-23):
+37 pA with the switches at L = 0.3, 0.18 uA with them at L = 0.15, against
+309 uA in the fixed leg. The review's 6 uA for L = 0.15 was not reproduced
+by this measure (the legs' own current, which the off switch starves); it
+was not rerun with the review's measure.
+
 ## Not done
 
 Rg is an estimate (no gate resistance in the model); the mismatch of the
 drawn array is that of the kit's statistical model, not of the layout; the
-noise contributions by device are not broken down by a committed bench.
+noise contributions by device are not broken down by a committed bench (nor
+is the NF the package adds, about 0.8 to 1 dB). The spirals are lumped
+estimates (L, Q = 10, substrate capacitance from the kit's met5 figures),
+not drawn or field-solved; the substrate between the LNA's ties (VSSRF) and
+the rest of the die (VSS) is not modelled (one substrate node per cell in
+the extraction). The match was not swept against the VSSLS bonds'
+inductance. The bias mirror's ratio (0.72 mW at 1:4.11) was not revisited
+(signoff/pending, lna-bias-ratio).
