@@ -72,6 +72,9 @@ xlna  rfg src d1 s2 OUT VDD VSSRF IBN TRIM3 TRIM2 TRIM1 TRIM0 ENI ENB lna
 * through the ITEST bond (1 nH) and the VSSRF bonds (0.53 nH). 10 pF
 * undamped: 6.5 ohm at 2.45 GHz against Lout's 66 ohm; it resonates with the
 * 1.53 nH loop at 1.3 GHz, Z0 = 12 ohm; 40 pF behind 13 ohm damps it.
+* Bench decap (signoff/notes, 2026-12-23): the largest |Z| 12.7 to 15.5 ohm
+* at 0.87 to 1.15 GHz over the four corners, against 268 to 306 ohm with the
+* damped legs left out (docs/package.md).
 .subckt die_decap VDD VSS ITEST VSSRF
 xcv   VDD  VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70      $ 10 pF, undamped
 xcvd1 vdm  VSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100    $ 20 pF, damped leg

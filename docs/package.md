@@ -26,6 +26,13 @@ in parallel) to damp the 1.1 GHz resonance of the 10 pF with the two 1 nH
 bonds (Z0 = 14 ohm); ITEST to VSSRF the same, so the tank's top (Lout) is at
 RF ground on the die (6.5 ohm at 2.45 GHz against Lout's 66 ohm), its
 1.3 GHz resonance with the ITEST and VSSRF bonds damped the same way.
+Bench `decap` (`signoff sim signoff/notes/wurx-notes.toml decap --corner
+tt,ss_cold,ss_hot,ff_hot`, 2026-12-23: the package and die_decap alone, an
+AC current between the pads): the largest |Z| from 10 MHz to 10 GHz is
+13.2 to 15.5 ohm at 0.87 to 0.95 GHz from VDD to VSS and 12.7 to 15.4 ohm at
+1.10 to 1.15 GHz from ITEST to VSSRF, and ITEST to VSSRF is 6.8 to 7.6 ohm at
+2.40 GHz. Without the damped legs (a copy of that deck at tt, not kept) the
+peaks were 306 ohm at 1.15 GHz and 268 ohm at 1.32 GHz.
 
 Ground inductance and stability (`make bondsweep`, bench lnastab at the four
 corners, extracted lna, 2026-12-23; docs/lna.md): the LNA stays stable
