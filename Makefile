@@ -13,6 +13,10 @@
 #   make noiserates the model's miss and false-wake rates counted on the IF
 #                   back end with a seeded noise record (review E5; docs/model.md),
 #                   NJ segment runs at once, at NOISE_CORNERS; outside CI
+#   make bondsweep  bench lnastab at the four corners with each VSSRF bond's
+#                   inductance swept (bench param lbrf), then each VSSLS
+#                   bond's (lbls), once, outside CI: the largest ground
+#                   inductance for mu >= 1 (review E1; docs/lna.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -22,7 +26,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
@@ -81,6 +85,15 @@ notes: extract
 	signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j $(J) \
 	  --out build/notes/lna_sweep | tee build/notes/lna_sweep.txt
 	$(PY) -m wurx.plot_lna build/notes/lna_sweep/spec/lna_sweep docs/img/lna_sweep.png
+
+LBRF ?= 0.25n,0.5n,1n,2n,4n,8n,20n,40n
+LBLS ?= 0.25n,0.5n,0.75n,1n,1.25n,1.5n,2n,3n
+bondsweep: extract
+	@mkdir -p build/bondsweep
+	signoff sim signoff/wurx.toml lnastab --corner tt,ss_cold,ss_hot,ff_hot --at lbrf=$(LBRF) -j $(J) \
+	  --out build/bondsweep/lnastab | tee build/bondsweep/lnastab.txt
+	signoff sim signoff/wurx.toml lnastab --corner tt,ss_cold,ss_hot,ff_hot --at lbls=$(LBLS) -j $(J) \
+	  --out build/bondsweep/lnastab_ls | tee build/bondsweep/lnastab_ls.txt
 
 datasheet: extract
 	@mkdir -p build/datasheet
