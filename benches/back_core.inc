@@ -11,7 +11,7 @@ xiref vdd 0 en eni enb ready ibn_lna ibp_if1 ibp_if2 ibp_det ibp_cmp ibp_ifm ire
 * IBN_LNA's load: the LNA's own PMOS diode size (16/2 um, cells/lna.spice)
 xmlna ibn_lna ibn_lna vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xflt  srcp srcn ifp ifn 0 iffilt
-xifc  ifp ifn flag det thr vdd 0 ibp_if1 ibp_if2 ibp_det enb ifop ifon ibp_ifm wurx_if
+xifc  ifp ifn flag det thr vdd 0 ibp_if1 ibp_if2 ibp_det enb ifop ifon ibp_ifm ready wurx_if
 * the top's estimated wire loads (as in wurx_front)
 cw_ifp  ifp  0 5f
 cw_ifn  ifn  0 5f

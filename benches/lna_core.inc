@@ -34,14 +34,14 @@ vlop  lop_s 0 {vdd}
 vlon  lon_s 0 0
 rlop  lop_s lop 50
 rlon  lon_s lon 50
-xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
+xmix  lnaout lop lon mixp mixn vdd 0 eni enb ready mixer
 xflt  mixp mixn ifp ifn 0 iffilt
 * the IF stages as the filter's load (review D6)
 * the three IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice):
 * the first stage's load is the middle stage
-xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=300 lrl=24 wcb=11
-xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16
 * estimated wire loads of the top-level nets, as in the top
 cw_mixp mixp 0 5f  $ estimated wire load
 cw_mixn mixn 0 5f  $ estimated wire load

@@ -46,13 +46,13 @@ xd3 ibp_det ibp_det 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 xd4 ibp_cmp ibp_cmp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 xlna  rfg src d1 s2 lnaout vdd 0 ibn_lna trim3 trim2 trim1 trim0 eni enb lna
-xmix  lnaout lop lon mixp mixn vdd 0 eni enb mixer
+xmix  lnaout lop lon mixp mixn vdd 0 eni enb ready mixer
 xflt  mixp mixn ifp ifn 0 iffilt
 * the three IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice):
 * the first stage's load is the middle stage
-xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ifamp wc=45 lrb=300 lrl=24 wcb=11
-xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ifamp wc=30 lrb=8 lrl=16 wcb=16
+xif1  ifp ifn if1p if1n vdd 0 ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn vdd 0 ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  ifmp ifmn ifop ifon vdd 0 ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16
 
 .save v(lnaout) v(ifp) v(ifn)
 .tran 10p 1.2u 0 10p

@@ -5,7 +5,11 @@
 * the bias PMOS gate and VCM (so the pair's gates, through RB) tied to VDD.
 * The gates start high at enable, so the tail is in saturation as soon as its
 * current comes, and the output common mode does not wait for the AC coupling.
-.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB wc=45 lrb=40 lrl=16 wcb=16
+* READY low (power-down and the start-up until iref's timer): each RB bypassed
+* by a transmission gate (review E3, fast settling): the gates follow VCM, their
+* true final, so that when READY opens the gates nothing is left to settle
+* through RB's slow coupling (docs/ifamp.md, settling).
+.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16
 * Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
 * lrl = length of RL, wcb = side of each band MIM Cband. The three stages in
 * wurx_if (cells/wurx.spice) differ only in these (reviews D1, D8, docs/ifamp.md):
@@ -25,6 +29,15 @@ XCP INP GP sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc, 2 fF/um2
 XCN INN GN sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc
 XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB, about 1 kohm/um
 XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB
+* fast-settle bypass of each RB while READY is low: a PMOS (gate READY) with
+* its body on VCM, not VDD: VCM is about 0.9 V once settled, and with the body
+* at VDD (0.7 V of back bias) neither a PMOS nor an NMOS switch conducts there
+* at ss_cold (about 330 kohm seen in bench settle, ss_cold, first try; docs/
+* failures/if-settle-switch-body.md). 4/0.35: about 6 kohm at Vsg = 0.95 V,
+* ss_cold, so the gates follow VCM within 30 ns; about 3 fF on a gate of
+* 0.31 pF. L = 0.35 by the leakage rule; off, both ends sit at VCM.
+XSWP GP READY VCM VCM sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ RB bypass
+XSWN GN READY VCM VCM sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ RB bypass
 
 * ---- pair: 100 uA each; W/L = 1000 puts it near weak inversion,
 * gm/Id about 20 (gm about 2 mS at tt); L = 0.15 for the least gate C.
@@ -60,6 +73,20 @@ XMR VCM VCM SX VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.18 as=2.18 pd=1
 XRX SX SY VSS sky130_fd_pr__res_high_po_0p35 l=30        $ RX 30 kohm: 0.3 V at 10 uA
 XMSY SY ENL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the stack in power-down (VCM high); about 0.3 kohm on
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10         $ 0.2 pF: holds VCM against the gates' 20 MHz kick
+* fast-settle helper while READY is low (review E3): a copy of the bias stack
+* at 4 x the current (40 uA) in parallel, so VCM's impedance falls from about
+* 33 to 6.6 kohm and its sink from 10 to 50 uA while the RB bypass drains the
+* coupling caps through it (with 10 uA alone the caps' charge lifted VCM by
+* 0.3 V and left it 17 mV high at 2.8 us, bench settle ss_cold). Same current
+* density and I*RX as MR/RX, so the same VCM; cut by MPF (gate READY) at the
+* top and MSF (gate RDB) at the foot once READY is high, and in power-down.
+XMP2F VF PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 4 x MP2: 40 uA
+XMPF VCM READY VF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut at READY
+XMRF VCM VCM SXF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=8.7 pd=76 ps=76    $ 4 x MR
+XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.76     $ RX/4 (7.54 kohm with its contact head, as 30 um gives 30.15 kohm)
+XMSF SYF RDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cut at READY (4 x MSY)
+XRI1 RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY
+XRI2 RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RDB = not READY
 
 * ---- power-down (PMOS at L = 0.3: at L = 0.15 an off PMOS leaks 52 nA/um at ff_hot)
 XMPD1 IBP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties MD/MT/MS gate low
@@ -77,6 +104,8 @@ Cw_pb PB VSS 3f   $ estimated wire load
 Cw_sx SX VSS 2f   $ estimated wire load
 Cw_sy SY VSS 1f   $ estimated wire load
 Cw_enl ENL VSS 2f $ estimated wire load
+Cw_rdb RDB VSS 2f $ estimated wire load
+Cw_vf VF VSS 2f $ estimated wire load
 Cw_op OUTP VSS 10f $ estimated wire load
 Cw_on OUTN VSS 10f $ estimated wire load
 .ends ifamp

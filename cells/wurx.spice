@@ -25,10 +25,10 @@
 * load than the fast one), about +16 dB ahead of the detector for 0.4 mW.
 * A middle stage with the fast coupling was tried first and failed the
 * -10 dBm off edge (docs/failures/sensitivity-stretch.md).
-.subckt wurx_if IFP IFN FLAG DET THR VDD VSS IBP_IF1 IBP_IF2 IBP_DET ENB IFOP IFON IBP_IFM
-xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB ifamp wc=45 lrb=300 lrl=24 wcb=11
-xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB ifamp wc=30 lrb=8 lrl=16 wcb=16
+.subckt wurx_if IFP IFN FLAG DET THR VDD VSS IBP_IF1 IBP_IF2 IBP_DET ENB IFOP IFON IBP_IFM READY
+xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=24 wcb=11
+xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16
 xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB envdet
 cw_if1p   if1p   VSS 5f   $ estimated wire load
 cw_if1n   if1n   VSS 5f   $ estimated wire load
@@ -48,9 +48,10 @@ xlout lnaout ITEST coil l=4.3n  $ Lout: output tank, top at ITEST (R2)
 
 xiref VDD VSS EN eni ENB READY ibn_lna ibp_if1 ibp_if2 ibp_det IBP_CMP ibp_ifm iref
 xlna  rfg src d1 s2 lnaout VDD VSS ibn_lna TRIM3 TRIM2 TRIM1 TRIM0 eni ENB lna
-xmix  lnaout LOP LON mixp mixn VDD VSS eni ENB mixer
+xmix  lnaout LOP LON mixp mixn VDD VSS eni ENB READY mixer
 xflt  mixp mixn ifp ifn VSS iffilt
-xifc  ifp ifn FLAG DET THR VDD VSS ibp_if1 ibp_if2 ibp_det ENB IFOP IFON ibp_ifm wurx_if
+xifc  ifp ifn FLAG DET THR VDD VSS ibp_if1 ibp_if2 ibp_det ENB IFOP IFON ibp_ifm
++ READY wurx_if
 
 * estimated wire loads of the top-level nets (ideal C, estimates until drawn)
 cw_mixp   mixp   VSS 5f   $ estimated wire load
