@@ -2,7 +2,8 @@
 * (the product top wurx) and benches/rx_offset.sp (wurx_front, a DC source in
 * series with THR, cmp). The including deck defines xdut with wurx's ports
 * (vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag) and the nets
-* xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready.
+* xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready; the IF chain's inner
+* nets are named in one place, benches/if_nodes.inc (included below).
 .param tlo = {1/2.45e9}
 .param pin_dbm = -45
 .param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}  $ EMF for pin_dbm into a matched 50 ohm pin
@@ -30,6 +31,7 @@ rrf   rf_s rfin 50
 
 cfl   flag 0 50f                            $ FLAG drives 50 fF
 
+.include if_nodes.inc
 .save v(vdd) v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)
 .tran 1n 6.2u 0 20p                        $ 20 ps steps at most; 1 ns output grid for the plot
 
@@ -55,16 +57,35 @@ let ready_us = 1e6*tready
 let edge_ns = 1e9*max(max(max(don1,doff1),max(don2,doff2)),max(don3,doff3))
 * settling: 3 us after enable (3.1 us) against the mean of 3.6 to 4.1 us
 let ilna = i(vmi)
-let ifcm = 0.5*(v(xdut.ifop) + v(xdut.ifon))
 let vdet = v(xdut.det)
 meas tran ilna_3 avg ilna from=3.095u to=3.105u
 meas tran ilna_f avg ilna from=3.6u to=4.1u
-meas tran ifcm_3 avg ifcm from=3.095u to=3.105u
-meas tran ifcm_f avg ifcm from=3.6u to=4.1u
 meas tran det_3 avg vdet from=3.095u to=3.105u
 meas tran det_f avg vdet from=3.6u to=4.1u
 let settle_lna_pct = 100*abs(ilna_3 - ilna_f)/abs(ilna_f)
-let settle_ifcm_pct = 100*abs(ifcm_3 - ifcm_f)/abs(ifcm_f)
+* IF common mode: the worst of the eight IF pairs (benches/if_nodes.inc:
+* mixer outputs, filter outputs, each stage's gates and outputs, IFO), each
+* against its own mean of 3.6 to 4.1 us (review E3); ifcm_node names it (1 to 8)
+let settle_ifcm_pct = 0
+let ifcm_node = 0
+let k = 0
+foreach nd cm_mix cm_flt cm_g1 cm_o1 cm_gm cm_om cm_g2 cm_ifo
+  let k = k + 1
+  let c3 = -1e30
+  let cf = -1e30
+  meas tran c3 avg v($nd) from=3.095u to=3.105u
+  meas tran cf avg v($nd) from=3.6u to=4.1u
+  let e = 1000
+  if c3 > -1e29
+    if abs(cf) > 1e-3
+      let e = 100*abs(c3 - cf)/abs(cf)
+    end
+  end
+  if e > settle_ifcm_pct
+    let settle_ifcm_pct = e
+    let ifcm_node = k
+  end
+end
 let settle_det_pct = 100*abs(det_3 - det_f)/abs(det_f)
 * active power from 3.6 us to the end, VDD and ITEST (the ammeter is inside VDD)
 let pdd = -i(vdd)*v(vdd)
@@ -83,7 +104,7 @@ let voff_mv = 1e3*(thr_f - det_f)
 let step_mv = 1e3*(det_b - det_f)
 let ripple_mv = 1e3*(det_hi - det_lo)
 let trough_mv = 1e3*dmt_lo
-print edge_ns false_edges ready_us settle_lna_pct settle_ifcm_pct settle_det_pct power_mw voff_mv step_mv ripple_mv trough_mv
+print edge_ns false_edges ready_us settle_lna_pct settle_ifcm_pct ifcm_node settle_det_pct power_mw voff_mv step_mv ripple_mv trough_mv
 * a 1 ns grid of the keying, DET, THR and FLAG for the datasheet's plot
 linearize v(key) v(xdut.det) v(xdut.thr) v(flag)
 wrdata rx_wave.txt v(key) v(xdut.det) v(xdut.thr) v(flag)

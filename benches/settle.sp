@@ -2,7 +2,9 @@ settle: the IF chain's common mode from enable to 20 us, static LO (review E3)
 * The whole wurx (the rx bench's circuit) with both mixer switches on (LOP and
 * LON at vdd through 50 ohm), no tone (RFIN through 50 ohm to VSS), code 8,
 * ITEST tied to VDD; EN rises at 0.1 us with a 1 ns edge through 100 ohm, as
-* in rx. Large steps (no RF, no LO edges): a cheap run to 20 us.
+* in rx. Steps up to 10 ns (no RF, no LO edges): a cheap run to 20 us; at
+* 50 ns the release at READY was stepped over and the 3.1 us figure moved by
+* 0.8 points (tt).
 * Probes: the common mode of every IF pair (benches/if_nodes.inc, numbered
 * 1 to 8 in the chain's order).
 * Figures:
@@ -34,7 +36,7 @@ cfl   flag 0 50f
 
 .csparam vddc = {vdd}
 .control
-tran 10n 20u 0 50n
+tran 5n 20u 0 10n
 let half = vddc / 2
 let worst = 100
 let node = 0

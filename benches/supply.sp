@@ -3,8 +3,10 @@ supply: READY re-armed by the supply with EN tied high (review D2)
 * board), the LO static (LOP and LON through 50 ohm to VSS), no tone (RFIN
 * through 50 ohm to VSS), code 8 (TRIM3 strapped to VDD), ITEST tied to VDD.
 * VDD: 0 at first, ramped 0 -> vdd from 0.1 to 0.4 us, held, then dipped
-* vdd -> 1.0 V from 8.0 to 8.1 us, held at 1.0 V for 1 us, and back to vdd
-* from 9.1 to 9.2 us, held to the end.
+* vdd -> vdip (1.0 V) from 8.0 to 8.1 us, held at vdip for 1 us, and back to
+* vdd from 9.1 to 9.2 us, held to the end. vdip is a parameter: the rows use
+* 1.0 V, below every falling trip; dips between the falling trip (1.13 to
+* 1.37 V) and 1.62 V are run with --at vdip=... (review E6, docs/iref.md).
 * Edges: those of a duty-cycled supply switch, a PMOS load switch closing onto
 * the receiver's rail (0.3 us for the whole step, 0.1 us for a 0.6 to 1 V
 * return; a brown-out of the upstream supply for the dip). What the design
@@ -27,12 +29,15 @@ supply: READY re-armed by the supply with EN tied high (review D2)
 *                 falls through VDDS/2 (the detector's rising trip)
 *  slow_ready_v   slow ramp: VDDS when READY rises through VDDS/2
 *  slow_ready_us  slow ramp: READY rising, less the supply-good trip, in us
+*  dip_ready_v    READY's lowest level from 8.0 to 9.2 us (the dip), in V: near
+*                 0 when the dip reset the timer, near vdip when it did not
 * READY must fall during the dip: "rise 2" is its second rising edge. A failed
 * measure leaves a sentinel (-1) that prints 1000 us, failing both rows.
 .include ../cells/wurx.spice
 
 .param tup = 0.1u
-vdd   vdd 0 pwl(0 0 {tup} 0 {tup+0.3u} {vdd} 8u {vdd} 8.1u 1.0 9.1u 1.0 9.2u {vdd} 14u {vdd})
+.param vdip = 1.0
+vdd   vdd 0 pwl(0 0 {tup} 0 {tup+0.3u} {vdd} 8u {vdd} 8.1u {vdip} 9.1u {vdip} 9.2u {vdd} 14u {vdd})
 vmi   vdd itest 0
 ren   vdd en 10k
 rt3   vdd trim3 10k
@@ -122,6 +127,9 @@ if ts2 > 0
     let slow_ready_us = (ts2 - ts1) * 1e6
   end
 end
+let dip_ready_v = -1
+meas tran dip_ready_v min v(xdut.ready) from=8u to=9.2u
+echo "dip_ready_v = $&dip_ready_v"
 echo "flag_edges = $&flag_edges"
 echo "ready_ramp_us = $&ready_ramp_us"
 echo "ready_dip_us = $&ready_dip_us"

@@ -83,7 +83,7 @@ XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10         $ 0.2 pF: holds VCM aga
 XMP2F VF PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 4 x MP2: 40 uA
 XMPF VCM READY VF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut at READY
 XMRF VCM VCM SXF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=8.7 pd=76 ps=76    $ 4 x MR
-XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.76     $ RX/4 (7.54 kohm with its contact head, as 30 um gives 30.15 kohm)
+XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.95     $ RX/4 (trimmed in bench settle so that the fast VCM meets the slow one)
 XMSF SYF RDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cut at READY (4 x MSY)
 XRI1 RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY
 XRI2 RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RDB = not READY

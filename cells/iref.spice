@@ -88,7 +88,7 @@ XCT VSS VC VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=10 nf=4 ad=34.8 as=34.8 pd=24
 * Rt: w = 1.41 (its width adds no spread to the sheet's), 550 kohm: Rt*Ct = 5.1 us,
 * t = 2.2 us at tt; with the settle filter's tf (0.11 to 0.18 us) the sum is
 * centred in 2 to 3 us over the res_high_po spread (about 1.38 high to low)
-XRT VC DS VSS sky130_fd_pr__res_high_po w=1.41 l=2360
+XRT VC DS VSS sky130_fd_pr__res_high_po w=1.41 l=2344
 * MDIS: discharge switch, Ron ~2 kohm << Rt
 XMDIS DS ARM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MPRE: precharge while ARM is low, 9 pF in ~30 ns

@@ -21,7 +21,7 @@ XR2 RFM VSS VSS sky130_fd_pr__res_high_po_0p35 l=49.3
 * fast-settle copy of the divider (review E3): RFM's own 43 kohm holds the IF
 * chain's coupling caps (about 9 pF on RFM) with a slow mode; the copy, at a
 * fifth of the impedance (8.7 kohm: R1F 2 x 30.05 um, the main R1's own
-* segment, R2F 9.38 um), is joined to RFM by MFM while READY is low, so RFM
+* segment, R2F 9.31 um), is joined to RFM by MFM while READY is low, so RFM
 * sits at its final when READY opens MFM. The copy stays biased while enabled
 * (SFE, gate ENB; 23 uA, 41 uW at 1.8 V), so its tap FM does not move when MFM
 * opens: cutting its top at READY as well would race MFM's opening and pull
@@ -33,7 +33,7 @@ XR2 RFM VSS VSS sky130_fd_pr__res_high_po_0p35 l=49.3
 XSFE FT ENB VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XR1FA FT FA VSS sky130_fd_pr__res_high_po_0p35 l=30.05
 XR1FB FA FM VSS sky130_fd_pr__res_high_po_0p35 l=30.05
-XR2F FM VSS VSS sky130_fd_pr__res_high_po_0p35 l=9.38
+XR2F FM VSS VSS sky130_fd_pr__res_high_po_0p35 l=9.31
 XMFM FM RDB RFM VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * RDB = not READY, for MFM's gate
 XRIN RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

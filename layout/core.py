@@ -187,7 +187,8 @@ def write(cell, path):
 
 # =========================================================================
 # mixer: Cc (RF, RFM), MP (IFP LOP RFM), MN (IFN LON RFM), SB (BT ENB VDD),
-# R1 (BT RFM) 300.5 um and R2 (RFM VSS) 49.3 um of res_high_po_0p35
+# R1 (BT RFM) 300.5 um and R2 (RFM VSS) 49.3 um of res_high_po_0p35; the
+# fast-settle copy (fast_copy): SFE, R1FA, R1FB, R2F, MFM, RIN, RIP
 # =========================================================================
 def mixer():
     ly = db.Layout()
@@ -261,7 +262,109 @@ def mixer():
     c.box('m1', g[0], g[1], g[2], g[3] + 1.0)
     c.pin('m1', 'ENB', g[0] - 0.8, g[3] + 0.4, g[2], g[3] + 1.0)
     c.pin('m1', 'ENI', -9.5, 6.5, -8.5, 7.3)   # ENI: a port of the fixed list, unused inside
+    fast_copy(c, xs, ys, pm, ends, n1, yc)
     return c
+
+
+def fast_copy(c, xs, ys, pm, ends, n1, yc):
+    """The fast-settle copy of the bias divider (review E3): SFE (FT ENB VDD)
+    beside SB in its nwell, RIP (RDB READY VDD) there too; RIN (RDB READY VSS)
+    and MFM (FM RDB RFM) to the right with a substrate tie; R1FA, R1FB (30.05 um,
+    the main R1's segment) and R2F above SFE. Nets: met2/met3 on pads."""
+    def pad(x, y, lo, hi, h=0.25, w=0.25):
+        c.stack(x - w, y - h, x + w, y + h, lo, hi)
+
+    def thin(x, y, lo='m1', hi='m2'):              # on a 0.26 um m1 strip
+        c.stack(x - 0.13, y - 0.3, x + 0.13, y + 0.3, lo, hi)
+    # PMOS row in SB's nwell
+    xf, xr = xs + 4.0, xs + 6.4
+    sfe = c.mos(xf, ys, 8, 0.35, 1, True, bars='b')
+    rip = c.mos(xr, ys, 1, 0.35, 1, True, bars='b')
+    c.box('nwell', xs - 0.6, ys - 0.6, xr + 1.7, ys + 8.5)
+    s0, s1 = sfe['x']
+    r0, r1 = rip['x']
+    c.box('m1', xs + 3.0, ys + 0.3, s0 + 0.13, ys + 0.7)          # VDD to SFE's source
+    thin(s0, ys + 4.0)                                           # VDD to RIP's source on met2
+    thin(r0, ys + 0.5)
+    c.wire('m2', [(s0, ys + 4.0), (r0, ys + 4.0), (r0, ys + 0.5)], 0.26)
+    # ENB: from SB's gate pin over met2 to SFE's gate bar
+    g = pm['t']
+    pad(g[2] - 0.3, g[3] + 0.7, 'm1', 'm2')
+    bc = (sfe['b'][0] + sfe['b'][2]) / 2
+    c.box('m1', bc - 0.15, ys - 1.25, bc + 0.15, sfe['b'][1] + 0.1)
+    pad(bc, ys - 1.0, 'm1', 'm2')
+    c.wire('m2', [(g[2] - 0.3, g[3] + 0.7), (xf - 0.4, g[3] + 0.7), (xf - 0.4, ys - 1.0), (bc, ys - 1.0)], 0.3)
+    # NMOS: RIN (gate READY, bar below), MFM (gate RDB, bar above)
+    xn, xm = xr + 3.0, xr + 4.8
+    rin = c.mos(xn, ys, 0.5, 0.15, 1, False, bars='b')
+    mfm = c.mos(xm, ys, 1, 0.15, 1, False, bars='t')
+    n0, n1s = rin['x']
+    m0, m1s = mfm['x']
+    xt = xm + 1.8                                                # substrate tie (VSS)
+    c.tap(xt - 0.4, ys + 0.2, xt + 0.4, ys + 1.8, False)
+    # READY: both gate bars below, met3, pin
+    for bar in (rip['b'], rin['b']):
+        xc = (bar[0] + bar[2]) / 2
+        c.box('m1', xc - 0.15, ys - 1.75, xc + 0.15, bar[1] + 0.1)
+        pad(xc, ys - 1.5, 'm1', 'm3')
+    xa = (rip['b'][0] + rip['b'][2]) / 2
+    xb = (rin['b'][0] + rin['b'][2]) / 2
+    c.wire('m3', [(xa, ys - 1.5), (xb, ys - 1.5), (xb, ys - 3.2)], 0.4)
+    c.pin('m3', 'READY', xb - 0.25, ys - 3.5, xb + 0.25, ys - 2.9)
+    # RDB: RIP's and RIN's drains up to met3 at ys + 2, MFM's gate bar up to it
+    for x, top in ((r1, ys + 0.98), (n1s, ys + 0.48)):
+        c.box('m1', x - 0.13, top - 0.1, x + 0.13, ys + 2.25)
+        pad(x, ys + 2.0, 'm1', 'm3')
+    mc = (mfm['t'][0] + mfm['t'][2]) / 2
+    c.box('m1', mc - 0.15, mfm['t'][3] - 0.1, mc + 0.15, ys + 2.25)
+    pad(mc, ys + 2.0, 'm1', 'm3')
+    c.wire('m3', [(r1, ys + 2.0), (mc, ys + 2.0)], 0.4)
+    # MFM's strips down: m0 RFM, m1s FM
+    c.box('m1', m0 - 0.13, ys - 1.8, m0 + 0.13, ys + 0.1)
+    c.box('m1', m1s - 0.13, ys - 3.1, m1s + 0.13, ys + 0.1)
+    thin(m0, ys - 1.5)
+    thin(m1s, ys - 2.8)
+    # RFM: the main divider's tap (R1's last, R2's first bottom end) up to met3
+    a, b = ends[n1 - 1][0], ends[n1][0]
+    c.stack(a[0], a[3] - 0.6, b[2], a[3], 'm2', 'm3')
+    yr = a[3] - 0.3
+    xR = xm + 2.7
+    pad(xR, yr, 'm2', 'm3')
+    c.wire('m3', [((a[0] + b[2]) / 2, yr), (xR, yr)], 0.4)
+    c.wire('m2', [(xR, yr), (xR, ys - 1.5), (m0, ys - 1.5)], 0.3)
+    # VSS: RIN's source and the tie on met2; R2F's far end; the main VSS below
+    c.box('m1', n0 - 0.13, ys + 0.38, n0 + 0.13, ys + 1.4)
+    thin(n0, ys + 1.1)
+    pad(xt, ys + 1.1, 'm1', 'm2')
+    xv = xr + 2.3
+    c.wire('m2', [(xv, ys + 1.1), (xt, ys + 1.1)], 0.3)
+    # resistors above SFE: R1FA's bottom end on FT (SFE's drain strip)
+    yres = ys + 10.0
+    rx0 = s1 - 0.175
+    fa = c.res(rx0, yres, 0.35, 30.05)
+    fb = c.res(rx0 + 1.0, yres, 0.35, 30.05)
+    f2 = c.res(rx0 + 2.0, yres, 0.35, 9.31)
+    c.box('m1', s1 - 0.13, ys + 7.9, s1 + 0.13, yres + 1.0)       # FT
+    t1, t2 = fa[1], fb[1]
+    c.box('m1', t1[0], t1[3] - 0.6, t2[2], t1[3])               # FA: tops of R1FA, R1FB
+    u1, u2 = fb[0], f2[0]
+    c.box('m1', u1[0], u1[3] - 0.6, u2[2], u1[3])               # FM: bottoms of R1FB, R2F
+    xfm, yfm = (u1[0] + u2[2]) / 2, u1[3] - 0.3
+    pad(xfm, yfm, 'm1', 'm3', h=0.25, w=0.3)
+    xF = xm + 3.7
+    pad(xF, yfm, 'm2', 'm3')
+    c.wire('m3', [(xfm, yfm), (xF, yfm)], 0.4)
+    c.wire('m2', [(xF, yfm), (xF, ys - 2.8), (m1s, ys - 2.8)], 0.3)
+    v2 = f2[1]                                                  # R2F's far end: VSS
+    c.box('m1', v2[0], v2[1], xv + 0.13, v2[1] + 0.6)
+    thin(xv, v2[1] + 0.3)
+    c.wire('m2', [(xv, v2[1] + 0.3), (xv, ys + 1.1)], 0.26)
+    # the tie to the main VSS: its met2 below Cc, down and across, met1 up to the tie
+    e = ends[n1 + 1][0]
+    xe = (e[0] + e[2]) / 2
+    c.wire('m2', [(xe, yc - 2.5), (xe, ys - 4.5), (xt, ys - 4.5)], 0.5)
+    pad(xt, ys - 4.5, 'm1', 'm2')
+    c.box('m1', xt - 0.15, ys - 4.75, xt + 0.15, ys + 0.3)
 
 
 # =========================================================================
