@@ -31,8 +31,9 @@ supply: READY re-armed by the supply with EN tied high (review D2)
 *  slow_ready_us  slow ramp: READY rising, less the supply-good trip, in us
 *  dip_ready_v    READY's lowest level from 8.0 to 9.2 us (the dip), in V: near
 *                 0 when the dip reset the timer, near vdip when it did not
-* READY must fall during the dip: "rise 2" is its second rising edge. A failed
-* measure leaves a sentinel (-1) that prints 1000 us, failing both rows.
+* READY must fall during the dip: its re-arming edge is its first rise after
+* its first fall from 8 us on, and must come after VDD is back above 1.62 V.
+* A failed measure leaves a sentinel (-1) that prints 1000 us, failing both rows.
 .include ../cells/wurx.spice
 
 .param tup = 0.1u
@@ -83,7 +84,16 @@ let tr2 = -1
 meas tran tv1 when v(vdd)=1.619 rise=1
 meas tran tr1 when v(xdut.ready)=$&half rise=1
 meas tran tv2 when v(vdd)=1.619 rise=2
-meas tran tr2 when v(xdut.ready)=$&half rise=2
+* READY's re-arming edge: its first rise through half the instantaneous VDD
+* after it fell through it in the dip. A rise through a fixed vdd/2 counted
+* from t = 0 (rise=2) also took READY sagging to 0.978 V at a 1.0 V dip, the
+* fixed threshold 0.99 V (x_ss_cold_hv), and coming back before the detector
+* tripped (docs/failures/supply-dip-ready-sag.md).
+let tf2 = -1
+meas tran tf2 when v(xdut.ready)=v(vdd)/2 fall=1 td=8u
+if tf2 > 0
+  meas tran tr2 when v(xdut.ready)=v(vdd)/2 rise=1 td=$&tf2
+end
 let ready_ramp_us = 1000
 let ready_dip_us = 1000
 if tv1 > 0
@@ -95,6 +105,9 @@ if tv2 > 0
   if tr2 > 0
     let ready_dip_us = (tr2 - tv2) * 1e6
   end
+end
+if tf2 <= 0
+  echo "supply: READY did not fall in the dip"
 end
 if tr2 <= 0
   echo "supply: READY did not rise a second time (not reset by the dip, or not re-armed)"

@@ -82,12 +82,16 @@ XMC5 IBN_LNA VBN D5 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 
 * Rt; READY rises when VC falls below KT = k*VDD (k = RK2/(RK1+RK2) = 0.65):
 * t = Rt*Ct*ln(1/k), free of VDD and of the reference's start. Ct is an NMOS
 * gate in inversion (VC stays above 0.65*1.62 = 1.05 V, where its C is flat to
-* +-1 % and the kit has no oxide corner), so the spread is res_high_po's alone.
+* +-1 %). The kit's libs.tech/ngspice models scale the oxide (toxe_mult 1.0365
+* at ss, 0.9635 at ff); the combined models signoff runs move this gate's C by
+* +-0.1 % over tt, ss and ff (docs/iref.md), so the spread is res_high_po's.
 * CT: NMOS gate, 4 fingers of 30 x 10 um (1200 um2), about 9.2 pF
 XCT VSS VC VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=10 nf=4 ad=34.8 as=34.8 pd=242 ps=242
-* Rt: w = 1.41 (its width adds no spread to the sheet's), 550 kohm: Rt*Ct = 5.1 us,
-* t = 2.2 us at tt; with the settle filter's tf (0.11 to 0.18 us) the sum is
-* centred in 2 to 3 us over the res_high_po spread (about 1.38 high to low)
+* Rt: w = 1.41 (its width adds no spread to the sheet's), 546 kohm: Rt*Ct = 5.1 us,
+* t = 2.3 us at tt; with the settle filter's tf (0.11 to 0.18 us) the sum is
+* centred in 2 to 3 us over the res_high_po spread (about 1.37 high to low at
+* 27 C): 2.070 to 2.901 us over corners, crossings and supply ends (bench
+* ready; 2360 um gave 2.083 to 2.919, review E6)
 XRT VC DS VSS sky130_fd_pr__res_high_po w=1.41 l=2344
 * MDIS: discharge switch, Ron ~2 kohm << Rt
 XMDIS DS ARM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

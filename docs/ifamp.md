@@ -1,7 +1,7 @@
 # ifamp: AC-coupled NMOS pair, used three times with different sizes
 
 Cell `cells/ifamp.spice`, `.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB
-wc=45 lrb=40 lrl=16 wcb=16` (instance sizes: the coupling MIM's side, RB's
+READY wc=45 lrb=40 lrl=16 wcb=16` (instance sizes: the coupling MIM's side, RB's
 length, RL's length, Cband's side, in um). The three instances are in
 `wurx_if` (cells/wurx.spice), the IF chain as wired in the receiver:
 
@@ -39,6 +39,9 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
 - Power-down (ENB high): IBP tied to VSS, the PMOS bias gate and VCM tied to
   VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
   L = 0.3 um.
+- Fast settling while READY is low (review E3; section below): each RB
+  bypassed by a PMOS (gate READY, 10/0.35 um, body on VCM), and a copy of the
+  VCM stack at four times its current (MP2F, MPF, MRF, RXF, MSF) cut at READY.
 
 ## Why the stages differ (review D1)
 
@@ -181,13 +184,68 @@ rows instead: the off edge (rx.edge_ns at -45 and -10 dBm), the window
 at tt (tail 205 uA, two 10 uA bias branches) against the plan's 200 uA;
 the active power row holds (rx.power_mw).
 
-## Enable and settling (back)
+## Enable and settling (review E3)
 
 VCM and the gates start at VDD, so the tail is saturated as soon as its
-current comes; VCM falls with (RX + 1/gm(MR)) x 2 (Cc + Cg), about 0.28 us,
-and the first stage's gates follow with tau1. IF common mode 3 us after
-enable against the mean of 3.6 to 4.1 us (settle_ifcm_pct): 0.0005% (tt),
-0.0035% (ss_cold), 0.0032% (ss_hot), 0.0002% (ff_hot).
+current comes. The signed-off figure (settle_ifcm_pct, IFO's common mode
+only: 0.0005 % at tt) read the one IF node that cannot move, IFO being fixed
+by the last stage's I·RL. The slow nodes were the mixer's outputs (RFM's
+43 kohm divider) and the first stage's gates (RB 300 kohm with 4 pF): at
+ss_cold both 23 % from their final at 3.1 us (review E3, a copy run).
+
+Fast-settle path, while READY (iref's timer) is low:
+- each RB bypassed by a PMOS, gate READY, 10/0.35 um, its body on VCM: with
+  the body on VDD neither a PMOS nor an NMOS switch conducts at VCM's 0.93 V
+  at ss_cold (docs/failures/if-settle-switch-body.md). Off, both its ends sit
+  at VCM; about 5 fF of junction on a 0.31 pF gate;
+- the four coupling caps (4 pF, charged from VDD to about 0.7 V at enable)
+  drain into VCM, whose stack sinks only 10 uA: a copy of the stack at four
+  times the current (40 uA: MP2F 32/1 um cut by MPF, gate READY; MRF 60/0.15;
+  RXF 6.95 um; MSF, gate RDB) holds VCM at about 6.6 kohm while READY is low.
+  RXF's length is set so that the fast stack's VCM meets the slow one's
+  (a 7.5 um RXF, a quarter of RX by the body alone, left VCM 17 mV high);
+- the mixer's bias divider is held by a copy at a fifth of its impedance
+  (docs/mixer.md);
+- the last stage's RB (8 kohm) is bypassed too (same cell); its gates are
+  fast either way.
+At READY every gate and RFM sit at their final; the switches open without a
+step that lasts (charge of a 4/0.35 gate on 4 pF: under 1 mV).
+Cost: while READY is low, 40 uA a stage (three stages) and 23 uA in the
+mixer's copy, which stays biased while enabled (docs/mixer.md).
+
+Bench settle (benches/settle.sp: the whole receiver, both mixer switches on,
+no tone, EN at 0.1 us, run to 20 us at steps up to 10 ns; lna and mixer
+extracted, the rest schematic; row if_settle, at most 2 %). if_settle_pct is
+the worst of the eight IF common modes (benches/if_nodes.inc) at 3.1 us
+against its value at 20 us; if_settle_node names it (1 mixer outputs, 2 filter
+outputs, 3 first gates, 4 first outputs, 5 middle gates, 6 middle outputs,
+7 last gates, 8 IFO). `signoff sim signoff/wurx.toml settle --corner C`,
+2026-12-23:
+
+Error of each common mode at 3.1 us against 20 us, in %, and the worst:
+
+| corner | 1 mix | 2 flt | 3 g1 | 4 o1 | 5 gm | 6 om | 7 g2 | 8 ifo | if_settle_pct (node) | READY us |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.015 | 0.0002 | 0.010 | 0.004 | 0.124 | 0.010 | 0.125 | 0.004 | 0.125 (7) | 2.459 |
+| ss_cold | 1.038 | 1.057 | 1.050 | 0.068 | 0.427 | 0.016 | 0.499 | 0.007 | 1.057 (2) | 2.728 |
+| ss_hot | 0.134 | 0.133 | 0.180 | 0.003 | 0.205 | 0.015 | 0.352 | 0.005 | 0.352 (7) | 2.871 |
+| ff_hot | 0.175 | 0.179 | 0.206 | 0.004 | 0.154 | 0.0002 | 0.002 | 0.003 | 0.206 (3) | 2.183 |
+
+Met at the four corners (at most 2 %). The worst, ss_cold, is the mixer side
+2.4 mV under its final (0.2245 against 0.2269 V): the copy divider's ratio
+against the drawn one and the first gates' switch, weakest there, leave a
+residue that the slow path then carries. Not run: mismatch of the copy and of
+the fast stack against the slow paths (a step at the release of the order of
+their offset), the crossing corners.
+
+Bench rx: settle_ifcm_pct is now the worst of the same eight common modes at
+3.1 us against each one's mean of 3.6 to 4.1 us (row settle_ifcm), with the
+LO running; ifcm_node names it.
+
+| corner | settle_ifcm_pct (node) | edge_ns | false_edges | ready_us | power_mw | run |
+|---|---|---|---|---|---|---|
+| tt | 0.085 (7) | 110.0 | 0 | 2.465 | 4.988 | rx tt, -45 dBm |
+RX_MORE
 
 ## Current
 

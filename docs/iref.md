@@ -99,9 +99,19 @@ reference's start-up delay and overshoot, which move with corner and supply
 (docs/failures/iref-ready-integrator-startup.md).
 
 The cell therefore keeps the ratiometric RC (no VDD, no reference in the
-timing) but takes the capacitance from an NMOS gate in inversion, whose value
-has no corner in this kit (no oxide-thickness corner; only the small CD
-terms) and which is flat within about 1 % above 0.9 V. VC is precharged to VDD
+timing) but takes the capacitance from an NMOS gate in inversion, which is
+flat within about 1 % above 0.9 V. An earlier version of this note said the
+kit has no oxide corner; it has one: $PDK_ROOT/sky130A/libs.tech/ngspice's
+models scale the oxide (sky130_fd_pr__nfet_01v8__toxe_mult = 1.0365 in
+libs.ref/sky130_fd_pr/spice/sky130_fd_pr__nfet_01v8__ss.corner.spice, 0.9635
+in the ff file; the ss pm3 file's toxe is 4.299e-9 = 4.148e-9 x 1.0365), and
+the combined models signoff runs carry sw_tox_lv_corner = 4.148e-9 +- 0.152e-9
+(parameters_fet_ss/ff.spice). In those combined models the timer's gate
+moves little: Ct (4 x 30/10 um, 1.4 V, 27 C, a 1 MHz AC run of the kit's
+models, 2026-12-23) is 9.331 pF at ss, 9.339 at tt, 9.346 at ff (+-0.1 %),
+against the +-3.6 % a scaled oxide would give; so the delay's spread is
+res_high_po's, and a run on the libs.tech/ngspice models would add up to
+about +-3.6 % (not run). VC is precharged to VDD
 while ARM is low (MPRE), discharged through Rt when ARM rises (MDIS), and
 READY rises when VC falls below KT = k·VDD (k = RK2/(RK1+RK2) = 0.65):
 
@@ -112,28 +122,44 @@ and ARM itself rises a settle time tf (below) after the supply-good flag and
 EN: READY comes tf + t after EN.
 
 VC stays above 0.65 x 1.62 = 1.05 V, inside the flat part of the gate's C. The
-spread that remains is res_high_po's own: at w = 1.41 um about 1.38 from its
+spread that remains is res_high_po's own: at w = 1.41 um about 1.40 from its
 high corner at 85 C to its low corner at 27 C (x_ss_rc_low), which fits 1.5
-with about 3.5 % each side once the delay is centred (Rt's length sets it,
-shortened from 2500 to 2360 um when tf was added).
+with about 3.4 % each side once the delay is centred (Rt's length sets it:
+2500 um first, 2360 um when tf was added, 2344 um to centre it, review E6).
+The sheet corner alone gives 1.366 at 27 C, so the 2.0 to 2.7 us window
+asked at review E6 (1.35) cannot be held over the crossings by this or any
+res_high_po RC (docs/failures/iref-ready-window-floor.md, pending
+`ready-window-2p7`).
 The comparator (NMOS pair 4/2 um, tail Ic/2 from VN, PMOS mirror) compares VC
 with KT; its offset (about 1 mV) is 6 ns at the trip slope. READY = NOR(CO,
 not ARM), so it falls at once when ARM falls.
 
-| corner | vdd | ready_us | run |
-|---|---|---|---|
-| tt | 1.62 / 1.98 | 2.460 / 2.488 | startup tt |
-| ss_cold | 1.62 / 1.98 | 2.741 / 2.751 | startup ss_cold |
-| ss_hot | 1.62 / 1.98 | 2.884 / 2.919 | startup ss_hot |
-| ff_hot | 1.62 / 1.98 | 2.168 / 2.196 | startup ff_hot |
-| x_ss_cold_hv (ss, -40 C, res/cap high) | 1.62 / 1.98 | 2.741 / 2.751 | startup x |
-| x_ff_hot_lv (ff, 85 C, res/cap low) | 1.62 / 1.98 | 2.168 / 2.196 | startup x |
-| x_ss_rc_low (ss, 27 C, res/cap low) | 1.62 / 1.8 / 1.98 | 2.083 / 2.092 / 2.102 | startup x |
-| x_ff_rc_high (ff, 27 C, res/cap high) | 1.62 / 1.8 / 1.98 | 2.825 / 2.844 / 2.860 | startup x |
+Bench ready (benches/ready.sp: the cell alone with the startup bench's loads,
+EN stepped at 0.1 us; tf_us = EN to ARM, trc_us = ARM to READY), schematic,
+`signoff sim signoff/wurx.toml ready --corner C --at vdd=1.62,1.98` with the
+crossing corners' file for the x_ corners, 2026-12-23, Rt 2344 um:
 
-Spread 2.08 to 2.92 us (tf included); the supply moves the delay by +0.4 to
-+1.3 % from 1.62 to 1.98 V (the gate's C rises slightly with VC's higher
-range). Mismatch was not run on the timer.
+| corner | ready_us 1.62 / 1.98 V | tf_us 1.62 / 1.98 | trc_us 1.62 / 1.98 |
+|---|---|---|---|
+| tt | 2.444 / 2.473 | 0.132 / 0.130 | 2.313 / 2.343 |
+| ss_cold | 2.724 / 2.734 | 0.153 / 0.141 | 2.570 / 2.593 |
+| ss_hot | 2.865 / 2.901 | 0.176 / 0.172 | 2.689 / 2.729 |
+| ff_hot | 2.155 / 2.182 | 0.119 / 0.116 | 2.035 / 2.066 |
+| x_ss_cold_hv (ss, -40 C, res/cap high) | 2.724 / 2.734 | 0.153 / 0.141 | 2.570 / 2.593 |
+| x_ff_hot_lv (ff, 85 C, res/cap low) | 2.155 / 2.182 | 0.119 / 0.116 | 2.035 / 2.066 |
+| x_ss_rc_low (ss, 27 C, res/cap low) | 2.070 / 2.089 | 0.121 / 0.115 | 1.949 / 1.974 |
+| x_ff_rc_high (ff, 27 C, res/cap high) | 2.807 / 2.842 | 0.144 / 0.143 | 2.663 / 2.699 |
+
+Spread 2.070 to 2.901 us (tf included): 3.5 % above 2 us, 3.3 % under 3 us.
+The same bench with Rt at 2360 um gave 2.083 to 2.919 us (tt 2.460 / 2.489),
+as bench startup's ready_us did on the signed-off cell. The supply moves the
+delay by +0.4 to +1.3 % from 1.62 to 1.98 V (the gate's C rises slightly with
+VC's higher range).
+
+Mismatch (row ready_mismatch, 30 fixed-seed samples at tt, 1.8 V, `signoff
+sim signoff/wurx.toml ready --corner tt --samples 30`): READY 2.427 to
+2.493 us, sigma 0.017 us (tf sigma 0.011, trc sigma 0.014), around the
+nominal 2.459 us (bench ready, tt, no mismatch); the worst sample is 0.43 us inside the window.
 
 ## Supply-good: re-arming from the supply (review D2)
 
@@ -191,35 +217,54 @@ Bench supply: the whole receiver, EN tied to VDD through 10 kohm, LO static
 part, the cell alone with the startup bench's loads, ramps its own supply
 0 -> vdd over 20 us with EN tied high (slow ramp, reported, no row).
 
-| corner | flag_edges | ready_ramp_us | ready_dip_us | run |
-|---|---|---|---|---|
-| tt | 0 | 2.469 | 2.487 | supply tt |
-| ss_cold | 0 | 2.770 | 2.795 | supply ss_cold |
-| ss_hot | 0 | 2.859 | 2.886 | supply ss_hot |
-| ff_hot | 0 | 2.183 | 2.199 | supply ff_hot |
-| x_ss_cold_hv | 0 | 2.771 | 2.782 | supply x |
-| x_ff_hot_lv | 0 | 2.134 | 2.151 | supply x |
-| x_ss_rc_low | 0 | 2.093 | 2.105 | supply x |
-| x_ff_rc_high | 0 | 2.830 | 2.855 | supply x |
+| corner | flag_edges | ready_ramp_us | ready_dip_us |
+|---|---|---|---|
+| tt | 0 | 2.461 | 2.479 |
+| ss_cold | 0 | 2.767 | 2.793 |
+| ss_hot | 0 | 2.852 | 2.880 |
+| ff_hot | 0 | 2.172 | 2.188 |
+| x_ss_cold_hv | 0 | 2.761 | 2.773 |
+| x_ff_hot_lv | 0 | 2.128 | 2.145 |
+| x_ss_rc_low | 0 | 2.088 | 2.100 |
+| x_ff_rc_high | 0 | 2.818 | 2.844 |
 
-All schematic, limits 0 and 2 to 3 us: met at the four locked corners and the
-four crossings. The supply case follows the EN case of the startup bench
-within -0.04 to +0.04 us at each corner.
+`signoff sim signoff/wurx.toml supply --corner C` (the x_ corners through
+signoff/crossings/wurx-crossings.toml's corners), schematic, 2026-12-23, Rt
+2344 um, with the IF chain's fast-settle path on READY (review E3). Limits 0
+and 2 to 3 us: met at the four locked corners and the four crossings. At
+x_ss_cold_hv the dip first read 1000: READY, with its heavier load, sagged
+22 mV under the dip's 1.0 V and came back through the bench's fixed 0.99 V
+threshold before the detector tripped (about 190 ns after VDD passed the
+falling trip at -40 C); the bench now takes the re-arming rise after READY's
+fall, each through half the instantaneous VDD
+(docs/failures/supply-dip-ready-sag.md); the figure above is from that bench,
+the other seven from the bench before it (the same edge where nothing sags:
+tt gives 2.4789 us with both).
+
+Dips that stay above the falling trip (review E6): the same bench with the
+dip's level at 1.40 V and 1.55 V (`--at vdip=1.4,1.55`, between the falling
+trip's 1.13 to 1.37 V and 1.62 V), the four corners and the four crossings:
+READY stays high through the dip at every one (its lowest level in the dip,
+dip_ready_v, is the dip's own 1.399 to 1.550 V), no FLAG edge (flag_edges =
+0 over the whole run) and the ramp figures as above. So such a dip neither
+resets the timer nor wakes FLAG: the receiver runs on at 1.40 V without a
+new settling time. Its gain and edges at 1.40 V were not run (no tone in
+this bench); the specification's supply is 1.62 to 1.98 V.
 
 Slow ramp (same runs; VDDS 0 -> vdd over 20 us): slow_trip_v is VDDS at the
 supply-good rising trip, slow_ready_v VDDS when READY rises, slow_ready_us
 the time between.
 
-| corner | slow_trip_v | slow_ready_v | slow_ready_us | run |
-|---|---|---|---|---|
-| tt | 1.377 | 1.550 | 1.917 | supply tt |
-| ss_cold | 1.519 | 1.620 (ramp ended) | 2.433 | supply ss_cold |
-| ss_hot | 1.312 | 1.491 | 2.201 | supply ss_hot |
-| ff_hot | 1.259 | 1.423 | 1.649 | supply ff_hot |
-| x_ss_cold_hv | 1.522 | 1.730 | 2.106 | supply x |
-| x_ff_hot_lv | 1.258 | 1.396 | 1.710 | supply x |
-| x_ss_rc_low | 1.444 | 1.596 | 1.697 | supply x |
-| x_ff_rc_high | 1.316 | 1.505 | 2.105 | supply x |
+| corner | slow_trip_v | slow_ready_v | slow_ready_us |
+|---|---|---|---|
+| tt | 1.377 | 1.549 | 1.908 |
+| ss_cold | 1.519 | 1.620 (ramp ended) | 2.418 |
+| ss_hot | 1.312 | 1.490 | 2.191 |
+| ff_hot | 1.259 | 1.422 | 1.641 |
+| x_ss_cold_hv | 1.522 | 1.729 | 2.096 |
+| x_ff_hot_lv | 1.258 | 1.396 | 1.702 |
+| x_ss_rc_low | 1.444 | 1.596 | 1.689 |
+| x_ff_rc_high | 1.316 | 1.504 | 2.095 |
 
 On this 20 us ramp READY rises between 1.40 and 1.73 V: before 1.62 V at
 six of the eight corners. Whether the other blocks are ready at those
@@ -265,12 +310,12 @@ a committed bench.
 - Slow supply ramps: READY comes about 1.6 to 2.4 us after the supply-good
   rising trip (1.26 to 1.52 V), before VDD reaches 1.62 V at most corners
   (table above); FLAG on a slow ramp with the whole receiver was not run.
-- tf, the detector's falling trip and MD's threshold on their own were read
-  only in scratch runs of the cell (not kept) and are not given; the
-  committed figures are the READY delays and the slow-ramp trip above.
-- Mismatch of the timer, the supply-good detector and the settle filter; no
-  layout, no extracted run. The rx bench (whose ready row also sees tf) was
-  not re-run after this revision.
+- The detector's falling trip and MD's threshold on their own were read
+  only in scratch runs of the cell (not kept) and are not given; tf is now
+  read by bench ready (tf_us, table above).
+- Mismatch of the supply-good detector alone (the ready_mismatch samples
+  draw the whole cell, the timer's start included, on an EN step; not on a
+  supply ramp or a dip); no layout, no extracted run.
 - The core's n and R per corner, the output impedance of the mirrors and
   iref's own power-down share came from scratch decks in the first cut and
   were not re-made.

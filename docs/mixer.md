@@ -15,6 +15,25 @@ hand figures are marked as such.
   the bench through 50 ohm with 50 ps edges): Ron 230 ohm at tt (261 ss_cold,
   217 ff_hot) with the source near 0.25 V; gate about 4 fF plus overlap. ENI is
   a port only (the fixed port list); nothing inside uses it.
+- Fast-settle copy (review E3), port READY: while READY (iref's timer) is
+  low, MFM (NMOS 1/0.15, gate RDB = not READY, from a local inverter) joins
+  RFM to the tap FM of a copy of the divider at a fifth of its impedance:
+  SFE (PMOS 8/0.35, gate ENB) - R1F (two 30.05 um segments, the main R1's own
+  segment) - FM - R2F (9.31 um) - VSS, 8.7 kohm on FM. RFM's own 43 kohm
+  holds the IF chain's coupling caps (about 9 pF on RFM) and with the first
+  stage's RB a slow mode; with the copy (and the ifamps' RB bypass,
+  docs/ifamp.md) RFM settles in well under a microsecond and sits at its
+  final when READY opens MFM. The copy stays biased while enabled (23 uA,
+  41 uW at 1.8 V): cutting its top at READY too raced MFM's opening and pulled
+  RFM by 10 mV (docs/failures/if-settle-switch-body.md). No current flows in
+  MFM once settled, so only SFE's Ron is in the copy's ratio; R2F's length
+  sets the ratio to the drawn main divider's (its ten R1 segments give it
+  0.8 % less than the schematic's single resistor). FM against RFM at 20 us
+  (bench settle, extracted mixer, R2F 9.38 um): +0.61 % tt, +0.75 % ss_cold,
+  +0.46 % ss_hot, +0.49 % ff_hot; R2F then went to 9.31 um (-0.7 %).
+  Drawn in layout/core.py (fast_copy): the PMOS in SB's nwell, the NMOS and a
+  substrate tie to their right, the three resistor strips above SFE; READY
+  labelled on met3.
 - iffilt: per side R = 1.0 kohm (res_high_po 0.35 x 0.76 um) from the switch
   output to OUT, C = 100 fF (MIM) at OUT, plus the ifamp input (its 4 pF Cc in
   series with the pair's gate, and its 100 kohm bias resistor behind Cc). The
@@ -56,6 +75,8 @@ the mixer bench (the same bench and row as signoff/mixer.toml):
 The 0.2 to 0.4 dB short of the hand figure was not broken down (the 50 ps LO
 edges, the charge the switches inject at RFM, and the layout's 83 fF of
 wiring are the likely parts).
+
+MIXER_TABLE
 
 ## Not done
 
