@@ -76,7 +76,14 @@ The 0.2 to 0.4 dB short of the hand figure was not broken down (the 50 ps LO
 edges, the charge the switches inject at RFM, and the layout's 83 fF of
 wiring are the likely parts).
 
-MIXER_TABLE
+With the fast-settle copy drawn (row mixer_gain, `signoff sim
+signoff/mixer.toml mixer --corner C`, extracted mixer, 2026-12-23): +2.030 dB
+(tt), +2.037 (ss_cold), +1.804 (ss_hot), +1.774 (ff_hot), against the
+datasheet's 2.073 dB at tt and 1.811 dB at ff_hot before it (under 0.05 dB
+less). READY's level inside this bench (enabled from the operating point)
+was not read; the gain being unchanged says the ifamp's RB bypass is open
+there. DRC and LVS of the drawn cell: `signoff run signoff/mixer.toml --only
+drc,lvs`, both passed (area 2657.6 um2).
 
 ## Not done
 
