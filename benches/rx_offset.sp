@@ -9,14 +9,21 @@ rx_offset: the rx bench with a slicer offset vos in series with THR (review C2)
 .include ../cells/wurx.spice
 .param vos = 0
 
-* wurx with the offset: the package, the front and the comparator as in wurx
-* and wurx_die, and vos (the die's pad nets named as in wurx)
+* wurx with the offset, in wurx's hierarchy (the probes of benches/if_nodes.inc
+* name xdut.xdie.xfront): the die as wurx_die with vos between THR and the
+* comparator, and the package as in wurx
+.subckt wurx_die_vos VDD VSS VSSRF VSSLS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
++ DET THR READY IFOP IFON
+xfront VDD VSS VSSRF VSSLS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG DET THR READY
++ ibp_cmp enb IFOP IFON wurx_front
+vos   thrc THR {vos}                         $ bench offset in series with THR
+xcmp  DET thrc READY FLAG VDD VSS ibp_cmp enb cmp
+.ends wurx_die_vos
+
 .subckt wurx_vos VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
 xpkg  RFIN VDD VSS ITEST rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package
-xfront vdd_d vss_d vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
-+ det thr ready ibp_cmp enb ifop ifon wurx_front
-vos   thrc thr {vos}                         $ bench offset in series with THR
-xcmp  det thrc ready FLAG vdd_d vss_d ibp_cmp enb cmp
+xdie  vdd_d vss_d vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
++ det thr ready ifop ifon wurx_die_vos
 .ends wurx_vos
 
 xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx_vos

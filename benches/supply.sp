@@ -3,8 +3,10 @@ supply: READY re-armed by the supply with EN tied high (review D2)
 * board), the LO static (LOP and LON through 50 ohm to VSS), no tone (RFIN
 * through 50 ohm to VSS), code 8 (TRIM3 strapped to VDD), ITEST tied to VDD.
 * VDD: 0 at first, ramped 0 -> vdd from 0.1 to 0.4 us, held, then dipped
-* vdd -> 1.0 V from 8.0 to 8.1 us, held at 1.0 V for 1 us, and back to vdd
-* from 9.1 to 9.2 us, held to the end.
+* vdd -> vdip (1.0 V) from 8.0 to 8.1 us, held at vdip for 1 us, and back to
+* vdd from 9.1 to 9.2 us, held to the end. vdip is a parameter: the rows use
+* 1.0 V, below every falling trip; dips between the falling trip (1.13 to
+* 1.37 V) and 1.62 V are run with --at vdip=... (review E6, docs/iref.md).
 * Edges: those of a duty-cycled supply switch, a PMOS load switch closing onto
 * the receiver's rail (0.3 us for the whole step, 0.1 us for a 0.6 to 1 V
 * return; a brown-out of the upstream supply for the dip). What the design
@@ -27,12 +29,16 @@ supply: READY re-armed by the supply with EN tied high (review D2)
 *                 falls through VDDS/2 (the detector's rising trip)
 *  slow_ready_v   slow ramp: VDDS when READY rises through VDDS/2
 *  slow_ready_us  slow ramp: READY rising, less the supply-good trip, in us
-* READY must fall during the dip: "rise 2" is its second rising edge. A failed
-* measure leaves a sentinel (-1) that prints 1000 us, failing both rows.
+*  dip_ready_v    READY's lowest level from 8.0 to 9.2 us (the dip), in V: near
+*                 0 when the dip reset the timer, near vdip when it did not
+* READY must fall during the dip: its re-arming edge is its first rise after
+* its first fall from 8 us on, and must come after VDD is back above 1.62 V.
+* A failed measure leaves a sentinel (-1) that prints 1000 us, failing both rows.
 .include ../cells/wurx.spice
 
 .param tup = 0.1u
-vdd   vdd 0 pwl(0 0 {tup} 0 {tup+0.3u} {vdd} 8u {vdd} 8.1u 1.0 9.1u 1.0 9.2u {vdd} 14u {vdd})
+.param vdip = 1.0
+vdd   vdd 0 pwl(0 0 {tup} 0 {tup+0.3u} {vdd} 8u {vdd} 8.1u {vdip} 9.1u {vdip} 9.2u {vdd} 14u {vdd})
 vmi   vdd itest 0
 ren   vdd en 10k
 rt3   vdd trim3 10k
@@ -78,7 +84,16 @@ let tr2 = -1
 meas tran tv1 when v(vdd)=1.619 rise=1
 meas tran tr1 when v(xdut.ready)=$&half rise=1
 meas tran tv2 when v(vdd)=1.619 rise=2
-meas tran tr2 when v(xdut.ready)=$&half rise=2
+* READY's re-arming edge: its first rise through half the instantaneous VDD
+* after it fell through it in the dip. A rise through a fixed vdd/2 counted
+* from t = 0 (rise=2) also took READY sagging to 0.978 V at a 1.0 V dip, the
+* fixed threshold 0.99 V (x_ss_cold_hv), and coming back before the detector
+* tripped (docs/failures/supply-dip-ready-sag.md).
+let tf2 = -1
+meas tran tf2 when v(xdut.ready)=v(vdd)/2 fall=1 td=8u
+if tf2 > 0
+  meas tran tr2 when v(xdut.ready)=v(vdd)/2 rise=1 td=$&tf2
+end
 let ready_ramp_us = 1000
 let ready_dip_us = 1000
 if tv1 > 0
@@ -90,6 +105,9 @@ if tv2 > 0
   if tr2 > 0
     let ready_dip_us = (tr2 - tv2) * 1e6
   end
+end
+if tf2 <= 0
+  echo "supply: READY did not fall in the dip"
 end
 if tr2 <= 0
   echo "supply: READY did not rise a second time (not reset by the dip, or not re-armed)"
@@ -122,6 +140,9 @@ if ts2 > 0
     let slow_ready_us = (ts2 - ts1) * 1e6
   end
 end
+let dip_ready_v = -1
+meas tran dip_ready_v min v(xdut.ready) from=8u to=9.2u
+echo "dip_ready_v = $&dip_ready_v"
 echo "flag_edges = $&flag_edges"
 echo "ready_ramp_us = $&ready_ramp_us"
 echo "ready_dip_us = $&ready_dip_us"

@@ -308,7 +308,7 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
         f"vrf rf_s 0 sin(0 {MIX_AMP:g} {F_RF:g})",
         "rrf rf_s rfn 50",
         *_lo(vdd),
-        "xmix rfn lop lon srcp srcn vdd 0 eni enb mixer",
+        "xmix rfn lop lon srcp srcn vdd 0 eni enb ready mixer",
         "cw_mixp srcp 0 5f",
         "cw_mixn srcn 0 5f",
         f".include {BACK}",
