@@ -8,8 +8,9 @@
 #                   outside CI (docs/crossings.md records the figures)
 #   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
 #                   outside CI, and the lot summaries (review D4; docs/lna.md)
-#   make notes      the design notes' own benches (docs/*.md) and the LNA's
-#                   S11/NF curves, docs/img/lna_sweep.png (docs/datasheet.md)
+#   make notes      the design notes' own benches (docs/*.md), the LNA's
+#                   S11/NF curves, docs/img/lna_sweep.png, and each block's
+#                   supply current (bench budget; docs/datasheet.md)
 #   make noiserates the model's miss and false-wake rates counted on the IF
 #                   back end with a seeded noise record (review E5; docs/model.md),
 #                   NJ segment runs at once, at NOISE_CORNERS; outside CI
@@ -85,6 +86,8 @@ notes: extract
 	signoff sim signoff/notes/wurx-notes.toml lna_sweep --corner tt,ss_hot,ss_cold,ff_hot -j $(J) \
 	  --out build/notes/lna_sweep | tee build/notes/lna_sweep.txt
 	$(PY) -m wurx.plot_lna build/notes/lna_sweep/spec/lna_sweep docs/img/lna_sweep.png
+	signoff sim signoff/notes/wurx-notes.toml budget --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
+	  --out build/notes/budget | tee build/notes/budget.txt
 
 LBRF ?= 0.25n,0.5n,1n,2n,4n,8n,20n,40n
 LBLS ?= 0.25n,0.5n,0.75n,1n,1.25n,1.5n,2n,3n
