@@ -109,16 +109,31 @@ def test_det_stats_by_hand():
     assert s0 == pytest.approx(0.5 * math.sqrt(2e-24 * 1e6), rel=1e-3)
 
 
+def test_flag_chain_by_hand():
+    # from low, never falling: low after n samples is (1 - p_up)^n
+    assert model.flag_low_after(0.5, 0.0, 3) == pytest.approx(0.125)
+    # one sample: low unless it rose
+    assert model.flag_low_after(0.3, 0.2, 1) == pytest.approx(0.7)
+    # many samples: the chain's rest, p_down / (p_up + p_down)
+    assert model.flag_low_after(0.1, 0.3, 500) == pytest.approx(0.75)
+    assert model.flag_low_after(0.0, 0.0, 50) == 1.0
+
+
 def test_rates_by_hand():
-    # miss: (20 - 14) / 2 = 3 sigma: Q(3) = 1.3499e-3; the other sign is 1 - Q(3)
-    assert model.miss_rate(0.020, 0.002, 0.014) == pytest.approx(1.3499e-3, rel=1e-3)
-    assert model.miss_rate(0.014, 0.002, 0.020) == pytest.approx(1 - 1.3499e-3, rel=1e-6)
-    # false: T_fall 8 mV = 4 sigma, Q(4) = 3.1671e-5 over 100 samples, plus
-    # T_fall - h = 6 mV = 3 sigma at the bit's end, Q(3)
-    p = 1 - (1 - 3.1671e-5) ** 100
-    assert model.false_rate(0.0, 0.002, 0.008, 0.002, 100) == pytest.approx(p + 1.3499e-3, rel=1e-3)
+    # miss: m1 3 sigma over T_rise (p_up = Q(-3) = 0.99865), h = 1 sigma:
+    # p_down = Q(4) = 3.1671e-5; after 100 samples the chain's rest p_down/(p_up+p_down)
+    assert model.miss_rate(0.020, 0.002, 0.014, 0.002, 100) == pytest.approx(3.1713e-5, rel=1e-3)
+    # the other sign: m1 3 sigma under T_rise: p_up = Q(3), p_down = Q(-2): FLAG low
+    assert model.miss_rate(0.014, 0.002, 0.020, 0.002, 100) == pytest.approx(0.97725 / 0.97860, rel=1e-4)
+    # the old one-decision law was Q((m1 - T)/s1) = 1.35e-3 here: the chain counts the rise anywhere in the bit
+    assert model.miss_rate(0.020, 0.002, 0.014, 0.002, 100) < 1e-3 / 10
+    # false: T_fall 4 sigma over rest, Q(4) = 3.1671e-5 in each of 100 samples;
+    # T_fall - h = 3 sigma: staying high 100 samples, Q(3)^100, is nothing
+    assert model.false_rate(0.0, 0.002, 0.008, 0.002, 100) == pytest.approx(1 - (1 - 3.1671e-5) ** 100, rel=1e-4)
+    # latched: T_fall - h 1 sigma under rest, one sample: 1 - (1 - Q(1)) (1 - Q(-1))
+    assert model.false_rate(0.0, 0.002, 0.002, 0.004, 1) == pytest.approx(1 - 0.84134 * (1 - 0.84134), rel=1e-4)
     # no noise: certain either way
-    assert model.miss_rate(0.02, 0.0, 0.01) == 0.0
+    assert model.miss_rate(0.02, 0.0, 0.01, 0.002, 10) == 0.0
     assert model.false_rate(0.0, 0.0, -0.001, 0.0, 10) == 1.0
 
 

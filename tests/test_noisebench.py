@@ -68,16 +68,13 @@ def test_record_density_gives_the_model_ifo_noise():
 # ---- the picks ---------------------------------------------------------
 
 
-def test_pick_shift_and_levels():
+def test_miss_shift_and_levels():
     f = np.linspace(0, 100e6, 1001)
-    b = blocks(det_u=0.037, det_bv=5e6, voff=0.017, s_if_own=np.full_like(f, 4e-13))
-    shift = nb.pick_shift(b)
-    n = nb.watched_samples(b)
+    b = blocks(det_u=0.037, det_bv=5e6, voff=0.017, sigma_os=0.0018, s_if_own=np.full_like(f, 4e-13))
+    shift = nb.miss_shift(b)
+    assert shift == pytest.approx(3 * 0.0018)  # the threshold raised by the model's 3 sigma
+    n = model.samples_per_bit(b)
     t = b.voff + shift
-    assert shift <= 0
-    assert model.rates_at(0.0, b, t, t, n)[1] >= nb.FALSE_AIM
-    t_up = t + 0.25e-3
-    assert model.rates_at(0.0, b, t_up, t_up, n)[1] < nb.FALSE_AIM
     lv = nb.pick_levels(b, shift)
     assert lv == sorted(lv) and len(set(lv)) == len(nb.MISS_AIMS)
     for p, aim in zip(lv, nb.MISS_AIMS):

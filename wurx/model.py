@@ -17,13 +17,20 @@ resistive source in place of the held switch. Noise folded from the LO's
 harmonics (the LNA's tank is far down there) is left out.
 
 Rates at 250 kb/s, per bit, with DET taken as Gaussian (mean and sigma of
-the low-passed square of signal plus noise):
-  miss  (an on bit):  FLAG never rose, DET under the rise threshold at the
-        bit's end: Q((m1 - T_rise) / s1), T_rise = Voff + k sigma_os;
-  false wake (an off bit): DET crosses T_fall = Voff - k sigma_os anywhere in
-        the bit (N = 2 B_v T_bit independent samples), or stays above
-        T_fall - h at its end: 1 - (1 - Q(u))^N + Q(u'), so a part with its
-        offset k sigma against it in each case.
+the low-passed square of signal plus noise) in N = 2 B_v T_bit independent
+samples a bit, and FLAG the comparator's state with its hysteresis h: low,
+it rises at a sample over the threshold T; high, it falls at a sample under
+T - h (a two-state chain, p_up = Q((T - m)/s), p_down = Q((m - T + h)/s)):
+  miss  (an on bit, FLAG low at its start): FLAG low at the bit's end,
+        pi + (1 - pi) lambda^N, pi = p_down / (p_up + p_down),
+        lambda = 1 - p_up - p_down; T = T_rise = Voff + k sigma_os;
+  false wake (an off bit): FLAG high anywhere in it: it rises at one of the
+        N samples, 1 - (1 - p_up)^N, or, high from the bit before, never
+        falls, p_stay^N with p_stay = 1 - p_down; T = T_fall = Voff -
+        k sigma_os; so a part with its offset k sigma against it in each case.
+(The first model took one decision at the bit's end for a miss and counted
+the latched case as one sample; bench noise counted neither on the
+transistors, docs/model.md.)
 Sensitivity: the lowest level from which both rates stay at most 1e-3.
 """
 
@@ -257,18 +264,43 @@ def _tail(margin: float, sd: float) -> float:
     return q(margin / sd)
 
 
-def miss_rate(m1: float, s1: float, t_rise: float) -> float:
-    """An on bit missed: DET under the rise threshold at the bit's end,
-    Q((m1 - T_rise) / s1)."""
-    return _tail(m1 - t_rise, s1)
+def _pow(p: float, n: float) -> float:
+    """p^n for 0 <= p <= 1 (1 for n = 0)."""
+    if p <= 0:
+        return 0.0 if n > 0 else 1.0
+    return math.exp(n * math.log(p))
+
+
+def flag_low_after(p_up: float, p_down: float, n: float) -> float:
+    """FLAG low after n samples from low, as a two-state chain: it rises
+    with p_up a sample while low and falls with p_down while high:
+    pi + (1 - pi) lambda^n, pi = p_down / (p_up + p_down), lambda = 1 -
+    p_up - p_down (lambda^n for a lambda under 0 alternates and decays)."""
+    s = p_up + p_down
+    if s <= 0:
+        return 1.0
+    pi = p_down / s
+    lam = 1.0 - s
+    mag = _pow(abs(lam), n)
+    sign = -1.0 if lam < 0 and int(round(n)) % 2 else 1.0
+    return min(1.0, max(0.0, pi + (1 - pi) * sign * mag))
+
+
+def miss_rate(m1: float, s1: float, t_rise: float, hyst: float, n: float) -> float:
+    """An on bit missed: FLAG, low at the bit's start, low at its end after
+    n samples of DET (mean m1, sigma s1): p_up = Q((T_rise - m1)/s1),
+    p_down = Q((m1 - T_rise + h)/s1)."""
+    return flag_low_after(_tail(t_rise - m1, s1), _tail(m1 - t_rise + hyst, s1), n)
 
 
 def false_rate(m0: float, s0: float, t_fall: float, hyst: float, n: float) -> float:
-    """An off bit with FLAG high: DET crosses T_fall in any of n independent
-    samples, 1 - (1 - Q(u))^n, or stays above T_fall - h at its end, Q(u')."""
-    p = _tail(t_fall - m0, s0)
-    p_any = -math.expm1(n * math.log1p(-p)) if p < 1 else 1.0
-    return min(1.0, p_any + _tail(t_fall - hyst - m0, s0))
+    """An off bit with FLAG high at some time: DET over T_fall in any of n
+    samples, 1 - (1 - p_up)^n, or FLAG high from the bit before and DET
+    over T_fall - h in every sample, p_stay^n (p_up = Q((T_fall - m0)/s0),
+    p_stay = Q((T_fall - h - m0)/s0))."""
+    p_low = _pow(1.0 - _tail(t_fall - m0, s0), n)
+    p_stay = _pow(_tail(t_fall - hyst - m0, s0), n)
+    return min(1.0, 1.0 - p_low * (1.0 - p_stay))
 
 
 def samples_per_bit(b: Blocks) -> float:
@@ -301,15 +333,18 @@ def conversion_gain_db(p_dbm: float, b: Blocks) -> float:
     return 20 * math.log10(ifo_amplitude(p_dbm, b) / pin_amplitude(p_dbm, b.pin_ratio))
 
 
-def rates_at(p_dbm: float, b: Blocks, t_rise: float, t_fall: float, n: float) -> tuple:
+def rates_at(p_dbm: float, b: Blocks, t_rise: float, t_fall: float, n: float,
+             n_off: float | None = None) -> tuple:
     """(miss rate, false-wake rate) at p_dbm, the part trimmed, for given
-    rise and fall thresholds (DET over rest) and n independent DET samples
-    in the span of an off bit that is watched."""
+    rise and fall thresholds (DET over rest), n independent DET samples in
+    an on bit and n_off (n unless given) in the span of an off bit that is
+    watched."""
     var, s1_if, s1_sq = noise_per_side(b)
     a = ifo_amplitude(p_dbm, b, trimmed=True) / 2
     m1, s1 = det_stats(a, var, s1_if, s1_sq, b)
     m0, s0 = det_stats(0.0, var, s1_if, s1_sq, b)
-    return miss_rate(m1, s1, t_rise), false_rate(m0, s0, t_fall, b.hyst, n)
+    n_off = n if n_off is None else n_off
+    return miss_rate(m1, s1, t_rise, b.hyst, n), false_rate(m0, s0, t_fall, b.hyst, n_off)
 
 
 def rates(p_dbm: float, b: Blocks) -> tuple:

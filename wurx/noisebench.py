@@ -13,10 +13,14 @@ signoff as a command bench (bench `noise` of signoff/notes/wurx-notes.toml,
 
   1. the model's block runs at the corner (modelbench: front, mixer, if),
      which give the model's parameters and so its rates;
-  2. one shift of the slicer's threshold (a DC source in series with THR
-     at the comparator, as bench rx_offset puts the slicer's offset there)
-     at which the model's false-wake rate can be counted, and two tone
-     levels at which its miss rate can (about 0.3 and 0.03);
+  2. the slicer's threshold raised by the model's 3-sigma offset (a DC
+     source in series with THR at the comparator, as bench rx_offset puts
+     it there): the model's miss case; and two tone levels at which the
+     model's miss rate can be counted (about 0.3 and 0.03). False wakes are
+     counted in the same records' off bits: with the hysteresis, a
+     threshold low enough to make them countable (a few sigma of DET's
+     noise over rest) is one that FLAG never falls back from, so they are
+     counted where the model puts them near zero (docs/model.md);
   3. a calibration run (AC at 20 MHz): the gain from the bench's drive to
      the filter output, so the tone and the record are sized where the
      model takes them;
@@ -64,7 +68,6 @@ DECIDE = 5e-9  # a bit's decision: FLAG this long before its end (FLAG answers a
 BITS = int(os.environ.get("NOISE_BITS", "2000"))  # a record: 1000 on and 1000 off bits
 SEG_BITS = int(os.environ.get("NOISE_SEG_BITS", "250"))  # a segment (one ngspice run): 1 ms
 MISS_AIMS = (0.3, 0.03)  # the model's miss rates the two levels are picked at
-FALSE_AIM = 0.03  # the model's false-wake rate the threshold shift is picked at
 SEED0 = 11  # segment k of record r runs with seed SEED0 + 100 r + k
 
 
@@ -117,18 +120,9 @@ def watched_samples(b: model.Blocks) -> float:
     return max(1.0, model.samples_per_bit(b) * (BIT - WATCH_FROM) / BIT)
 
 
-def pick_shift(b: model.Blocks, aim: float = FALSE_AIM, step: float = 0.25e-3) -> float:
-    """The threshold shift (V, THR moved down from its rest, 0 or less, in
-    steps of 0.25 mV) at which the model's false-wake rate over the watched
-    span first reaches aim."""
-    n = watched_samples(b)
-    for k in range(0, 400):
-        shift = -k * step
-        t = b.voff + shift
-        _, pf = model.rates_at(0.0, b, t, t, n)
-        if pf >= aim:
-            return shift
-    raise NoiseBenchError("no threshold shift up to -100 mV reaches the false-wake aim")
+def miss_shift(b: model.Blocks) -> float:
+    """The threshold shift of the model's miss case: +k sigma_os (V)."""
+    return model.K_SIGMA * b.sigma_os
 
 
 def pick_levels(b: model.Blocks, shift: float, aims=MISS_AIMS, lo=-100.0, hi=-20.0,
@@ -136,7 +130,7 @@ def pick_levels(b: model.Blocks, shift: float, aims=MISS_AIMS, lo=-100.0, hi=-20
     """For each aim (falling), the lowest level on a 0.1 dB grid at which
     the model's miss rate, at the shifted threshold, is at most the aim."""
     t = b.voff + shift
-    n = watched_samples(b)
+    n = model.samples_per_bit(b)
     grid = [lo + i * step for i in range(int(round((hi - lo) / step)) + 1)]
     miss = [model.rates_at(p, b, t, t, n)[0] for p in grid]
     out = []
@@ -294,13 +288,13 @@ def main() -> int:
         g_mix = mb.tran_ratio(work / "mixer_tran.txt")
         back = mb.if_figures(mb.run_ngspice(mb.if_deck(header, netlist, vdd), "if", work), work, nst, vdd)
         b = mb.blocks(front, g_mix, back)
-        shift = pick_shift(b)
+        shift = miss_shift(b)
         levels = pick_levels(b, shift)
         (h_cal,) = mb.need(mb.one(mb.parse_tags(run_ngspice(cal_deck(header, netlist, vdd), "cal", work)), "cal"), "h")
         f, s = record_density(b, h_cal)
         sigma = math.sqrt(float(np.trapezoid(s, f)))
         figs.update(shift_mv=1e3 * shift, sigma_in_uv=1e6 * sigma, cal_gain=h_cal)
-        n = watched_samples(b)
+        n_on, n_off = model.samples_per_bit(b), watched_samples(b)
         tasks, index = [], []
         for r, p in enumerate(levels, 1):
             amp = model.if_amplitude(p, b, trimmed=True) / h_cal
@@ -319,7 +313,7 @@ def main() -> int:
                         tot[key] += c[key]
             if tot["on"] == 0 or tot["off"] == 0:
                 raise NoiseBenchError(f"record {r}: no bit counted")
-            pm, pf = model.rates_at(p, b, b.voff + shift, b.voff + shift, n)
+            pm, pf = model.rates_at(p, b, b.voff + shift, b.voff + shift, n_on, n_off)
             figs.update({
                 f"level_dbm_{r}": p, f"model_miss_{r}": pm, f"miss_{r}": tot["miss"] / tot["on"],
                 f"on_bits_{r}": tot["on"], f"model_false_{r}": pf,
