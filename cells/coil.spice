@@ -1,4 +1,5 @@
-* coil: lumped on-board/bond coil, L with series R for Q = 10 at 2.45 GHz.
+* coil: a lumped coil, L with series R for Q = 10 at 2.45 GHz (the series part
+* of `spiral` below, which the top uses for the LNA's on-chip coils).
 * Not drawn and not a signoff cell (Magic extracts no inductance).
 * R = 2*pi*2.45G*L/Q; the same R is seen at DC (drop in Ls moves M1, R2).
 .subckt coil a b l=1n

@@ -108,7 +108,10 @@ extracted lna with its on-chip coils, its neighbours as schematics; figures
 in docs/lna.md) and row `mixer_gain` of `signoff/mixer.toml` (bench
 `benches/mixer.sp`: the extracted mixer fed through the package by the
 schematic lna with its on-chip coils and iref, loaded by iffilt and the IF
-stages, limit +1 dB, the budget's mixer and filter gain).
+stages, limit +1 dB, the budget's mixer and filter gain). With the package
+(`signoff sim signoff/mixer.toml mixer --corner tt,ss_cold,ss_hot,ff_hot
+-j 2`, extracted mixer, 2026-12-23): 2.72 / 2.36 / 2.22 / 2.18 dB (tt /
+ss_cold / ss_hot / ff_hot).
 
 Two things changed once the core was drawn:
 
