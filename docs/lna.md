@@ -149,6 +149,16 @@ the rest comes with the package and the spirals (bond and pad loss ahead of
 the LNA, the spirals' substrate capacitance, the retuned coils). The
 conversion gain keeps some 28 dB over its limit.
 
+Receiver figures that move with the LNA's gain (2026-12-23, `signoff sim
+signoff/wurx.toml model --corner tt`): the model bench's front deck (through
+the top, so with the package) reads lna_gain_db 17.7 dB and chain_gain_db
+60.2 dB; the model's sensitivity (a stretch row, at most -65 dBm) is -63 dBm
+at tt, against -68.4 dBm before the package (docs/datasheet.md): the chain's
+lost gain moves the slicer-limited sensitivity about dB for dB
+(docs/failures/lna-package-gain-loss.md). The mixer row (signoff/mixer.toml,
+the mixer fed through the package): 2.72 / 2.36 / 2.22 / 2.18 dB (tt /
+ss_cold / ss_hot / ff_hot), limit +1 dB. The trim rows: below.
+
 Retune (dev runs of bench lna at tt and ss_cold, then the four corners,
 2026-12-23, Lg / Ls / Lout in nH): with the package and the first cut's
 values less the bonds (5.3 / 1.0 / 4.3) S11 was -7.0 dB at tt (Zin 34 + j34

@@ -1,0 +1,32 @@
+# lna: the package took 5 to 6 dB of LNA gain and about 5 dB of the model's sensitivity
+
+Seen (2026-12-23, lna and mixer extracted, the rest schematic): with the
+package and the on-chip spirals in place and the coils retuned for the match
+and stability, the gain from the board's RFIN to the tank node at 2.45 GHz
+is 17.5 / 15.5 / 15.9 / 18.5 dB (tt / ss_cold / ss_hot / ff_hot, bench
+`lna`, `signoff sim signoff/wurx.toml lna --corner tt,ss_cold,ss_hot,ff_hot`)
+against 23.8 / 20.9 / 21.2 / 23.8 dB before (docs/lna.md). The conversion
+gain keeps its row (58.1 dB at least, limit 30 dB, bench `conv`), but the
+model's sensitivity (a stretch row, at most -65 dBm) reads -63 dBm at tt
+(`signoff sim signoff/wurx.toml model --corner tt`) against -68.4 dBm before
+(docs/datasheet.md): the detection threshold, not noise, sets it (review
+D8), so the chain's lost gain moves it almost dB for dB.
+
+Cause: not broken down by a committed run. Measured in dev runs: the tank
+damping resistor's 600 ohm (for mu >= 1 near 8.5 GHz) costs about 1 dB; the
+rest comes with the package and spirals: a larger degeneration (Ls 1.9 nH
+spiral plus 0.65 nH of VSSLS bonds, against 1.5 nH before) for the real part
+of the input, which the pad's capacitance ahead of Lg turns down; La's
+substrate capacitance (57 fF each end) at D1 and S2; Lout set at 4.4 nH for
+the match at ff_hot (the output tank sets the input's real part through
+Cgd1).
+
+Tried (dev runs of bench lna at tt and ff_hot, not kept): Lout 4.1 nH gave
++0.3 dB at tt and -10.8 dB of S11 at ff_hot; Ls 1.5 nH with Lg 4.9 nH gave
++1.0 dB at tt and +1.3 dB at ff_hot with S11 -11.4 dB, but less
+degeneration lowers mu (the VSSLS sweep, docs/lna.md) and it was not run
+through lnastab and conv in the time; the kept values are 4.7 / 1.9 / 4.4 nH.
+
+Not fixed: the sensitivity stretch is a stretch row (it gates nothing); the
+gain is open for a retune with stability in the loop (a lower Ls with more
+damping elsewhere, or more IF gain, review D8).
