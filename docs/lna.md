@@ -87,8 +87,11 @@ This section is the first cut's, before the package (2026-12-22): the
 coils then were Lg 6.3, Ls 1.5 nH on an ideal ground. With the package the
 loop is Lt = 8.3 nH (RFIN's bond 1, Lg 4.7, Ls 1.9, the VSSLS bonds 0.65 nH)
 and the simulated figures are in the next section; the operating point
-below is the same circuit's (the package moves M1's current by under 2 %,
-`lna` id_ma 1.501 mA at tt against 1.525 mA).
+below is the first cut's; with the package, bench `lna_op` (`signoff sim
+signoff/notes/wurx-notes.toml lna_op --schematic --corner tt`, 2026-12-23)
+gives I_D1 = 1.501 mA, gm1 = 20.9 mS, Cgs1 = 77.6 fF, Cgg1 = 108 fF, Vds1 =
+0.38 V, gm2 = 16.6 mS, G2 at 1.25 V over VSSRF: within 2 % of the figures
+below.
 
 Operating point from bench `lna_op` (tt, schematic: device parameters are
 read by their schematic names; the extracted core draws the same 1.525 mA):
