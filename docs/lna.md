@@ -143,7 +143,11 @@ schematic:
 | ff_hot | -11.5 | 3.72 | 2.137 | 33.6 - j9.5 ohm | 18.5 dB | 1.005 (8.9 GHz) | 60.80 |
 
 Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, conversion gain >= 30
-dB, mu >= 1: met at the four corners. Against the figures before the package
+dB, mu >= 1: met at the four corners. The match is set on the extracted
+lna: on the schematic lna (`--schematic`, no wiring capacitance) S11 at
+ff_hot is -8.9 dB (Zin 36.4 - j25.2 ohm); through signoff/lna.toml (the
+mixer as a schematic) at tt -15.4 dB (`signoff sim signoff/lna.toml lna
+--corner tt`). Against the figures before the package
 (next section) the match holds, NF is 0.8 to 1 dB higher and the gain to
 OUT 5 to 6 dB lower. Neither is broken down by a committed run; of the dev
 runs, the cascode gate's 175 ohm against 62 ohm accounts for 0.15 to 0.2 dB
@@ -204,8 +208,8 @@ extracted lna):
 
 | each VSSLS bond (two, k = 0.3) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 2 | 3 nH |
 |---|---|---|---|---|---|---|---|---|
-| least mu over the four corners | 0.9979 | 0.9991 | 1.002 | 1.005 | 1.006 | 1.006 | 1.007 | 1.007 |
-| worst corner | ff_hot | ff_hot | ff_hot | tt, ss_hot, ff_hot | tt | ss_hot, ff_hot | ss_hot | ss_hot |
+| least mu over the four corners | 0.9979 | 0.9991 | 1.002 | 1.005 | 1.006 | 1.006 | 1.006 | 1.006 |
+| worst corner | ff_hot | ff_hot | ff_hot | tt, ss_hot, ff_hot | tt, ss_hot, ff_hot | ss_hot, ff_hot | ss_hot | ss_hot |
 
 With Ls off it, the VSSRF bonds no longer set the stability: mu stays at
 least 1.004 up to 40 nH a bond (the largest swept; 21 nH for the three),
