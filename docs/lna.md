@@ -5,7 +5,9 @@ degeneration, a MIM capacitor Cd across M1's gate-source and an interstage coil
 La between M1's drain (D1) and M2's source (S2), sized from the input-match and
 noise equations of "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
 Front-End", Section 2 (equations 1 to 13). All figures below are ngspice
-simulations with the kit's models, run 2026-12-22 with `signoff sim` on the
+simulations with the kit's models, run 2026-12-22 (before the package) and
+2026-12-23 (issue 11: the package, the on-chip coils, the LNA's own grounds;
+each figure says which) with `signoff sim` on the
 committed benches named beside them (bench `lna`, `lnastab` and `trim`
 through signoff/wurx.toml; `lna_op` through signoff/notes/wurx-notes.toml,
 `make notes`; the 300-sample lots by `make trim300`). Each table says whether
