@@ -336,8 +336,9 @@ was not rerun with the review's measure.
 ## Not done
 
 Runs not made for issue 11 (the lead's CI runs them): bench rx (any corner),
-supply and startup; rx_offset only at ss_hot with vos = -5.5 mV (below, if
-recorded); pdown at tt only (0.028 uA at 85 C, `signoff sim
+supply and startup; rx_offset at ss_hot with vos = -5.5 mV was started and
+did not finish within the bench's 40 minutes (signoff/pending,
+rx-package-runtime); pdown at tt only (0.028 uA at 85 C, `signoff sim
 signoff/wurx.toml pdown --corner tt`); the model bench at tt only; trim at
 tt and ff_hot only, not the 300-sample lots; the crossing corners.
 
