@@ -5,7 +5,9 @@ degeneration, a MIM capacitor Cd across M1's gate-source and an interstage coil
 La between M1's drain (D1) and M2's source (S2), sized from the input-match and
 noise equations of "A 1.2V 2.4GHz Integrated Direct Downconversion Receiver
 Front-End", Section 2 (equations 1 to 13). All figures below are ngspice
-simulations with the kit's models, run 2026-12-22 with `signoff sim` on the
+simulations with the kit's models, run 2026-12-22 (before the package) and
+2026-12-23 (issue 11: the package, the on-chip coils, the LNA's own grounds;
+each figure says which) with `signoff sim` on the
 committed benches named beside them (bench `lna`, `lnastab` and `trim`
 through signoff/wurx.toml; `lna_op` through signoff/notes/wurx-notes.toml,
 `make notes`; the 300-sample lots by `make trim300`). Each table says whether
@@ -87,8 +89,11 @@ This section is the first cut's, before the package (2026-12-22): the
 coils then were Lg 6.3, Ls 1.5 nH on an ideal ground. With the package the
 loop is Lt = 8.3 nH (RFIN's bond 1, Lg 4.7, Ls 1.9, the VSSLS bonds 0.65 nH)
 and the simulated figures are in the next section; the operating point
-below is the same circuit's (the package moves M1's current by under 2 %,
-`lna` id_ma 1.501 mA at tt against 1.525 mA).
+below is the first cut's; with the package, bench `lna_op` (`signoff sim
+signoff/notes/wurx-notes.toml lna_op --schematic --corner tt`, 2026-12-23)
+gives I_D1 = 1.501 mA, gm1 = 20.9 mS, Cgs1 = 77.6 fF, Cgg1 = 108 fF, Vds1 =
+0.38 V, gm2 = 16.6 mS, G2 at 1.25 V over VSSRF: within 2 % of the figures
+below.
 
 Operating point from bench `lna_op` (tt, schematic: device parameters are
 read by their schematic names; the extracted core draws the same 1.525 mA):
@@ -140,7 +145,11 @@ schematic:
 | ff_hot | -11.5 | 3.72 | 2.137 | 33.6 - j9.5 ohm | 18.5 dB | 1.005 (8.9 GHz) | 60.80 |
 
 Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, conversion gain >= 30
-dB, mu >= 1: met at the four corners. Against the figures before the package
+dB, mu >= 1: met at the four corners. The match is set on the extracted
+lna: on the schematic lna (`--schematic`, no wiring capacitance) S11 at
+ff_hot is -8.9 dB (Zin 36.4 - j25.2 ohm); through signoff/lna.toml (the
+mixer as a schematic) at tt -15.4 dB (`signoff sim signoff/lna.toml lna
+--corner tt`). Against the figures before the package
 (next section) the match holds, NF is 0.8 to 1 dB higher and the gain to
 OUT 5 to 6 dB lower. Neither is broken down by a committed run; of the dev
 runs, the cascode gate's 175 ohm against 62 ohm accounts for 0.15 to 0.2 dB
@@ -148,6 +157,16 @@ of NF and the tank damping's 600 ohm against 1 kohm for about 1 dB of gain;
 the rest comes with the package and the spirals (bond and pad loss ahead of
 the LNA, the spirals' substrate capacitance, the retuned coils). The
 conversion gain keeps some 28 dB over its limit.
+
+Receiver figures that move with the LNA's gain (2026-12-23, `signoff sim
+signoff/wurx.toml model --corner tt`): the model bench's front deck (through
+the top, so with the package) reads lna_gain_db 17.7 dB and chain_gain_db
+60.2 dB; the model's sensitivity (a stretch row, at most -65 dBm) is -63 dBm
+at tt, against -68.4 dBm before the package (docs/datasheet.md): the chain's
+lost gain moves the slicer-limited sensitivity about dB for dB
+(docs/failures/lna-package-gain-loss.md). The mixer row (signoff/mixer.toml,
+the mixer fed through the package): 2.72 / 2.36 / 2.22 / 2.18 dB (tt /
+ss_cold / ss_hot / ff_hot), limit +1 dB. The trim rows: below.
 
 Retune (dev runs of bench lna at tt and ss_cold, then the four corners,
 2026-12-23, Lg / Ls / Lout in nH): with the package and the first cut's
@@ -191,8 +210,8 @@ extracted lna):
 
 | each VSSLS bond (two, k = 0.3) | 0.25 | 0.5 | 0.75 | 1 | 1.25 | 1.5 | 2 | 3 nH |
 |---|---|---|---|---|---|---|---|---|
-| least mu over the four corners | 0.9979 | 0.9991 | 1.002 | 1.005 | 1.006 | 1.006 | 1.007 | 1.007 |
-| worst corner | ff_hot | ff_hot | ff_hot | tt, ss_hot, ff_hot | tt | ss_hot, ff_hot | ss_hot | ss_hot |
+| least mu over the four corners | 0.9979 | 0.9991 | 1.002 | 1.005 | 1.006 | 1.006 | 1.006 | 1.006 |
+| worst corner | ff_hot | ff_hot | ff_hot | tt, ss_hot, ff_hot | tt, ss_hot, ff_hot | ss_hot, ff_hot | ss_hot | ss_hot |
 
 With Ls off it, the VSSRF bonds no longer set the stability: mu stays at
 least 1.004 up to 40 nH a bond (the largest swept; 21 nH for the three),
@@ -315,6 +334,13 @@ by this measure (the legs' own current, which the off switch starves); it
 was not rerun with the review's measure.
 
 ## Not done
+
+Runs not made for issue 11 (the lead's CI runs them): bench rx (any corner),
+supply and startup; rx_offset at ss_hot with vos = -5.5 mV was started and
+did not finish within the bench's 40 minutes (signoff/pending,
+rx-package-runtime); pdown at tt only (0.028 uA at 85 C, `signoff sim
+signoff/wurx.toml pdown --corner tt`); the model bench at tt only; trim at
+tt and ff_hot only, not the 300-sample lots; the crossing corners.
 
 Rg is an estimate (no gate resistance in the model); the mismatch of the
 drawn array is that of the kit's statistical model, not of the layout; the
