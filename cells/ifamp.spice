@@ -73,20 +73,21 @@ XMR VCM VCM SX VSS sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=2 ad=2.18 as=2.18 pd=1
 XRX SX SY VSS sky130_fd_pr__res_high_po_0p35 l=30        $ RX 30 kohm: 0.3 V at 10 uA
 XMSY SY ENL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ cuts the stack in power-down (VCM high); about 0.3 kohm on
 XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10         $ 0.2 pF: holds VCM against the gates' 20 MHz kick
-* fast-settle helper while READY is low (review E3): a copy of the bias stack
-* at 4 x the current (40 uA) in parallel, so VCM's impedance falls from about
-* 33 to 6.6 kohm and its sink from 10 to 50 uA while the RB bypass drains the
-* coupling caps through it (with 10 uA alone the caps' charge lifted VCM by
-* 0.3 V and left it 17 mV high at 2.8 us, bench settle ss_cold). Same current
-* density and I*RX as MR/RX, so the same VCM; cut by MPF (gate READY) at the
-* top and MSF (gate RDB) at the foot once READY is high, and in power-down.
-XMP2F VF PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 4 x MP2: 40 uA
-XMPF VCM READY VF VDD sky130_fd_pr__pfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ cut at READY
+* VCM's second stack (review E3): a copy of the bias stack at four times the
+* current (40 uA) in parallel, on while enabled, so VCM's impedance is about
+* 6.6 kohm instead of 33 kohm and it sinks 50 uA instead of 10 while the RB
+* bypass drains the coupling caps through it at start-up (with 10 uA alone
+* the caps' charge lifted VCM by 0.3 V and left it 17 mV high at 2.8 us,
+* bench settle ss_cold). Same current density and I*RX as MR/RX, so the same
+* VCM (RXF's length trimmed to it in bench settle). Cut at READY first, its
+* top opened before its foot and VCM dipped 85 to 145 mV at the release
+* (2.09 % at 3.1 us, ss_cold): it stays on, 40 uA a stage
+* (docs/failures/if-settle-switch-body.md). MSF cuts it in power-down, where
+* VCM is tied to VDD (MP2F is off there with PB).
+XMP2F VCM PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 4 x MP2: 40 uA
 XMRF VCM VCM SXF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=8.7 pd=76 ps=76    $ 4 x MR
-XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.95     $ RX/4 (trimmed in bench settle so that the fast VCM meets the slow one)
-XMSF SYF RDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cut at READY (4 x MSY)
-XRI1 RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY
-XRI2 RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RDB = not READY
+XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.95     $ RX/4 (trimmed in bench settle so that both stacks give one VCM)
+XMSF SYF ENL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cut in power-down (4 x MSY)
 
 * ---- power-down (PMOS at L = 0.3: at L = 0.15 an off PMOS leaks 52 nA/um at ff_hot)
 XMPD1 IBP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties MD/MT/MS gate low
@@ -104,8 +105,6 @@ Cw_pb PB VSS 3f   $ estimated wire load
 Cw_sx SX VSS 2f   $ estimated wire load
 Cw_sy SY VSS 1f   $ estimated wire load
 Cw_enl ENL VSS 2f $ estimated wire load
-Cw_rdb RDB VSS 2f $ estimated wire load
-Cw_vf VF VSS 2f $ estimated wire load
 Cw_op OUTP VSS 10f $ estimated wire load
 Cw_on OUTN VSS 10f $ estimated wire load
 .ends ifamp

@@ -40,8 +40,9 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
   VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
   L = 0.3 um.
 - Fast settling while READY is low (review E3; section below): each RB
-  bypassed by a PMOS (gate READY, 10/0.35 um, body on VCM), and a copy of the
-  VCM stack at four times its current (MP2F, MPF, MRF, RXF, MSF) cut at READY.
+  bypassed by a PMOS (gate READY, 10/0.35 um, body on VCM); VCM held by a
+  second stack at four times the bias current (MP2F, MRF, RXF, MSF), on while
+  enabled.
 
 ## Why the stages differ (review D1)
 
@@ -199,19 +200,20 @@ Fast-settle path, while READY (iref's timer) is low:
   at ss_cold (docs/failures/if-settle-switch-body.md). Off, both its ends sit
   at VCM; about 5 fF of junction on a 0.31 pF gate;
 - the four coupling caps (4 pF, charged from VDD to about 0.7 V at enable)
-  drain into VCM, whose stack sinks only 10 uA: a copy of the stack at four
-  times the current (40 uA: MP2F 32/1 um cut by MPF, gate READY; MRF 60/0.15;
-  RXF 6.95 um; MSF, gate RDB) holds VCM at about 6.6 kohm while READY is low.
-  RXF's length is set so that the fast stack's VCM meets the slow one's
-  (a 7.5 um RXF, a quarter of RX by the body alone, left VCM 17 mV high);
+  drain into VCM, whose stack sinks only 10 uA: a second stack at four times
+  the current (40 uA: MP2F 32/1 um, MRF 60/0.15, RXF 6.95 um, MSF cut in
+  power-down) holds VCM at about 6.6 kohm. RXF's length is set so that both
+  stacks give one VCM (a 7.5 um RXF, a quarter of RX by the body alone, left
+  VCM 17 mV high). It stays on while enabled: cut at READY, its top opened
+  before its foot and VCM dipped 85 to 145 mV at the release (ss_cold);
 - the mixer's bias divider is held by a copy at a fifth of its impedance
   (docs/mixer.md);
 - the last stage's RB (8 kohm) is bypassed too (same cell); its gates are
   fast either way.
 At READY every gate and RFM sit at their final; the switches open without a
-step that lasts (charge of a 4/0.35 gate on 4 pF: under 1 mV).
-Cost: while READY is low, 40 uA a stage (three stages) and 23 uA in the
-mixer's copy, which stays biased while enabled (docs/mixer.md).
+step that lasts (a 10/0.35 gate's charge on 4 pF: a few mV at most).
+Cost: 40 uA a stage while enabled (three stages, 0.22 mW at 1.8 V) and 23 uA
+in the mixer's copy (docs/mixer.md).
 
 Bench settle (benches/settle.sp: the whole receiver, both mixer switches on,
 no tone, EN at 0.1 us, run to 20 us at steps up to 10 ns; lna and mixer
@@ -226,13 +228,13 @@ Error of each common mode at 3.1 us against 20 us, in %, and the worst:
 
 | corner | 1 mix | 2 flt | 3 g1 | 4 o1 | 5 gm | 6 om | 7 g2 | 8 ifo | if_settle_pct (node) | READY us |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.015 | 0.0002 | 0.010 | 0.004 | 0.124 | 0.010 | 0.125 | 0.004 | 0.125 (7) | 2.459 |
-| ss_cold | 1.038 | 1.057 | 1.050 | 0.068 | 0.427 | 0.016 | 0.499 | 0.007 | 1.057 (2) | 2.728 |
-| ss_hot | 0.134 | 0.133 | 0.180 | 0.003 | 0.205 | 0.015 | 0.352 | 0.005 | 0.352 (7) | 2.871 |
-| ff_hot | 0.175 | 0.179 | 0.206 | 0.004 | 0.154 | 0.0002 | 0.002 | 0.003 | 0.206 (3) | 2.183 |
+| tt | 0.098 | 0.104 | 0.093 | 0.003 | 0.095 | 0.001 | 0.000 | 0.001 | 0.104 (2) | 2.456 |
+| ss_cold | 1.308 | 1.334 | 1.165 | 0.082 | 0.704 | 0.046 | 0.039 | 0.008 | 1.334 (2) | 2.729 |
+| ss_hot | 0.110 | 0.113 | 0.206 | 0.024 | 0.175 | 0.033 | 0.107 | 0.008 | 0.206 (3) | 2.867 |
+| ff_hot | 0.090 | 0.094 | 0.084 | 0.001 | 0.037 | 0.004 | 0.006 | 0.003 | 0.094 (2) | 2.178 |
 
 Met at the four corners (at most 2 %). The worst, ss_cold, is the mixer side
-2.4 mV under its final (0.2245 against 0.2269 V): the copy divider's ratio
+about 3 mV under its final (1.33 % of 0.227 V): the copy divider's ratio
 against the drawn one and the first gates' switch, weakest there, leave a
 residue that the slow path then carries. Not run: mismatch of the copy and of
 the fast stack against the slow paths (a step at the release of the order of
@@ -244,7 +246,6 @@ LO running; ifcm_node names it.
 
 | corner | settle_ifcm_pct (node) | edge_ns | false_edges | ready_us | power_mw | run |
 |---|---|---|---|---|---|---|
-| tt | 0.085 (7) | 110.0 | 0 | 2.465 | 4.988 | rx tt, -45 dBm |
 RX_MORE
 
 ## Current
@@ -252,7 +253,11 @@ RX_MORE
 Back end with iref (back_ac, idd_ua): 584 uA at tt, 419 (ss_cold), 598
 (ss_hot), 792 (ff_hot); the two stages are about 450 uA of it at tt.
 Power-down current of the whole receiver (pdown, schematic, 85 C): 0.20 uA
-at ff_hot, 0.03 uA at tt.
+at ff_hot, 0.03 uA at tt; with the fast-settle path 0.203 uA (ff_hot) and
+0.028 uA (tt), `signoff sim signoff/wurx.toml pdown --corner ff_hot,tt`,
+2026-12-23. Its first version drew 192 uA at tt in power-down: the second
+stack's foot was gated by not-READY, high in power-down, where VCM is tied to
+VDD (docs/failures/if-settle-switch-body.md).
 
 ## Not run
 

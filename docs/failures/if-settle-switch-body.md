@@ -14,6 +14,8 @@ the order the path was built:
 | 2 | the PMOS alone, 4/0.35 um, body on VCM | 4.06 %, first stage's gates |
 | 3 | PMOS 10/0.35; a fast VCM stack (4 x current) while READY is low; the copy kept biased | 1.74 %, first stage's gates |
 | 4 | the fast stack's RX and the copy's R2F trimmed to the slow paths' levels | 0.88 %, first stage's gates |
+| 5 | extracted mixer, then a series foot switch (gate ENL) on the fast stack | 1.06 %, filter outputs; then 2.09 %, last stage's gates |
+| 6 | the fast stack on while enabled, cut only in power-down | 1.33 %, filter outputs (met at the four corners) |
 
 Causes, one a try:
 1. VCM settles near 0.93 V. With their bodies on the rails (0.7 V of back bias
@@ -30,9 +32,17 @@ Causes, one a try:
    quarter of the 30 um RX, so the fast VCM sat above the slow one; the copy's
    ratio was 1.9 % off the main divider's.
 
+4. The fast stack's foot was gated by not-READY alone, high in power-down,
+   where VCM is tied to VDD: 192 uA in power-down at tt (bench pdown). A
+   series foot switch on ENL mended that, and showed the release race: the
+   stack's top (PMOS, gate READY, its source near VCM) opens at READY near
+   0.25 V, its foot (gate not-READY) only once READY passes the inverter's
+   trip, and in between the 40 uA sink pulled VCM down by 85 to 145 mV
+   (ss_cold, 2.83 us), still 11 mV low at 3.1 us in the last stage.
+
 Fix: ifamp: RB bypassed by a PMOS (gate READY, 10/0.35 um) with its body on
-VCM; a copy of the VCM stack at four times the current (MP2F, MPF, MRF, RXF
-6.95 um, MSF) while READY is low. mixer: the copy divider stays biased while
+VCM; a second VCM stack at four times the current (MP2F, MRF, RXF 6.95 um,
+MSF), on while enabled and cut in power-down (40 uA a stage). mixer: the copy divider stays biased while
 enabled (23 uA), so its tap does not move when MFM opens; R2F 9.31 um sets
 its ratio to the drawn main divider's (RFM 0.6 % apart or less at the four
 corners, extracted). Figures after the fix: docs/ifamp.md (settling).
