@@ -25,7 +25,13 @@ once drawn).
   (met1).
 - **mixer** (43 x 38 um, 1,633 um2). The two switches on one diffusion,
   Cc below them, the bias divider (10 + 2 strips of res_high_po_0p35) beside
-  Cc, the power-down PMOS at its foot.
+  Cc, the power-down PMOS at its foot. Since review E3 (layout/core.py
+  fast_copy) the fast-settle copy of the divider to the right: SFE and the
+  READY inverter's PMOS in the power-down PMOS's nwell, the inverter's NMOS,
+  MFM and a substrate tie beside it, R1FA, R1FB and R2F (three strips)
+  above SFE; RFM on met3, READY labelled on met3; area 2,657.6 um2 (signoff's
+  figure, `signoff run signoff/mixer.toml --only drc,lvs`, DRC and LVS
+  passed, 2026-12-23).
 
 ## Matching and RF choices
 
