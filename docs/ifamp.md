@@ -261,6 +261,13 @@ VDD (docs/failures/if-settle-switch-body.md).
 
 ## Not run
 
+Fast-settle path (review E3): mismatch of the mixer's copy divider and of
+VCM's two stacks (a residue of the order of their offset at the release);
+the crossing corners on bench settle; rx at ss_hot and ff_hot, and the model
+bench, with the path in (see the rx table above for what was run); charge
+injection of the RB bypass on its own (it is inside the rx and settle
+figures).
+
 Noise (.noise) of the IF chain, before and after the middle stage (the
 noise at the detector rises with the gain; the model, wurx/model.py, weighs
 the false-wake rate); mismatch of the gain; with the middle stage: the back
