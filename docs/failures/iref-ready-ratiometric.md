@@ -24,7 +24,7 @@ the first-cut cell (commit 21c6a91) with a dev configuration and scratch
 decks; they were not re-run and are not given here.
 
 Superseded (D3 revision): the absolute trip was replaced by a ratiometric RC
-on an NMOS gate cap (no oxide corner in the kit), so only res_high_po's
+on an NMOS gate cap (the kit scales the oxide, toxe_mult 1.0365 at ss and 0.9635 at ff, but the combined models signoff runs move this gate by +-0.1 %: docs/iref.md), so only res_high_po's
 spread is left. Shown by: bench startup, ready_us over the four locked
 corners at 1.62 and 1.98 V and the four crossings (table in docs/iref.md); at
 tt 2.460 us (1.62 V) and 2.488 us (1.98 V), schematic, `signoff sim
