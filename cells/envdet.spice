@@ -1,22 +1,45 @@
-* envdet: source-follower squaring envelope detector with a replica threshold.
-* Design note: docs/envdet.md.
-* INP/INN: the second ifamp's outputs. DET: the followers' common source with
-* CD. THR: a replica pair at the IF common mode (mid-point of RCM) into CR with
-* the same C/I as DET (R5), at a lower current density, so THR = baseline + Voff.
+* envdet: source-follower squaring envelope detector, a 40 MHz notch, and a
+* replica threshold. Design note: docs/envdet.md.
+* INP/INN: the last ifamp's outputs. DETA: the followers' common source with CD
+* (the envelope's first pole). DET: DETA through a twin-T notch at the IF's
+* second harmonic (review E4), the comparator's input. THR: a replica pair at
+* the IF common mode (mid-point of RCM) into CR with the same C/I as DETA (R5),
+* at a lower current density, so THR = baseline + Voff.
 * FLAG high adds the leg MH to THR's sink: THR moves down by the hysteresis h.
-* IBP takes 10 uA from iref. ENB high: sinks off (IBP low), DET and THR tied to
-* VDD (so the followers, whose gates sit at VDD in power-down, carry no current).
+* IBP takes 10 uA from iref. ENB high: sinks off (IBP low), DETA, DET and THR
+* tied to VDD (so the followers, whose gates sit at VDD in power-down, carry no
+* current).
 .subckt envdet INP INN FLAG DET THR VDD VSS IBP ENB
 
-* ---- detector: two followers into DET, 10 uA each; W/L = 80 keeps them near
+* ---- detector: two followers into DETA, 10 uA each; W/L = 80 keeps them near
 * weak inversion (gm/Id about 22 at tt), so the step follows the square law
 * at small swing and the peak at large swing.
-XMF1 VDD INP DET VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.4 as=6.4 pd=52 ps=52   $ follower, 4 fingers of 10 um
-XMF2 VDD INN DET VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.4 as=6.4 pd=52 ps=52   $ follower
-* CD sets the envelope pole (gm+gmb)/CD: 2 x 0.27 mS over 5.4 pF plus gates and
-* wire: 15 MHz at tt, 12 MHz at ss_hot (tau 10 to 13 ns; docs/envdet.md)
-XCD DET VSS sky130_fd_pr__cap_mim_m3_1 w=52 l=52           $ CD 5.4 pF
-XMSD DET IBP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=19 ps=19  $ 20 uA sink = 2 x MD
+XMF1 VDD INP DETA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.4 as=6.4 pd=52 ps=52   $ follower, 4 fingers of 10 um
+XMF2 VDD INN DETA VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=6.4 as=6.4 pd=52 ps=52   $ follower
+* CD with the notch's 0.8 pF (2C + C + C, seen at the envelope's frequencies)
+* is the old 5.44 pF: the envelope pole 2 (gm+gmb)/C, 15 MHz at tt, and the
+* off edge's ramp I/C are as before. CD alone holds DETA between the 40 MHz
+* peaks (the notch's input is some 20 kohm there).
+XCD DETA VSS sky130_fd_pr__cap_mim_m3_1 w=48 l=48           $ CD 4.6 pF
+XMSD DETA IBP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=19 ps=19  $ 20 uA sink = 2 x MD
+
+* ---- twin-T notch DETA -> DET (review E4): the ripple at DETA is 40 MHz, the
+* IF's second harmonic, 35 to 60 % of the step near the sensitivity, against
+* h of 4 to 7 mV. The notch takes it down 9 to 24x over the corners' RC
+* spread (kit: R +-15 %, C +-11 %) for about the delay of one 15 ns pole (its
+* low pole, 0.27 f0), where a single RC pole of the same delay took it down 4
+* to 6x (back, docs/envdet.md). f0 = 1/(2 pi R C) = 36.6 MHz at tt, under
+* 40 MHz: RC low (ff_hot) moves it up, RC high (ss_hot) down, and the two
+* corners' attenuation is balanced. No DC current flows in R; the
+* comparator's gate is the load. THR has
+* no notch: it carries no ripple, and a resistor on it let the comparator's
+* kickback pull it 14 mV low at the off edge (docs/failures/envdet-thr-kickback.md).
+XTR1 DETA NTA VSS sky130_fd_pr__res_high_po_0p35 l=18.5     $ R 21.8 kohm
+XTR2 NTA DET VSS sky130_fd_pr__res_high_po_0p35 l=18.5      $ R 21.8 kohm
+XTC3 NTA VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1       $ 2C 0.4 pF
+XTC1 DETA NTB sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ C 0.2 pF
+XTC2 NTB DET sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ C 0.2 pF
+XTR3 NTB VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.7       $ R/2 10.9 kohm
 
 * ---- replica: two followers at the IF common mode, 5 uA each, at 1/1.6 of
 * the detector's current density: Voff = U*ln(1.6) = 17 mV at tt, where
@@ -27,7 +50,9 @@ XRC1 INP CMX VSS sky130_fd_pr__res_high_po_0p35 l=100      $ RCM 100 kohm: mid-p
 XRC2 INN CMX VSS sky130_fd_pr__res_high_po_0p35 l=100      $ RCM 100 kohm
 XMR1 VDD CMX THR VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=5.1 as=5.1 pd=42 ps=42   $ replica follower, 5 uA
 XMR2 VDD CMX THR VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=4 ad=5.1 as=5.1 pd=42 ps=42   $ replica follower, 5 uA
-XCR THR VSS sky130_fd_pr__cap_mim_m3_1 w=37 l=37           $ CR 2.7 pF = CD/2 at half the current (same C/I, R5)
+* CR/10 uA = (CD + the notch's 0.8 pF)/20 uA (same C/I, R5). No notch on THR:
+* the followers' 3.7 kohm hold it against the comparator's kickback
+XCR THR VSS sky130_fd_pr__cap_mim_m3_1 w=37 l=37           $ CR 2.7 pF = (CD + 0.8 pF)/2 at half the current
 XMSR THR IBP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=16.6    $ 10 uA sink = MD
 
 * ---- hysteresis leg: FLAG high adds 1.9 uA to THR's 10 uA:
@@ -40,7 +65,7 @@ XMD IBP IBP VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.6 ps=1
 
 * ---- power-down (PMOS at L = 0.3: at L = 0.15 an off PMOS leaks 52 nA/um at ff_hot)
 XMPD1 IBP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off
-XMPD2 DET ENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DET tied high
+XMPD2 DETA ENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DETA (and DET through 2R) tied high
 XMPD3 THR ENL VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ THR tied high
 XMI1 ENL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ENL = not ENB
 XMI2 ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ ENL = not ENB
@@ -48,7 +73,10 @@ XMI2 ENL ENB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 p
 * ---- estimated wire loads (schematic, until drawn)
 Cw_cmx CMX VSS 5f  $ estimated wire load
 Cw_hx HX VSS 1f    $ estimated wire load
-Cw_det DET VSS 10f $ estimated wire load
+Cw_det DETA VSS 10f $ estimated wire load
 Cw_thr THR VSS 10f $ estimated wire load
+Cw_det2 DET VSS 5f $ estimated wire load
+Cw_nta NTA VSS 2f $ estimated wire load
+Cw_ntb NTB VSS 2f $ estimated wire load
 Cw_enl ENL VSS 2f  $ estimated wire load
 .ends envdet
