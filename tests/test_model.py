@@ -274,3 +274,64 @@ def test_plot_inputs(tmp_path):
     (m / "model_blocks.json").write_text('{"corner": "tt"}')
     with pytest.raises(model.ModelError):
         plot_model.load_blocks(m)
+
+
+def _log_grid(lo=1e5, hi=1e10, n=1001):
+    return np.logspace(math.log10(lo), math.log10(hi), n)
+
+
+def test_noise_bandwidth_one_pole():
+    # (pi/2) f_p for one pole; 15 MHz -> 23.56 MHz
+    f = _log_grid()
+    h = 1 / np.sqrt(1 + (f / 15e6) ** 2)
+    assert model.noise_bandwidth(f, 3.7 * h) == pytest.approx(math.pi / 2 * 15e6, rel=0.01)
+
+
+def test_noise_bandwidth_two_poles_by_hand():
+    # (pi/2) f1 f2 / (f1 + f2): 15 and 10 MHz -> 9.42 MHz, under either pole alone
+    f = _log_grid()
+    h = 1 / np.sqrt((1 + (f / 15e6) ** 2) * (1 + (f / 10e6) ** 2))
+    assert model.noise_bandwidth(f, h) == pytest.approx(math.pi / 2 * 6e6, rel=0.01)
+    # the order of the poles does not matter; a pole twice as high doubles it
+    h2 = 1 / np.sqrt((1 + (f / 30e6) ** 2) * (1 + (f / 20e6) ** 2))
+    assert model.noise_bandwidth(f, h2) == pytest.approx(2 * model.noise_bandwidth(f, h), rel=0.01)
+
+
+def test_noise_bandwidth_tail_counted():
+    # the grid stops at 20 f_p: the 1/f^2 tail beyond it keeps the answer
+    f = _log_grid(1e5, 3e8, 600)
+    h = 1 / np.sqrt(1 + (f / 15e6) ** 2)
+    assert model.noise_bandwidth(f, h) == pytest.approx(math.pi / 2 * 15e6, rel=0.01)
+
+
+@pytest.mark.parametrize("case", ["flat", "short", "falling_f", "negative", "nan"])
+def test_noise_bandwidth_refuses_garbled(case):
+    f = _log_grid(n=50)
+    h = 1 / np.sqrt(1 + (f / 15e6) ** 2)
+    if case == "flat":
+        h = np.ones_like(f)
+    elif case == "short":
+        f, h = f[:5], h[:5]
+    elif case == "falling_f":
+        f = f[::-1]
+    elif case == "negative":
+        h[10] = -h[10]
+    elif case == "nan":
+        h[3] = np.nan
+    with pytest.raises(model.ModelError):
+        model.noise_bandwidth(f, h)
+
+
+def test_envdet_instance_of_the_top():
+    assert mb.envdet_instance() == "xdet"
+    with pytest.raises(mb.BenchError, match="envdet"):
+        mb.envdet_instance(CASES / "merge_case.spice")
+
+
+def test_if_deck_measures_det_response():
+    deck = mb.if_deck("h.spice", "n.spice", 1.8)
+    assert "idet 0 xifc.xdet.deta dc 0 ac 0" in deck
+    # the IF source is silenced before DET's response is taken, the current turned on
+    i = deck.index("wrdata det_tf.txt")
+    assert deck.rindex("alter @vsp[acmag] = 0", 0, i) < deck.rindex("alter @idet[acmag] = 1", 0, i)
+    assert deck.index("wrdata if_noise.txt") < deck.index("alter @vsp[acmag] = 0")

@@ -61,7 +61,9 @@ class Blocks:
     g_if       each IF stage's small-signal gain at 20 MHz (AC, loaded)
     a_sat      each IF stage's limited differential output amplitude (tran)
     det_u, det_eta   detector law, step = eta U ln I0(a/U) (tran fit)
-    det_bv     DET's noise bandwidth, (pi/2) x its envelope pole (Hz)
+    det_bv     DET's noise bandwidth (Hz): int |Z(f)/Z(0)|^2 df of the transfer
+               from a current at the followers' node to DET, the comparator's
+               input (AC; the envelope pole and the 40 MHz notch after it)
     voff       THR - DET at rest (op); hyst: THR's fall with FLAG high (tran)
     sigma_os   the slicer's offset sigma (comparator, detector to replica)
     noise_f    IF frequency grid (Hz) of the two noise spectra below
@@ -269,6 +271,29 @@ def false_rate(m0: float, s0: float, t_fall: float, hyst: float, n: float) -> fl
     p = _tail(t_fall - m0, s0)
     p_any = -math.expm1(n * math.log1p(-p)) if p < 1 else 1.0
     return min(1.0, p_any + _tail(t_fall - hyst - m0, s0))
+
+
+def noise_bandwidth(f, mag) -> float:
+    """Noise bandwidth (Hz) of a low-pass response sampled at rising
+    frequencies f from near DC: int_0^inf |H(f)/H(0)|^2 df, on the
+    trapezoid rule from 0 (H(0) taken as the first point's) to the last
+    point, plus a tail falling as 1/f^2 beyond it (|H_last|^2 f_last).
+    A response that has not fallen 20 dB under its first point by the last,
+    fewer than 8 points, or a negative or non-finite value fails."""
+    f = np.asarray(f, dtype=float)
+    m = np.asarray(mag, dtype=float)
+    if f.ndim != 1 or f.shape != m.shape or len(f) < 8:
+        raise ModelError("noise bandwidth: fewer than 8 points or unequal lengths")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(m))) or np.any(f < 0) or np.any(m <= 0):
+        raise ModelError("noise bandwidth: a negative or non-finite value")
+    if not np.all(np.diff(f) > 0):
+        raise ModelError("noise bandwidth: frequencies do not rise")
+    h2 = (m / m[0]) ** 2
+    if h2[-1] > 1e-2:
+        raise ModelError("noise bandwidth: the response has not fallen 20 dB by the last point")
+    ff = np.concatenate(([0.0], f))
+    hh = np.concatenate(([1.0], h2))
+    return float(np.trapezoid(hh, ff) + h2[-1] * f[-1])
 
 
 def samples_per_bit(b: Blocks) -> float:

@@ -15,8 +15,9 @@ runs, in turn, nothing cached or taken from another bench:
           (benches/back_core.inc): IF at the filter over RF at the pin;
   if      the IF back end (benches/back_core.inc: iref, iffilt from 300 ohm a
           side, wurx_if, cmp): AC gain of each IF stage at 20 MHz and of the
-          chain over 0.1 MHz to 1 GHz, .noise at IFO, the rest values of DET and
-          THR, and a transient for each of ten IF amplitudes (each stage's
+          chain over 0.1 MHz to 1 GHz, .noise at IFO, DET's response to a
+          current at the followers' node (its noise bandwidth), the rest
+          values of DET and THR, and a transient for each of ten IF amplitudes (each stage's
           limit, the detector's law, THR with FLAG high);
   chain   the whole receiver as bench conv drives it (-70 dBm at 2.43 GHz,
           code 8): the transistors' conversion gain.
@@ -52,10 +53,11 @@ IF_AMPS = (0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 200e-3
 # bench slicer, 30 samples at tt and ss_hot, 1.29 mV, its upper 95 % bound and the
 # Pelgrom estimate 1.78 mV rounded up). Not rerun at each corner.
 SIGMA_OS = 5.5e-3 / 3
-# The detector's envelope pole, 2 I_F / (2 pi U C_D): I_F = 10 uA a follower
-# at rest, C_D = 5.44 pF MIM and 25 fF of wire (cells/envdet.spice); U is the
-# fitted law's. Noise bandwidth (pi/2) f_p.
-DET_I, DET_C = 10e-6, 5.465e-12
+# DET's noise bandwidth is measured, not taken from sizes: an AC current into
+# the followers' common node (envdet's DETA) and the response at DET, the
+# comparator's input, through the envelope pole and the 40 MHz notch
+# (cells/envdet.spice), at the corner's operating point.
+DET_NODE = "deta"
 
 TAG = "@@"
 
@@ -206,6 +208,25 @@ def wurx_if_stages(top: Path = TOP) -> list:
     return chain
 
 
+def envdet_instance(top: Path = TOP) -> str:
+    """The name of the one envdet instance in wurx_if (lower case)."""
+    inside, found = False, []
+    for line in top.read_text().splitlines():
+        t = line.split()
+        if not t:
+            continue
+        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == "wurx_if":
+            inside = True
+            continue
+        if inside and t[0].lower() == ".ends":
+            break
+        if inside and t[0].lower().startswith("x") and t[-1] == "envdet":
+            found.append(t[0].lower())
+    if len(found) != 1:
+        raise BenchError(f"{top}: {len(found)} envdet instances in wurx_if, expected one")
+    return found[0]
+
+
 def back_nets(back: Path = BACK, top: Path = TOP) -> dict:
     """Map wurx_if's port names to the nets back_core.inc wires them to."""
     ports = None
@@ -329,6 +350,7 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
 
 def if_deck(header: str, netlist: str, vdd: float) -> str:
     probes = stage_probes()
+    deta = f"{back_nets()['name']}.{envdet_instance()}.{DET_NODE}"
     lines = _head("model if: the IF back end (iffilt from 300 ohm a side, wurx_if, cmp)",
                   header, netlist) + [
         "vdd vdd 0 {vdd}",
@@ -340,6 +362,7 @@ def if_deck(header: str, netlist: str, vdd: float) -> str:
         f".include {BACK}",
         "xcmp det thr ready flag vdd 0 ibp_cmp enb cmp",
         "cfl flag 0 50f",
+        f"idet 0 {deta} dc 0 ac 0",
         ".control",
         "op",
         "let det0 = v(det)",
@@ -358,6 +381,14 @@ def if_deck(header: str, netlist: str, vdd: float) -> str:
         f"noise {probes[-1][1]} vsp dec 20 1e5 1e9",
         "setplot previous",  # noise leaves the integrated plot current; the spectra are the one before
         "wrdata if_noise.txt onoise_spectrum",
+        # DET's response to a current at the followers' node, the IF source silent
+        "alter @vsp[acmag] = 0",
+        "alter @vsn[acmag] = 0",
+        "alter @idet[acmag] = 1",
+        "ac dec 20 1e5 1e9",
+        "let zdet = mag(v(det))",
+        "wrdata det_tf.txt zdet",
+        "alter @idet[acmag] = 0",
     ]
     cols = " ".join(["v(det)", "v(thr)", "v(flag)"] + [p for pair in probes for p in pair])
     for n, amp in enumerate(IF_AMPS):
@@ -485,6 +516,11 @@ def if_figures(log: str, work: Path, nstages: int, vdd: float) -> dict:
         xs, ys = np.array(amps_in[k]), np.array(amps_out[k])
         a_sat.append(fit_limit(xs, ys, g[k]))
     u, eta = fit_detector(a_det, steps)
+    fz, zdet = read_spectrum(work / "det_tf.txt")
+    try:
+        bv = model.noise_bandwidth(fz, zdet)
+    except model.ModelError as e:
+        raise BenchError(f"det_tf.txt: {e}") from e
     return {
         "det0": det0,
         "voff": thr0 - det0,
@@ -493,7 +529,7 @@ def if_figures(log: str, work: Path, nstages: int, vdd: float) -> dict:
         "a_sat": a_sat,
         "det_u": u,
         "det_eta": eta,
-        "det_bv": math.pi / 2 * 2 * DET_I / (2 * math.pi * u * DET_C),
+        "det_bv": bv,
         "noise_if_f": fg,
         "g_ifc": gifc,
         "noise_if_own": sn**2,
@@ -556,6 +592,7 @@ def main() -> int:
         "hyst_mv": 1e3 * b.hyst,
         "det_u_mv": 1e3 * b.det_u,
         "det_eta": b.det_eta,
+        "det_bv_mhz": 1e-6 * b.det_bv,
         "noise_ifo_mv": 1e3 * 2 * math.sqrt(var),
         "trim_eps_pct": 100 * b.trim_eps,
     }
