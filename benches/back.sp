@@ -27,7 +27,7 @@ rsn   sn_s srcn 300
 xcmp  det thr ready flag vdd 0 ibp_cmp enb cmp
 cfl   flag 0 50f                             $ FLAG drives 50 fF
 
-.save v(vdd) v(key) v(flag) v(det) v(thr) v(ifop) v(ifon) v(xifc.if1p) v(xifc.if1n) v(xifc.xif2.gp) v(xifc.xif2.gn) v(ready) i(vdd)
+.save v(vdd) v(key) v(flag) v(det) v(thr) v(xifc.xdet.deta) v(ifop) v(ifon) v(xifc.if1p) v(xifc.if1n) v(xifc.xif2.gp) v(xifc.xif2.gn) v(ready) i(vdd)
 .tran 0.2n 6.2u 0 0.2n
 
 .control
@@ -65,6 +65,9 @@ meas tran o1max max v(xifc.if1p) from=4.25u to=4.4u
 meas tran o1min min v(xifc.if1p) from=4.25u to=4.4u
 let step_mv = 1e3*(detb - det0)
 let ripple_mv = 1e3*(detmax - detmin)
+meas tran detamax max v(xifc.xdet.deta) from=4.25u to=4.4u
+meas tran detamin min v(xifc.xdet.deta) from=4.25u to=4.4u
+let ripple1_mv = 1e3*(detamax - detamin)
 let h_mv = 1e3*(thr0 - thrb)
 let trough_mv = 1e3*trough
 let swing_mv = 1e3*(o2max - o2min)/2
@@ -87,6 +90,6 @@ let settle_det_pct = 100*abs(det_3 - det0)/abs(det0)
 * supply current of iref and the back end, before the bursts
 meas tran iddm avg i(vdd) from=3.6u to=4.1u
 let idd_ua = -1e6*iddm
-print edge_ns on_ns off_ns false_edges voff_mv h_mv step_mv ripple_mv trough_mv swing_mv swing1_mv gate_ofs_mv out_ofs_mv settle_ifcm_pct settle_det_pct idd_ua
+print edge_ns on_ns off_ns false_edges voff_mv h_mv step_mv ripple_mv ripple1_mv trough_mv swing_mv swing1_mv gate_ofs_mv out_ofs_mv settle_ifcm_pct settle_det_pct idd_ua
 .endc
 .end

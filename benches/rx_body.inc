@@ -70,20 +70,24 @@ let settle_det_pct = 100*abs(det_3 - det_f)/abs(det_f)
 let pdd = -i(vdd)*v(vdd)
 meas tran pavg avg pdd from=3.6u to=6.2u
 let power_mw = 1e3*pavg
-* the slicer window in the first burst (docs/cmp.md): THR over DET at rest,
+* the slicer window in the first burst (docs/cmp.md), at the comparator's
+* inputs (DET after envdet's notch, THR before vos): THR over DET at rest,
 * DET's mean step, its ripple and its lowest trough over THR in the burst's
-* second half (FLAG high)
+* second half (FLAG high), and the hysteresis there: THR at rest less THR's
+* mean in that window
 meas tran thr_f avg v(xdut.thr) from=3.6u to=4.1u
 meas tran det_b avg vdet from=4.25u to=4.4u
 meas tran det_hi max vdet from=4.25u to=4.4u
 meas tran det_lo min vdet from=4.25u to=4.4u
 let dmt = v(xdut.det) - v(xdut.thr)
 meas tran dmt_lo min dmt from=4.25u to=4.4u
+meas tran thr_b avg v(xdut.thr) from=4.25u to=4.4u
 let voff_mv = 1e3*(thr_f - det_f)
 let step_mv = 1e3*(det_b - det_f)
 let ripple_mv = 1e3*(det_hi - det_lo)
 let trough_mv = 1e3*dmt_lo
-print edge_ns false_edges ready_us settle_lna_pct settle_ifcm_pct settle_det_pct power_mw voff_mv step_mv ripple_mv trough_mv
+let hyst_mv = 1e3*(thr_f - thr_b)
+print edge_ns false_edges ready_us settle_lna_pct settle_ifcm_pct settle_det_pct power_mw voff_mv step_mv ripple_mv hyst_mv trough_mv
 * a 1 ns grid of the keying, DET, THR and FLAG for the datasheet's plot
 linearize v(key) v(xdut.det) v(xdut.thr) v(flag)
 wrdata rx_wave.txt v(key) v(xdut.det) v(xdut.thr) v(flag)
