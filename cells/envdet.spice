@@ -25,7 +25,7 @@ XMSD DETA IBP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=1
 
 * ---- twin-T notch DETA -> DET (review E4): the ripple at DETA is 40 MHz, the
 * IF's second harmonic, 35 to 60 % of the step near the sensitivity, against
-* h of 4 to 7 mV. The notch takes it down 9 to 24x over the corners' RC
+* h of 4 to 7 mV. The notch takes it down 9 to 58x over the corners' RC
 * spread (kit: R +-15 %, C +-11 %) for about the delay of one 15 ns pole (its
 * low pole, 0.27 f0), where a single RC pole of the same delay took it down 4
 * to 6x (back, docs/envdet.md). f0 = 1/(2 pi R C) = 36.6 MHz at tt, under

@@ -39,108 +39,98 @@ back), which leaves the tail its headroom.
 
 ## Offset (slicer, schematic)
 
+With envdet's notch (review E4), on the three-stage chain, 2026-12-23:
+`signoff sim signoff/notes/wurx-notes.toml slicer --corner
+tt,ss_cold,ss_hot,ff_hot` runs 30 mismatch samples at each corner (the
+same draws at each); mean / sigma [least, largest]:
+
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Voff = THR - DET at rest | 16.96 mV | 14.24 | 19.44 | 19.67 |
-| trip (DET rise that sets FLAG) | 17.37 mV | 14.88 | 19.77 | 19.98 |
-| comparator offset, systematic (trip - Voff) | 0.41 mV | 0.64 | 0.34 | 0.31 |
-| h (THR, FLAG low less FLAG high) | 5.19 mV | 3.77 | 5.87 | 6.62 |
+| Voff = THR - DET at rest | 16.89 / 0.70 mV | 14.17 / 0.72 | 19.37 / 0.69 | 19.60 / 0.68 |
+| comparator offset (trip - Voff) | 0.62 / 1.87 mV | 0.84 / 1.95 | 0.54 / 1.86 | 0.54 / 1.79 |
+| trip, the DET rise that sets FLAG (the slicer offset) | 17.51 / 2.02 mV [13.95, 21.75] | 15.01 / 2.11 [11.17, 19.48] | 19.91 / 2.01 [16.31, 24.13] | 20.15 / 1.93 [16.96, 24.13] |
+| h (THR, FLAG low less FLAG high) | 5.21 / 0.17 mV | 3.73 / 0.17 | 5.85 / 0.18 | 6.65 / 0.17 |
 
-The trip includes the comparator's delay on the 5 mV/us ramp (about 0.1 mV:
-it moved by 0.14 mV between 10 and 5 mV/us at tt). A DC sweep of the same
-source gave a systematic offset near -5 mV at tt that the ramp does not
-show; its operating points fell back to gmin stepping at every point, and
-the sweep is not used.
-
-Mismatch, 30 samples (slicer, `--samples 30`, the same draws at each
-corner):
-
-| | tt mean | tt sigma | ss_hot mean | ss_hot sigma | ss_hot min .. max |
-|---|---|---|---|---|---|
-| Voff | 16.86 mV | 1.07 mV | 19.35 mV | 1.06 mV | 17.08 .. 21.16 |
-| comparator offset | 0.44 mV | 1.21 mV | 0.35 mV | 1.21 mV | -2.04 .. 3.06 |
-| trip (the slicer offset) | 17.30 mV | 1.29 mV | 19.70 mV | 1.29 mV | 16.80 .. 21.85 |
-| h | 5.22 mV | 0.15 mV | 5.90 mV | 0.16 mV | 5.62 .. 6.19 |
+The nominal part (model bench's operating point): Voff 16.96, 14.24, 19.44,
+19.67 mV. The trip includes the comparator's delay on the 5 mV/us ramp
+(about 0.1 mV: it moved by 0.14 mV between 10 and 5 mV/us at tt, on the
+two-stage chain). A DC sweep of the same source gave a systematic offset
+near -5 mV at tt that the ramp does not show; its operating points fell
+back to gmin stepping at every point, and the sweep is not used.
 
 sigma_off, the spread of the trip, gathers detector to replica, comparator
-and the IF offset (the second ifamp's mismatch is inside the back end):
-1.29 mV, so 3 sigma_off = 3.9 mV from the run. The Pelgrom estimate with the
-kit's numbers (pfet 5.856 mV·um, nfet 3.356 mV·um): detector to replica
-0.98 mV, comparator pair 1.23 mV and loads 0.82 mV referred to the input,
-together 1.78 mV, 3 sigma 5.3 mV. The rx_offset rows apply **±5.5 mV**: the
-larger of the two rounded up, since 30 samples put sigma's upper 95% bound
-at 1.34 x 1.29 = 1.73 mV (5.2 mV at 3 sigma).
+and the IF chain's offset: 1.93 to 2.11 mV, so 3 sigma_off = 5.8 to 6.3 mV.
+The notch does not move it (no DC current flows in it): the same bench on
+the design before the notch, same tree otherwise, tt, 30 samples, gave
+trip sigma 1.98 mV (Voff 0.93, comparator 1.70 mV). This note's earlier
+figure, 1.29 mV (tt and ss_hot, 30 samples), was run on the two-stage IF
+chain and is no longer the design's. The Pelgrom estimate with the kit's
+numbers (pfet 5.856 mV·um, nfet 3.356 mV·um): detector to replica 0.98 mV,
+comparator pair 1.23 mV and loads 0.82 mV referred to the input, together
+1.78 mV, 3 sigma 5.3 mV. The rx_offset rows apply **±5.5 mV** (the value
+the earlier figure set, kept by this change's brief); the new runs put 3
+sigma at up to 6.3 mV and sigma's upper 95 % bound at 1.34 x 2.11 = 2.8 mV:
+listed in signoff/pending (slicer-offset-sigma), and the model's sigma_os
+(5.5 mV / 3) with it.
 
-## Slicer window at ss_hot (review R3), with the real reference
+## Slicer window with the notch (reviews R3, E4)
 
 THR is where FLAG sets: trip = Voff + comparator offset above DET's rest.
-While FLAG is high THR is lower by h. The two inequalities of the plan, with
-the ss_hot figures above and the back-end's smallest step (vif 15 mV at the
-iffilt input, back, ss_hot) and the receiver's step at -45 dBm (rx, ss_hot):
+While FLAG is high THR is lower by h. The three inequalities, with the
+comparator's inputs after envdet's notch:
 
-| | back, vif 15 mV | rx, -45 dBm |
-|---|---|---|
-| DET at rest | 602.4 mV | 602.5 mV |
-| trip | 19.77 mV (nominal; 19.70 mV mean of 30 samples) | - |
-| h | 5.9 mV | - |
-| step Δ (mean DET in the burst - rest) | 57.9 mV | 140.8 mV |
-| ripple at DET, peak to peak | 21.0 mV | 31.2 mV |
-| lowest DET trough over THR in the burst | 34.1 mV | 112.2 mV |
+1. FLAG falls after a burst: 3 sigma_off + h < trip. With 5.5 mV:
+   ss_cold 5.5 + 3.7 = 9.2 < 14.2 mV (margin 5.0), ss_hot 5.5 + 5.9 = 11.4
+   < 19.4 (8.0), tt 10.7 < 17.0, ff_hot 12.2 < 19.7. With 3 x 2.11 = 6.3 mV
+   at ss_cold: 10.0 < 14.2 (4.2). Unchanged by the notch.
+2. FLAG stays high in the burst: trip + 3 sigma_off + ripple < step. Near
+   the sensitivity the ripple at DET is now 0.3 to 2.4 mV (vif 2 mV, back,
+   docs/envdet.md) where it was 15 to 24 mV at DET before: at ss_hot
+   19.4 + 5.5 + 2.0 = 26.9 < 39.0 mV (vif 2 mV); ff_hot 19.7 + 5.5 + 2.4 =
+   27.6 < 30.4 mV. At the rows' levels below the margin shows directly as
+   the trough.
+3. h larger than the ripple (review R3, E4): met at the comparator's input
+   at every corner, near the sensitivity (the rows' levels below, and back
+   at vif 2 mV: 0.07 to 0.36 h) and at -45 dBm (back, 22 mV: 0.25 to 0.62 h).
 
-1. FLAG falls after a burst: rest + 3 sigma_off + h < rest + trip:
-   5.5 + 5.9 = 11.4 mV < 19.7 mV, margin 8.3 mV (16.80 mV at the lowest
-   sample: 5.4 mV). At ss_cold, where U and so Voff and h are smallest:
-   5.5 + 3.8 = 9.3 < 14.2 mV, margin 4.9 mV.
-2. FLAG stays high in the burst: trip + 3 sigma_off + ripple < Δ:
-   19.7 + 5.5 + 21.0 = 46.2 mV < 57.9 mV, margin 11.7 mV; seen directly, the
-   lowest trough stays 34.1 mV above THR (THR being low by h), against
-   3 sigma_off + (trip - Voff) of about 6 mV. In the receiver at -45 dBm
-   (rx, ss_hot): 19.7 + 5.5 + 31.2 = 56.4 mV < 140.8 mV; trough 112.2 mV.
-   The back bench's 15 mV IF is about 4 dB under what -45 dBm gives at
-   ss_hot (conv 49.2 dB less back_ac's 26.1 dB of IF gain: 25 mV).
-3. h larger than the ripple: not met (5.9 against 21.0 mV); the reason that
-   stands is in docs/envdet.md (pending `slicer-hysteresis`).
+## The window at the model's sensitivity plus 1 dB (review E4)
 
-Shown on the receiver by the rx_offset rows at ss_hot (schematic, -45 dBm):
-vos = -5.5 mV, worst edge 95.8 ns (off edges 95.6 to 95.8 ns, on edges
-16.2 ns), no false edge; vos = +5.5 mV, worst edge 77.0 ns (on edges 18.1
-ns), no false edge; rx itself at ss_hot (vos = 0): 84.5 ns.
+Receiver, rx_offset (lna and mixer extracted, the rest schematic), at the
+model's sensitivity plus 1 dB with the 3-sigma slicer offset against it in
+each direction: the rows wake_sens_C, quiet_sens_C of signoff/wurx.toml,
+`signoff sim signoff/wurx.toml rx_offset --corner C --at
+vos=-0.0055,0.0055 --at pin_dbm=LEVEL --samples 0`, 2026-12-23. Figures of
+the first burst, at the comparator's inputs (ripple_mv at DET, hyst_mv at
+THR):
 
-## The window at -65 dBm (review D8), three IF stages
+| corner | level (model + 1 dB) | vos | worst edge | false edges | step | ripple at DET | h at THR (hyst_mv) | ripple / h | lowest trough over THR |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -68.0 dBm | -5.5 mV | 79.8 ns | 0 | 40.6 mV | 0.48 mV | 5.19 mV | 0.09 | 28.5 mV |
+| tt | -68.0 dBm | +5.5 mV | 54.3 ns | 0 | 40.6 mV | 0.48 mV | 5.19 mV | 0.09 | 28.5 mV |
+| ss_cold | -67.3 dBm | -5.5 mV | 94.3 ns | 0 | 29.3 mV | 1.12 mV | 3.77 mV | 0.30 | 18.2 mV |
+| ss_cold | -67.3 dBm | +5.5 mV | 72.5 ns | 0 | 29.3 mV | 1.13 mV | 3.77 mV | 0.30 | 18.2 mV |
+| ss_hot | -66.6 dBm | -5.5 mV | not run | | | | | | |
+| ss_hot | -66.6 dBm | +5.5 mV | not run | | | | | | |
+| ff_hot | -66.3 dBm | -5.5 mV | not run | | | | | | |
+| ff_hot | -66.3 dBm | +5.5 mV | not run | | | | | | |
 
-With the middle ifamp stage (docs/ifamp.md) the slicer's threshold circuit
-is unchanged (Voff, h, the comparator), so the 3-sigma offset of ±5.5 mV
-stands; what moves is the step a weak tone makes. Receiver at -65 dBm
-(rx_offset, `--at pin_dbm=-65`, LNA and mixer extracted, the rest
-schematic), figures of the first burst:
-
-| corner | vos | worst edge | false edges | step Δ | ripple | lowest trough over THR |
-|---|---|---|---|---|---|---|
-| tt | +5.5 mV | 46.7 ns | 0 | 67.5 mV | 27.0 mV | 42.3 mV |
-| ss_cold | +5.5 mV | 46.5 ns | 0 | 43.3 mV | 14.9 mV | 25.5 mV |
-| ss_hot | +5.5 mV | 42.6 ns | 0 | 50.4 mV | 19.3 mV | 27.3 mV |
-| ff_hot | +5.5 mV | 34.7 ns | 0 | 59.6 mV | 34.8 mV | 29.4 mV |
-| ff_hot | -5.5 mV | 48.1 ns | 0 | 59.6 mV | 34.8 mV | 29.4 mV |
-| tt | -5.5 mV | 65.4 ns | 0 | 67.5 mV | 27.0 mV | 42.3 mV |
-| ss_cold | -5.5 mV | 74.6 ns | 0 | 43.3 mV | 14.9 mV | 25.5 mV |
-| ss_hot | -5.5 mV | 62.0 ns | 0 | 50.4 mV | 19.4 mV | 27.5 mV |
-
-rx_offset at -45 dBm, ss_hot (the rows wake_offset, quiet_offset): vos -5.5
-mV 130.7 ns, +5.5 mV 112.4 ns, no false edge. The slicer bench was not
-rerun with the three-stage chain (its threshold circuit is unchanged).
 The trough is DET - THR at the comparator's THR input less vos (the bench
 measures at THR inside wurx_front), so with vos = +5.5 mV the comparator
-sees it 5.5 mV lower: 20 mV (ss_cold) at the least, against 3 sigma_off
-plus the comparator's own offset, about 6 mV. Inequality 2 at ss_hot with
-the rx figures: 19.7 + 5.5 + 19.3 = 44.5 mV < 50.4 mV.
+sees it 5.5 mV lower.
+
+Before the notch, at -65 dBm (rx_offset, the same benches, 2026-12-22), the
+ripple at DET was 14.9 (ss_cold) to 34.8 mV (ff_hot) against h of 3.8 to
+6.7 mV; no false edge there either, since the steps (43 to 68 mV) kept the
+troughs 25 to 42 mV over THR.
 
 ## Speed
 
-Flag delays of the back end (back) are in docs/envdet.md: on edges 23 to 29
-ns at worst, off edges 34 to 102 ns at the -45 dBm levels and 93 to 144 ns
-at 0.84 V over corners and IF phase.
+Flag delays with the notch are in docs/envdet.md (back, IF phase 0): on
+edges 50 to 59 ns near the sensitivity (vif 2 mV), 14 to 22 ns at 22 mV;
+off edges 103 to 163 ns at 22 mV (about -45 dBm) and 124 to 195 ns at
+0.84 V; the receiver at -10 dBm 170.6 ns (ss_hot) and 132.3 ns (ff_hot).
 
 ## Not run
 
 Comparator noise; metastability on a DET that crosses THR very slowly; the
-slicer bench at ss_cold over mismatch (its nominal is in the first table).
+slicer bench's nominal run with the notch (only its 30 samples a corner).

@@ -1,21 +1,24 @@
-# envdet: source-follower squaring detector with a replica threshold
-
-**Note (review D8).** The figures of this note were run on the two-stage IF chain, before the middle ifamp stage (docs/failures/sensitivity-stretch.md); they have not been rerun on the three-stage chain. The receiver's rows of the three-stage chain are in README.md (clean-clone CI run) and docs/model.md.
-
+# envdet: source-follower squaring detector, a 40 MHz notch, and a replica threshold
 
 Cell `cells/envdet.spice`, `.subckt envdet INP INN FLAG DET THR VDD VSS IBP ENB`,
 inside `wurx_if` (cells/wurx.spice) after the last (limiting) ifamp. Every figure is
 a schematic simulation (ngspice, kit models, junction areas, estimated wire
 loads) of a committed bench run through signoff, biased by the real `iref`
-(review D6):
+(review D6), on the three-stage IF chain, 2026-12-23, with the notch of
+review E4 unless a line says otherwise:
 
-- `back` (benches/back.sp): iref, iffilt fed from 300 ohm per side, wurx_if
-  (both ifamp stages and envdet), cmp, FLAG 50 fF; a keyed 20 MHz IF, three
-  bursts of 300 ns at the rx bench's times; parameters vif (peak
-  differential IF at the iffilt input) and ph (IF phase at the key edges);
+- `back` (benches/back.sp, `signoff sim signoff/notes/wurx-notes.toml back
+  --corner C --at vif=V`): iref, iffilt fed from 300 ohm per side, wurx_if
+  (the three ifamp stages and envdet), cmp, FLAG 50 fF; a keyed 20 MHz IF,
+  three bursts of 300 ns at the rx bench's times; parameters vif (peak
+  differential IF at the iffilt input) and ph (IF phase at the key edges).
+  It prints ripple_mv at DET (the comparator's input) and ripple1_mv at
+  DETA (the followers' node), h_mv at THR in the burst;
 - `slicer` (benches/slicer.sp): the same back end at rest, the comparator's
   THR input ramped (docs/cmp.md);
-- `rx` (benches/rx.sp): the whole receiver.
+- `rx`, `rx_offset` (benches/rx.sp, rx_offset.sp): the whole receiver, lna
+  and mixer extracted; they print ripple_mv and hyst_mv at the comparator's
+  inputs.
 
 Hand figures are marked "hand"; U below is a hand figure from the followers'
 weak-inversion slope, n UT with n about 1.4 (37 mV at tt, 32 mV at -40 C,
@@ -23,95 +26,201 @@ weak-inversion slope, n UT with n about 1.4 (37 mV at tt, 32 mV at -40 C,
 
 ## Circuit
 
-- Detector: followers MF1/MF2 (40/0.5 um, 4 fingers) on the second ifamp's
-  outputs, 10 uA each at rest, into DET with CD = 5.44 pF (MIM) and the
-  20 uA sink MSD (2 x MD).
+- Detector: followers MF1/MF2 (40/0.5 um, 4 fingers) on the last ifamp's
+  outputs, 10 uA each at rest, into DETA with CD = 4.61 pF (MIM) and the
+  20 uA sink MSD (2 x MD). With the notch's 0.8 pF (2C + C + C, which DETA
+  sees at the envelope's frequencies) DETA carries the old 5.44 pF: the
+  envelope pole (15 MHz at tt) and the off edge's ramp I/C are as before.
+- Notch (review E4): a twin-T between DETA and DET, the comparator's input:
+  R = 21.8 kohm twice in series (res_high_po, 0.35 x 18.5 um) with 2C =
+  0.4 pF from their midpoint to VSS, C = 0.2 pF twice in series (MIM 10 x
+  10 um) with R/2 = 10.9 kohm from their midpoint to VSS. The null is at
+  f0 = 1/(2 pi R C) = 36.6 MHz at tt (hand); DC passes at unit gain through
+  2R (no DC current: the comparator's gate is the load).
 - Replica: RCM = 100 kohm from each of INP, INN to CMX (the IF common mode);
   followers MR1/MR2 (32/0.5 um) at 5 uA each into THR with CR = 2.72 pF and
-  the 10 uA sink MSR (= MD). CR/10 uA = CD/20 uA (same C/I, review R5).
-  The replica's lower current density puts THR above DET by
-  Voff = U ln 1.6.
+  the 10 uA sink MSR (= MD). CR/10 uA = (CD + 0.8 pF)/20 uA (same C/I,
+  review R5). The replica's lower current density puts THR above DET by
+  Voff = U ln 1.6. THR has no notch and no resistor (below).
 - Hysteresis: MHS (switch on FLAG) and MH (1.5/2 um, 1.9 uA) add to THR's
   sink while FLAG is high: THR falls by h = U ln 1.19.
 - Bias: MD (8/2 um) takes the 10 uA at IBP.
-- Power-down: IBP tied to VSS; DET and THR tied to VDD (the followers' gates
-  sit at VDD then, since the ifamp carries no current), so nothing conducts.
+- Power-down: IBP tied to VSS; DETA (and DET through 2R) and THR tied to
+  VDD (the followers' gates sit at VDD then, since the ifamp carries no
+  current), so nothing conducts.
+
+## Why a notch (review E4)
+
+Near the model's sensitivity the ripple at DETA, the IF's second harmonic,
+is 35 to 60 % of the step (15 to 25 mV peak to peak at a 30 to 40 mV step),
+against h = 3.8 to 6.7 mV. While DET's mean sits at the rising threshold,
+a ripple deeper than h takes DET under the falling threshold after FLAG
+has set: FLAG chatters (docs/failures/envdet-onedge-chatter.md). The ripple
+must come down by 4x at the least, more with margin, at every corner.
+
+Anything between DETA and the comparator also delays the off edge: DET
+lags the ramp at I/C and must then settle to Voff - h over rest. The design
+before gave an off edge of 157.7 ns at ss_hot at vif = 0.84 V (the -10 dBm
+level; the rx row wake_strong 133.9 ns), so some 40 ns were to spend.
+
+- One RC pole takes the 40 MHz down by 1/(2 pi 40 MHz tau2) and costs about
+  2 tau2 of off edge. The kit's RC spread (R +-15 %, C +-11 %) puts the
+  shortest tau2 at ff_hot, where the ripple is largest, and the longest at
+  ss_hot, where the off edge is slowest: no tau2 held both
+  (docs/failures/envdet-single-pole-delay.md: the ripple at ff_hot was
+  0.70 h with ss_hot's off edge at 217.8 ns, or 0.84 to 1.3 h with it at
+  180 to 192 ns).
+- The same RC on THR (so that THR tracks DET) let the comparator's kickback
+  pull THR 14 mV down at the off edge (docs/failures/envdet-thr-kickback.md):
+  THR carries no ripple and keeps the replica followers' 3.7 kohm with
+  2.72 pF.
+- The twin-T nulls the 40 MHz and lets the envelope through with about the
+  delay of its low pole (0.27 f0, about 10 MHz, hand): over the corners'
+  RC spread its null moves from about 32 (ss_hot) to 50 MHz (ff_hot) (the
+  coarsest reading of the model bench's AC, 20 points a decade) and the
+  40 MHz stays 9x (ss_hot) to 58x (tt) down (back, below). f0 sits under 40 MHz so that ff_hot (RC low,
+  null above) and ss_hot (RC high, null below) come out alike.
 
 ## Equations with numbers against simulation
 
-| quantity | equation | hand, tt | back or slicer, tt | ss_cold | ss_hot | ff_hot |
+Bench `back`, IF phase 0 at the key edges, figures of the first burst's
+second half (FLAG high); vif = 2 mV gives a step of 30 to 39 mV, about the
+step at the model's sensitivity (rx_offset below), 22 mV about -45 dBm and
+0.84 V about -10 dBm (docs/ifamp.md). Voff and h at rest: the model bench's
+operating point and the slicer bench's mean of 30 samples.
+
+| quantity | equation | hand, tt | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|---|
-| envelope pole | 2 (gm+gmb)/(CD + gates) = 2 (I/U)/CD | 16 MHz (tau 10 ns) | - | - | - | - |
+| envelope pole at DETA | 2 (gm+gmb)/(CD + 0.8 pF) = 2 (I/U)/C | 16 MHz (tau 10 ns) | - | - | - | - |
+| notch null | 1/(2 pi R C) | 36.6 MHz | about 40 MHz | - | about 32 MHz | about 50 MHz |
+| DET noise bandwidth (model bench, AC) | int \|Z/Z(0)\|^2 df | - | 8.86 MHz | 7.14 | 7.02 | 11.05 |
 | Voff = THR - DET at rest | U ln 1.6 | 17.4 mV | 16.96 mV | 14.24 | 19.44 | 19.67 |
-| h, THR drop with FLAG high, at rest (slicer) | U ln 1.19 | 6.4 mV | 5.19 mV | 3.77 | 5.87 | 6.62 |
-| h as seen in the burst, vif 22 mV (back) | the same plus the IF common-mode move | - | 5.29 mV | 3.96 | 5.99 | 6.66 |
-| step, vif 22 mV (back) | U ln I0(a/U), a = swing per side | 114 mV (a = 176 mV) | 89.5 mV | 86.5 | 96.8 | 85.5 |
-| step, vif 15 mV (back) | same | 72 mV (a = 127 mV) | 54.4 mV | 55.4 | 57.9 | 49.7 |
-| ripple at DET, 40 MHz, peak to peak, vif 22 mV (back) | I/CD over the 25 ns between peaks, bounded by the step | - | 30.5 mV | 20.3 | 27.4 | 42.2 |
-| DET at rest | IF common mode - Vgs | - | 0.789 V | 0.636 | 0.602 | 0.933 |
+| h at rest (slicer, mean of 30) | U ln 1.19 | 6.4 mV | 5.21 mV | 3.73 | 5.85 | 6.65 |
+| step, vif 2 mV | eta U ln I0(a/U) | - | 34.8 mV | 36.6 | 39.0 | 30.4 |
+| ripple at DETA, 40 MHz, peak to peak, vif 2 mV (ripple1_mv) | I/CD over the part of the 25 ns between peaks where the followers are off | - | 20.1 mV | 15.2 | 18.3 | 23.9 |
+| ripple at DET, the comparator's input, vif 2 mV (ripple_mv) | DETA's through the notch | - | 0.35 mV | 1.26 | 1.99 | 2.38 |
+| h in the burst, vif 2 mV (h_mv) | h plus the IF common-mode move | - | 5.18 mV | 3.78 | 5.87 | 6.59 |
+| ripple at DET / h, vif 2 mV | under 1 | - | 0.07 | 0.33 | 0.34 | 0.36 |
+| ripple at DETA / at DET, vif 2 mV | the notch's attenuation | - | 58 | 12 | 9.2 | 10 |
+| step, vif 22 mV | - | - | 196.7 mV | 154.9 | 233.3 | 234.3 |
+| ripple at DETA / at DET / h, vif 22 mV | - | - | 24.4 / 1.9 / 7.5 mV | 15.7 / 1.8 / 6.4 | 25.5 / 3.1 / 8.6 | 38.0 / 5.3 / 8.6 |
 
-The step is 20 to 25% under the weak-inversion law because the followers
-leave weak inversion at the current peaks and DET rides on the ripple. The
-ripple is the followers cutting off between the 40 MHz peaks: DET falls at
-I/C = 3.7 mV/ns for part of the 25 ns.
+The notch's null moves with the kit's RC corners (res and cap high at
+ss_hot, low at ff_hot); the attenuation of the ripple is least at ss_hot and
+ff_hot, 9 to 10x, and h stays 2.8x the ripple there. At -45 dBm (22 mV)
+the ripple at DET is under h at every corner too, though there DET sits far
+above THR (the lowest trough 145 to 220 mV over it) and no ripple could
+reach the threshold. The notch nulls the sawtooth's fundamental; what is
+left is mostly its harmonics and the null's distance from 40 MHz.
 
-Mismatch (slicer, 30 samples, ss_hot and tt, the same draws): Voff sigma
-1.06 mV (ss_hot), 1.07 mV (tt); h sigma 0.16 mV. Pelgrom with the kit's
-3.356 mV um: followers 0.53 mV, replica 0.59 mV, sink ratio (1.33% x U)
-0.57 mV: 0.98 mV. The window is in docs/cmp.md.
+The step is 20 to 25 % under the weak-inversion law because the followers
+leave weak inversion at the current peaks and DETA rides on the ripple.
+
+Mismatch (slicer, 30 samples at each corner, the same draws, with the
+notch; docs/cmp.md): Voff sigma 0.68 to 0.72 mV, h sigma 0.17 to 0.18 mV.
+Pelgrom with the kit's 3.356 mV um: followers 0.53 mV, replica 0.59 mV,
+sink ratio (1.33 % x U) 0.57 mV: 0.98 mV. The window is in docs/cmp.md.
+
+## The receiver at the model's sensitivity plus 1 dB (review E4)
+
+Bench `rx_offset` (the receiver, lna and mixer extracted, with a DC source
+vos between THR and the comparator), `signoff sim signoff/wurx.toml
+rx_offset --corner C --at vos=-0.0055,0.0055 --at pin_dbm=LEVEL --samples
+0`, 2026-12-23; LEVEL = the model's sensitivity at that corner (bench model
+with the notch: -69.0, -68.3, -67.6, -67.3 dBm) plus 1 dB; the rows
+wake_sens_C and quiet_sens_C. ripple_mv and hyst_mv are at the comparator's
+inputs (DET after the notch; THR before vos), in the first burst's second
+half:
+
+| corner | level (model + 1 dB) | vos | worst edge | false edges | step | ripple at DET | h at THR (hyst_mv) | ripple / h | lowest trough over THR |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -68.0 dBm | -5.5 mV | 79.8 ns | 0 | 40.6 mV | 0.48 mV | 5.19 mV | 0.09 | 28.5 mV |
+| tt | -68.0 dBm | +5.5 mV | 54.3 ns | 0 | 40.6 mV | 0.48 mV | 5.19 mV | 0.09 | 28.5 mV |
+| ss_cold | -67.3 dBm | -5.5 mV | 94.3 ns | 0 | 29.3 mV | 1.12 mV | 3.77 mV | 0.30 | 18.2 mV |
+| ss_cold | -67.3 dBm | +5.5 mV | 72.5 ns | 0 | 29.3 mV | 1.13 mV | 3.77 mV | 0.30 | 18.2 mV |
+| ss_hot | -66.6 dBm | -5.5 mV | not run | | | | | | |
+| ss_hot | -66.6 dBm | +5.5 mV | not run | | | | | | |
+| ff_hot | -66.3 dBm | -5.5 mV | not run | | | | | | |
+| ff_hot | -66.3 dBm | +5.5 mV | not run | | | | | | |
 
 ## Off-edge delay (review R4, D1)
 
-When the IF stops the followers cut off and DET falls from the last peak
-(Δ above rest) to the trip height δ (Voff - h plus the comparator's own
-offset, docs/cmp.md) in t = tau ln[(e^(Δ/U) - 1)/(e^(δ/U) - 1)], about a
-ramp at I/C for large Δ. Worst flag edge of three bursts (back, over the IF
-phase at the key edges 0, pi/4, pi/2, 3 pi/4), schematic:
+When the IF stops the followers cut off and DETA falls at I/C from the
+last peak; DET follows through the notch, about one 15 ns pole behind, and
+must fall to the trip height Voff - h (plus the comparator's own offset,
+docs/cmp.md). Worst flag edge of three bursts (back, IF phase 0 only),
+schematic, with the notch; in brackets the design before the notch at
+0.84 V (the same bench, 2026-12-23, three-stage chain):
 
-| corner | vif 15 mV | 22 mV | 35 mV | 0.84 V | on edge, worst |
-|---|---|---|---|---|---|
-| tt | 48.8 ns | 61.0 | 75.4 | 116.3 | 24.7 ns |
-| ss_cold | 69.4 | 85.1 | 101.8 | 143.4 | 27.6 |
-| ss_hot | 58.4 | 73.2 | 92.0 | 143.8 | 29.4 |
-| ff_hot | 34.3 | 43.6 | 55.1 | 93.2 | 22.9 |
+| corner | vif 2 mV | 22 mV | 0.84 V | on edge, worst |
+|---|---|---|---|---|
+| tt | 59.4 ns | 130.6 | 154.4 (125.9) | 50.0 ns (2 mV) |
+| ss_cold | 82.8 | 163.0 | 189.3 (156.4) | 53.1 |
+| ss_hot | 74.4 | 162.4 | 195.0 (157.7) | 59.1 |
+| ff_hot | 50.3 (on edge) | 103.3 | 124.4 (100.1) | 50.3 |
 
-No extra FLAG edge in any of these 64 runs (false_edges = 0). At 0.84 V (the
-mixer's output at -10 dBm) the off edge is longer than the formula gives,
-since the second stage's coupling residue still raises DET for about 50 ns
-(docs/ifamp.md). The whole receiver (rx, schematic), worst edge at -45 dBm:
-75.5 ns (tt), 93.3 (ss_cold), 84.5 (ss_hot), 49.9 (ff_hot); at -10 dBm:
-122.5, 128.3, 135.5, 94.7 ns; no false edge in any.
+No extra FLAG edge in any of these runs (false_edges = 0). The back
+bench's 0.84 V gives a longer off edge than rx at -10 dBm (the IF at the
+iffilt input is smaller in rx). The receiver at -10 dBm (rx, `--at
+pin_dbm=-10 --samples 0`, row wake_strong), lna and mixer extracted:
+170.6 ns at ss_hot (133.9 ns before the notch, README.md), 132.3 ns at
+ff_hot, no false edge, step 240.9 and 245.6 mV, ripple at DET 3.66 and
+3.60 mV. rx at tt and ss_cold at -10 dBm and rx at -45 dBm (row wake) were
+not run with the notch; the lead's CI run holds them. The back figures at
+22 mV (about -45 dBm), 103 to 163 ns, leave 37 ns to the 200 ns line.
+
+The crossing x_ff_hot_lv (ff, 1.62 V, 85 C, res and cap low), where the
+two-stage chain chattered (docs/failures/envdet-onedge-chatter.md), with
+the notch (`signoff sim signoff/crossings/wurx-crossings.toml back --corner
+x_ff_hot_lv --at vif=...`, 2026-12-23, IF phase 0):
+
+| vif | step | ripple at DETA / at DET | h in the burst | lowest trough over THR | false edges | worst edge |
+|---|---|---|---|---|---|---|
+| 1.5 and 2 mV | FLAG never rose (under the threshold there) | | | | - | - |
+| 3 mV | 36.0 mV | 26.6 / 2.63 mV | 6.56 mV | 21.9 mV | 0 | 46.8 ns |
+| 4 mV | 56.2 mV | 36.2 / 3.69 mV | 6.58 mV | 41.6 mV | 0 | 54.5 ns |
+| 15 mV | 203.5 mV | 52.8 / 5.98 mV | 7.33 mV | 188.8 mV | 0 | 90.6 ns |
+| 0.84 V | 238.8 mV | 22.0 / 3.48 mV | 11.38 mV | 226.7 mV | 0 | 122.2 ns |
+
+The 15 mV burst that chattered on the two-stage chain makes a 204 mV step
+on the three-stage one, far from the threshold; the weak bursts near it
+(3 mV) show the ripple at 0.40 h and no extra edge. A level between 2 and
+3 mV, where DET's mean would sit right at the rising threshold, was not
+run.
 
 ## Settling after enable (review R5)
 
-DET and THR fall together from VDD at the same I/C. DET 3 us after enable
-against the mean of 3.6 to 4.1 us (back, settle_det_pct): 0.0008% (tt),
-0.0072% (ss_cold), 0.0066% (ss_hot), 0.0003% (ff_hot).
+DETA and THR fall together from VDD at the same I/C; DET follows DETA
+through 2R. Not rerun with the notch: rx's settle_det_pct is at DET, and the
+rows settle_det run at every corner in CI (before the notch: 0.028 % at
+ss_cold at worst, README.md). The notch adds about 15 ns of lag to a fall
+that takes some 300 ns.
 
 ## Current
 
 30 uA from VDD at tt (20 uA detector, 10 uA replica, 1.9 uA hysteresis leg
 while FLAG is high) plus the 10 uA from iref (hand, from the sizes): 40 uA
-against the plan's 100 uA.
+against the plan's 100 uA. The notch draws nothing.
+
+## What the model takes from this block
+
+The model (wurx/model.py, docs/model.md) takes the detector's law (U, eta)
+from DET's mean, which the notch passes at unit gain, and DET's noise
+bandwidth B_v from an AC run of the same back end: a current into DETA,
+the response at DET (wurx/modelbench.py). B_v = 8.86 MHz (tt), 7.14
+(ss_cold), 7.02 (ss_hot), 11.05 (ff_hot), against 19 to 26 MHz for the
+followers' pole alone. The model's rates still count Gaussian noise only;
+the residual ripple at DET (the figures above: 0.5 to 4 mV near the
+sensitivity) is not in them.
 
 ## Not met or not run
 
-- h larger than the 40 MHz ripple (review R3; pending `slicer-hysteresis`):
-  not met, h is 3.8 to 6.6 mV against 20 to 42 mV of ripple at 22 mV IF.
-  The reason it stands: the ripple rides on the envelope only while DET is
-  far above THR (its lowest trough stays 30 to 70 mV above THR in the burst
-  at the -45 dBm levels, docs/cmp.md), and when the IF stops the followers
-  cut off and DET falls monotonically through THR, so the ripple never meets
-  the threshold at the rows' levels; no run of rx or rx_offset, and no run
-  of back at the four corners (15 to 35 mV, four IF phases), showed an extra
-  FLAG edge. It does show at the crossing x_ff_hot_lv with a 15 mV IF,
-  about 3 dB under the -45 dBm level: one extra rise and fall at each on
-  edge (docs/failures/envdet-onedge-chatter.md), not fixed. With h above the ripple, Voff would have to exceed
-  3 sigma + h, about 45 mV, and THR + 3 sigma + ripple would then pass the
-  smallest step (55 mV at 15 mV IF): the window would close and the
-  sensitivity (review D8) would fall by about 3 dB. A tone that holds DET's
-  mean near THR (near the sensitivity threshold) can chatter at 40 MHz; that
-  belongs to the sensitivity work (D8), where a second envelope pole or a
-  stored threshold is to be weighed.
-- Noise; rx with the extracted LNA and mixer (the rx figures here are on
-  the schematics).
+- The hysteresis against the ripple (review R3, E4): met at the
+  comparator's input at every locked corner near the sensitivity (the
+  tables above); `slicer-hysteresis` leaves signoff/pending.
+- The slicer's offset sigma on the three-stage chain is about 2.0 mV
+  (docs/cmp.md), above the 1.83 mV (5.5 mV / 3) that the rx_offset rows and
+  the model assume (signoff/pending `slicer-offset-sigma`).
+- Not run: back over the IF phase at the key edges with the notch (ph = 0
+  only), the crossings other than x_ff_hot_lv, noise in transient (review E5),
+  rx at -45 dBm at every corner (the rows wake and quiet run in CI).

@@ -22,7 +22,7 @@ sensitivity, and the IF stages' gain rows).
 | detector | step = eta U ln I0(a/U), a = A_IFO/2 a side | U, eta: fit to the same transients (DET's mean against IFO's amplitude) |
 | slicer | FLAG rises at DET - rest = Voff + 3 sigma (the miss case), falls under Voff - 3 sigma - h (the false-wake case) | Voff: THR - DET at the operating point; h: THR's fall with FLAG high at the least IF that holds it; sigma = 5.5 mV / 3 (docs/cmp.md, the rx_offset rows' value, not rerun at each corner) |
 | noise at IFO | S(f) = g_mix^2 [S_lna(LO - f) + S_lna(LO + f)] \|G_if(f)\|^2 + S_own(f) | S_lna: .noise at the LNA output, LO static (front); G_if and S_own: AC and .noise of the IF back end from a 300 ohm a side source |
-| DET noise | var(P) = (2 a^2 S1(f_IF) + 2 int S1^2 df) B_v, sigma_DET = (d step/dP) sqrt(var P), P = a^2/2 + sigma^2 | B_v = (pi/2) I_F / (pi U C_D), the followers' pole (I_F = 10 uA, C_D = 5.47 pF) |
+| DET noise | var(P) = (2 a^2 S1(f_IF) + 2 int S1^2 df) B_v, sigma_DET = (d step/dP) sqrt(var P), P = a^2/2 + sigma^2 | B_v = int \|Z(f)/Z(0)\|^2 df, Z: DET, the comparator's input, over an AC current into the followers' node DETA (if block run): the envelope pole and the 40 MHz notch after it (docs/envdet.md); 7.0 to 11.1 MHz over the corners, against 19 to 26 MHz for the followers' pole alone before the notch ((pi/2) 2 I_F/(2 pi U C_D)) |
 | rates | miss = Q((m1 - T_rise)/s1); false = 1 - (1 - Q(u))^N + Q(u'), N = 2 B_v / 250 kb/s | |
 | sensitivity | the lowest level from which both rates stay at most 1e-3 | 0.1 dB steps, -95 to -20 dBm |
 
@@ -33,7 +33,7 @@ conversion gain; the IF stages' own noise is from their .noise with a
 300 ohm source a side in place of the held switch; noise folded from the LO's
 harmonics is left out (the LNA's tank is far down at 7.35 GHz). Each bit is
 taken as one decision at its end for a miss and N independent samples for a
-false wake (N = 2 B_v T_bit, about 100 to 200), with DET Gaussian about the
+false wake (N = 2 B_v T_bit, about 56 to 88 with the notch), with DET Gaussian about the
 mean of the low-passed square: at the sensitivity the noise at IFO is a few
 mV against tens of mV of tone, so the rates fall from 1 to 1e-12 within
 about 1 dB, and the sensitivity is where the tone's step clears the 3-sigma
@@ -59,7 +59,8 @@ nothing is cached or taken from another bench:
   point (DET, THR), AC of each stage at 20 MHz and of the chain from
   0.1 MHz to 1 GHz, .noise at IFO, and a 0.5 us transient for each of ten
   amplitudes from 0.2 to 200 mV (the stages' limits, the detector's law,
-  THR with FLAG high);
+  THR with FLAG high), and an AC current into the followers' node DETA with
+  the IF source silent: DET's response, whose noise bandwidth is B_v;
 - chain: the whole receiver as bench conv drives it (-70 dBm, code 8, LO
   running), 0.4 us: the transistors' conversion gain over 0.2 to 0.4 us.
 
@@ -94,6 +95,25 @@ The model is 0.56 to 0.92 dB under the transistors at every corner; the
 mixer block run, fed from 50 ohm instead of the LNA's tank, reads lower than
 bench mixer with the LNA in front (+1.81 to +2.19 dB in signoff/mixer.toml of
 the same CI run), which is most of it.
+
+### With the 40 MHz notch (review E4), development runs
+
+`signoff sim signoff/wurx.toml model --corner tt,ss_cold,ss_hot,ff_hot -j 2`,
+2026-12-23, on the design with envdet's twin-T notch (docs/envdet.md), lna
+and mixer extracted, the other blocks schematic; not a CI run. Only the
+detector changed: the gains, Voff, h and noise at IFO are those of the table
+above within their last printed digit; the DET noise bandwidth is now measured
+(det_bv_mhz):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| DET noise bandwidth B_v (det_bv_mhz) | 8.86 MHz | 7.14 | 7.02 | 11.05 |
+| model against transistors (gain_err_db) | 0.92 dB | 0.62 | 0.57 | 0.76 |
+| sensitivity (row sensitivity, model) | -69.0 dBm | -68.3 | -67.6 | -67.3 |
+
+The narrower B_v lowers DET's noise by sqrt(21.8/8.9) = 1.6 at tt, and the
+sensitivity moves by 0.4 (ff_hot) to 0.9 dB (ss_cold). The rows wake_sens_C and quiet_sens_C
+(signoff/wurx.toml) run rx_offset at these levels plus 1 dB.
 
 ## What sets the sensitivity now
 
@@ -140,8 +160,9 @@ fault.
 
 - Noise of the clocked mixer (no periodic noise in ngspice); folding from
   the LO's harmonics.
-- The ripple at DET near the threshold (signoff/pending slicer-hysteresis):
-  the rates count Gaussian noise only.
+- The ripple at DET: the notch holds it under h at the comparator's input
+  (docs/envdet.md), but the rates count Gaussian noise only, not the
+  residual ripple's troughs.
 - The slicer's offset sigma is the design value of docs/cmp.md, not rerun
   at each corner.
 - Mismatch of the blocks' gains: the model runs the nominal part at each

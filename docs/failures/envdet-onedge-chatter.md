@@ -24,3 +24,17 @@ before the comparator (an RC of about 10 ns on DET and the same on THR,
 so that R5's equal C/I holds), or a larger h with a larger Voff (the window
 of docs/cmp.md has 5 to 8 mV to give at ss_hot and ss_cold). Either moves
 the sensitivity (review D8) and belongs with that work.
+
+## Fixed (review E4), 2026-12-23
+
+Fix done: a twin-T notch at the IF's second harmonic between the
+followers' node and the comparator (cells/envdet.spice, docs/envdet.md)
+takes the 40 MHz ripple at the comparator's input under h at every locked
+corner near the model's sensitivity (0.07 to 0.36 h at vif = 2 mV, bench
+back). Rerun at the crossing on the three-stage chain, `signoff sim
+signoff/crossings/wurx-crossings.toml back --corner x_ff_hot_lv --at
+vif=0.015,0.84` and at 3 and 4 mV, schematic: false_edges = 0 in each;
+at 15 mV the step is now 203.5 mV (the middle IF stage), the ripple at DET
+5.98 mV against h = 7.33 mV; at 3 mV (step 36.0 mV, lowest trough 21.9 mV
+over THR) the ripple is 2.63 mV against 6.56 mV. At 1.5 and 2 mV FLAG never
+rose there. The crossings as a whole are rerun by the lead.
