@@ -52,8 +52,8 @@ weak-inversion slope, n UT with n about 1.4 (37 mV at tt, 32 mV at -40 C,
 ## Why a notch (review E4)
 
 Near the model's sensitivity the ripple at DETA, the IF's second harmonic,
-is 35 to 60 % of the step (15 to 25 mV peak to peak at a 30 to 40 mV step),
-against h = 3.8 to 6.7 mV. While DET's mean sits at the rising threshold,
+is 42 to 79 % of the step (15 to 24 mV peak to peak on a 30 to 39 mV step,
+back at vif 2 mV), against h = 3.7 to 6.7 mV. While DET's mean sits at the rising threshold,
 a ripple deeper than h takes DET under the falling threshold after FLAG
 has set: FLAG chatters (docs/failures/envdet-onedge-chatter.md). The ripple
 must come down by 4x at the least, more with margin, at every corner.
@@ -160,8 +160,8 @@ schematic, with the notch; in brackets the design before the notch at
 | ff_hot | 50.3 (on edge) | 103.3 | 124.4 (100.1) | 50.3 |
 
 No extra FLAG edge in any of these runs (false_edges = 0). The back
-bench's 0.84 V gives a longer off edge than rx at -10 dBm (the IF at the
-iffilt input is smaller in rx). The receiver at -10 dBm (rx, `--at
+bench's 0.84 V gave a longer off edge than rx at -10 dBm before the notch
+too (157.7 against 133.9 ns at ss_hot); rx is the row. The receiver at -10 dBm (rx, `--at
 pin_dbm=-10 --samples 0`, row wake_strong), lna and mixer extracted:
 170.6 ns at ss_hot (133.9 ns before the notch, README.md), 132.3 ns at
 ff_hot, no false edge, step 240.9 and 245.6 mV, ripple at DET 3.66 and
@@ -193,8 +193,8 @@ run.
 DETA and THR fall together from VDD at the same I/C; DET follows DETA
 through 2R. Not rerun with the notch: rx's settle_det_pct is at DET, and the
 rows settle_det run at every corner in CI (before the notch: 0.028 % at
-ss_cold at worst, README.md). The notch adds about 15 ns of lag to a fall
-that takes some 300 ns.
+ss_cold at worst, README.md). The notch adds about 15 ns of lag (hand) to
+a fall that takes some 300 ns.
 
 ## Current
 
@@ -210,8 +210,10 @@ bandwidth B_v from an AC run of the same back end: a current into DETA,
 the response at DET (wurx/modelbench.py). B_v = 8.86 MHz (tt), 7.14
 (ss_cold), 7.02 (ss_hot), 11.05 (ff_hot), against 19 to 26 MHz for the
 followers' pole alone. The model's rates still count Gaussian noise only;
-the residual ripple at DET (the figures above: 0.5 to 4 mV near the
-sensitivity) is not in them.
+the residual ripple at DET (the figures above: 0.3 to 2.4 mV at vif 2 mV)
+is not in them. For the model's ripple count: the ripple at DET is a 40 MHz
+wave whose peak to peak is 1/9 (ss_hot) to 1/58 (tt) of DETA's, DETA's
+being 42 to 79 % of the step near the sensitivity (back, vif 2 mV).
 
 ## Not met or not run
 
