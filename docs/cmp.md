@@ -85,7 +85,8 @@ comparator's inputs after envdet's notch:
    at ss_cold: 10.0 < 14.2 (4.2). Unchanged by the notch.
 2. FLAG stays high in the burst: trip + 3 sigma_off + ripple < step. Near
    the sensitivity the ripple at DET is now 0.3 to 2.4 mV (vif 2 mV, back,
-   docs/envdet.md) where it was 15 to 24 mV at DET before: at ss_hot
+   docs/envdet.md) where it is 15 to 24 mV at DETA, the node that was DET
+   before: at ss_hot
    19.4 + 5.5 + 2.0 = 26.9 < 39.0 mV (vif 2 mV); ff_hot 19.7 + 5.5 + 2.4 =
    27.6 < 30.4 mV. At the rows' levels below the margin shows directly as
    the trough.
