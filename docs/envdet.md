@@ -140,8 +140,8 @@ half:
 | ss_cold | -67.3 dBm | +5.5 mV | 72.5 ns | 0 | 29.3 mV | 1.13 mV | 3.77 mV | 0.30 | 18.2 mV |
 | ss_hot | -66.6 dBm | -5.5 mV | not run | | | | | | |
 | ss_hot | -66.6 dBm | +5.5 mV | not run | | | | | | |
-| ff_hot | -66.3 dBm | -5.5 mV | not run | | | | | | |
-| ff_hot | -66.3 dBm | +5.5 mV | not run | | | | | | |
+| ff_hot | -66.3 dBm | -5.5 mV | 64.8 ns | 0 | 46.4 mV | 3.37 mV | 6.61 mV | 0.51 | 32.0 mV |
+| ff_hot | -66.3 dBm | +5.5 mV | 50.2 ns | 0 | 46.4 mV | 3.36 mV | 6.61 mV | 0.51 | 32.0 mV |
 
 ## Off-edge delay (review R4, D1)
 
