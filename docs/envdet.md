@@ -138,8 +138,8 @@ half:
 | tt | -68.0 dBm | +5.5 mV | 54.3 ns | 0 | 40.6 mV | 0.48 mV | 5.19 mV | 0.09 | 28.5 mV |
 | ss_cold | -67.3 dBm | -5.5 mV | 94.3 ns | 0 | 29.3 mV | 1.12 mV | 3.77 mV | 0.30 | 18.2 mV |
 | ss_cold | -67.3 dBm | +5.5 mV | 72.5 ns | 0 | 29.3 mV | 1.13 mV | 3.77 mV | 0.30 | 18.2 mV |
-| ss_hot | -66.6 dBm | -5.5 mV | not run | | | | | | |
-| ss_hot | -66.6 dBm | +5.5 mV | not run | | | | | | |
+| ss_hot | -66.6 dBm | -5.5 mV | 86.3 ns | 0 | 38.1 mV | 2.03 mV | 5.88 mV | 0.35 | 23.5 mV |
+| ss_hot | -66.6 dBm | +5.5 mV | 68.6 ns | 0 | 38.1 mV | 2.02 mV | 5.87 mV | 0.34 | 23.5 mV |
 | ff_hot | -66.3 dBm | -5.5 mV | 64.8 ns | 0 | 46.4 mV | 3.37 mV | 6.61 mV | 0.51 | 32.0 mV |
 | ff_hot | -66.3 dBm | +5.5 mV | 50.2 ns | 0 | 46.4 mV | 3.36 mV | 6.61 mV | 0.51 | 32.0 mV |
 
