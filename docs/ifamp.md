@@ -252,12 +252,12 @@ LO running; ifcm_node names it.
 | ss_cold | 0.475 (5) | 0.023 | 121.5 | 0 | 2.730 | 3.271 |
 
 `signoff sim signoff/wurx.toml rx --corner C --samples 0`, -45 dBm, lna and
-mixer extracted, 2026-12-23. No FLAG edge beyond the tone's at the release of
-the fast path (false_edges counts the whole run). Active power at tt is
+mixer extracted, 2026-12-23. At -10 dBm (rows wake_strong, quiet_strong):
+104.4 ns, 0 false edges (tt); 134.5 ns, 0 (ss_cold). No FLAG edge beyond the
+tone's at the release of the fast path (false_edges counts the whole run). Active power at tt is
 5.202 mW against 4.948 mW in the datasheet before the path (at most 6 mW):
 the three second VCM stacks' 0.22 mW and the mixer's copy. Not run: rx at
-ss_hot and ff_hot, and at -10 dBm (both started at tt and ss_cold; see the
-report of this change for whether they finished).
+ss_hot and ff_hot with the path in.
 
 ## Current
 
