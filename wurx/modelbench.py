@@ -49,10 +49,11 @@ F_LO, F_RF, F_IF = 2.45e9, 2.43e9, 20e6
 PIN_DBM = -70.0  # the chain's level, as bench conv (linear)
 MIX_AMP = 1e-3  # the mixer block's RF tone, about the LNA's output at -70 dBm
 IF_AMPS = (0.2e-3, 0.5e-3, 1e-3, 2e-3, 5e-3, 10e-3, 20e-3, 50e-3, 100e-3, 200e-3)
-# The slicer's offset sigma: the rx_offset rows' 3-sigma value, 5.5 mV (docs/cmp.md:
-# bench slicer, 30 samples at tt and ss_hot, 1.29 mV, its upper 95 % bound and the
-# Pelgrom estimate 1.78 mV rounded up). Not rerun at each corner.
-SIGMA_OS = 5.5e-3 / 3
+# The slicer's offset sigma: the worst corner's of bench slicer on the three-stage
+# chain with the notch, 2.11 mV (30 samples a corner, 1.93 to 2.11 mV over the
+# locked corners, docs/cmp.md); the rx_offset rows apply 3 sigma, +-6.4 mV. One
+# value for every corner, the largest (not rerun in each model run).
+SIGMA_OS = 2.11e-3
 # DET's noise bandwidth is measured, not taken from sizes: an AC current into
 # the followers' common node (envdet's DETA) and the response at DET, the
 # comparator's input, through the envelope pole and the 40 MHz notch
