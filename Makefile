@@ -30,7 +30,7 @@ SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 .PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
-XBENCHES ?= startup supply lna lnastab pdown conv trim back_ac slicer
+XBENCHES ?= startup supply ready settle lna lnastab pdown conv trim back_ac slicer
 all: rx
 
 rx: extract
