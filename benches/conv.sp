@@ -14,23 +14,23 @@ conv: conversion gain, RF pin at 2.43 GHz to the differential IF at 20 MHz
 
 vdd   vdd 0 {vdd}
 vmi   vdd itest 0
-ven   en 0 {vdd}
-vt3   trim3 0 {vdd}
-vt2   trim2 0 0
-vt1   trim1 0 0
-vt0   trim0 0 0
+ven   en vssd {vdd}
+vt3   trim3 vssd {vdd}
+vt2   trim2 vssd 0
+vt1   trim1 vssd 0
+vt0   trim0 vssd 0
 * LOP starts high and falls at tlo/2, LON falls at 0: both switches are on at
 * the operating point, so the held IF nodes start at the switch node's level
 * and the IF stages' slow input coupling has no step to recover from
 * (docs/failures/conv-unsettled-window.md); complementary from t = 0 on
-vlop  lop_s 0 pulse({vdd} 0 {tlo/2} 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
+vlop  lop_s vssd pulse({vdd} 0 {tlo/2} 50p 50p {tlo/2-50p} {tlo})
+vlon  lon_s vssd pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 rlop  lop_s lop 50
 rlon  lon_s lon 50
 vrf   rf_s 0 sin(0 {vrf} 2.43e9)
 rrf   rf_s rfin 50
-xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
-cfl   flag 0 50f
+xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
+cfl   flag vssd 50f
 
 .save v(rfin) v(xdut.ifop) v(xdut.ifon)
 .tran 10p 0.4u 0 10p

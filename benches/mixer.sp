@@ -31,8 +31,8 @@ vt1   trim1 0 0
 vt0   trim0 0 0
 vrf   rf_s 0 sin(0 {vrf} 2.43e9)
 rs    rf_s rfin 50
-vlop  lop_s 0 pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
+vlop  lop_s vss_d pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
+vlon  lon_s vss_d pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 rlop  lop_s lop 50
 rlon  lon_s lon 50
 

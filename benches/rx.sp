@@ -8,6 +8,6 @@ rx: the whole receiver from power-down through enable, then three keyed bursts
 * Stimulus, probes and figures: benches/rx_body.inc (shared with rx_offset).
 .include ../cells/wurx.spice
 
-xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
+xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
 .include rx_body.inc
 .end

@@ -10,16 +10,16 @@
 
 vdd   vdd 0 {vdd}
 vmi   vdd itest 0                           $ ammeter: ITEST tied to VDD, the LNA's own current
-ven   en_s 0 pwl(0 0 100n 0 101n {vdd})     $ enable with a 1 ns edge
+ven   en_s vssd pwl(0 0 100n 0 101n {vdd})     $ enable with a 1 ns edge
 ren   en_s en 100
-vt3   trim3 0 {vdd}                         $ code 8 = 1000
-vt2   trim2 0 0
-vt1   trim1 0 0
-vt0   trim0 0 0
+vt3   trim3 vssd {vdd}                         $ code 8 = 1000
+vt2   trim2 vssd 0
+vt1   trim1 vssd 0
+vt0   trim0 vssd 0
 
 * LO: square through 50 ohm, 50 ps edges
-vlop  lop_s 0 pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
+vlop  lop_s vssd pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
+vlon  lon_s vssd pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 rlop  lop_s lop 50
 rlon  lon_s lon 50
 
@@ -29,7 +29,7 @@ vkey  key 0 pwl(0 0 4.099u 0 4.101u 1 4.399u 1 4.401u 0 4.699u 0 4.701u 1 4.999u
 brf   rf_s 0 v = {vrf} * v(key) * sin(2*3.14159265358979*2.43e9*time)
 rrf   rf_s rfin 50
 
-cfl   flag 0 50f                            $ FLAG drives 50 fF
+cfl   flag vssd 50f                            $ FLAG drives 50 fF
 
 .include if_nodes.inc
 .save v(vdd) v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)

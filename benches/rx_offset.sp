@@ -20,12 +20,12 @@ vos   thrc THR {vos}                         $ bench offset in series with THR
 xcmp  DET thrc READY FLAG VDD VSS ibp_cmp enb cmp
 .ends wurx_die_vos
 
-.subckt wurx_vos VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
-xpkg  RFIN VDD VSS ITEST rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package
-xdie  vdd_d vss_d vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
+.subckt wurx_vos VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG VSSD
+xpkg  RFIN VDD VSS ITEST rfin_d vdd_d VSSD itest_d vssrf_d vssls_d package
+xdie  vdd_d VSSD vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
 + det thr ready ifop ifon wurx_die_vos
 .ends wurx_vos
 
-xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx_vos
+xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx_vos
 .include rx_body.inc
 .end

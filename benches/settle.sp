@@ -29,7 +29,7 @@ vt0   trim0 0 0
 rlop  vdd lop 50
 rlon  vdd lon 50
 rrf   rfin 0 50
-xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
+xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
 cfl   flag 0 50f
 .include if_nodes.inc
 .save v(xdut.ready)

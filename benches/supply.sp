@@ -48,7 +48,7 @@ vt0   trim0 0 0
 rlop  lop 0 50
 rlon  lon 0 50
 rrf   rfin 0 50
-xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx
+xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
 cfl   flag 0 50f
 
 * ---- slow ramp: iref alone, VDDS 0 -> vdd over 20 us, EN tied high

@@ -146,8 +146,13 @@ xcmp  DET THR READY FLAG VDD VSS ibp_cmp enb cmp
 * ---- the receiver as the board sees it: the package and the die. The die's
 * pad nets (vdd_d, vss_d, vssrf_d, vssls_d, itest_d, rfin_d) and its probe nets (det,
 * thr, ready, ifop, ifon) are named here, for the benches' xdut.NET probes.
-.subckt wurx VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
-xpkg  RFIN VDD VSS ITEST rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package
-xdie  vdd_d vss_d vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
+* VSSD is the die's VSS (vss_d, the die side of its bond): the reference of the
+* MCU's on-chip nets LOP, LON, EN, TRIM3..0 and FLAG, whose drivers and loads
+* sit on the same die. A bench ties its LO, enable and FLAG load to it; an LO
+* referenced to the board would send its edges' return current through the VSS
+* bond (docs/failures/rx-lo-board-reference.md).
+.subckt wurx VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG VSSD
+xpkg  RFIN VDD VSS ITEST rfin_d vdd_d VSSD itest_d vssrf_d vssls_d package
+xdie  vdd_d VSSD vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG
 + det thr ready ifop ifon wurx_die
 .ends wurx

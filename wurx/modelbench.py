@@ -260,8 +260,8 @@ def _head(title: str, header: str, netlist: str) -> list:
     return [title, f".include {header}", f".include {netlist}", f".include {TOP}"]
 
 
-def _trim_sources(vdd: float, code: int) -> list:
-    return [f"vt{b} trim{b} 0 {vdd if (code >> b) & 1 else 0.0:g}" for b in range(4)]
+def _trim_sources(vdd: float, code: int, ref: str = "0") -> list:
+    return [f"vt{b} trim{b} {ref} {vdd if (code >> b) & 1 else 0.0:g}" for b in range(4)]
 
 
 def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
@@ -278,7 +278,7 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
         "vlon lon_s 0 0",
         "rlop lop_s lop 50",
         "rlon lon_s lon 50",
-        "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx",
+        "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx",
         "cfl flag 0 50f",
         "* .noise takes no net inside a subcircuit: a probe copies the LNA's output (no load)",
         "eprobe lnaprobe 0 xdut.xdie.xfront.lnaout 0 1",
@@ -310,13 +310,13 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
     return "\n".join(lines)
 
 
-def _lo(vdd: float) -> list:
+def _lo(vdd: float, ref: str = "0") -> list:
     tlo = 1 / F_LO
     return [
         # LOP high until tlo/2, LON low from 0: both switches on at the operating
         # point, so the IF starts balanced (as bench conv)
-        f"vlop lop_s 0 pulse({vdd:g} 0 {tlo / 2:.6g} 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
-        f"vlon lon_s 0 pulse({vdd:g} 0 0 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
+        f"vlop lop_s {ref} pulse({vdd:g} 0 {tlo / 2:.6g} 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
+        f"vlon lon_s {ref} pulse({vdd:g} 0 0 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
         "rlop lop_s lop 50",
         "rlon lon_s lon 50",
     ]
@@ -429,13 +429,13 @@ def chain_deck(header: str, netlist: str, vdd: float) -> str:
                   header, netlist) + [
         "vdd vdd 0 {vdd}",
         "vmi vdd itest 0",
-        "ven en 0 {vdd}",
-        *_trim_sources(vdd, 8),
-        *_lo(vdd),
+        "ven en vssd {vdd}",
+        *_trim_sources(vdd, 8, "vssd"),
+        *_lo(vdd, "vssd"),
         f"vrf rf_s 0 sin(0 {vrf:.6g} {F_RF:g})",
         "rrf rf_s rfin 50",
-        "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag wurx",
-        "cfl flag 0 50f",
+        "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx",
+        "cfl flag vssd 50f",
         ".save v(rfin) v(xdut.ifop) v(xdut.ifon)",
         ".tran 10p 0.4u 0 10p",
         ".control",
