@@ -144,3 +144,11 @@ def test_main_refuses_uneven_segments(monkeypatch):
     assert nb.main() == 2
     monkeypatch.setattr(nb, "SEG_BITS", 25)
     assert nb.main() == 2
+
+
+def test_cal_deck_enabled_and_segment_enabled_late():
+    cal = nb.cal_deck("h.spice", "n.spice", 1.8)
+    seg = nb.segment_deck("h.spice", "n.spice", 1.8, 1e-3, 0.005, 4, 11)
+    assert "ven en_s 0 1.8" in cal and "ready=$&rdy" in cal
+    assert "ven en_s 0 pwl(0 0 100n 0 101n 1.8)" in seg
+    assert 'filesource (file="record.txt"' in seg and "vos thrc thr 0.005" in seg

@@ -203,7 +203,9 @@ def _drive(vdd: float, amp: float, shift: float, ac: bool) -> list:
     ]
     return [
         "vdd vdd 0 {vdd}",
-        f"ven en_s 0 pwl(0 0 100n 0 101n {vdd:g})",
+        # enabled at the calibration's operating point (READY high there, as in
+        # the model's IF deck); enabled at 0.1 us in a segment, as bench rx
+        f"ven en_s 0 {vdd:g}" if ac else f"ven en_s 0 pwl(0 0 100n 0 101n {vdd:g})",
         "ren en_s en 100",
         f"vkey key 0 pulse(0 1 {T_START:.6g} 2n 2n {BIT - 2e-9:.6g} {2 * BIT:.6g})",
         *noise,
@@ -219,7 +221,10 @@ def _drive(vdd: float, amp: float, shift: float, ac: bool) -> list:
 
 
 def cal_deck(header: str, netlist: str, vdd: float) -> str:
-    """AC at 20 MHz from the record's node to the filter output."""
+    """AC at 20 MHz from the record's node to the filter output, the
+    receiver enabled and READY high (a calibration in power-down read 0.61
+    where the enabled chain gives about 0.99: the IF stages' fast-settle
+    switches load the filter while READY is low)."""
     probes = mb.stage_probes()
     lines = mb._head("noise cal: drive to the filter output at 20 MHz", header, netlist) + _drive(
         vdd, 0.0, 0.0, ac=True) + [
@@ -227,7 +232,8 @@ def cal_deck(header: str, netlist: str, vdd: float) -> str:
         "op",
         f"ac lin 1 {mb.F_IF:g} {mb.F_IF:g}",
         f"let h = mag({probes[0][0]})",
-        f'echo "{mb.TAG} cal h=$&h"',
+        "let rdy = v(ready)",
+        f'echo "{mb.TAG} cal h=$&h ready=$&rdy"',
         ".endc",
         ".end",
         "",
@@ -290,7 +296,10 @@ def main() -> int:
         b = mb.blocks(front, g_mix, back)
         shift = miss_shift(b)
         levels = pick_levels(b, shift)
-        (h_cal,) = mb.need(mb.one(mb.parse_tags(run_ngspice(cal_deck(header, netlist, vdd), "cal", work)), "cal"), "h")
+        h_cal, rdy = mb.need(mb.one(mb.parse_tags(run_ngspice(cal_deck(header, netlist, vdd), "cal", work)), "cal"),
+                             "h", "ready")
+        if rdy < 0.5 * vdd:
+            raise NoiseBenchError(f"calibration with READY low ({rdy:.3g} V): the IF input is not as in use")
         f, s = record_density(b, h_cal)
         sigma = math.sqrt(float(np.trapezoid(s, f)))
         figs.update(shift_mv=1e3 * shift, sigma_in_uv=1e6 * sigma, cal_gain=h_cal)
