@@ -79,7 +79,7 @@ def test_miss_shift_and_levels():
     assert lv == sorted(lv) and len(set(lv)) == len(nb.MISS_AIMS)
     for p, aim in zip(lv, nb.MISS_AIMS):
         assert model.rates_at(p, b, t, t, n)[0] <= aim
-        assert model.rates_at(p - 0.1, b, t, t, n)[0] > aim
+        assert model.rates_at(p - 0.02, b, t, t, n)[0] > aim
 
 
 def test_watched_samples_share_of_the_bit():
@@ -149,6 +149,6 @@ def test_main_refuses_uneven_segments(monkeypatch):
 def test_cal_deck_enabled_and_segment_enabled_late():
     cal = nb.cal_deck("h.spice", "n.spice", 1.8)
     seg = nb.segment_deck("h.spice", "n.spice", 1.8, 1e-3, 0.005, 4, 11)
-    assert "ven en_s 0 1.8" in cal and "ready=$&rdy" in cal
+    assert "ven en_s 0 1.8" in cal and "calop ready=$&rdy" in cal
     assert "ven en_s 0 pwl(0 0 100n 0 101n 1.8)" in seg
     assert 'filesource (file="record.txt"' in seg and "vos thrc thr 0.005" in seg

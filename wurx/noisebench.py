@@ -126,9 +126,10 @@ def miss_shift(b: model.Blocks) -> float:
 
 
 def pick_levels(b: model.Blocks, shift: float, aims=MISS_AIMS, lo=-100.0, hi=-20.0,
-                step=0.1) -> list:
-    """For each aim (falling), the lowest level on a 0.1 dB grid at which
-    the model's miss rate, at the shifted threshold, is at most the aim."""
+                step=0.02) -> list:
+    """For each aim (falling), the lowest level on a 0.02 dB grid at which
+    the model's miss rate, at the shifted threshold, is at most the aim (the
+    rate falls by a decade within a few tenths of a dB)."""
     t = b.voff + shift
     n = model.samples_per_bit(b)
     grid = [lo + i * step for i in range(int(round((hi - lo) / step)) + 1)]
@@ -138,7 +139,7 @@ def pick_levels(b: model.Blocks, shift: float, aims=MISS_AIMS, lo=-100.0, hi=-20
         hit = [p for p, m in zip(grid, miss) if m <= aim]
         if not hit:
             raise NoiseBenchError(f"no level up to {hi} dBm has a miss rate of {aim}")
-        out.append(round(hit[0], 1))
+        out.append(round(hit[0], 2))
     return out
 
 
@@ -228,12 +229,16 @@ def cal_deck(header: str, netlist: str, vdd: float) -> str:
     probes = mb.stage_probes()
     lines = mb._head("noise cal: drive to the filter output at 20 MHz", header, netlist) + _drive(
         vdd, 0.0, 0.0, ac=True) + [
+        # READY is a latch's output: its operating point can fall either way; the
+        # calibration is taken in use, READY high (checked below)
+        f".nodeset v(ready)={vdd:g}",
         ".control",
         "op",
+        "let rdy = v(ready)",
+        f'echo "{mb.TAG} calop ready=$&rdy"',
         f"ac lin 1 {mb.F_IF:g} {mb.F_IF:g}",
         f"let h = mag({probes[0][0]})",
-        "let rdy = v(ready)",
-        f'echo "{mb.TAG} cal h=$&h ready=$&rdy"',
+        f'echo "{mb.TAG} cal h=$&h"',
         ".endc",
         ".end",
         "",
@@ -296,8 +301,9 @@ def main() -> int:
         b = mb.blocks(front, g_mix, back)
         shift = miss_shift(b)
         levels = pick_levels(b, shift)
-        h_cal, rdy = mb.need(mb.one(mb.parse_tags(run_ngspice(cal_deck(header, netlist, vdd), "cal", work)), "cal"),
-                             "h", "ready")
+        ctags = mb.parse_tags(run_ngspice(cal_deck(header, netlist, vdd), "cal", work))
+        (h_cal,) = mb.need(mb.one(ctags, "cal"), "h")
+        (rdy,) = mb.need(mb.one(ctags, "calop"), "ready")
         if rdy < 0.5 * vdd:
             raise NoiseBenchError(f"calibration with READY low ({rdy:.3g} V): the IF input is not as in use")
         f, s = record_density(b, h_cal)
