@@ -30,16 +30,22 @@ XMSD DETA IBP VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=1
 * low pole, 0.27 f0), where a single RC pole of the same delay took it down 4
 * to 6x (back, docs/envdet.md). f0 = 1/(2 pi R C) = 36.6 MHz at tt, under
 * 40 MHz: RC low (ff_hot) moves it up, RC high (ss_hot) down, and the two
-* corners' attenuation is balanced. No DC current flows in R; the
+* corners' attenuation is balanced. The shunt legs (2C, R/2) return to VDD,
+* not VSS: DETA and THR follow VDD one to one (the IF outputs hang from VDD
+* through RL, the followers and the replica follow them), so with the legs on
+* VDD a supply step moves the whole notch with them and DET keeps up with THR;
+* legs on VSS made DET lag a 0.1 us supply dip by some 0.1 V and FLAG pulse
+* (docs/failures/envdet-notch-supply-lag.md). For the signal VDD and VSS are
+* both AC ground. No DC current flows in R; the
 * comparator's gate is the load. THR has
 * no notch: it carries no ripple, and a resistor on it let the comparator's
 * kickback pull it 14 mV low at the off edge (docs/failures/envdet-thr-kickback.md).
 XTR1 DETA NTA VSS sky130_fd_pr__res_high_po_0p35 l=18.5     $ R 21.8 kohm
 XTR2 NTA DET VSS sky130_fd_pr__res_high_po_0p35 l=18.5      $ R 21.8 kohm
-XTC3 NTA VSS sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1       $ 2C 0.4 pF
+XTC3 NTA VDD sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1       $ 2C 0.4 pF, to VDD (below)
 XTC1 DETA NTB sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ C 0.2 pF
 XTC2 NTB DET sky130_fd_pr__cap_mim_m3_1 w=10 l=10           $ C 0.2 pF
-XTR3 NTB VSS VSS sky130_fd_pr__res_high_po_0p35 l=8.7       $ R/2 10.9 kohm
+XTR3 NTB VDD VSS sky130_fd_pr__res_high_po_0p35 l=8.7       $ R/2 10.9 kohm, to VDD (below)
 
 * ---- replica: two followers at the IF common mode, 5 uA each, at 1/1.6 of
 * the detector's current density: Voff = U*ln(1.6) = 17 mV at tt, where
