@@ -1,8 +1,5 @@
 # Crossing corners
 
-**Note (review D8).** The figures of this note were run on the two-stage IF chain, before the middle ifamp stage (docs/failures/sensitivity-stretch.md); they have not been rerun on the three-stage chain. The receiver's rows of the three-stage chain are in README.md (clean-clone CI run) and docs/model.md.
-
-
 The specification asks, before the corners count as closed, for each block's
 shortest bench once, outside CI, at the crossings its ranges allow. The four
 crossings are corners of signoff/crossings/wurx-crossings.toml, which
@@ -19,83 +16,89 @@ mixer extracted) and adds:
 `make crossings` runs them (`signoff sim signoff/crossings/wurx-crossings.toml
 BENCH --corner x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high`, one run
 folder a bench under build/crossings/BENCH). Figures below: those runs of
-2026-12-22; the lna and mixer extracted, the other blocks schematic; the
+2026-12-23 on the chain of review E (package in the top, the IF's
+fast-settle path, the slicer's notch; `make crossings J=3`, with the new
+benches ready and settle); the lna and mixer extracted, the other blocks schematic; the
 limits are the rows' of signoff/wurx.toml, held here as at a locked corner.
 Blocks and their shortest benches: iref (startup, supply), lna (lna,
 lnastab, trim), mixer and iffilt (conv), ifamp, envdet and cmp (back), the
 whole receiver in power-down (pdown).
 
-## iref: startup and supply
+## iref: startup, ready, supply; the IF's settling: settle
 
-| crossing | iref_err_pct (<= 2) | ready_us at 1.62 / 1.98 V (2 to 3) | flag_edges (0) | ready_ramp_us (2 to 3) | ready_dip_us (2 to 3) | slow ramp: VDD at READY |
-|---|---|---|---|---|---|---|
-| x_ss_cold_hv | 0.022 | 2.741 / 2.751 | 0 | 2.771 | 2.782 | 1.73 V |
-| x_ff_hot_lv | 0.016 | 2.168 / 2.196 | 0 | 2.134 | 2.151 | 1.40 V |
-| x_ss_rc_low | 0.018 | 2.083 / 2.102 | 0 | 2.093 | 2.105 | 1.60 V |
-| x_ff_rc_high | 0.017 | 2.825 / 2.860 | 0 | 2.830 | 2.855 | 1.51 V |
+| crossing | iref_err_pct (<= 2) | READY at 1.62 / 1.98 V, us (2 to 3) | READY over 30 timer samples, us | if_settle_pct (<= 2), node | supply: flag_edges (0) | READY after ramp / dip, us (2 to 3) | slow ramp: VDD at READY |
+|---|---|---|---|---|---|---|---|
+| x_ss_cold_hv | 0.039 | 2.723 / 2.734 | 2.703 to 2.769 | 0.567, first stage's gates | 0 | 2.759 / 2.771 | 1.73 V |
+| x_ff_hot_lv | 0.015 | 2.154 / 2.182 | 2.122 to 2.187 | 0.157, filter outputs | 0 (2 before the fix below) | 2.127 / 2.143 | 1.40 V |
+| x_ss_rc_low | 0.016 | 2.070 / 2.089 | 2.052 to 2.108 | 0.112, filter outputs | 0 (2 before) | 2.087 / 2.099 | 1.60 V |
+| x_ff_rc_high | 0.019 | 2.806 / 2.842 | 2.788 to 2.865 | 0.152, middle stage's gates | 0 (2 before) | 2.818 / 2.842 | 1.50 V |
 
-All met. The last column is the reported slow-ramp figure (a 20 us supply
-ramp with EN tied high): READY rises before VDD reaches 1.62 V at three of
-the four crossings, the known limit listed in signoff/pending
-(ready-slow-ramp, docs/iref.md).
+Met, with one mend: the supply dip (1.0 V for 1 us, 0.1 us edges) made FLAG
+pulse once at three crossings, the slicer's notch holding DET back while
+THR followed VDD down; the notch's shunt legs now return to VDD
+(docs/failures/envdet-notch-supply-lag.md), and bench supply was rerun
+after it at x_ss_rc_low, x_ff_hot_lv and x_ff_rc_high and at the four
+locked corners (`signoff sim signoff/crossings/wurx-crossings.toml supply`,
+2026-12-23): no FLAG edge. READY's window of review E6 (2.0 to 2.7 us) is
+not held at x_ss_cold_hv and x_ff_rc_high (pending ready-window-2p7); the
+slow ramp's READY under 1.62 V is pending ready-slow-ramp (docs/iref.md).
 
-## lna: lna, lnastab, trim (extracted lna)
+## lna: lna, lnastab, trim (extracted lna, package in place)
 
-| crossing | s11_db (<= -8) | nf_db (<= 6) | id_ma | mu_min (>= 1) |
+| crossing | s11_db (<= -8) | nf_db (<= 6) | id_ma | mu_min, 0.1 to 40 GHz (>= 1) |
 |---|---|---|---|---|
-| x_ss_cold_hv | -14.6 | 2.93 | 1.069 | 1.009 |
-| x_ff_hot_lv | -15.0 | 3.01 | 2.118 | 1.018 |
-| x_ss_rc_low | -16.0 | 2.76 | 1.794 | 1.018 |
-| x_ff_rc_high | -14.4 | 3.30 | 1.373 | 1.008 |
+| x_ss_cold_hv | -19.4 | 3.73 | 1.061 | 1.007 |
+| x_ff_hot_lv | -11.9 | 3.78 | 2.073 | 1.007 |
+| x_ss_rc_low | -12.1 | 3.52 | 1.771 | 1.009 |
+| x_ff_rc_high | -17.6 | 4.11 | 1.346 | 1.003 |
 
 Trim, 10 mismatch samples at each of 1.62, 1.8 and 1.98 V, 27 C:
 
 | crossing | error after trim (<= 5 %) | reach down / up (>= 25 %) | signed untrimmed |
 |---|---|---|---|
-| x_ss_cold_hv | 2.18 % | 40.6 / 34.6 % | -17.4 to -3.9 % |
-| x_ff_hot_lv | 3.30 % | 40.1 / 33.7 % | +14.1 to +32.9 % |
-| x_ss_rc_low | 3.06 % | 40.5 / 34.5 % | +11.7 to +28.9 % |
-| x_ff_rc_high | 2.31 % | 40.3 / 34.0 % | -15.2 to -0.5 % |
+| x_ss_cold_hv | 2.17 % | 40.1 / 33.9 % | +7.7 to +20.9 % |
+| x_ff_hot_lv | 2.81 % | 39.6 / 33.2 % | +7.9 to +26.3 % |
+| x_ss_rc_low | 2.95 % | 39.9 / 33.8 % | +6.5 to +23.7 % |
+| x_ff_rc_high | 2.25 % | 39.9 / 33.5 % | +5.4 to +19.6 % |
 
-All met. The resistor's corner, not the MOS process, sets the sign of the
-untrimmed error: ss with res low sits as high as ff_hot, ff with res high as
-low as ss_cold (docs/lna.md).
+Met. The untrimmed error is now positive at every crossing (it was -17.4
+to +32.9 % on the chain before the package): the mid code no longer sits at
+the centre of the spread, and the 300-part lots of review D4 were not
+rerun (pending trim-centring-package).
 
 ## mixer and iffilt: conv; the whole receiver in power-down: pdown
 
 | crossing | conv gain_db, pin to IF at 20 MHz (>= 30) | pdown idd_ua at 85 C (<= 1) |
 |---|---|---|
-| x_ss_cold_hv | 43.1 | 0.008 |
-| x_ff_hot_lv | 48.0 | 0.107 |
-| x_ss_rc_low | 49.2 | 0.006 |
-| x_ff_rc_high | 46.0 | 0.146 |
+| x_ss_cold_hv | 59.3 | 0.008 |
+| x_ff_hot_lv | 58.1 | 0.107 |
+| x_ss_rc_low | 61.1 | 0.007 |
+| x_ff_rc_high | 57.8 | 0.147 |
 
-All met (pdown runs at 85 C at each crossing, as its row asks).
+Met. conv ran with its LO on the board's ground, before the LO's reference
+moved to the die's VSS (docs/failures/rx-lo-board-reference.md; at tt the
+move changed conv by -0.14 dB).
 
 ## ifamp, envdet, cmp: back_ac, slicer, back
 
-`back_ac` (IF gain of the two stages, Voff), `slicer` (trip, comparator
+`back_ac` (gain of the three IF stages, Voff), `slicer` (trip, comparator
 offset, hysteresis h) and `back` (the back end keyed as in rx, at 15 mV and
-0.84 V peak differential at the iffilt input: about 3 dB under the -45 dBm
-level, and the -10 dBm level), schematic:
+0.84 V peak differential at the iffilt input), schematic, before the
+notch's legs moved to VDD (the same notch for the signal):
 
 | crossing | IF gain | Voff | trip | h | back 15 mV: edge / false edges | back 0.84 V: edge / false edges |
 |---|---|---|---|---|---|---|
-| x_ss_cold_hv | 26.0 dB | 14.4 mV | 14.8 mV | 3.8 mV | 68.0 ns / 0 | 142.7 ns / 0 |
-| x_ff_hot_lv | 23.5 dB | 19.6 mV | 20.1 mV | 6.6 mV | 26.0 ns / **6** | 91.5 ns / 0 |
-| x_ss_rc_low | 25.4 dB | 17.2 mV | 17.6 mV | 5.0 mV | 40.3 ns / 0 | 97.6 ns / 0 |
-| x_ff_rc_high | 25.1 dB | 16.7 mV | 17.2 mV | 5.4 mV | 50.9 ns / 0 | 135.3 ns / 0 |
+| x_ss_cold_hv | 41.4 dB | 14.4 mV | 14.8 mV | 3.8 mV | 155.6 ns / 0 | 188.7 ns / 0 |
+| x_ff_hot_lv | 37.4 dB | 19.6 mV | 20.1 mV | 6.6 mV | 90.4 ns / 0 | 122.3 ns / 0 |
+| x_ss_rc_low | 40.7 dB | 17.2 mV | 17.6 mV | 5.0 mV | 101.4 ns / 0 | 126.3 ns / 0 |
+| x_ff_rc_high | 39.7 dB | 16.7 mV | 17.2 mV | 5.4 mV | 148.0 ns / 0 | 187.6 ns / 0 |
 
-One miss: at x_ff_hot_lv a 15 mV burst sets FLAG, drops it on the next
-40 MHz ripple trough and sets it again at each on edge (false_edges 6). The
-ripple there exceeds h while the envelope is still rising through the
-threshold (docs/failures/envdet-onedge-chatter.md). Not mended; listed in
-signoff/pending (chatter-x-ff-hot-lv, with slicer-hysteresis, its cause),
-since the mend (a second envelope pole, or a larger h with a larger Voff)
-moves the sensitivity, which is review D8's work.
+Met. The miss of the two-stage chain at x_ff_hot_lv (false_edges 6 at
+15 mV, docs/failures/envdet-onedge-chatter.md) is gone with the notch: the
+40 MHz ripple at the comparator's input is under h (docs/envdet.md).
 
 ## Not run at the crossings
 
-The whole receiver's transient (rx) and its mismatch, which take 7 to 10
-minutes a corner: the blocks' benches above stand for it, as the
-specification asks.
+The whole receiver's transient (rx, rx_offset) and its mismatch: the
+blocks' benches above stand for it, as the specification asks. The model
+bench.

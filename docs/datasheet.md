@@ -23,8 +23,10 @@ start-up biases every block and feeds the LNA bias mirror through
 binary-weighted 4-bit trim legs set by pins (TRIM3..TRIM0); its ready timer
 holds FLAG low for 2 to 3 us after enable. The LNA (with its bias mirror and
 trim legs) and the mixer switches are the drawn core (layout/core.py,
-docs/layout.md); the other blocks are schematics. The four coils are lumped
-models (Q = 10) outside the drawn core. An I/Q channel and an on-chip
+docs/layout.md); the other blocks are schematics. The four coils are on-chip
+spirals, lumped models (Q = 10, with their substrate capacitance) outside
+the drawn core; every receiver figure is taken with a QFN package model
+between the board and the die (below, "Operating conditions"). An I/Q channel and an on-chip
 duty-cycle sequencer are later work.
 
 ```
@@ -36,17 +38,25 @@ duty-cycle sequencer are later work.
  IFO± ─[envdet: SF squaring detector + replica threshold, FLAG-switched hysteresis]─ DET, THR ─[cmp]─ FLAG
 ```
 
-Netlist: `.subckt wurx VDD VSS ITEST RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0
-FLAG` in cells/wurx.spice (the top, with the coils), leaf blocks in cells/.
+Netlists (cells/wurx.spice): `wurx_die` is the macro on the die (its pads
+VDD, VSS, VSSRF, VSSLS, ITEST and RFIN, the on-chip nets LOP, LON, EN,
+TRIM3..TRIM0 and FLAG, the coils as spirals in `lna_rf`, the damped on-die
+decoupling `die_decap`); `wurx` is the receiver as the board sees it, the
+package (cells/package.spice) and `wurx_die`, `.subckt wurx VDD VSS ITEST
+RFIN LOP LON EN TRIM3 TRIM2 TRIM1 TRIM0 FLAG VSSD`, where VSSD is the die's
+VSS, the reference of the on-chip nets for a bench's LO, enable and FLAG
+load. Leaf blocks in cells/.
 
 ## Pins
 
 | pin | direction | domain | job |
 |---|---|---|---|
 | VDD | supply | VDD | the only supply, 1.62 to 1.98 V |
-| VSS | supply | VDD (ground) | ground of every block and of Ls |
+| VSS | supply | VDD (ground) | ground of every block but the LNA's RF parts; one bond |
+| VSSRF | supply | RF ground | the LNA's own ground: its substrate ties, bias, cascode gate decap, tank capacitors and ITEST's decap; three down-bonds (review E1) |
+| VSSLS | supply | RF ground | the return of Ls, M1's source coil; two down-bonds of its own, part of the source degeneration (review E1) |
 | ITEST | supply / test | VDD | the LNA stack's own supply, the top of Lout. Tied to VDD in use. On the tester held at VDD while its current, the LNA input device M1's own drain current, is read for trim (below). Counted in active and power-down current |
-| RFIN | in | RF | antenna pin, 50 ohm source; Lg in series (in the top, outside the drawn core), then DC-blocked inside `lna` by CB (6.6 pF) |
+| RFIN | in | RF | antenna pin, 50 ohm source, through its bond to the pad (pad and ESD capacitance); the spiral Lg in series on the die (outside the drawn core), then DC-blocked inside `lna` by CB (6.6 pF) |
 | LOP, LON | in | logic (2.45 GHz LO) | differential square LO, 0 to VDD, driving the two mixer switches' gates; its drive current is not counted in active power |
 | EN | in | logic | high: active. Low: power-down, every bias path cut, every gate tied, FLAG low |
 | TRIM3..TRIM0 | in | logic | static LNA bias code, 0 to 15, TRIM3 the most significant bit; code 8 is the untrimmed mid code. The mirror gives I_M3 = Iu (22 + 2 code), Iu = 10 uA, so the LNA current rises with the code |
@@ -81,17 +91,83 @@ the LO static or leave it out as their headers say):
 | TRIM3..TRIM0 | static, code 8 (1000) in every bench but `trim` |
 | FLAG | 50 fF load |
 
-Coils. The four coils are instantiated in the top (`wurx_front`,
-cells/wurx.spice) as the lumped model `coil` (cells/coil.spice): L in series
-with R = 2 pi (2.45 GHz) L / 10, that is Q = 10 at 2.45 GHz, the same R at DC.
-Every figure of the receiver holds for these values:
+Coils. The four coils are on-chip spirals in `lna_rf` (cells/wurx.spice), the
+lumped model `spiral` (cells/coil.spice): L in series with R = 2 pi (2.45 GHz)
+L / 10, that is Q = 10 at 2.45 GHz, the same R at DC, and about 38 fF/nH to
+the substrate (VSSRF), half at each end. Every figure of the receiver holds
+for these values (retuned with the package, review E2; docs/lna.md):
 
-| coil | between | L | series R | job |
+| coil | between | L | job |
+|---|---|---|---|
+| Lg | the RFIN pad and the LNA input RFG | 4.7 nH | gate coil: with RFIN's bond, Lg + Ls + the bonds resonate with the input capacitance |
+| Ls | M1's source SRC and VSSLS | 1.9 nH | source degeneration, with the VSSLS bonds (0.65 nH): gm1 Ls/Ct sets the 50 ohm real part |
+| La | M1's drain D1 and M2's source S2 | 3.0 nH | interstage coil between the common-source and common-gate devices |
+| Lout | the LNA output OUT and ITEST | 4.4 nH | output tank; its top is ITEST |
+
+Package (review E2; cells/package.spice, docs/package.md). Every RF and
+receiver bench carries a QFN package model between the board (the bench's
+sources) and the die's pads, outside the IP (ideal L, R and C). The values
+are typical QFN figures, not a vendor's data; the figures on this page hold
+for a package within them.
+
+| part | value | reason |
+|---|---|---|
+| bond wire (RFIN, VDD, VSS, ITEST: one each) | 1 nH, 0.2 ohm | a 25 um gold wire about 1 mm long with the lead's share, about 1 nH/mm; 0.2 ohm is its resistance at 2.45 GHz (skin depth 1.6 um; 0.05 ohm at DC) |
+| RFIN pad | 50 fF to VSS | a 60 x 60 um top-metal pad over the substrate |
+| RFIN ESD | 100 fF: 50 fF to VSS, 50 fF to VDD | a signal pad's diode pair |
+| ITEST pad and ESD | as RFIN | ITEST is an ordinary pad, tied to VDD on the board in use |
+| VDD pad | 50 fF to VSS | as RFIN's pad |
+| VSSRF (the LNA's RF ground: tank capacitors, cascode gate decap, ITEST decap, the LNA's substrate ties) | three down-bonds to the exposed paddle, 1 nH and 0.2 ohm each, k = 0.3 between them: 0.53 nH together | several bonds in parallel keep the LNA's ground apart from the macro's VSS and low in inductance; neighbouring bonds couple, so three give 0.53 nH, not 0.33 nH |
+| VSSLS (Ls's return) | two down-bonds, 1 nH and 0.2 ohm each, k = 0.3: 0.65 nH together, part of the source degeneration | the input loop's current must not share the VSSRF bonds: shared, mu fell to 0.66 at 4 GHz (docs/failures/lna-shared-ground-bond.md) |
+| coils | none on the board | Lg, Ls, La and Lout are on-chip spirals (Q = 10, with their substrate capacitance, about 38 fF/nH, half at each end); with Lg on the die the RFIN pad's capacitance sits ahead of Lg, where it costs little (review E2) |
+
+LO, EN, TRIM3..TRIM0 and FLAG are on-chip nets of the MCU: no pads, no bonds;
+a bench drives and loads them on the die's VSS (VSSD).
+
+On the die, kit parts in the top netlist (`die_decap` in cells/wurx.spice):
+VDD to VSS 10 pF of MIM, and 40 pF behind about 13 ohm (eight res_high_po
+in parallel) to damp the 1.1 GHz resonance of the 10 pF with the two 1 nH
+bonds (Z0 = 14 ohm); ITEST to VSSRF the same, so the tank's top (Lout) is at
+RF ground on the die (6.5 ohm at 2.45 GHz against Lout's 66 ohm), its
+1.3 GHz resonance with the ITEST and VSSRF bonds damped the same way.
+Bench `decap` (`signoff sim signoff/notes/wurx-notes.toml decap --corner
+tt,ss_cold,ss_hot,ff_hot`, 2026-12-23: the package and die_decap alone, an
+AC current between the pads): the largest |Z| from 10 MHz to 10 GHz is
+13.2 to 15.5 ohm at 0.87 to 0.95 GHz from VDD to VSS and 12.7 to 15.4 ohm at
+1.10 to 1.15 GHz from ITEST to VSSRF, and ITEST to VSSRF is 6.8 to 7.6 ohm at
+2.40 GHz. Without the damped legs (a copy of that deck at tt, not kept) the
+peaks were 306 ohm at 1.15 GHz and 268 ohm at 1.32 GHz.
+
+Ground inductance and stability (`make bondsweep`, bench lnastab at the four
+corners, extracted lna, 2026-12-23; docs/lna.md): the LNA stays stable
+(mu >= 1 from 0.1 to 40 GHz) with each VSSRF bond anywhere from 0.25 to
+40 nH (the sweep's ends; least mu 1.004), since no RF current of the input
+loop leaves the die through them; each VSSLS bond must be 0.75 nH or more
+(least mu 1.002 at ff_hot; 0.9991 at 0.5 nH, 0.9979 at 0.25 nH), up to 3 nH
+(the sweep's end). The input match was set with 1 nH VSSLS bonds and was not
+swept with them: a package with other VSSLS bonds needs Ls retuned.
+
+Current budget: each block's supply current, the receiver enabled, idle and
+settled (mean of 3.6 to 4.0 us after EN), code 8, LO static (bench `budget`,
+`make notes`: `signoff sim signoff/notes/wurx-notes.toml budget --corner
+tt,ss_cold,ss_hot,ff_hot`, 2026-12-23, lna and mixer extracted, the other blocks schematic, each
+block on its own ammeter; the blocks' sum matches the whole die on its own
+supply to within 0.001 %):
+
+| block | tt | ss_cold | ss_hot | ff_hot (the largest) |
 |---|---|---|---|---|
-| Lg | RFIN and the LNA input RFG | 6.3 nH | 9.7 ohm | gate coil: Lg + Ls resonates with Ct CB/(Ct + CB) of the extracted lna |
-| Ls | M1's source SRC and VSS | 1.5 nH | 2.3 ohm | source degeneration: gm1 Ls/Ct sets the 50 ohm real part |
-| La | M1's drain D1 and M2's source S2 | 3 nH | 4.6 ohm | interstage coil between the common-source and common-gate devices |
-| Lout | the LNA output OUT and ITEST | 4.3 nH | 6.6 ohm | output tank with about 0.98 pF at OUT; its top is ITEST |
+| iref (reference, start-up, timer, supply-good) | 62.5 uA | 45.3 | 62.1 | 83.7 |
+| lna: bias mirror, trim legs, cascode bias (VDD pin) | 400.2 uA | 276.2 | 414.8 | 553.0 |
+| lna: the stack, M1's current (ITEST) | 1503.5 uA | 1036.9 | 1538.9 | 2140.5 |
+| mixer: bias divider and its fast-settle copy | 29.7 uA | 24.9 | 23.4 | 35.8 |
+| ifamp, first / middle / limiting | 264.8 / 264.7 / 264.9 uA | 190.7 / 190.4 / 190.5 | 272.1 / 272.1 / 272.3 | 357.5 / 357.5 / 357.7 |
+| envdet | 30.3 uA | 21.4 | 30.4 | 41.2 |
+| cmp | 42.0 uA | 27.3 | 41.0 | 62.7 |
+| total | 2862.5 uA, 5.15 mW | 2003.6 uA, 3.25 mW | 2927.0 uA, 4.74 mW | 3989.8 uA, 7.90 mW |
+
+Active power is a row at tt only (at most 6 mW); the LO's drive is not
+counted. The LNA's stack and its bias mirror are two thirds of it; the
+mirror's ratio (1:4.11) was not revisited (pending lna-bias-ratio).
 
 ## Trim procedure (tester)
 

@@ -20,10 +20,10 @@ sensitivity, and the IF stages' gain rows).
 | mixer | A_IF = g_mix A_RF, about (4/pi) less switch and filter loss | front of the IF back end (mixer block run, transient, single-bin Fourier) |
 | IF stage k | A_out = a_sat tanh(g A_in / a_sat) | g: AC at 20 MHz, each stage loaded by the next; a_sat: fit to ten transient amplitudes (if block run) |
 | detector | step = eta U ln I0(a/U), a = A_IFO/2 a side | U, eta: fit to the same transients (DET's mean against IFO's amplitude) |
-| slicer | FLAG rises at DET - rest = Voff + 3 sigma (the miss case), falls under Voff - 3 sigma - h (the false-wake case) | Voff: THR - DET at the operating point; h: THR's fall with FLAG high at the least IF that holds it; sigma = 5.5 mV / 3 (docs/cmp.md, the rx_offset rows' value, not rerun at each corner) |
+| slicer | FLAG rises at DET - rest = Voff + 3 sigma (the miss case), falls under Voff - 3 sigma - h (the false-wake case) | Voff: THR - DET at the operating point; h: THR's fall with FLAG high at the least IF that holds it; sigma = 2.11 mV, the largest of bench slicer's 30-sample runs at the four corners (1.93 to 2.11 mV, docs/cmp.md), the rx_offset rows' 3 sigma is +-6.4 mV; one value for every corner, not rerun in each model run |
 | noise at IFO | S(f) = g_mix^2 [S_lna(LO - f) + S_lna(LO + f)] \|G_if(f)\|^2 + S_own(f) | S_lna: .noise at the LNA output, LO static (front); G_if and S_own: AC and .noise of the IF back end from a 300 ohm a side source |
 | DET noise | var(P) = (2 a^2 S1(f_IF) + 2 int S1^2 df) B_v, sigma_DET = (d step/dP) sqrt(var P), P = a^2/2 + sigma^2 | B_v = int \|Z(f)/Z(0)\|^2 df, Z: DET, the comparator's input, over an AC current into the followers' node DETA (if block run): the envelope pole and the 40 MHz notch after it (docs/envdet.md); 7.0 to 11.1 MHz over the corners, against 19 to 26 MHz for the followers' pole alone before the notch ((pi/2) 2 I_F/(2 pi U C_D)) |
-| rates | miss = Q((m1 - T_rise)/s1); false = 1 - (1 - Q(u))^N + Q(u'), N = 2 B_v / 250 kb/s | |
+| rates | FLAG a two-state chain over the bit's N = 2 B_v / 250 kb/s samples, rising at a sample over T while low (p_up = Q((T - m)/s)), falling under T - h while high (p_down = Q((m - T + h)/s)): miss = FLAG low at an on bit's end = pi + (1 - pi) lambda^N, pi = p_down/(p_up + p_down), lambda = 1 - p_up - p_down, T = T_rise; false = 1 - (1 - p_up)^N (1 - (1 - p_down)^N) at rest, T = T_fall | mended from bench noise's counts (below; docs/failures/model-rates-one-decision.md): the first law took one decision at the bit's end |
 | sensitivity | the lowest level from which both rates stay at most 1e-3 | 0.1 dB steps, -95 to -20 dBm |
 
 Noise is an estimate from .noise, and says so: the mixer is clocked and
@@ -114,6 +114,55 @@ above within their last printed digit; the DET noise bandwidth is now measured
 The narrower B_v lowers DET's noise by sqrt(21.8/8.9) = 1.6 at tt, and the
 sensitivity moves by 0.4 (ff_hot) to 0.9 dB (ss_cold). The rows wake_sens_C and quiet_sens_C
 (signoff/wurx.toml) run rx_offset at these levels plus 1 dB.
+
+## Counted with noise on the transistors (bench noise, review E5)
+
+ngspice's transient is noiseless, so bench `noise` (wurx/noisebench.py,
+`make noiserates`, a command bench of signoff/notes/wurx-notes.toml) puts
+the model's noise into the IF back end's transistors (iref, iffilt from
+300 ohm a side, the three IF stages, envdet, cmp; no LO, steps of at most
+2 ns) as a seeded record: numpy's Gaussian generator, one seed a segment,
+shaped by FFT to the model's input-referred density at the filter output
+(the front end's .noise carried by the mixer's gain, the back end's own
+.noise referred to its input) inside the band where the chain's gain is
+within 20 dB of its peak, and scaled so that IFO gets the model's whole
+noise power; a piecewise-linear file source plays it. The tone (20 MHz at
+the filter output, the model's amplitude for the level, trimmed part) is
+keyed on and off in turn at 250 kb/s; a DC source at the comparator's THR
+input moves the threshold as rx_offset does. Each record is 2000 bits (1000
+on, 1000 off) in eight runs of 250 bits, each enabled and settled first. A
+miss is FLAG low 5 ns before an on bit's end; a false wake is FLAG high
+anywhere from 0.5 us into an off bit to its end. The model's rates beside
+the counts are for the same threshold and the same watched span.
+
+First run, on the chain as signed off before review E (no package, no
+notch, no fast settling), tt, the threshold 10.75 mV under its rest offset
+(picked where the first model put a countable false-wake rate), 2026-12-23
+(`signoff sim signoff/notes/wurx-notes.toml noise --corner tt`, the model's
+block runs with lna and mixer extracted, the back end schematic):
+
+| level | first model: miss / false | counted: miss / false | mended model: miss / false |
+|---|---|---|---|
+| -76.1 dBm | 0.292 / 0.043 | 0 of 1000 / 0 of 1000 | 6.5e-4 / 0 |
+| -74.3 dBm | 0.028 / 0.043 | 0 of 1000 / 0 of 1000 | 1.0e-5 / 0 |
+
+The first model disagreed with the transistors by orders of magnitude: it
+took a miss as one decision at the bit's end, where the comparator rises at
+the first of some 150 samples over its threshold and then holds through
+its hysteresis, and it counted a FLAG left high by the bit before as one
+sample, where it stays high only if DET never falls under T - h. The model
+was mended to a two-state chain (table above, docs/failures/
+model-rates-one-decision.md); on the same block runs the mended model
+agrees with the counts. The false-wake rate cannot be counted on this
+design at any threshold FLAG falls back from: to make it about 1e-2 a bit
+the threshold must sit within about 3.5 sigma of DET's noise (some 1 mV)
+over rest, under the hysteresis h (4 to 7 mV), and FLAG, once set, would
+never fall. So the counts check the miss rate, where the bench picks its
+levels now (the model's miss case: the threshold raised by 3 sigma of the
+slicer's offset, the levels where the mended model gives about 0.3 and
+0.03), and the false-wake rate only as zero against the model's zero.
+
+NOISE_FINAL_RUN
 
 ## What sets the sensitivity now
 
