@@ -81,6 +81,16 @@ level; the rx row wake_strong 133.9 ns), so some 40 ns were to spend.
   40 MHz stays 9x (ss_hot) to 58x (tt) down (back, below). f0 sits under 40 MHz so that ff_hot (RC low,
   null above) and ss_hot (RC high, null below) come out alike.
 
+
+The notch's shunt legs (2C and R/2) return to VDD, not VSS. With them on VSS
+the crossings' supply dip (VDD from 1.8 to 1.0 V in 0.1 us, bench supply)
+made FLAG pulse once at three crossings: DETA and THR follow VDD one to one,
+THR at once and DET only through the notch's low-pass path, some 0.1 V
+behind (docs/failures/envdet-notch-supply-lag.md). On VDD the legs move with
+the supply and DET with them; for the signal VDD and VSS are both AC ground,
+so the figures below (run with the legs on VSS) stand for the notch as it
+is; the receiver's rows of README.md were run with the legs on VDD.
+
 ## Equations with numbers against simulation
 
 Bench `back`, IF phase 0 at the key edges, figures of the first burst's
