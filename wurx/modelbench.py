@@ -176,11 +176,10 @@ def fourier_amp(t, v, f: float, t0: float, t1: float) -> float:
 # ---- the decks -------------------------------------------------------------
 
 
-def wurx_if_stages(top: Path = TOP) -> list:
-    """[(name, in_p, in_n, out_p, out_n)] of the ifamp instances in wurx_if,
-    in the order of the chain, as nets of the subcircuit (ports upper case,
-    inner nets lower); name is the instance's without its x (if1, ...)."""
-    stages, inside = [], False
+def _wurx_if_instances(top: Path) -> list:
+    """The instance lines of the subcircuit wurx_if in the top, as token
+    lists (continuation lines are not used there)."""
+    out, inside = [], False
     for line in top.read_text().splitlines():
         t = line.split()
         if not t:
@@ -190,8 +189,16 @@ def wurx_if_stages(top: Path = TOP) -> list:
             continue
         if inside and t[0].lower() == ".ends":
             break
-        if inside and t[0].lower().startswith("x") and "ifamp" in t:
-            stages.append((t[0][1:].lower(), *t[1:5]))
+        if inside and t[0].lower().startswith("x"):
+            out.append(t)
+    return out
+
+
+def wurx_if_stages(top: Path = TOP) -> list:
+    """[(name, in_p, in_n, out_p, out_n)] of the ifamp instances in wurx_if,
+    in the order of the chain, as nets of the subcircuit (ports upper case,
+    inner nets lower); name is the instance's without its x (if1, ...)."""
+    stages = [(t[0][1:].lower(), *t[1:5]) for t in _wurx_if_instances(top) if "ifamp" in t]
     if not stages:
         raise BenchError(f"{top}: no ifamp stage in wurx_if")
     # the chain's order: each stage's input is the one before's output
@@ -211,18 +218,7 @@ def wurx_if_stages(top: Path = TOP) -> list:
 
 def envdet_instance(top: Path = TOP) -> str:
     """The name of the one envdet instance in wurx_if (lower case)."""
-    inside, found = False, []
-    for line in top.read_text().splitlines():
-        t = line.split()
-        if not t:
-            continue
-        if t[0].lower() == ".subckt" and len(t) > 1 and t[1] == "wurx_if":
-            inside = True
-            continue
-        if inside and t[0].lower() == ".ends":
-            break
-        if inside and t[0].lower().startswith("x") and t[-1] == "envdet":
-            found.append(t[0].lower())
+    found = [t[0].lower() for t in _wurx_if_instances(top) if t[-1] == "envdet"]
     if len(found) != 1:
         raise BenchError(f"{top}: {len(found)} envdet instances in wurx_if, expected one")
     return found[0]
