@@ -179,8 +179,9 @@ Only the fringe at the plates' edges is real (a few fF). The effect on the
 LNA is small (CB 6.9 pF against 6.6 pF in series with the 0.5 pF input;
 about 35 fF, 3.5 %, on the 1 pF tank: the tank's centre some 1.7 % high on
 silicon against the simulation); the match and tank were set on the
-extraction as it is. A tool item for the lead: extraction counts the MIM's
-met4-met3 overlap twice (about 0.084 fF/um2, 279 fF over CB).
+extraction as it is. Listed in signoff/pending (mim-overlap-extraction,
+a 'tool:' item): the extraction signoff runs counts the MIM's met4-met3
+overlap twice (about 0.084 fF/um2, 279 fF over CB).
 
 The planted layout fault (`tests/faults/trim_leg_via.patch`: the TRIM0 leg's
 switch gates lose their via) is caught by LVS (faults check of
