@@ -5,22 +5,27 @@
 3 us of enable so that the MCU can duty-cycle it. Supply 1.62 to 1.98 V,
 -40 to 85 C. The LNA (with its bias mirror and trim legs) and the mixer
 switches are the drawn core (layout/core.py, docs/layout.md); the other
-blocks are schematics. Every receiver row runs with the core extracted.
+blocks are schematics. Every receiver row runs with the core extracted and
+with a QFN package model between the board and the die (cells/package.spice:
+bonds, pads, ESD; the LNA's own RF ground pins; docs/package.md).
 
 ```
- RFIN ─Lg─┬─[lna: CB─M1(+Cd) ─La─ M2]─Lout─ITEST (LNA supply, = VDD in use)
-          Ls           │ out                          LOP/LON (0..vdd square)
-          ┴            └─Cc─[mixer: 2 NMOS switches]─IF±─[iffilt RC, held]─[ifamp]─[ifamp]─[ifamp, limits]─IFO±
- EN ─[iref: beta multiplier (weak inv.), start-up, EN/ENB, ready timer]─ Iu ─[lna: M3 mirror, 4-bit trim legs]
+ board │ package (bonds, pads, ESD)  │ die (wurx_die)
+ RFIN ─┼─bond─pad─┼─Lg─[lna: CB─M1(+Cd) ─La─ M2]─Lout─ITEST pad ─bond─ (= VDD on the board)
+       │          │     Ls─VSSLS pad ─2 bonds─┐          VSSRF pad (tank, cascode decap, LNA ties) ─3 bonds─┐
+       │          │                          └─Cc─[mixer: 2 NMOS switches, fast-settle bias]─IF±─[iffilt RC, held]─
+       │          │   ─[ifamp]─[ifamp]─[ifamp, limits]─IFO± (each with its fast-settle path while READY is low)
+ EN ─[iref: beta multiplier (weak inv.), start-up, EN/ENB, ready timer]─ Iu, READY ─[lna: M3 mirror, 4-bit trim legs]
  TRIM[3:0] ─────────────────────────────────────────────────────────────────┘
- IFO± ─[envdet: SF squaring detector + replica threshold, FLAG-switched hysteresis]─ DET, THR ─[cmp]─ FLAG
+ IFO± ─[envdet: SF squaring detector ─ 40 MHz twin-T notch ─ DET; replica threshold THR, FLAG-switched hysteresis] ─[cmp]─ FLAG
 ```
 
 The LNA is a cascode with inductive source degeneration, with a capacitor Cd
 across the input device's Cgs and an interstage coil La, sized from "A 1.2V
 2.4GHz Integrated Direct Downconversion Receiver Front-End", Section 2,
-equations 1 to 13 (docs/lna.md). Coils are lumped models with Q = 10
-(cells/coil.spice), outside the core.
+equations 1 to 13 (docs/lna.md). Coils are on-chip spirals, lumped models
+with Q = 10 and their substrate capacitance (cells/coil.spice), outside the
+drawn core.
 
 ## Results (lna and mixer extracted, other blocks schematic)
 
@@ -104,8 +109,12 @@ typical and worst figure are in docs/datasheet.md.
     make extract    # Magic's extraction of it, parallel fingers merged (layout/merge.py)
     make crossings  # each block's shortest bench at the crossing corners (docs/crossings.md)
     make trim300    # 300-part trim lots at ss_cold and ff_hot, summarised (docs/lna.md)
-    make notes      # the design notes' own benches (signoff/notes/) and the LNA's S11/NF curves
+    make notes      # the design notes' own benches (signoff/notes/), the LNA's S11/NF curves
+                    # and each block's supply current (bench budget)
     make datasheet  # the model at the four corners, conv at three levels, the model's curves
+    make noiserates # the model's miss and false-wake rates counted on the IF back end's
+                    # transistors with a seeded noise record (review E5, docs/model.md)
+    make bondsweep  # bench lnastab with the ground bonds' inductance swept (review E1)
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
@@ -114,11 +123,13 @@ the project uses and runs `make test`.
 
 ## Layout of the repository
 
-cells/ one block a file and the top (wurx.spice); benches/ one ngspice deck
+cells/ one block a file, the top (wurx.spice: the die wurx_die and the
+board's view wurx) and the package model (package.spice); benches/ one ngspice deck
 a bench; layout/ the klayout.db script of the drawn core, its plot and the
 finger merge; wurx/ the tester's trim procedure (trim.py), its bench
 (trimbench.py), the lot summary (trimlot.py), the LNA stability measurement
 (stability.py), the receiver's model (model.py) and its bench (modelbench.py),
+the noise bench that counts the model's rates on the transistors (noisebench.py),
 and the plots (plot_rx.py, plot_lna.py, plot_model.py); signoff/ the configurations (wurx, lna, mixer),
 the locked limits' copy, the pending list, and crossings/ and notes/ (run by
 make targets, outside CI); tests/ pytest, with cases/ (own inputs) and
