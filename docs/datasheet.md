@@ -362,31 +362,32 @@ image at 2.47 GHz at full gain, a 50 MHz IF about 4 dB down) wakes the part at
 I/Q channel (image rejection) and an IF band-pass around 20 MHz are later
 work, outside this specification's rows.
 
-Open items of signoff/pending:
+Open items of signoff/pending (each with its run there):
 
-- `ready-slow-ramp`: on a 20 us supply ramp with EN tied high, READY (which
-  releases FLAG) rises at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight
-  corners and crossings (bench supply, schematic), since the supply-good trip
-  cannot sit at 1.62 V and still pass a 1.62 V supply; the rows on the 0.3 us
-  ramp and on the dip are met, and with EN raised once VDD is in range READY
-  comes 2 to 3 us after EN (the startup rows).
-- `slicer-hysteresis`: the FLAG-switched hysteresis (3.8 to 6.6 mV) is
-  smaller than the 40 MHz ripple at DET (20 to 42 mV; benches back and
-  back_ac, schematic, two-stage IF chain); no extra FLAG edge appears at the
-  rows' levels; near the model's sensitivity DET's mean sits near THR, where
-  the ripple can make FLAG chatter, which the model's rates (noise only) do
-  not count.
-- `chatter-x-ff-hot-lv`: at the crossing ff, 1.62 V, 85 C, a 15 mV IF burst
-  gave an extra FLAG rise and fall at each on edge (bench back, schematic,
-  two-stage IF chain, `make crossings`, docs/failures/envdet-onedge-chatter.md),
-  the same cause as slicer-hysteresis, not mended.
-- `crossings-three-stages`: the crossing corners were run on the two-stage
-  IF chain, not again after the middle IF stage (review D8).
-- `ifamp-swing`: the limiting IF stage swings 121 to 271 mV a side at
-  -45 dBm and 231 to 350 mV at -10 dBm (benches back and rx, schematic)
-  against the planned 60 to 100 mV, and each IF stage draws about 225 uA
-  against the planned 200 uA (two-stage chain's figures); the flag-delay rows at -45 and -10 dBm and with
-  the slicer offset hold what the small swing was for.
+- `sensitivity-package`: the stretch row (model sensitivity at most
+  -65 dBm) is missed with the package: -64.3 to -63.0 dBm over the corners
+  (model), against -68.4 to -66.9 dBm before it; the LNA's gain to its
+  output fell 5 to 6 dB with the pad, the bond, the spirals' substrate
+  capacitance and the damping the stability row needs.
+- `ready-window-2p7`: READY 2.0 to 2.7 us after enable (review E6) is out of
+  reach for the RC timer (the resistor's corner alone spreads it 1.366
+  against 1.35); it is centred in 2 to 3 us instead, 2.07 to 2.90 us over
+  the corners, crossings and supply ends.
+- `ready-slow-ramp`: on a 20 us supply ramp with EN tied high, READY rises
+  at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight corners and
+  crossings; with EN raised once VDD is in range READY comes 2 to 3 us after
+  EN (the startup rows).
+- `trim-centring-package`: the untrimmed LNA current now sits +5 to +26 %
+  over target at the crossings (10 samples each); the trim rows are met, the
+  300-part lots were not rerun.
+- `noise-rates-final-chain`: the model's miss rate was counted with noise on
+  the transistors only on the chain before review E (docs/model.md).
+- `lna-bias-ratio`, `lna-die-decap-undrawn`, `ifamp-swing`: the LNA mirror's
+  ratio not revisited for power; the on-die decoupling in the netlist only;
+  the limiting stage's swing above the plan's.
+- `mim-overlap-extraction` (tool): the extraction counts each MIM's
+  met4-over-met3 overlap on top of the kit's MIM model, about 4.2 % of every
+  MIM (docs/layout.md).
 
 Not run for this page: the lna_sweep curves at the crossing corners and over
 mismatch, and with the LO clocked (ngspice has no periodic noise analysis).

@@ -162,7 +162,16 @@ levels now (the model's miss case: the threshold raised by 3 sigma of the
 slicer's offset, the levels where the mended model gives about 0.3 and
 0.03), and the false-wake rate only as zero against the model's zero.
 
-NOISE_FINAL_RUN
+Not run: the counting at the levels the bench picks now, on the chain of
+review E (package, notch, fast settling). Two starts on it, 2026-12-23, were
+stopped: the first calibrated its drive with the receiver in power-down
+(0.61 where the enabled chain gives 0.98, mended: the calibration is now
+taken enabled, READY high, and checked), the second was stopped to leave
+the machine to the CI run. On that chain the bench picks, at tt, a
+threshold 6.33 mV over Voff and the levels -64.7 and -64.5 dBm, where the
+mended model gives a miss rate of 0.12 and 0.0073 (a short try of 2 bits a
+level, `NOISE_BITS=4`, ran through; the counts of 2000 bits were not made).
+Listed in signoff/pending (noise-rates-final-chain).
 
 ## What sets the sensitivity now
 
