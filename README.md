@@ -29,74 +29,58 @@ drawn core.
 
 ## Results (lna and mixer extracted, other blocks schematic)
 
-Every figure below is from one run: `.ci/run` on a clean clone of commit
-5f9619f, 2026-12-22, empty HOME (`signoff run` on signoff/lna.toml, mixer.toml
-and wurx.toml, whole; 47 min 8 s). It was run again on 8fd971d (the review's
-mends: bench and script code shared, no circuit changed), 42 min 29 s, with
-the same values.csv in all three configurations, every row met and every
-fault caught. In signoff/wurx.toml the lna and mixer are
-their extracted layout (Magic's extraction, parallel fingers merged,
-docs/layout.md) and iref, iffilt, ifamp, envdet and cmp their schematics
-(junction areas, estimated wire loads); signoff labels such rows "on the
-schematic", since not every block of the bench is drawn. signoff/lna.toml
-and mixer.toml hold the drawn cell alone extracted. Rows marked model are
-the Python model's figures (docs/model.md), from block runs at the corner.
+State after review E (issue 11): the receiver on its package. A clean-clone
+run of `.ci/run` on commit 6cbad48 (2026-12-23, empty HOME, a copy of the
+lock beside it) was started; in it signoff/lna.toml and signoff/mixer.toml
+ended SIGNOFF PASS (DRC, LVS, extraction, their rows and the layout fault);
+signoff/wurx.toml had not finished when the session ended: with the package
+and the fast-settle path each rx-length run takes more than 20 minutes of
+CPU, against about 10 before, so the configuration's 23 such runs did not
+fit the session (pending ci-time). Its rows are given below from the
+development runs named (`signoff sim signoff/wurx.toml BENCH --corner C`,
+2026-12-23, the same netlists as the commit unless said), not from a CI run.
+In signoff/wurx.toml the lna and mixer are their extracted layout and iref,
+iffilt, ifamp, envdet and cmp their schematics; rows marked model are the
+Python model's figures (docs/model.md).
 
-| row | limit | worst over the four corners (where) | at tt |
-|---|---|---|---|
-| flag delay, worst edge, -45 dBm (rx.edge_ns) | at most 200 ns | 121.8 ns (ss_cold) | 110.0 ns; 104.0 to 113.0 ns over 5 mismatch samples |
-| flag delay, worst edge, -10 dBm (own row, review D1) | at most 200 ns | 133.9 ns (ss_hot) | 105.5 ns |
-| flag delay with the 3-sigma slicer offset, +-5.5 mV at THR (own row, C2) | at most 200 ns, ss_hot | 130.7 ns (-5.5 mV) | |
-| false FLAG edges, power-down and start-up included (rx.false_edges), also at -10 dBm and with the offset | 0 | 0 | 0 in each of 5 mismatch samples |
-| READY after enable (rx.ready_us, own row) | at most 3 us | 2.88 us (ss_hot) | 2.47 us |
-| READY after enable at 1.62 and 1.98 V (startup, own row, D3) | 2 to 3 us | 2.17 to 2.92 us (ss_hot, 1.98 V) | |
-| READY after a supply ramp / a dip to 1.0 V, EN tied high (supply, own rows, D2) | 2 to 3 us, no FLAG edge | 2.18 to 2.86 / 2.20 to 2.89 us, 0 edges | |
-| LNA current settling at 3 us (rx.settle_lna_pct) | at most 2 % | 0.143 % (ss_cold) | |
-| IF common mode settling at 3 us (rx.settle_ifcm_pct) | at most 2 % | 0.013 % (ss_cold) | |
-| detector baseline settling at 3 us (rx.settle_det_pct) | at most 2 % | 0.028 % (ss_cold) | |
-| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | | 4.95 mW |
-| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.20 uA (ff_hot) | |
-| LNA S11, 2.4 to 2.5 GHz (lna.s11_db) | at most -8 dB (stretch -10) | -14.4 dB (ss_cold); -14.3 dB in signoff/lna.toml | -19.7 dB |
-| LNA noise figure, .noise with the LO static, an estimate, 290 K (lna.nf_db) | at most 6 dB | 3.97 dB (ss_hot) | 3.04 dB |
-| LNA stability factor mu, 0.1 to 10 GHz (lnastab, own row) | at least 1 | 1.011 (ss_cold) | 1.014 |
-| conversion gain, pin to IFO at 20 MHz, -70 dBm (conv.gain_db) | at least 30 dB | 63.2 dB (ss_cold) | 65.9 dB |
-| mixer and filter gain into the real IF stage (signoff/mixer.toml, own row) | at least +1 dB | +1.81 dB (ff_hot) | |
-| IF stages' gain at 20 MHz, first / middle / limiting (model block runs, own rows) | at least 10 dB each | 14.95 / 13.50 / 11.26 dB | 15.03 / 13.76 / 11.55 dB |
-| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.24 % (ff_hot, 1.62 V) | 90 runs in all |
-| trim reach down / up (trim.span_*_pct) | at least 25 % | 40.1 % / 33.8 % (ff_hot, 1.62 V) | |
-| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 33.0 % / 18.8 to 22.1 % | |
-| reference start-up (startup.iref_err_pct) | at most 2 % | 0.039 % (ss_cold) | 0.008 % |
-| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.92 dB (tt); 0.56 to 0.92 dB | 0.92 dB |
-| sensitivity, miss and false-wake rates 1e-3 at 250 kb/s, model, noise from .noise (stretch) | at most -65 dBm | -66.9 dBm (ss_hot, ff_hot) | -68.4 dBm |
-| DRC (KLayout, Magic), LVS (netgen) of lna and mixer | clean, match | clean, match | |
+| row | limit | tt | worst over the four corners | run |
+|---|---|---|---|---|
+| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -15.9 dB | -11.5 dB (ff_hot) | bench lna; signoff/lna.toml in the CI run above: -15.4 dB tt, -11.2 dB ff_hot |
+| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.81 dB | 4.88 dB (ss_hot) | bench lna |
+| LNA stability mu, 0.1 to 40 GHz, package in place (lnastab) | at least 1 | 1.005 | 1.005 (tt, ss_hot, ff_hot) | bench lnastab; make bondsweep: VSSRF bonds 0.25 to 40 nH, each VSSLS bond at least 0.75 nH (docs/package.md) |
+| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.15 dB | 58.1 dB (ss_cold) | bench conv; tt with the LO on the die's VSS, the other corners before that move (60.29 dB at tt then) |
+| mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.86 dB | +1.70 dB (ff_hot) | the CI run above |
+| every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct, own row, E3) | at most 2 % | 0.10 % | 1.33 % (ss_cold, the filter outputs) | bench settle |
+| READY after enable (rx.ready_us, startup, ready; own rows) | 2 to 3 us | 2.46 us | 2.07 to 2.90 us over the corners, crossings and supply ends; 2.43 to 2.49 us over 30 timer samples at tt | benches startup, ready (docs/iref.md) |
+| FLAG edges over the supply ramp and the 1.0 V dip (supply.flag_edges) | 0 | 0 | 0 at the four corners and four crossings | bench supply, after the notch's legs moved to VDD |
+| flag delay and false edges at the model's sensitivity + 1 dB, +-6.4 mV at THR (rx_offset, own rows wake_sens_*, quiet_sens_*, E4) | at most 200 ns, 0 | - | 94.3 ns, 0 edges (ss_cold), on the chain before the package at that chain's levels | bench rx_offset, docs/envdet.md; not run at the package's levels (-63.3 to -62.0 dBm) |
+| ripple at the comparator's input against h near the sensitivity (E4) | under h | 0.07 h | 0.36 h (ff_hot) | bench back at vif 2 mV (docs/envdet.md) |
+| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.70 dB | 0.70 dB (tt); 0.53 to 0.70 dB | bench model, package in place |
+| sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -64.3 dBm | -63.0 dBm (ff_hot): missed | bench model; pending sensitivity-package |
+| IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 15.0 / 13.7 / 11.5 dB | 14.9 / 13.5 / 11.2 dB | bench model's IF deck, four corners |
+| supply current, each block (budget) | - | 2.86 mA, 5.15 mW | 3.99 mA (ff_hot) | bench budget (docs/datasheet.md) |
+| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.147 uA (x_ff_rc_high, crossings) | benches pdown, make crossings |
+| trim error / reach (trim) | at most 5 %, at least 25 % | - | 2.95 %, 39.6 / 33.2 % at the crossings | make crossings (docs/crossings.md) |
+| model's miss rate counted with noise on the transistors (E5) | - | 0 of 1000 misses and false wakes at -76.1 and -74.3 dBm; mended model 6.5e-4 and 1e-5 | - | bench noise on the chain before review E (docs/model.md); not made on this chain |
 
-The planted faults are caught in that run: the trim search reversed (logic),
-the start-up device on the wrong node (circuit, startup row), a trim leg's
-gate without its via (layout, LVS of lna) and the limiting IF stage's load
-resistors halved (circuit, the model's if2_gain: 7.45 to 8.25 dB against
-10). All three configurations end SIGNOFF PASS; signoff/pending lists what
-is still open beyond the rows (the review's remaining items).
+The planted faults: the trim leg's via (layout) was caught by LVS in the CI
+run above; the IF-load fault now reruns bench modelif (the model's IF deck,
+AC alone), the start-up fault the startup row, the reversed trim search the
+trim tests; they were not run in this session outside that unfinished run.
 
-The sensitivity stretch (review D8) came from a middle IF stage ahead of
-the detector (docs/failures/sensitivity-stretch.md, docs/model.md); the
-receiver at the model's level with the slicer offset against it follows
-every edge (bench rx_offset at -68.0 dBm, tt, and -66.6 dBm, ss_hot).
-CI now takes 42 to 47 minutes against the 30 it aims at: the rx-length runs grew
-with the third stage, and the model bench and its fault add eight runs of
-about 6 minutes each.
-
-Runs outside CI, recorded: the crossing corners (`make crossings`,
-docs/crossings.md, one miss listed), 300-part trim lots at ss_cold and
-ff_hot (`make trim300`, docs/lna.md: none out of span), the review's
-findings D1 to D9 (docs/review.md).
+Crossings rerun on this chain (`make crossings`, docs/crossings.md): every
+block's bench met at the four crossings, after one mend (the slicer's notch
+made FLAG pulse on a supply dip at three of them,
+docs/failures/envdet-notch-supply-lag.md).
 
 What is not met or not built stands in signoff/pending, which CI prints.
 
 ![rx at tt](docs/img/rx_tt.png)
 
-Bench rx at tt, from the CI run above (wurx/plot_rx.py). The model's curves
-(conversion gain and wake rates against level) and every row with its
-typical and worst figure are in docs/datasheet.md.
+Bench rx at tt, from the clean-clone CI run of 8fd971d (2026-12-22), before
+the package, the fast-settle path and the notch (wurx/plot_rx.py); not
+redrawn on this chain. The model's curves and the rows' earlier figures are
+in docs/datasheet.md, with its note on which run each comes from.
 
 ![drawn core](docs/img/core.png)
 
