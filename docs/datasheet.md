@@ -221,6 +221,14 @@ since; the trim bench's circuit is otherwise the same).
 
 ## Rows
 
+**Note (review E, issue 11).** The table below is the clean-clone CI run of
+the chain before the package, the IF's fast-settle path and the slicer's
+notch. The chain as it now stands was not run whole in CI within issue 11
+(pending ci-time); its figures, from the development runs named there, are
+in README.md ("Results"), docs/crossings.md and docs/model.md, and its own
+new rows (lna_stability to 40 GHz with the package, if_settle,
+ready_mismatch, wake_sens_* and quiet_sens_*) are in signoff/wurx.toml.
+
 Every row of the specification and the project's own, from one run:
 `.ci/run` on a clean clone of commit 5f9619f (and again of 8fd971d, the same values), 2026-12-22, empty HOME
 (`signoff run` on signoff/wurx.toml, lna.toml and mixer.toml, each ending
