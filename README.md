@@ -51,10 +51,10 @@ Python model's figures (docs/model.md).
 | READY after enable (rx.ready_us) | at most 3 us | 2.46 us | 2.87 us (ss_hot) | the same runs |
 | LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.03 / 0.08 / 0.004 % | 0.15 / 0.48 / 0.03 % (ss_cold, ss_cold, ss_hot) | the same runs; settle_ifcm now the worst of eight IF nodes (E3) |
 | active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.16 mW | (7.90 mW at ff_hot, no row) | the same runs |
-| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -15.9 dB | -11.5 dB (ff_hot) | bench lna; signoff/lna.toml in the CI run above: -15.4 dB tt, -11.2 dB ff_hot |
-| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.81 dB | 4.88 dB (ss_hot) | bench lna |
-| LNA stability mu, 0.1 to 40 GHz, package in place (lnastab) | at least 1 | 1.005 | 1.005 (tt, ss_hot, ff_hot) | bench lnastab; make bondsweep: VSSRF bonds 0.25 to 40 nH, each VSSLS bond at least 0.75 nH (docs/package.md) |
-| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.15 dB | 58.1 dB (ss_cold) | bench conv; tt with the LO on the die's VSS, the other corners before that move (60.29 dB at tt then) |
+| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -16.0 dB | -11.7 dB (ff_hot) | the CI run above (wurx.toml's finished lna runs); signoff/lna.toml there: -15.4 dB tt, -11.2 dB ff_hot |
+| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.85 dB | 4.92 dB (ss_hot) | the CI run above |
+| LNA stability mu, 0.1 to 40 GHz, package in place (lnastab) | at least 1 | 1.027 | 1.026 (ss_hot) | the CI run above, with the bonds' loss (1.005 to 1.008 without it, bench lnastab); make bondsweep (without it): VSSRF bonds 0.25 to 40 nH, each VSSLS bond at least 0.75 nH (docs/package.md) |
+| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.05 dB | 57.98 dB (ss_cold) | the CI run above |
 | mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.86 dB | +1.70 dB (ff_hot) | the CI run above |
 | every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct, own row, E3) | at most 2 % | 0.10 % | 1.33 % (ss_cold, the filter outputs) | bench settle |
 | READY after enable (rx.ready_us, startup, ready; own rows) | 2 to 3 us | 2.46 us | 2.07 to 2.90 us over the corners, crossings and supply ends; 2.43 to 2.49 us over 30 timer samples at tt | benches startup, ready (docs/iref.md) |
@@ -65,7 +65,7 @@ Python model's figures (docs/model.md).
 | sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -64.3 dBm | -63.0 dBm (ff_hot): missed | bench model; pending sensitivity-package |
 | IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 15.0 / 13.7 / 11.5 dB | 14.9 / 13.5 / 11.2 dB | bench model's IF deck, four corners |
 | supply current, each block (budget) | - | 2.86 mA, 5.15 mW | 3.99 mA (ff_hot) | bench budget (docs/datasheet.md) |
-| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.147 uA (x_ff_rc_high, crossings) | benches pdown, make crossings |
+| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.203 uA (ff_hot); 0.147 uA at x_ff_rc_high (crossings) | the CI run above; make crossings |
 | trim error / reach (trim) | at most 5 %, at least 25 % | - | 2.95 %, 39.6 / 33.2 % at the crossings | make crossings (docs/crossings.md) |
 | model's miss rate counted with noise on the transistors (E5) | - | 0 of 1000 misses and false wakes at -76.1 and -74.3 dBm; mended model 6.5e-4 and 1e-5 | - | bench noise on the chain before review E (docs/model.md); not made on this chain |
 
