@@ -35,7 +35,9 @@ AC current between the pads): the largest |Z| from 10 MHz to 10 GHz is
 peaks were 306 ohm at 1.15 GHz and 268 ohm at 1.32 GHz.
 
 Ground inductance and stability (`make bondsweep`, bench lnastab at the four
-corners, extracted lna, 2026-12-23; docs/lna.md): the LNA stays stable
+corners, extracted lna, 2026-12-23, run before the 1 kohm of loss across each
+bond was added; with it mu at 1 nH bonds is 1.026 to 1.030, the clean-clone
+run of 6cbad48, so the bounds below are the lossless bonds'; docs/lna.md): the LNA stays stable
 (mu >= 1 from 0.1 to 40 GHz) with each VSSRF bond anywhere from 0.25 to
 40 nH (the sweep's ends; least mu 1.004), since no RF current of the input
 loop leaves the die through them; each VSSLS bond must be 0.75 nH or more
