@@ -10,6 +10,7 @@ hold for a package within them.
 | part | value | reason |
 |---|---|---|
 | bond wire (RFIN, VDD, VSS, ITEST: one each) | 1 nH, 0.2 ohm | a 25 um gold wire about 1 mm long with the lead's share, about 1 nH/mm; 0.2 ohm is its resistance at 2.45 GHz (skin depth 1.6 um; 0.05 ohm at DC) |
+| bond loss rising with frequency | 1 kohm across each bond's inductance | skin effect and radiation: 0.24 ohm in series at 2.45 GHz, a Q of about 12 at the RFIN pad's 13 GHz resonance, which rang undamped in the transient without it (docs/failures/package-bond-undamped.md) |
 | RFIN pad | 50 fF to VSS | a 60 x 60 um top-metal pad over the substrate |
 | RFIN ESD | 100 fF: 50 fF to VSS, 50 fF to VDD | a signal pad's diode pair |
 | ITEST pad and ESD | as RFIN | ITEST is an ordinary pad, tied to VDD on the board in use |
