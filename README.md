@@ -37,7 +37,7 @@ signoff/wurx.toml had not finished when the session ended: with the package
 and the fast-settle path each rx-length run takes about 22 minutes of CPU,
 against about 10 before, so the configuration's 23 such runs did not fit
 the session (pending ci-time); the rx runs that finished in it (the four
-corners and four mismatch samples, 06:53) are in the table. The other rows
+corners and the five mismatch samples, by 07:12) are in the table. The other rows
 are given from the development runs named (`signoff sim signoff/wurx.toml BENCH --corner C`,
 2026-12-23, the same netlists as the commit unless said), not from a CI run.
 In signoff/wurx.toml the lna and mixer are their extracted layout and iref,
@@ -46,8 +46,8 @@ Python model's figures (docs/model.md).
 
 | row | limit | tt | worst over the four corners | run |
 |---|---|---|---|---|
-| flag delay, worst edge, -45 dBm (rx.edge_ns), package in place | at most 200 ns | 118.6 ns; 113.8 to 119.2 ns over mismatch samples 1 to 4 | 145.1 ns (ss_hot) | the clean-clone CI run of 6cbad48, its finished rx runs (wurx.toml unfinished) |
-| false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0 at the four corners and four mismatch samples | the same runs |
+| flag delay, worst edge, -45 dBm (rx.edge_ns), package in place | at most 200 ns | 118.6 ns; 113.1 to 119.2 ns over the five mismatch samples | 145.1 ns (ss_hot) | the clean-clone CI run of 6cbad48, its finished rx runs (wurx.toml unfinished) |
+| false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0 at the four corners and five mismatch samples | the same runs |
 | READY after enable (rx.ready_us) | at most 3 us | 2.46 us | 2.87 us (ss_hot) | the same runs |
 | LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.03 / 0.08 / 0.004 % | 0.15 / 0.48 / 0.03 % (ss_cold, ss_cold, ss_hot) | the same runs; settle_ifcm now the worst of eight IF nodes (E3) |
 | active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.16 mW | (7.90 mW at ff_hot, no row) | the same runs |
