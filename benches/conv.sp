@@ -2,13 +2,12 @@ conv: conversion gain, RF pin at 2.43 GHz to the differential IF at 20 MHz
 * The whole RF-to-IF chain inside wurx, enabled from the start, code 8. A
 * -70 dBm tone (linear: far under the second IF stage's limiting) through
 * 50 ohm (parameter pin_dbm: the datasheet's gain against level sets it);
-* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges.
+* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges (benches/lo.inc).
 * gain_db: amplitude of v(ifop)-v(ifon) at 20 MHz against the pin voltage at
 * 2.43 GHz, each by a single-bin Fourier integral over the same 200 ns window,
 * 0.2 to 0.4 us (4 IF cycles, 486 RF cycles: whole cycles of both).
 .include ../cells/wurx.spice
 
-.param tlo = {1/2.45e9}
 .param pin_dbm = -70
 .param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}
 
@@ -19,20 +18,20 @@ vt3   trim3 vssd {vdd}
 vt2   trim2 vssd 0
 vt1   trim1 vssd 0
 vt0   trim0 vssd 0
-* LOP starts high and falls at tlo/2, LON falls at 0: both switches are on at
-* the operating point, so the held IF nodes start at the switch node's level
-* and the IF stages' slow input coupling has no step to recover from
-* (docs/failures/conv-unsettled-window.md); complementary from t = 0 on
-vlop  lop_s vssd pulse({vdd} 0 {tlo/2} 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s vssd pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
-rlop  lop_s lop 50
-rlon  lon_s lon 50
+* LO (benches/lo.inc): both sides at vdd/2 at t = 0, so both switches are
+* half on at the operating point and the held IF nodes start at the switch
+* node's level: the IF stages' slow input coupling has no step to recover
+* from (docs/failures/conv-unsettled-window.md)
+.include lo.inc
+xlo   lop lon vssd lo
 vrf   rf_s 0 sin(0 {vrf} 2.43e9)
 rrf   rf_s rfin 50
 xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
 cfl   flag vssd 50f
 
 .save v(rfin) v(xdut.ifop) v(xdut.ifon)
+* 10 ps steps at most (docs/convergence.md, review F7); KLU
+.option klu
 .tran 10p 0.4u 0 10p
 
 .control

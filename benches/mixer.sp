@@ -6,21 +6,23 @@ mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20
 * the pin through 50 ohm (linear); behind it iffilt, loaded by the first
 * ifamp stage (its input: AC coupling and pair), itself loaded by the second,
 * both biased by iref.
-* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges. Code 8,
+* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges (benches/lo.inc). Code 8,
 * enabled from the start (operating point first, so the bias is settled).
 * gain_db: amplitude of v(ifp)-v(ifn) (the filter outputs, the ifamp input)
 * at 20 MHz against v(lnaout) (the mixer's RF pin) at 2.43 GHz, each by a
-* single-bin Fourier integral over the same 200 ns window, 1.0 to 1.2 us
-* (4 IF cycles, 486 RF cycles: whole cycles of both). The window waits five
-* time constants of the ifamp's input coupling (RB*Cc about 0.2 us), which
-* starts off balance from the operating point (LON high, LOP low at t = 0).
+* single-bin Fourier integral over the same 200 ns window, 0.2 to 0.4 us
+* (4 IF cycles, 486 RF cycles: whole cycles of both). The LO (benches/lo.inc)
+* holds both switches half on at the operating point, so the held IF nodes
+* and the ifamp's input coupling start balanced and the window need not wait
+* for its RB*Cc (it waited until 1.0 us behind an LO that started with one
+* switch on: 1.863 against 1.946 dB at tt, the LO's shape, and 0.001 dB
+* between the two windows with this LO; docs/convergence.md).
 .include ../cells/wurx.spice
 .include ../cells/lna.spice
 .include ../cells/iref.spice
 .include ../cells/iffilt.spice
 .include ../cells/ifamp.spice
 
-.param tlo = {1/2.45e9}
 .param vrf = {2*sqrt(2*50*10**(-70/10)*1e-3)}
 
 vdd   vdd 0 {vdd}
@@ -31,10 +33,8 @@ vt1   trim1 0 0
 vt0   trim0 0 0
 vrf   rf_s 0 sin(0 {vrf} 2.43e9)
 rs    rf_s rfin 50
-vlop  lop_s vss_d pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s vss_d pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
-rlop  lop_s lop 50
-rlon  lon_s lon 50
+.include lo.inc
+xlo   lop lon vss_d lo
 
 * the package; ITEST tied to VDD on the board (in use)
 xpkg  rfin vdd 0 vdd rfin_d vdd_d vss_d itest_d vssrf_d vssls_d package
@@ -55,7 +55,9 @@ xifm  if1p if1n ifmp ifmn vdd_d vss_d ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=
 xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16
 
 .save v(lnaout) v(ifp) v(ifn)
-.tran 10p 1.2u 0 10p
+* 10 ps steps at most (docs/convergence.md, review F7); KLU
+.option klu
+.tran 10p 0.4u 0 10p
 
 .control
 run
@@ -66,10 +68,10 @@ let ifc = vif*cos(w_if*time)
 let ifs = vif*sin(w_if*time)
 let rfc = v(lnaout)*cos(w_rf*time)
 let rfs = v(lnaout)*sin(w_rf*time)
-meas tran a_ifc integ ifc from=1.0u to=1.2u
-meas tran a_ifs integ ifs from=1.0u to=1.2u
-meas tran a_rfc integ rfc from=1.0u to=1.2u
-meas tran a_rfs integ rfs from=1.0u to=1.2u
+meas tran a_ifc integ ifc from=0.2u to=0.4u
+meas tran a_ifs integ ifs from=0.2u to=0.4u
+meas tran a_rfc integ rfc from=0.2u to=0.4u
+meas tran a_rfs integ rfs from=0.2u to=0.4u
 let gain_db = 20*log10(sqrt(a_ifc^2 + a_ifs^2)/sqrt(a_rfc^2 + a_rfs^2))
 print gain_db
 .endc

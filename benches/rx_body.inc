@@ -4,7 +4,6 @@
 * (vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag) and the nets
 * xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready; the IF chain's inner
 * nets are named in one place, benches/if_nodes.inc (included below).
-.param tlo = {1/2.45e9}
 .param pin_dbm = -45
 .param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}  $ EMF for pin_dbm into a matched 50 ohm pin
 
@@ -17,11 +16,9 @@ vt2   trim2 vssd 0
 vt1   trim1 vssd 0
 vt0   trim0 vssd 0
 
-* LO: square through 50 ohm, 50 ps edges
-vlop  lop_s vssd pulse(0 {vdd} 0 50p 50p {tlo/2-50p} {tlo})
-vlon  lon_s vssd pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
-rlop  lop_s lop 50
-rlon  lon_s lon 50
+* LO: square through 50 ohm, 50 ps edges, no corners (benches/lo.inc)
+.include lo.inc
+xlo   lop lon vssd lo
 
 * RF: a 2.43 GHz tone keyed by a 2 ns-edged envelope, through 50 ohm
 vkey  key 0 pwl(0 0 4.099u 0 4.101u 1 4.399u 1 4.401u 0 4.699u 0 4.701u 1 4.999u 1 5.001u 0
@@ -33,7 +30,12 @@ cfl   flag vssd 50f                            $ FLAG drives 50 fF
 
 .include if_nodes.inc
 .save v(vdd) v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ifop) v(xdut.ifon) v(xdut.ready) i(vdd) i(vmi)
-.tran 1n 6.2u 0 20p                        $ 20 ps steps at most; 1 ns output grid for the plot
+* 10 ps steps at most: the largest step at which halving it moves no figure
+* past its tolerance; 20 ps gave false edges and an edge 11 ns late, and
+* bench conv 5.7 dB too much gain (review F7, docs/convergence.md). KLU: the
+* same figures as the default solver, a sixth cheaper (docs/convergence.md).
+.option klu
+.tran 1n 6.2u 0 10p                        $ 1 ns output grid for the plot
 
 .control
 run

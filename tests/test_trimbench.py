@@ -80,3 +80,11 @@ def test_deck_sets_every_code_and_echoes_it():
     block = d[:i].rsplit("op\n", 1)[0].rsplit("echo", 1)[-1]
     assert "alter vt0 dc=1.8" in block and "alter vt1 dc=0" in block
     assert "alter vt2 dc=1.8" in block and "alter vt3 dc=0" in block
+
+
+def test_drift_deck_reads_only_the_code_found():
+    # the second load (-40 and 85 C) reads the found code alone, twice
+    d = trimbench.deck("h.spice", "n.spice", 1.8, temps=trimbench.TEMPS[1:], codes=[6])
+    assert d.count("\nop\n") == 2
+    assert d.count("code=6 ") == 2 and "code=5 " not in d
+    assert "option temp=-40" in d and "option temp=85" in d and "option temp=27" not in d

@@ -45,6 +45,7 @@ from wurx.trimbench import TARGET_A, SpiceError, alter_code, reading_lines, run_
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "wurx.spice"
 BACK = ROOT / "benches" / "back_core.inc"
+LO = ROOT / "benches" / "lo.inc"
 F_LO, F_RF, F_IF = 2.45e9, 2.43e9, 20e6
 PIN_DBM = -70.0  # the chain's level, as bench conv (linear)
 MIX_AMP = 1e-3  # the mixer block's RF tone, about the LNA's output at -70 dBm
@@ -307,15 +308,10 @@ def front_deck(header: str, netlist: str, vdd: float, temp: float) -> str:
 
 
 def _lo(vdd: float, ref: str = "0") -> list:
-    tlo = 1 / F_LO
-    return [
-        # LOP high until tlo/2, LON low from 0: both switches on at the operating
-        # point, so the IF starts balanced (as bench conv)
-        f"vlop lop_s {ref} pulse({vdd:g} 0 {tlo / 2:.6g} 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
-        f"vlon lon_s {ref} pulse({vdd:g} 0 0 50p 50p {tlo / 2 - 50e-12:.6g} {tlo:.6g})",
-        "rlop lop_s lop 50",
-        "rlon lon_s lon 50",
-    ]
+    """The benches' LO (benches/lo.inc): both sides at vdd/2 at t = 0, so both
+    switches are half on at the operating point and the IF starts balanced
+    (as bench conv)."""
+    return [f".include {LO}", f"xlo lop lon {ref} lo"]
 
 
 def mixer_deck(header: str, netlist: str, vdd: float) -> str:
@@ -333,6 +329,8 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
         "xcmp det thr ready flag vdd 0 ibp_cmp enb cmp",
         "cfl flag 0 50f",
         ".save v(rfn) v(ifp) v(ifn)",
+        # 10 ps steps at most (docs/convergence.md, review F7); KLU
+        ".option klu",
         ".tran 10p 0.4u 0 10p",
         ".control",
         "run",
@@ -433,6 +431,8 @@ def chain_deck(header: str, netlist: str, vdd: float) -> str:
         "xdut vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx",
         "cfl flag vssd 50f",
         ".save v(rfin) v(xdut.ifop) v(xdut.ifon)",
+        # 10 ps steps at most (docs/convergence.md, review F7); KLU
+        ".option klu",
         ".tran 10p 0.4u 0 10p",
         ".control",
         "run",

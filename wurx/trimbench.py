@@ -5,11 +5,15 @@ in $SIGNOFF_DIR. The circuit is the package (cells/package.spice) with the
 die's decoupling, `iref` and `lna_rf` (the lna with its on-chip spirals, as
 the top wires them: cells/wurx.spice) on the die's supply, the 50 ohm load on
 the pin, ITEST held at vdd on the board by the tester's ammeter, EN high.
-ngspice is loaded once: its control loop sets each code on the TRIM pins
-and each temperature, runs an operating point, and prints one line for each
-(trim_reading ...) with the code decoded from the TRIM pin voltages of that
-same analysis and the ITEST current. The search then reads that table at
-27 C. Figures (percent):
+ngspice is loaded twice, as the tester works: first at 27 C, where its
+control loop sets each of the 16 codes on the TRIM pins, runs an operating
+point, and prints one line for each (trim_reading ...) with the code
+decoded from the TRIM pin voltages of that same analysis and the ITEST
+current; the search reads that table. Then at -40 and 85 C for the code
+found, the trimmed part's drift (the other codes are never read there):
+18 operating points a part instead of 48, each the same analysis as before
+(docs/convergence.md).
+Figures (percent):
 
   error_pct      |I(found code) - target| / target, 27 C
   span_down_pct  (I(8) - I(0)) / I(8)
@@ -39,7 +43,10 @@ TEMPS = (27.0, -40.0, 85.0)
 TOP = Path(__file__).resolve().parent.parent / "cells" / "wurx.spice"
 
 
-def deck(header: str, netlist: str, vdd: float) -> str:
+def deck(header: str, netlist: str, vdd: float, temps=TEMPS, codes=None) -> str:
+    """The bench's deck: a reading of each code in `codes` (default: all 16)
+    at each temperature in `temps`, in that order."""
+    codes = range(trim.CODE_MIN, trim.CODE_MAX + 1) if codes is None else codes
     lines = [
         "trim bench: package + iref + lna_rf, 50 ohm pin load, ITEST read at vdd on the board",
         f".include {header}",
@@ -65,9 +72,9 @@ def deck(header: str, netlist: str, vdd: float) -> str:
         "xlnarf rfin_d out vdd_d vssrf_d vssls_d itest_d ibn_lna trim3 trim2 trim1 trim0 eni enb lna_rf",
         ".control",
     ]
-    for t in TEMPS:
+    for t in temps:
         lines.append(f"option temp={t:g}")
-        for code in range(trim.CODE_MIN, trim.CODE_MAX + 1):
+        for code in codes:
             lines += reading_lines(vdd, code, t, "-i(vitest)")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -154,12 +161,17 @@ def main() -> int:
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     try:
-        log = run_ngspice(deck(header, netlist, vdd), "trim", work)
+        # 27 C: every code, read by the search
+        log = run_ngspice(deck(header, netlist, vdd, temps=TEMPS[:1]), "trim", work)
+        tables = trim.parse_readings(log)
+        found = trim.search(trim.table_measure(tables[TEMPS[0]]), TARGET_A).code
+        # the other temperatures: the code found, as the trimmed part holds it
+        log = run_ngspice(deck(header, netlist, vdd, temps=TEMPS[1:], codes=[found]), "drift", work)
+        tables.update(trim.parse_readings(log))
+        fig = figures(tables)
     except SpiceError as e:
         print(f"trim failed: {e}", file=sys.stderr)
         return 1
-    try:
-        fig = figures(trim.parse_readings(log))
     except trim.TrimError as e:
         print(f"trim failed: {e}", file=sys.stderr)
         return 1
