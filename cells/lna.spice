@@ -30,19 +30,34 @@ XCD G1 SRC sky130_fd_pr__cap_mim_m3_1 w=13.67 l=13.67
 XM1 D1 G1 SRC VSSRF sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=37 ad=22.04 as=22.04 pd=163 ps=163
 * M2 common gate 60/0.15, 15 fingers of 4 um: 1/gm2 about 61 ohm, Cgg2 about 44 fF.
 XM2 OUT G2 S2 VSSRF sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
-* output tank capacitor 0.87 pF: with M2's drain, the damping leg, the mixer and
-* Lout's substrate share (84 fF), about 1.0 pF at OUT, which resonates with
-* Lout = 4.4 nH near 2.4 GHz (Lout set on the match and gain, docs/lna.md).
-XCT OUT VSSRF sky130_fd_pr__cap_mim_m3_1 w=20.74 l=20.74
-* tank damping, 600 ohm (255 ohm of ends and 230 ohm/um) DC-blocked by 3 pF
-* (22 ohm at 2.45 GHz): loaded Q near 4, so the +-11% MIM corners that move
-* the tank by +-6% cost about 1 dB, not 3; no DC path, so ITEST still carries
-* M1's current alone. 600 ohm, not the first cut's 1 kohm: with the package
-* in place the lower |S22| holds mu >= 1 near 8.5 GHz (bench lnastab, 0.994
-* at ff_hot with 1 kohm, 1.005 with 600 ohm; docs/lna.md), for about 1 dB of
-* gain to OUT.
-XRD OUT ND VSSRF sky130_fd_pr__res_high_po_1p41 l=1.5
-XCDD ND VSSRF sky130_fd_pr__cap_mim_m3_1 w=38.58 l=38.58
+* output tank capacitor 0.87 pF, in two halves of 0.435 pF: with M2's drain,
+* the mixer and Lout's substrate share (84 fF), about 1.0 pF at OUT, which
+* resonates with Lout = 4.4 nH near 2.4 GHz (Lout set on the match and gain,
+* docs/lna.md). CTA returns to VSSRF directly; CTB returns through RC, about
+* 21 ohm (five res_high_po_5p73 of l = 0.6 in parallel, 107 ohm each at tt;
+* l = 0.6 is the shortest Magic reads as drawn, docs/layout.md), the tank's
+* damping and the stability's:
+* - at 2.45 GHz CTB (149 ohm) behind 21 ohm is about 1.05 kohm across the
+*   tank, loaded Q near 5, the first cut's damping, so that the +-11 % MIM
+*   corners that move the tank by +-6 % cost about 1.5 dB, not 3
+*   (docs/failures/lna-tank-detuning.md); no DC path, so ITEST still carries
+*   M1's current alone (R2);
+* - above the band the tank capacitor is OUT's path to the die's ground, and
+*   with the bonds' inductance a loop that was lossless: on the extracted
+*   core mu fell to 1.006 at 8.4 GHz (bench lnastab, package with skin-effect
+*   bonds, tt; docs/failures/lna-tank-return-undamped.md). The 21 ohm in
+*   half of it damps that loop: mu_min 1.054 to 1.056 over the four corners
+*   (docs/lna.md).
+* This replaces the damping leg of 600 ohm and 3 pF (RD, CDD) across the tank,
+* which held mu just over 1 only with a bond loss the bonds do not have
+* (review F3), and gave 0.15 to 2.1 dB less gain to OUT at 2.43 GHz than now.
+XCTA OUT VSSRF sky130_fd_pr__cap_mim_m3_1 w=14.67 l=14.67
+XCTB OUT CTB sky130_fd_pr__cap_mim_m3_1 w=14.67 l=14.67
+XRC1 CTB VSSRF VSSRF sky130_fd_pr__res_high_po_5p73 l=0.6
+XRC2 CTB VSSRF VSSRF sky130_fd_pr__res_high_po_5p73 l=0.6
+XRC3 CTB VSSRF VSSRF sky130_fd_pr__res_high_po_5p73 l=0.6
+XRC4 CTB VSSRF VSSRF sky130_fd_pr__res_high_po_5p73 l=0.6
+XRC5 CTB VSSRF VSSRF sky130_fd_pr__res_high_po_5p73 l=0.6
 
 * ---- M1 gate bias: low-voltage cascode mirror. M3 (gate NB) sits under M4, a
 * copy of M2 at its current density with the same gate G2, so M3's drain Y and

@@ -646,15 +646,20 @@ def lna():
     s5 = sm['M5']['x'][1]
     c.wire('m3', [(s5 + 0.05, yN - 1.3), (s5 + 0.05, yN - 2.2), (7.0, yN - 2.2), (7.0, yR + 0.3), (r5[0][0][0] + 0.125, yR + 0.3)], 0.5)
     c.box('m1', r5[1][0][0], yV + 0.4, r5[1][0][2], r5[1][0][3])           # R5's far end down to VSS
-    rd = c.res(xout + 2.0, yR, 1.41, 1.5)           # RD: OUT (bottom) to ND (top)
+    # RC: CTB's return to VSSRF, five res_high_po_5p73 of l = 0.5 side by side
+    # right of M2 (about 21 ohm; l = 0.6, since Magic takes 0.08 um of each end
+    # of the body as contact: l = 0.5 reads under its 0.35 um minimum); bottom
+    # ends VSSRF, top ends CTB
+    rc = [c.res(69.0 + 6.4 * k, yR, 5.73, 0.6) for k in range(5)]
     # ---- MIM caps in a row above the channel
     yC = yR + 30.0
     cnb_t, cnb_b = c.mim(-50.0, yC, 22.21, 22.21)
     cg2_t, cg2_b = c.mim(-25.0, yC, 22.21, 22.21)
     cb_t, cb_b = c.mim(0.0, yC, 57.3, 57.3)
     cd_t, cd_b = c.mim(59.5, yC, 13.67, 13.67)
-    ct_t, ct_b = c.mim(76.0, yC, 20.74, 20.74)
-    cdd_t, cdd_b = c.mim(99.0, yC, 38.58, 38.58)
+    ct_t, ct_b = c.mim(76.0, yC, 14.67, 14.67)      # CTA: OUT to VSSRF
+    ctb_t, ctb_b = c.mim(93.0, yC, 14.67, 14.67)    # CTB: OUT to CTB (RC to VSSRF)
+    xr = ctb_b[2]                                   # the cell's right edge
     # G1: CB's bottom plate down (met3) to M1's gate strap, RB's top, and Cd's top plate
     xg = x1 - 0.65
     c.box('m3', xg - 2.25, yN + 1.0, xg + 0.25, yC)                      # G1 feed 2.5 um wide (RF wire, docs/layout.md)
@@ -668,31 +673,38 @@ def lna():
     # SRC: M1's source bus to Cd's bottom plate (met3)
     c.wire('m3', [(xsrc, yN + 1.0), (xsrc, yC - 3.0), (cd_b[2] - 1.0, yC - 3.0), (cd_b[2] - 1.0, yC)], 2.0)   # RF wire, 2 um
     c.pin('m3', 'SRC', xsrc - 0.3, yN + 4.5, xsrc + 0.3, yN + 5.5)
-    # OUT: M2's drain bus up to RD's bottom end and on to Ct's top plate
-    c.wire('m3', [(xout, yN + 3.0), (xout, yR + 1.0), (rd[0][0] + 0.3, yR + 1.0)], 2.0)   # RF wire, 2 um
-    c.stack(rd[0][0], yR + 0.6, rd[0][0] + 0.6, yR + 1.3, 'm1', 'm3')
+    # OUT: M2's drain bus up (met3, then met4) to CTA's top plate; CTB's top
+    # plate joined to CTA's on met4 across the gap between them
+    c.box('m3', xout - 1.0, yN + 2.0, xout + 1.0, yR + 3.6)                  # RF wire, 2 um
     c.stack(xout - 1.0, yR + 3.0, xout + 1.0, yR + 3.6, 'm3', 'm4')
-    c.box('m3', xout - 1.0, yR + 0.7, xout + 1.0, yR + 3.6)
     c.wire('m4', [(xout, yR + 3.3), (xout, yC - 2.0), (ct_t[0] + 1.0, yC - 2.0), (ct_t[0] + 1.0, ct_t[1] + 1.0)], 2.0)
+    c.box('m4', ct_t[2] - 1.0, ct_t[1] + 5.0, ctb_t[0] + 1.0, ct_t[1] + 9.0)
     c.pin('m3', 'OUT', xout - 0.3, yN + 4.5, xout + 0.3, yN + 5.5)
-    # ND: RD's top end to Cdd's top plate
-    t = rd[1]
-    c.stack(t[0], t[3] - 0.7, t[2], t[3], 'm1', 'm4')
-    xnd = cdd_t[0] + 1.0
-    c.wire('m4', [((t[0] + t[2]) / 2, t[3] - 0.35), (xnd, t[3] - 0.35), (xnd, cdd_t[1] + 1.0)], 0.6)
-    # bottom plates of Ct, Cdd, Cnb, Cg2: VSS, down to a met2 rail under the caps row
+    # RC: top ends joined on met1, up on met3 to CTB's bottom plate
+    t0, t4 = rc[0][1], rc[-1][1]
+    c.box('m1', t0[0], t4[3] - 0.6, t4[2], t4[3])
+    xcb = rc[-1][1][0] + 2.0
+    c.stack(xcb, t4[3] - 0.6, xcb + 1.0, t4[3], 'm1', 'm3')
+    c.box('m3', xcb, t4[3] - 0.6, xcb + 1.0, ctb_b[1] + 0.5)
+    # RC: bottom ends joined on met1, down to the VSSRF rail at yV
+    b0, b4 = rc[0][0], rc[-1][0]
+    c.box('m1', b0[0], b0[1], b4[2], b0[1] + 0.6)
+    for xv in (79.0, b4[2] - 3.0):                  # right of the tie rail's own met1/met2 stack
+        c.box('m1', xv, yV, xv + 1.0, b0[1] + 0.6)
+        c.stack(xv, yV, xv + 1.0, yV + 0.9, 'm1', 'm2')
+    # bottom plates of CTA, Cnb, Cg2: VSSRF, down to a met2 rail under the caps row
     yS = yC - 7.0
-    c.box('m2', -50.0, yS, cdd_b[2], yS + 0.8)
-    for b in (ct_b, cdd_b, cnb_b, cg2_b):
+    c.box('m2', -50.0, yS, xr, yS + 0.8)
+    for b in (ct_b, cnb_b, cg2_b):
         xb = b[2] - 2.0
         c.box('m3', xb - 0.4, yS, xb + 0.4, b[1] + 0.5)
         c.stack(xb - 0.4, yS, xb + 0.4, yS + 0.8, 'm2', 'm3')
-    for xb in (-50.0, cdd_b[2] - 0.8):              # the rail down to the tie rail at both ends
+    for xb in (-50.0, xr - 0.8):                    # the rail down to the tie rail at both ends
         c.box('m3', xb, yV, xb + 0.8, yS + 0.8)
         c.stack(xb, yS, xb + 0.8, yS + 0.8, 'm2', 'm3')
         c.stack(xb, yV, xb + 0.8, yV + 0.9, 'm2', 'm3')
     c.box('m2', -50.0, yV, -17.5, yV + 0.9)
-    c.box('m2', 78.0, yV, cdd_b[2], yV + 0.9)
+    c.box('m2', 78.0, yV, xr, yV + 0.9)
     c.pin('m2', 'VSSRF', -49.0, yV, -48.0, yV + 0.9)                  # the cell's one ground, the LNA's RF ground (E1)
     # top plate of Cnb (NB) down on met4 to its rail
     for t_, yy, n in ((cnb_t, rNB, 'NB'),):

@@ -52,6 +52,15 @@ slow ramp's READY under 1.62 V is pending ready-slow-ramp (docs/iref.md).
 | x_ss_rc_low | -12.1 | 3.52 | 1.771 | 1.009 |
 | x_ff_rc_high | -17.6 | 4.11 | 1.346 | 1.003 |
 
+Since review F3 (the bonds' skin-effect loss, the tank's return damped;
+`signoff sim signoff/crossings/wurx-crossings.toml lna` and `lnastab`,
+2026-12-23, extracted lna as redrawn): S11 -19.3 / -11.9 / -12.3 / -17.4 dB,
+NF 3.73 / 3.64 / 3.39 / 4.12 dB, id 1.062 / 2.076 / 1.774 / 1.348 mA, mu_min
+1.055 / 1.056 / 1.058 / 1.052 at 30 GHz (x_ss_cold_hv / x_ff_hot_lv /
+x_ss_rc_low / x_ff_rc_high): met. The table above is issue 11's, before
+the bonds' loss was revised (docs/failures/package-bond-loss.md); trim and
+conv at the crossings were not rerun.
+
 Trim, 10 mismatch samples at each of 1.62, 1.8 and 1.98 V, 27 C:
 
 | crossing | error after trim (<= 5 %) | reach down / up (>= 25 %) | signed untrimmed |

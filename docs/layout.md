@@ -12,16 +12,24 @@ once drawn).
 
 ## Floorplan
 
-- **lna** (188 x 172 um, 32,276 um2). Bottom: the PMOS bias array in one
+- **lna** (188 x 172 um, 32,194 um2). Bottom: the PMOS bias array in one
   n-well, 3 rows of 19 places (54 units, 3 spare places as dummies) plus a
   dummy at each row end. Left of it the
   met3 trunks that join each net's row buses, and the four TRIM inverters
   and the IBN power-down PMOS. Above it a substrate-tie rail (VSSRF), then the
   NMOS row: MNPD, MGPD, M5, then M3 and M4 on one diffusion, M1 (37 fingers
   of 4 um), M2 (15 fingers); above them the rails of G2, NB and ENB (met2),
-  the resistors RB, R5 (two strips), RD and, left of them, RG2A and RG2B
-  (res_high_po_5p73, the cascode gate decap's damping), and the MIM row:
-  Cnb, Cg2, CB (57.3 um square, right above M1), Cd, Ct, Cdd. Pins, labelled on
+  the resistors RB, R5 (two strips), right of M2 the tank's RC (five
+  res_high_po_5p73 of l = 0.6 side by side, bottom ends down to the VSSRF
+  rail, top ends up on met3 to CTB's bottom plate) and, left of them, RG2A
+  and RG2B (res_high_po_5p73, the cascode gate decap's damping), and the MIM
+  row: Cnb, Cg2, CB (57.3 um square, right above M1), Cd, CTA and CTB (the
+  tank capacitor's two halves, 14.67 um squares, top plates joined on met4).
+  Since review F3 RC and CTB replace the damping leg RD (res_high_po_1p41)
+  and Cdd (38.58 um MIM); the PMOS array now sets the cell's width. RC's
+  strips are l = 0.6, not 0.5: Magic takes 0.08 um of each end of the body
+  as contact and reads l = 0.5 as 0.34 um, under its 0.35 um minimum
+  (P+ poly.1a), a DRC error in the first draw. Pins, labelled on
   metal in the top cell: RFG (CB's top plate, met4), SRC (met3), D1, S2
   (met2), OUT (met3), VDD, IBN, ENB (met3 trunks), VSSRF (met2), TRIM0..3,
   ENI (met1). The cell's one ground is VSSRF, the LNA's RF ground pin (review
@@ -90,24 +98,28 @@ Commands: `make gds`, then `signoff run signoff/lna.toml -j 2` and
 |---|---|---|
 | DRC, KLayout deck and Magic | 0 errors | 0 errors |
 | LVS, netgen | match | match |
-| area (CELL.area_um2) | 32,276 um2 | 1,633 um2 |
-| wiring capacitance (CELL.wiring_fF) | 2,964 fF | 82.8 fF |
+| area (CELL.area_um2) | 32,194 um2 | 1,633 um2 |
+| wiring capacitance (CELL.wiring_fF) | 2,951 fF | 82.8 fF |
 
-The table is the last full `signoff run` (before issue 11). The lna as
+The lna column is `signoff run signoff/lna.toml -j 2` on the lna as redrawn
+for review F3 (the tank's RC and CTB, 2026-12-23): SIGNOFF PASS, DRC and
+LVS clean, row s11 -11.06 dB at worst (ff_hot), the planted fault
+trim_leg_via caught by LVS. The mixer column is the last full `signoff run`
+before issue 11. Issue 11's redraw of the lna, for the record: the lna as
 redrawn for issue 11 (VSSRF, RG2A/B, RD 1.5 um, switches at L = 0.3, wide RF
 wires, the 19-column array) was checked with `signoff run signoff/lna.toml
 --only drc,lvs` (2026-12-23): DRC passed (KLayout and Magic), LVS matched,
-area 32,276 um2 (the caps row still sets the width); its own full run
-(extraction figures, the s11 row, the planted fault) is the lead's. The
-planted fault was checked by hand on a copy: with the patch applied, `signoff
-run signoff/lna.toml --only lvs` failed (2026-12-23).
+area 32,276 um2 (then the caps row set the width, Cdd at its right end).
 
-The redrawn lna's capacitance in Magic's netlist (build/extracted/lna.spice,
-`make extract`, 2026-12-23) sums to 2,975 fF over all its nets; most of it
-sits on quiet nets: VDD-VSSRF 1,103 fF (n-well and buses), RFG-G1 279 fF
-and ND-VSSRF 137 fF (counted twice over the MIMs, below). On the RF nodes:
+The lna's capacitance in Magic's netlist (build/extracted/lna.spice,
+`make extract`, 2026-12-23, as redrawn for review F3) sums to 2,951 fF over
+all its nets; most of it sits on quiet nets: VDD-VSSRF 1,163 fF (n-well and
+buses), RFG-G1 279 fF (counted twice over the MIM, below). On the RF nodes:
 G1-VSSRF 67 fF (mostly CB's bottom plate over the substrate), OUT-VSSRF
-45 fF, D1-SRC 28 fF (the two buses over M1), SRC-VSSRF 11 fF.
+27 fF, OUT-CTB 19 fF (CTB's overlap, below), CTB-VSSRF 17 fF (its bottom
+plate and the RC strips), D1-SRC 28 fF (the two buses over M1), SRC-VSSRF
+11 fF. The 1,163 fF from VDD to VSSRF is what set the LNA's 8.4 GHz weak
+mode (docs/failures/lna-tank-return-undamped.md).
 
 Row `s11` of `signoff/lna.toml` (bench `benches/lna.sp`: the package, the
 extracted lna with its on-chip coils, its neighbours as schematics; figures
@@ -152,7 +164,8 @@ of met3 and met4 (0.047 ohm/sq; Magic's sky130A tech, `resist`):
 | wire | as drawn | length / width | squares | R now | R before (width) |
 |---|---|---|---|---|---|
 | G1: CB's bottom plate down to M1's gate strap (met3) | 2.5 um wide | 38.5 / 2.5 um | 15.4 | 0.72 ohm | 3.6 ohm (0.5 um) |
-| OUT: M2's drain bus to RD (met3) and on to Ct's top plate (met4) | 2 um | 7.5 + 40 / 2 um | 23.9 | 1.1 ohm | 3.7 ohm (0.6 um) |
+| OUT: M2's drain bus up (met3) and on to CTA's top plate (met4), CTB's joined to it (met4, 4 um) | 2 um | 7.5 + 40 / 2 um | 23.9 | 1.1 ohm | 3.7 ohm (0.6 um) |
+| CTB to RC (met3, review F3) | 1 um | 26 / 1 um | 26 | 1.2 ohm, in series with RC's 21 ohm | - |
 | SRC: M1's source bus to Cd's bottom plate (met3; Cd's current only, Ls takes the SRC pin beside M1) | 2 um | 59 / 2 um | 29.7 | 1.4 ohm | 4.6 ohm (0.6 um) |
 
 Not changed: M1's gate poly (37 fingers of 4 um contacted at both ends,
@@ -164,9 +177,10 @@ from the drawing, not extracted: the RF benches do not see them.
 
 Magic's netlist puts a capacitance from each MIM's top plate (met4) to its
 bottom plate (met3) over the whole top plate: 279 fF across CB (RFG to G1),
-137 fF across Cdd (ND to VSSRF), 49 fF across Cg2 (G2C to VSSRF), 45 fF
-at OUT to VSSRF (Ct's share about 35 fF) (build/extracted/lna.spice,
-`make extract`, 2026-12-23). It is Magic's met4-over-met3 overlap figure,
+49 fF across Cg2 (G2C to VSSRF), 19 fF across CTB (OUT to CTB) and about
+18 fF of the 27 fF from OUT to VSSRF across CTA (build/extracted/lna.spice,
+`make extract`, 2026-12-23, as redrawn for review F3; before it 137 fF
+across Cdd and about 35 fF across the whole Ct). It is Magic's met4-over-met3 overlap figure,
 84.03 aF/um2 (sky130A.tech, `defaultoverlap allm4 metal4 allm3 metal3`),
 times the met4 area: 56.9 x 56.9 um over CB gives 272 fF plus its fringe.
 The kit's model of cap_mim_m3_1 is 2 fF/um2 times the capm area and nothing

@@ -43,12 +43,18 @@ bond: Lg 6.3, Ls 1.5, La 3.0, Lout 4.3 nH.
   res/cap high (limit 150 ns).
 - M1 148/0.15 um, 37 fingers of 4 um; Cd 0.38 pF (MIM) from G1 to SRC.
 - M2 60/0.15 um, 15 fingers; gate G2 is a bias (below), decoupled by 1 pF.
-- Output: Ctank 0.87 pF (MIM) at OUT, and a damping leg of 600 ohm
-  (res_high_po) in series with 3 pF (MIM) to VSSRF, so that the +-11% MIM
-  corners, which move the tank by about +-6%, cost about 1.5 dB rather than
-  3 dB (docs/failures/lna-tank-detuning.md). The leg has no DC path, so ITEST
-  carries M1's current alone (R2). It was 1 kohm; 600 ohm lowers |S22| near
-  8.5 GHz, where mu fell just under 1 with the package in place (below).
+- Output (review F3): the tank capacitor, 0.87 pF of MIM at OUT, in two
+  halves: CTA (0.435 pF) to VSSRF and CTB (0.435 pF) to VSSRF through RC,
+  five res_high_po_5p73 of l = 0.6 in parallel (about 21 ohm). At 2.45 GHz
+  CTB behind 21 ohm is about 1.05 kohm across the tank, the first cut's
+  damping, so that the +-11% MIM corners, which move the tank by about +-6%,
+  cost about 1.5 dB rather than 3 dB (docs/failures/lna-tank-detuning.md); no
+  DC path, so ITEST carries M1's current alone (R2). Above the band it makes
+  OUT's path to the die's ground lossy, which the stability needs once the
+  bonds have their physical loss (below; docs/failures/lna-tank-return-undamped.md).
+  It replaces issue 11's damping leg of 600 ohm and 3 pF across the tank
+  (first 1 kohm, then 600 ohm for mu near 8.5 GHz), which with the package's
+  1 kohm across each bond held mu just over 1.
 - Ground (review E1): the whole cell sits on VSSRF, the LNA's RF ground pad
   (three bonds of its own): the tank capacitors, the cascode gate's decap,
   every substrate tie (so every NMOS bulk and resistor body; the substrate
@@ -125,7 +131,138 @@ not kept, so its figures are not given here. The model's short-channel
 channel noise at L = 0.15 um is well above eq. (11)'s long-channel term,
 which is why the simulated F sits above the equation's.
 
-## Simulated figures with the package (extracted lna and mixer, 2026-12-23)
+## Review F3: the bonds' physical loss, the tank's return damped (extracted lna and mixer, 2026-12-23)
+
+The package's bonds now carry their skin-effect loss (a ladder fitted to
+25 um gold, docs/package.md) instead of 1 kohm across each, and the tank
+capacitor is split, half of it returning through about 21 ohm (Circuit,
+above; layout/core.py, docs/layout.md). Runs: `signoff sim
+signoff/wurx.toml BENCH --corner tt,ss_cold,ss_hot,ff_hot -j 2` for
+BENCH = lna, lnastab; the lna and the mixer the extracted layout (make
+extract), the rest schematic:
+
+| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | Zin at the board's RFIN, 2.45 GHz | gain RFIN to OUT, 2.43 GHz (a copy, below) | mu_min, 0.1-40 GHz (at) |
+|---|---|---|---|---|---|---|
+| tt | -16.1 | 3.74 | 1.503 | 39.2 - j1.9 ohm | 18.65 dB | 1.055 (30 GHz) |
+| ss_cold | -19.2 | 3.78 | 1.037 | 41.9 + j4.2 ohm | 15.96 dB | 1.055 (30 GHz) |
+| ss_hot | -20.8 | 4.89 | 1.538 | 43.3 + j1.9 ohm | 16.24 dB | 1.054 (30 GHz) |
+| ff_hot | -11.6 | 3.57 | 2.140 | 33.4 - j7.5 ohm | 20.50 dB | 1.056 (30 GHz) |
+
+Limits: S11 <= -8 dB (stretch -10 dB), NF <= 6 dB, mu >= 1: met at the four
+corners, mu with a margin of 5.4 % at the worst (ss_hot), against the 5 %
+aimed at. Through signoff/lna.toml (`signoff run signoff/lna.toml`, the
+mixer a schematic, 2026-12-23): SIGNOFF PASS, row s11 -11.06 dB at worst
+(ff_hot), DRC and LVS clean, the planted fault trim_leg_via caught. Trim at
+tt (`signoff sim signoff/wurx.toml trim --corner tt -j 2`, 10 samples at
+each of 1.62, 1.8 and 1.98 V, 27 C): error after trim at most 2.25 %, reach
+at least 39.96 % down and 33.55 % up (limits 5, 25 and 25 %); ss_cold and
+ff_hot not rerun (the change is at RF, the tank's DC path unchanged). The
+LNA's current at tt is unchanged (1.503 mA, ITEST, bench lna); the active
+power row (bench rx) was not run. Bench conv at tt: 61.24 dB at its
+committed 10 ps step and 61.26 dB on a copy at 5 ps (docs/package.md). At
+the four crossing corners (docs/crossings.md) mu_min is 1.052 to 1.058 and
+S11 at most -11.9 dB.
+
+Gain from the board's RFIN to the tank node OUT at 2.43 GHz (the tone of
+the receiver's benches), each on a copy of bench lna's deck with the gain
+read at 2.43 GHz (AC and noise only), 2026-12-23, extracted:
+
+| corner | as committed before F3 (1 kohm across each bond, 600 ohm + 3 pF damping) | skin-effect bonds, the LNA as before | skin-effect bonds, the LNA as now | change |
+|---|---|---|---|---|
+| tt | 17.58 dB | 17.65 dB | 18.65 dB | +1.07 dB |
+| ss_cold | 15.71 dB | 15.77 dB | 15.96 dB | +0.25 dB |
+| ss_hot | 16.09 dB | 16.15 dB | 16.24 dB | +0.15 dB |
+| ff_hot | 18.36 dB | 18.44 dB | 20.50 dB | +2.14 dB |
+
+The change gives back part of the damping's cost (review F4 put it at about
+1 dB): the damping at 2.45 GHz is the first cut's 1 kohm equivalent, not
+600 ohm. It moves more at ff_hot, where the res corner is low, than at ss
+(res high): with CTB behind R the tank's loss rises with R, with the old
+leg it fell with R.
+The 5 to 6 dB lost with the package (review F4) is still on the input side.
+
+### The 8.4 GHz weak mode and its damping
+
+With the bonds' physical loss and the LNA as it was, `lnastab` read 1.006 /
+1.009 / 1.006 / 1.007 (tt / ss_cold / ss_hot / ff_hot) at 8.44 GHz (8.94 at
+ff_hot). There S21 and S12 are nearly equal (-13.6 and -14.2 dB at tt, |S22|
+0.88): the LNA is a passive, nearly lossless two-port, and mu tends to 1.
+Node voltages at 8.44 GHz (AC, port 2 driven, tt, a copy of the deck) put
+every pad of the die in motion with OUT (VDD, VSS 0.23 V, VSSRF 0.15 V,
+ITEST 0.16 V for 0.25 V at OUT), OUT reaching them through the lossless tank
+capacitor. The extraction against the schematic (each group of the
+extraction's capacitances added to the schematic or removed from the
+extraction, copies of the deck, tt):
+
+| lna on the package with skin-effect bonds | mu at 8.44 GHz | mu_min (at) | OUT's loaded dip, \|S22\| (at) |
+|---|---|---|---|
+| schematic | 1.523 | 1.026 (40 GHz) | 0.19 (7.5 GHz) |
+| schematic + the extraction's 1.16 pF VDD to VSSRF | 1.026 | 1.014 (16.9 GHz) | 0.18 (4.2 GHz) |
+| extracted | 1.006 | 1.006 (8.44 GHz) | 0.26 (4.0 GHz) |
+| extracted less that 1.16 pF | 1.076 | 1.020 (40 GHz) | 0.19 (6.3 GHz) |
+
+The capacitance from VDD (the bias array's n-well and VDD buses) to VSSRF
+(the LNA's substrate) joins the die's two ground islands, VDD with VSS and
+VSSRF with ITEST, in a loop through their bonds (about 0.85 nH). In the
+schematic (about 0.54 pF there) it resonates near 7.5 GHz, where OUT is
+loaded and mu is high; the extraction's 1.16 pF moves it to 4.2 GHz and
+leaves 8.4 GHz to the lossless Ct. Review F3 showed it is not the MIM's
+double-counted overlap. The other groups (RF to RF nodes, RF nodes to
+VSSRF, the bias nets) move mu at 8.44 GHz less (docs/failures/lna-tank-return-undamped.md).
+
+Attempts (copies of the lnastab deck on the extraction before the redraw,
+skin-effect bonds, ideal R, four corners, least mu (at)):
+
+| change | mu_min over the four corners | note |
+|---|---|---|
+| none | 1.006 (8.4 GHz) | |
+| all of Ct behind r, the 600 ohm + 3 pF leg removed: r = 2 ohm | 1.037 (ff_hot, 8.4 GHz) | too little loss at 8.4 GHz |
+| r = 3 / 5 / 9.3 / 20 ohm | 1.054 / 1.057 / 1.058 / 1.058 (30 GHz) | 9.3 ohm (600 ohm's damping): gain -0.4 to -0.5 dB at ss; 6.5 ohm keeps the gain at every corner but needs 16 res_high_po |
+| half of Ct behind 37 ohm | 1.052 (40 GHz) | |
+| 30 % of Ct behind 80 ohm | 1.027 (40 GHz) | |
+| 70 % of Ct behind 14 ohm | 1.057 (30 GHz) | gain -0.2 to -0.3 dB at ss |
+| half of Ct behind 20 ohm (five res_high_po, kept) | 1.054 (30 GHz) | gain +0.2 to +2.3 dB |
+| all of Ct behind 9.3 ohm and 50 ohm + 100 fF from the RFIN pad to VSSRF | 1.075 (32 GHz) | S11 at ff_hot -11.5 to -10.2 dB (stretch -10), NF +0.02 to +0.06 dB; outside the drawn core; not taken |
+
+Above about 3 ohm the minimum sits near 30 GHz whatever the resistor: the
+whole die moves on its bonds there (every pad in phase), and the LNA's
+output cannot damp that; only a loss at the RFIN pad raised it (last row).
+The kept circuit as drawn and extracted gives 1.054 to 1.056.
+
+### Ground inductance (make bondsweep, skin-effect bonds)
+
+`make bondsweep LBRF=0.1n,0.25n,0.5n,1n,2n,4n,8n,20n,40n
+LBLS=0.1n,0.25n,0.4n,0.5n,0.6n,0.75n,1n,1.25n,1.5n,2n,3n` (bench lnastab,
+four corners; each bond's ladder scaled with its inductance, 1 mm a nH) and
+the ends beyond it with `signoff sim signoff/wurx.toml lnastab --corner
+tt,ss_cold,ss_hot,ff_hot --at lbrf=0.03n,100n` and `--at
+lbls=0.01n,0.03n,0.05n,5n,10n`, extracted lna as now, 2026-12-23; least mu
+over the four corners (ss_hot is the worst at every value, with ff_hot at
+the smallest VSSLS bonds):
+
+| each VSSRF bond (three, k = 0.3) | 0.03 | 0.1 | 0.25 | 0.5 | 1 | 2 | 4 | 8 | 20 | 40 | 100 nH |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| least mu | 1.045 | 1.050 | 1.056 | 1.059 | 1.054 | 1.046 | 1.043 | 1.041 | 1.040 | 1.040 | 1.040 |
+
+| each VSSLS bond (two, k = 0.3) | 0.01 | 0.05 | 0.1 | 0.25 | 0.4 | 0.5 | 0.6 | 0.75 | 1 | 1.25 | 1.5 | 2 | 3 | 5 | 10 nH |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| least mu | 1.021 | 1.021 | 1.022 | 1.024 | 1.029 | 1.033 | 1.037 | 1.043 | 1.054 | 1.050 | 1.041 | 1.032 | 1.027 | 1.025 | 1.024 |
+
+mu >= 1 holds at every value swept: no largest VSSRF bond (100 nH each, the
+sweep's end, 1.040) and no least VSSLS bond (0.01 nH each, the sweep's end,
+1.021) was found. The 1.05 margin holds only near the package as modelled:
+each VSSRF bond 0.1 to 1 nH, each VSSLS bond 1 to 1.25 nH (1.050 at ss_hot
+at 0.1 nH and 1.25 nH, to the post script's four digits). The match was set
+with 1 nH VSSLS bonds and was not swept with them. The issue-11 bounds
+(each VSSLS bond at least 0.75 nH) came from the LNA before this change,
+with lossless bonds (next section).
+
+## Simulated figures with the package (issue 11, before review F3; extracted lna and mixer, 2026-12-23)
+
+These are issue 11's figures, the LNA with the 600 ohm + 3 pF damping leg;
+its stability and bond figures were taken with lossless bonds, then with the
+1 kohm across each bond (1.026 to 1.030), which review F3 found 8 to 80
+times too lossy (docs/failures/package-bond-loss.md).
 
 Issue 11 (reviews E1, E2): every RF bench carries the package model
 (cells/package.spice, docs/package.md) between the board and the die, the
@@ -183,7 +320,8 @@ Stability (`lnastab`): the LNA on the package as a two-port from the board's
 RFIN to the tank node OUT (through a 1 nF bench DC block), both ports 50
 ohm, S-parameters from two AC runs, 0.1 to 40 GHz (40 points a decade),
 mu = (1 - |S11|^2)/(|S22 - D S11*| + |S12 S21|) by the post script
-wurx/stability.py (scikit-rf). Three design changes came out of it:
+wurx/stability.py (scikit-rf). Three design changes came out of it in
+issue 11 (a fourth, review F3's, is above):
 
 1. Ls returned on the VSSRF bonds with the tank and the cascode gate gave
    mu_min 0.644 to 0.776 at 3.99 GHz, and shorter bonds did not help
@@ -200,9 +338,10 @@ wurx/stability.py (scikit-rf). Three design changes came out of it:
    1.008, with no RFIN pad capacitance 1.007; moving the pad's capacitance
    to VSSRF changed nothing.
 
-Ground inductance (`make bondsweep`: bench lnastab at the four corners with
-each bond's self inductance swept through bench parameters, 2026-12-23,
-extracted lna):
+Ground inductance in issue 11 (`make bondsweep`: bench lnastab at the four
+corners with each bond's self inductance swept through bench parameters,
+2026-12-23, extracted lna as it was then, lossless bonds; superseded by the
+sweep above):
 
 | each VSSRF bond (three, k = 0.3) | 0.25 | 0.5 | 1 | 2 | 4 | 8 | 20 | 40 nH |
 |---|---|---|---|---|---|---|---|---|
@@ -219,9 +358,9 @@ since no RF current of the input loop has to leave the die through them.
 The ground that counts is now VSSLS, which is part of the degeneration: mu
 falls under 1 at ff_hot with VSSLS bonds of 0.5 nH or less (0.9991 at 0.5 nH,
 8.9 GHz) and holds from 0.75 nH up (3 nH, the largest swept); the match was
-set for 1 nH bonds and was not swept with them. For the datasheet: each
-VSSLS bond 0.75 nH or more (0.49 nH or more for the pair), each VSSRF bond
-up to 40 nH at least.
+set for 1 nH bonds and was not swept with them. (Issue 11's datasheet
+bounds, each VSSLS bond 0.75 nH or more and each VSSRF bond up to 40 nH,
+are replaced by the sweep above.)
 
 ## Simulated figures before the package (extracted lna and mixer, 2026-12-22)
 
@@ -341,6 +480,17 @@ did not finish within the bench's 40 minutes (signoff/pending,
 rx-package-runtime); pdown at tt only (0.028 uA at 85 C, `signoff sim
 signoff/wurx.toml pdown --corner tt`); the model bench at tt only; trim at
 tt and ff_hot only, not the 300-sample lots; the crossing corners.
+
+Runs not made for review F3 (the LNA's tank return and the bonds' loss,
+2026-12-23): bench rx, rx_offset and their mismatch samples (the receiver
+transients where the pad's ringing was once seen; bench conv at tt at 5 ps
+stands in, docs/package.md); conv at the other corners; the model bench
+(the sensitivity that moves with the gain: not read); trim at ss_cold and
+ff_hot and the 300-part lots; trim and conv at the crossing corners (lna
+and lnastab were run there: mu_min 1.052 to 1.058, docs/crossings.md);
+pdown (no DC path changed). The die's substrate under the bonds (the paddle under the die,
+a resistive path that would damp the whole die's motion on its bonds near
+30 GHz) is not modelled, so the 30 GHz minimum is judged without it.
 
 Rg is an estimate (no gate resistance in the model); the mismatch of the
 drawn array is that of the kit's statistical model, not of the layout; the

@@ -16,3 +16,9 @@ path, so ITEST still carries M1's current alone): loaded Q near 5. Gain pin
 to OUT at 2.45 GHz with the leg, bench `lna_op` (make notes, schematic): 23.5
 dB at tt, 21.9 to 22.3 dB at the other corners (about the +22 dB of the
 plan).
+
+**Later.** Issue 11 took the leg to 600 ohm for the stability row; review F3
+replaced it by half of the tank capacitor behind about 21 ohm (CTB and RC in
+cells/lna.spice), about 1.05 kohm across the tank at 2.45 GHz, the first
+cut's damping again, which also damps the tank's return above the band
+(docs/failures/lna-tank-return-undamped.md).

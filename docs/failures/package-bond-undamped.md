@@ -16,3 +16,10 @@ out.
 **Fix.** 1 kohm across each bond's inductance in cells/package.spice: 0.24
 ohm in series at 2.45 GHz ((wL)^2/Rp), a Q of about 12 at 13 GHz. The deck
 of sample 4 cut to 1 us then runs through (94 258 time points, no error).
+
+**Later (review F3).** The 1 kohm was 8 to 80 times more loss than a gold
+bond has where the LNA's stability is judged, and it held that row. It is
+replaced by the bonds' skin-effect loss, a ladder fitted to the wire
+(docs/failures/package-bond-loss.md); bench conv at tt at 5 ps gives the
+same gain and the same pad spectrum with it, and no step error. The rx
+mismatch sample where the ringing was seen was not rerun with the ladder.
