@@ -129,7 +129,10 @@ schematic lna with its on-chip coils and iref, loaded by iffilt and the IF
 stages, limit +1 dB, the budget's mixer and filter gain). With the package
 (`signoff sim signoff/mixer.toml mixer --corner tt,ss_cold,ss_hot,ff_hot
 -j 2`, extracted mixer, 2026-12-23): 2.72 / 2.36 / 2.22 / 2.18 dB (tt /
-ss_cold / ss_hot / ff_hot).
+ss_cold / ss_hot / ff_hot); after review F3 (the bonds' ladder and the
+LNA's tank with CTB behind RC, the same command at the bench's committed
+10 ps step, 2026-12-23): 1.94 / 2.16 / 1.80 / 1.82 dB, met, 0.2 to 0.8 dB
+lower (not broken down).
 
 Two things changed once the core was drawn:
 

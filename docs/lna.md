@@ -161,7 +161,12 @@ LNA's current at tt is unchanged (1.503 mA, ITEST, bench lna); the active
 power row (bench rx) was not run. Bench conv at tt: 61.24 dB at its
 committed 10 ps step and 61.26 dB on a copy at 5 ps (docs/package.md). At
 the four crossing corners (docs/crossings.md) mu_min is 1.052 to 1.058 and
-S11 at most -11.9 dB.
+S11 at most -11.9 dB. The mixer row (signoff/mixer.toml, the mixer
+extracted and fed by the schematic lna through the package, `signoff sim
+signoff/mixer.toml mixer --corner tt,ss_cold,ss_hot,ff_hot -j 2` at the
+bench's committed 10 ps step): 1.94 / 2.16 / 1.80 / 1.82 dB, limit 1 dB,
+against 2.72 / 2.36 / 2.22 / 2.18 dB in issue 11 (the drop not broken
+down).
 
 Gain from the board's RFIN to the tank node OUT at 2.43 GHz (the tone of
 the receiver's benches), each on a copy of bench lna's deck with the gain
