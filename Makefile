@@ -18,6 +18,11 @@
 #                   inductance swept (bench param lbrf), then each VSSLS
 #                   bond's (lbls), once, outside CI: the largest ground
 #                   inductance for mu >= 1 (review E1; docs/lna.md)
+#   make convergence  each RF transient bench at its largest step (10 ps) and at half
+#                   of it, at tt and ss_hot (review F7; docs/convergence.md)
+#   make reference  the faster benches against what they replaced, at every corner:
+#                   rx, conv and mixer against their pulse LO, strong against rx at
+#                   -10 dBm, burst against rx_offset at each offset (docs/convergence.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -27,7 +32,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply ready settle lna lnastab pdown conv trim back_ac slicer
@@ -113,6 +118,47 @@ noiserates: extract
 	@mkdir -p build/noise
 	NOISE_JOBS=$(NJ) signoff sim signoff/notes/wurx-notes.toml noise --corner $(NOISE_CORNERS) \
 	  --out build/noise/run | tee build/noise/noise.txt
+
+# the slicer's 3-sigma offset and each corner's sensitivity level plus 1 dB,
+# as the burst rows of signoff/wurx.toml have them
+VOS ?= 0.0064
+SENS_tt ?= -63.3
+SENS_ss_cold ?= -63.3
+SENS_ss_hot ?= -62.8
+SENS_ff_hot ?= -62.0
+CORNERS4 := tt ss_cold ss_hot ff_hot
+NOTES := signoff/notes/wurx-notes.toml
+convergence: extract
+	@mkdir -p build/convergence
+	@set -e; for b in conv model strong rx; do \
+	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p,5p -j $(J) \
+	    --out build/convergence/$$b | tee build/convergence/$$b.txt; \
+	done
+	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p -j $(J) \
+	  --out build/convergence/mixer | tee build/convergence/mixer.txt
+	@set -e; for c in tt ss_hot; do \
+	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p,5p --at vos=$(VOS) \
+	    --at pin_dbm=$(SENS_$$c) -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
+	done
+
+reference: extract
+	@mkdir -p build/reference
+	@set -e; for b in rx rx_pulse conv conv_pulse mixer mixer_pulse strong; do \
+	  signoff sim $(NOTES) $$b --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
+	    --out build/reference/$$b | tee build/reference/$$b.txt; \
+	done
+	signoff sim $(NOTES) rx --corner tt,ss_cold,ss_hot,ff_hot --at pin_dbm=-10 -j $(J) \
+	  --out build/reference/rx_strong | tee build/reference/rx_strong.txt
+	signoff sim $(NOTES) burst --corner ss_hot --at vos=$(VOS) -j $(J) \
+	  --out build/reference/burst_45 | tee build/reference/burst_45.txt
+	signoff sim $(NOTES) rx_offset --corner ss_hot --at vos=-$(VOS),$(VOS) -j $(J) \
+	  --out build/reference/rx_offset_45 | tee build/reference/rx_offset_45.txt
+	@set -e; for c in $(CORNERS4); do \
+	  signoff sim $(NOTES) burst --corner $$c --at vos=$(VOS) --at pin_dbm=$(SENS_$$c) -j $(J) \
+	    --out build/reference/burst_$$c | tee build/reference/burst_$$c.txt; \
+	  signoff sim $(NOTES) rx_offset --corner $$c --at vos=-$(VOS),$(VOS) --at pin_dbm=$(SENS_$$c) -j $(J) \
+	    --out build/reference/rx_offset_$$c | tee build/reference/rx_offset_$$c.txt; \
+	done
 
 clean:
 	rm -rf build

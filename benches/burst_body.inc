@@ -32,4 +32,5 @@ cfl   flag vssd 50f                            $ FLAG drives 50 fF
 .save v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ready) v(vdd)
 * 10 ps steps at most, KLU (as bench rx; docs/convergence.md)
 .option klu
-.tran 1n {tend} 0 10p
+.param tmax = 10p                              $ largest step (make convergence halves it)
+.tran 1n {tend} 0 {tmax}

@@ -2,7 +2,8 @@
 * (the product top wurx) and benches/rx_offset.sp (wurx_front, a DC source in
 * series with THR, cmp). The including deck defines xdut with wurx's ports
 * (vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag) and the nets
-* xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready; the IF chain's inner
+* xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready, and the LO as xlo
+* (benches/lo.inc, or benches/lo_pulse.inc in the reference rx_pulse); the IF chain's inner
 * nets are named in one place, benches/if_nodes.inc (included below).
 .param pin_dbm = -45
 .param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}  $ EMF for pin_dbm into a matched 50 ohm pin
@@ -16,9 +17,8 @@ vt2   trim2 vssd 0
 vt1   trim1 vssd 0
 vt0   trim0 vssd 0
 
-* LO: square through 50 ohm, 50 ps edges, no corners (benches/lo.inc)
-.include lo.inc
-xlo   lop lon vssd lo
+* LO: the including deck's (benches/lo.inc: square through 50 ohm, 50 ps
+* edges, no corners), instance xlo between lop, lon and vssd
 
 * RF: a 2.43 GHz tone keyed by a 2 ns-edged envelope, through 50 ohm
 vkey  key 0 pwl(0 0 4.099u 0 4.101u 1 4.399u 1 4.401u 0 4.699u 0 4.701u 1 4.999u 1 5.001u 0
@@ -35,7 +35,8 @@ cfl   flag vssd 50f                            $ FLAG drives 50 fF
 * bench conv 5.7 dB too much gain (review F7, docs/convergence.md). KLU: the
 * same figures as the default solver, a sixth cheaper (docs/convergence.md).
 .option klu
-.tran 1n 6.2u 0 10p                        $ 1 ns output grid for the plot
+.param tmax = 10p                          $ largest step (make convergence halves it)
+.tran 1n 6.2u 0 {tmax}                        $ 1 ns output grid for the plot
 
 .control
 run

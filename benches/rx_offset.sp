@@ -27,5 +27,7 @@ xdie  vdd_d VSSD vssrf_d vssls_d itest_d rfin_d LOP LON EN TRIM3 TRIM2 TRIM1 TRI
 .ends wurx_vos
 
 xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx_vos
+.include lo.inc
+xlo   lop lon vssd lo
 .include rx_body.inc
 .end

@@ -46,6 +46,9 @@ ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "wurx.spice"
 BACK = ROOT / "benches" / "back_core.inc"
 LO = ROOT / "benches" / "lo.inc"
+# the RF runs' largest step (10 ps, docs/convergence.md); make convergence
+# halves it through the bench parameter tmax (signoff sets SIGNOFF_TMAX)
+TMAX = os.environ.get("SIGNOFF_TMAX", "10p")
 F_LO, F_RF, F_IF = 2.45e9, 2.43e9, 20e6
 PIN_DBM = -70.0  # the chain's level, as bench conv (linear)
 MIX_AMP = 1e-3  # the mixer block's RF tone, about the LNA's output at -70 dBm
@@ -331,7 +334,7 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
         ".save v(rfn) v(ifp) v(ifn)",
         # 10 ps steps at most (docs/convergence.md, review F7); KLU
         ".option klu",
-        ".tran 10p 0.4u 0 10p",
+        f".tran 10p 0.4u 0 {TMAX}",
         ".control",
         "run",
         "wrdata mixer_tran.txt v(rfn) v(ifp) v(ifn)",
@@ -433,7 +436,7 @@ def chain_deck(header: str, netlist: str, vdd: float) -> str:
         ".save v(rfin) v(xdut.ifop) v(xdut.ifon)",
         # 10 ps steps at most (docs/convergence.md, review F7); KLU
         ".option klu",
-        ".tran 10p 0.4u 0 10p",
+        f".tran 10p 0.4u 0 {TMAX}",
         ".control",
         "run",
         "wrdata chain_tran.txt v(rfin) v(xdut.ifop) v(xdut.ifon)",
