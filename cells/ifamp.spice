@@ -6,9 +6,10 @@
 * The gates start high at enable, so the tail is in saturation as soon as its
 * current comes, and the output common mode does not wait for the AC coupling.
 * READY low (power-down and the start-up until iref's timer): each RB bypassed
-* by a transmission gate (review E3, fast settling): the gates follow VCM, their
-* true final, so that when READY opens the gates nothing is left to settle
-* through RB's slow coupling (docs/ifamp.md, settling).
+* by a native NMOS switch (gate not-READY at VDD; reviews E3 and F2, fast
+* settling): the gates follow VCM, their true final, so that when READY opens
+* the switches nothing is left to settle through RB's slow coupling
+* (docs/ifamp.md, settling).
 .subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16
 * Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
 * lrl = length of RL, wcb = side of each band MIM Cband. The three stages in
@@ -29,15 +30,36 @@ XCP INP GP sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc, 2 fF/um2
 XCN INN GN sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc
 XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB, about 1 kohm/um
 XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB
-* fast-settle bypass of each RB while READY is low: a PMOS (gate READY) with
-* its body on VCM, not VDD: VCM is about 0.9 V once settled, and with the body
-* at VDD (0.7 V of back bias) neither a PMOS nor an NMOS switch conducts there
-* at ss_cold (about 330 kohm seen in bench settle, ss_cold, first try; docs/
-* failures/if-settle-switch-body.md). 4/0.35: about 6 kohm at Vsg = 0.95 V,
-* ss_cold, so the gates follow VCM within 30 ns; about 3 fF on a gate of
-* 0.31 pF. L = 0.35 by the leakage rule; off, both ends sit at VCM.
-XSWP GP READY VCM VCM sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ RB bypass
-XSWN GN READY VCM VCM sky130_fd_pr__pfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=1.45 pd=11.16 ps=11.16 $ RB bypass
+* fast-settle bypass of each RB while READY is low (review F2): a native NMOS
+* (nfet_03v3_nvt, Vt about 0 V: -0.24 V at ff_hot to +0.03 V at ss_cold
+* with VCM's 0.94 V of back bias), gate RDB = not READY at VDD. Its overdrive
+* is VDD - VCM - Vt, at least 0.66 V (ss_cold, VDD 1.62 V; VCM is a Vgs plus
+* 0.3 V, not a share of VDD): 2/0.5 is 1.2 kohm at ss_cold, 1.3 kohm at tt
+* and 2.1 kohm at ss_hot (bench ifsw, the switch alone; docs/ifamp.md), so
+* the gates follow VCM within 10 ns. The PMOS it replaces (10/0.35, gate
+* READY at 0 V, body on VCM) had only VCM as its Vsg, hardly over |Vtp| cold:
+* 242 kohm at ss_cold, 13 kohm at tt, and the first gates sat 14 mV above
+* their final at READY (docs/failures/if-settle-switch-off-cold.md). Off in
+* use its gate is at 0 V with both ends near VCM (Vgs about -0.94 V, 0.7 V or
+* more under Vt: 1.5 pA with 0.3 V across); in power-down it is on with both
+* ends at VDD. L = 0.5, the device's least: about 3 fF of channel.
+XSWP GP RDB VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RB bypass
+XSWN GN RDB VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RB bypass
+* half-size dummies on the gate side, source and drain on the gate, driven by
+* RD (READY again, one inverter after RDB so that both edges are sharp): at
+* READY's release they take back the half of the switch's channel charge that
+* the gate side gets; the VCM side's half is absorbed by VCM's stacks within
+* a few ns. Release kick (bench settle, READY's 7 to 11 ns edge): first gates
+* -5.96 mV common mode without them, -2.91 mV with them (ff_hot), -4.37 and
+* -3.40 mV (ss_cold). In use each is a 1.5 fF MOS capacitor from GP to RD.
+XDP GP RD GP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half of XSWP
+XDN GN RD GN VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half of XSWN
+* RDB = not READY, RD = not RDB (each PMOS at L = 0.35: off in use or in
+* power-down with VDD across it, the project's leakage rule)
+XRDN RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY
+XRDP RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ RDB = not READY
+XRD2N RD RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RD = not RDB
+XRD2P RD RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RD = not RDB
 
 * ---- pair: 100 uA each; W/L = 1000 puts it near weak inversion,
 * gm/Id about 20 (gm about 2 mS at tt); L = 0.15 for the least gate C.
@@ -82,8 +104,12 @@ XCV VCM VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10         $ 0.2 pF: holds VCM aga
 * VCM (RXF's length trimmed to it in bench settle). Cut at READY first, its
 * top opened before its foot and VCM dipped 85 to 145 mV at the release
 * (2.09 % at 3.1 us, ss_cold): it stays on, 40 uA a stage
-* (docs/failures/if-settle-switch-body.md). MSF cuts it in power-down, where
-* VCM is tied to VDD (MP2F is off there with PB).
+* (docs/failures/if-settle-switch-body.md). Even disconnected cleanly at READY
+* (review F2, a scratch try), it leaves the gates at both stacks' joint level,
+* which the slow stack alone misses by their offset and mismatch: up to
+* 2.16 % over 30 samples at ss_hot, settling through RB (docs/ifamp.md).
+* MSF cuts it in power-down, where VCM is tied to VDD (MP2F is off there with
+* PB).
 XMP2F VCM PB VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 nf=8 ad=4.64 as=4.64 pd=36.64 ps=36.64 $ 4 x MP2: 40 uA
 XMRF VCM VCM SXF VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=8 ad=8.7 as=8.7 pd=76 ps=76    $ 4 x MR
 XRXF SXF SYF VSS sky130_fd_pr__res_high_po_0p35 l=6.95     $ RX/4 (trimmed in bench settle so that both stacks give one VCM)
@@ -105,6 +131,8 @@ Cw_pb PB VSS 3f   $ estimated wire load
 Cw_sx SX VSS 2f   $ estimated wire load
 Cw_sy SY VSS 1f   $ estimated wire load
 Cw_enl ENL VSS 2f $ estimated wire load
+Cw_rdb RDB VSS 3f $ estimated wire load
+Cw_rd RD VSS 3f   $ estimated wire load
 Cw_op OUTP VSS 10f $ estimated wire load
 Cw_on OUTN VSS 10f $ estimated wire load
 .ends ifamp

@@ -39,10 +39,10 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
 - Power-down (ENB high): IBP tied to VSS, the PMOS bias gate and VCM tied to
   VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
   L = 0.3 um.
-- Fast settling while READY is low (review E3; section below): each RB
-  bypassed by a PMOS (gate READY, 10/0.35 um, body on VCM); VCM held by a
-  second stack at four times the bias current (MP2F, MRF, RXF, MSF), on while
-  enabled.
+- Fast settling while READY is low (reviews E3 and F2; section below): each
+  RB bypassed by a native NMOS (nfet_03v3_nvt 2/0.5 um, gate not-READY at
+  VDD) with a half-size dummy on the gate side; VCM held by a second stack at
+  four times the bias current (MP2F, MRF, RXF, MSF), on while enabled.
 
 ## Why the stages differ (review D1)
 
@@ -195,25 +195,117 @@ by the last stage's I·RL. The slow nodes were the mixer's outputs (RFM's
 ss_cold both 23 % from their final at 3.1 us (review E3, a copy run).
 
 Fast-settle path, while READY (iref's timer) is low:
-- each RB bypassed by a PMOS, gate READY, 10/0.35 um, its body on VCM: with
-  the body on VDD neither a PMOS nor an NMOS switch conducts at VCM's 0.93 V
-  at ss_cold (docs/failures/if-settle-switch-body.md). Off, both its ends sit
-  at VCM; about 5 fF of junction on a 0.31 pF gate;
+- each RB bypassed by a native NMOS (nfet_03v3_nvt, 2/0.5 um, Vt about 0 V),
+  gate RDB = not READY, body on VSS (review F2; the section below). Its
+  overdrive is VDD - VCM - Vt: at least 0.66 V at ss_cold (VDD 1.62 V), since
+  VCM is a Vgs plus 0.3 V and not a share of VDD. Off in use its gate is at
+  0 V with both ends near VCM; in power-down it is on with both ends at VDD.
+  A half-size dummy (1/0.5 um, source and drain on the gate, driven by RD,
+  READY buffered) takes back the gate side's half of the channel charge at
+  the release. The first bypass, a PMOS (10/0.35 um, gate READY, body on
+  VCM), had VCM alone as its drive and was nearly off at ss_cold
+  (docs/failures/if-settle-switch-off-cold.md); before it, with bodies on the
+  rails, neither a PMOS nor an NMOS conducted there
+  (docs/failures/if-settle-switch-body.md);
 - the four coupling caps (4 pF, charged from VDD to about 0.7 V at enable)
   drain into VCM, whose stack sinks only 10 uA: a second stack at four times
   the current (40 uA: MP2F 32/1 um, MRF 60/0.15, RXF 6.95 um, MSF cut in
   power-down) holds VCM at about 6.6 kohm. RXF's length is set so that both
   stacks give one VCM (a 7.5 um RXF, a quarter of RX by the body alone, left
   VCM 17 mV high). It stays on while enabled: cut at READY, its top opened
-  before its foot and VCM dipped 85 to 145 mV at the release (ss_cold);
+  before its foot and VCM dipped 85 to 145 mV at the release (ss_cold); cut
+  cleanly, the two stacks' mismatch is left to settle through RB (below);
 - the mixer's bias divider is held by a copy at a fifth of its impedance
   (docs/mixer.md);
 - the last stage's RB (8 kohm) is bypassed too (same cell); its gates are
   fast either way.
-At READY every gate and RFM sit at their final; the switches open without a
-step that lasts (a 10/0.35 gate's charge on 4 pF: a few mV at most).
+At READY every gate and RFM sit at their final; the switches open with a
+release kick of a few mV common mode (below).
 Cost: 40 uA a stage while enabled (three stages, 0.22 mW at 1.8 V) and 23 uA
-in the mixer's copy (docs/mixer.md).
+in the mixer's copy (docs/mixer.md); the two inverters a stage draw only
+leakage.
+
+### The bypass switch at ss_cold (review F2)
+
+The switch alone (bench ifsw, benches/ifsw.sp: a DC deck of the switch with
+one end at the VCM the cell sets at the corner, biased by iref, and the other
+5 mV above and below), and the first stage's gate-to-VCM resistance in the
+cell (RB 300 kohm in parallel with the switch, from the real part of the
+input impedance; READY low, then high), `signoff sim signoff/wurx.toml ifsw
+--corner C`, schematic, 2026-12-23:
+
+| corner | VCM | native 2/0.5 alone: on | its Vt there | overdrive VDD - VCM - Vt | off, 0.3 V across | the former PMOS 10/0.35 alone | gate to VCM in the cell, READY low (row if_switch_on, at most 5) | READY high (row if_switch_off, at least 200) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.954 V | 1.27 kohm | -0.110 V | 0.96 V | 1.26 pA | 13.4 kohm | 1.26 kohm | 298 kohm |
+| ss_cold | 0.938 V | 1.22 kohm | +0.026 V | 0.66 V | 1.24 pA | 242 kohm | 1.20 kohm | 318 kohm |
+| ss_hot | 1.002 V | 2.13 kohm | -0.123 V | 0.74 V | 1.51 pA | 4.54 kohm | 2.11 kohm | 338 kohm |
+| ff_hot | 0.984 V | 1.32 kohm | -0.237 V | 1.23 V | 1.52 pA | 3.80 kohm | 1.31 kohm | 272 kohm |
+
+With the first stage's 4.3 pF (Cc and Cg) the switch is a 5 to 9 ns time
+constant at every corner; the PMOS was 1 us at ss_cold, where its drive
+(Vsg = VCM, 0.94 V) hardly passed its |Vt|. Off in use the native switch's
+gate sits 0.94 V under its ends, 0.7 V or more under Vt: about a pA.
+
+Settling over mismatch, bench settle, if_settle_pct (node), `signoff sim
+signoff/wurx.toml settle --corner C [--samples 30]`, lna and mixer
+extracted, the rest schematic, 2026-12-23 (rows if_settle, at every corner,
+and if_settle_mismatch, 30 samples at ss_cold and ss_hot, at most 2 %):
+
+| run | PMOS bypass (before) | native bypass (after) |
+|---|---|---|
+| tt, nominal | 0.103 (1) | 0.032 (2) |
+| ss_cold, nominal | 1.324 (2) | 0.081 (5) |
+| ss_hot, nominal | 0.210 (3) | 0.141 (2) |
+| ff_hot, nominal | 0.096 (2) | 0.030 (2) |
+| ss_cold, 30 samples | 0.68 to 2.32, mean 1.43; 3 over 2 % (node 2, node 3 close behind) | 0.076 to 0.476, mean 0.20 |
+| ss_hot, 30 samples | 0.17 to 0.74, mean 0.36 | 0.047 to 0.739, mean 0.30 |
+
+Before, the first gates sat 14 mV above their final 10 ns before READY at
+ss_cold and relaxed through RB (1.3 us), dragging the mixer side through Cc;
+now 0.4 mV. What is left over mismatch is the mixer side (nodes 1 and 2,
+about 1.7 mV at ss_hot's worst sample): RFM held at the copy divider's ratio,
+which is 0.6 % or less from the main divider's nominally (docs/mixer.md) but
+carries its own mismatch, relaxes after READY through RFM's 43 kohm. One
+settle run takes 4.0 s of CPU (ngspice, one thread, ss_cold, user and
+system); the 60 runs of row if_settle_mismatch about 4 CPU-minutes.
+
+Release kick at READY (scratch copy of bench settle with a 1 ns step limit
+to 3.6 us and probes on each VCM, each stage's gates, the mixer side, DET,
+THR and FLAG; lna and mixer extracted; READY's edge 11 ns at ss_cold, 7 ns at
+ff_hot, 10 to 90 %), change from 10 ns before READY, peak within 500 ns, at
+22 ns and at 300 ns, in mV (the peak is the larger of the rise and the fall):
+
+| node | ss_cold: peak, 22 ns, 300 ns | ff_hot: peak, 22 ns, 300 ns | before (PMOS), ss_cold / ff_hot peak |
+|---|---|---|---|
+| first stage's VCM | -6.64, -0.32, -0.50 | -9.04, -0.16, -0.23 | not probed |
+| first gates, common mode | -3.40, -0.88, -0.19 | -2.91, -1.36, 0.00 | -5.35 / +4.40 |
+| middle gates | -1.81, +0.02, -0.02 | +0.59, -0.22, -0.15 | -4.45 / +2.28 |
+| last gates | -2.24, -0.33, -0.34 | -1.45, -0.52, -0.19 | +6.33 / +9.92 |
+| mixer side | -2.03, -0.86, -0.14 | -2.88, -1.25, +0.13 | -2.37 / +3.24 |
+| DET | +0.32, +0.04, +0.25 | +0.23, +0.03, +0.13 | +0.32 / -0.23 |
+| THR | +0.30, +0.05, +0.23 | -0.21, +0.02, +0.12 | +0.30 / -0.41 |
+
+The native switch pulls the gates down (its channel's electrons), the PMOS
+pushed them up. Without the dummies the first gates' peak was -4.37 mV
+(ss_cold) and -5.96 mV (ff_hot); with dummies on READY itself -3.47 and
+-4.08 mV; a full-size dummy on VCM as well cancelled VCM's dip at ff_hot
+(-0.52 mV) but not at ss_cold, and raised the first gates' peak there
+(-4.31 mV), so it was left out. DET and THR move by the same slow drift as
+before the change (+0.25 mV at 300 ns at ss_cold both ways), not by a step.
+No differential step on the nominal part (under 1 uV at every gate pair).
+Three mismatch samples at ss_cold (1 to 3): differential step at the first
+gates at most 0.15 mV, at IFO at most 1.8 mV, gone by 300 ns; DET and THR at
+most +0.39 mV, together; FLAG at most 1.0 mV in every run.
+
+Cutting the fast stacks after READY (review F's minor list, 0.22 mW): tried
+in a scratch copy with the fast stack on its own node, joined to VCM by a
+native switch while READY is low and left running once disconnected (so
+that no cut race could enter): if_settle_pct 0.40 (tt), 0.48 (ss_cold),
+0.60 (ss_hot), 0.38 % (ff_hot) nominal, and over 30 samples up to 1.70 (tt),
+1.94 (ss_cold), 2.16 (ss_hot) and 1.35 % (ff_hot). At the release the gates
+are left at the two stacks' joint level and must settle through RB to the
+slow stack's own, which differs by the stacks' offset and mismatch. Not
+kept: the stacks stay on while enabled.
 
 Bench settle (benches/settle.sp: the whole receiver, both mixer switches on,
 no tone, EN at 0.1 us, run to 20 us at steps up to 10 ns; lna and mixer
@@ -228,17 +320,17 @@ Error of each common mode at 3.1 us against 20 us, in %, and the worst:
 
 | corner | 1 mix | 2 flt | 3 g1 | 4 o1 | 5 gm | 6 om | 7 g2 | 8 ifo | if_settle_pct (node) | READY us |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.098 | 0.104 | 0.093 | 0.003 | 0.095 | 0.001 | 0.000 | 0.001 | 0.104 (2) | 2.456 |
-| ss_cold | 1.308 | 1.334 | 1.165 | 0.082 | 0.704 | 0.046 | 0.039 | 0.008 | 1.334 (2) | 2.729 |
-| ss_hot | 0.110 | 0.113 | 0.206 | 0.024 | 0.175 | 0.033 | 0.107 | 0.008 | 0.206 (3) | 2.867 |
-| ff_hot | 0.090 | 0.094 | 0.084 | 0.001 | 0.037 | 0.004 | 0.006 | 0.003 | 0.094 (2) | 2.178 |
+| tt | 0.021 | 0.032 | 0.022 | 0.001 | 0.027 | 0.001 | 0.004 | 0.000 | 0.032 (2) | 2.456 |
+| ss_cold | 0.042 | 0.046 | 0.048 | 0.016 | 0.081 | 0.017 | 0.021 | 0.008 | 0.081 (5) | 2.724 |
+| ss_hot | 0.137 | 0.141 | 0.045 | 0.013 | 0.045 | 0.011 | 0.012 | 0.004 | 0.141 (2) | 2.864 |
+| ff_hot | 0.022 | 0.030 | 0.017 | 0.003 | 0.003 | 0.004 | 0.008 | 0.002 | 0.030 (2) | 2.185 |
 
-Met at the four corners (at most 2 %). The worst, ss_cold, is the mixer side
-about 3 mV under its final (1.33 % of 0.227 V): the copy divider's ratio
-against the drawn one and the first gates' switch, weakest there, leave a
-residue that the slow path then carries. Not run: mismatch of the copy and of
-the fast stack against the slow paths (a step at the release of the order of
-their offset), the crossing corners.
+Met at the four corners (at most 2 %), with the native bypass (review F2).
+With the former PMOS bypass the same runs gave 0.103 (tt), 1.324 (ss_cold),
+0.210 (ss_hot) and 0.096 % (ff_hot), the worst at ss_cold on the mixer side
+and the first gates, which the switch, nearly off there, left 14 mV above
+their final at READY. Mismatch: the table in the section above. Not run: the
+crossing corners with the native bypass.
 
 Bench rx: settle_ifcm_pct is now the worst of the same eight common modes at
 3.1 us against each one's mean of 3.6 to 4.1 us (row settle_ifcm), with the
@@ -269,15 +361,33 @@ at ff_hot, 0.03 uA at tt; with the fast-settle path 0.203 uA (ff_hot) and
 2026-12-23. Its first version drew 192 uA at tt in power-down: the second
 stack's foot was gated by not-READY, high in power-down, where VCM is tied to
 VDD (docs/failures/if-settle-switch-body.md).
+With the native bypass (review F2), the same bench at the four corners:
+0.0282 uA (tt), 0.0056 (ss_cold), 0.0056 (ss_hot), 0.2027 uA (ff_hot), all
+at 85 C, against 0.0281, 0.0055, 0.0055 and 0.2026 uA with the PMOS bypass
+(`signoff sim signoff/wurx.toml pdown --corner tt,ss_cold,ss_hot,ff_hot`,
+lna and mixer extracted, 2026-12-23). In power-down the native switches are
+on with both ends at VDD, the dummies off (gate 0 V, both ends at VDD), and
+each stage's two inverters leak through one off device each.
+
+Other benches rerun with the native bypass, each against the same run with
+the PMOS bypass, four corners, 2026-12-23, lna and mixer extracted: supply
+(rows supply_flag, supply_ready_ramp, supply_ready_dip: 0 FLAG edges, READY
+2.171 to 2.844 us after the ramp and 2.185 to 2.870 us after the dip, each
+within 8 ns of before); back (`signoff sim signoff/notes/wurx-notes.toml
+back --at vif=0.02,0.84`: worst edge 101.5 to 195.3 ns, 0 false edges, DET
+step, swing and supply current within 0.1 % and ripple within 0.5 % of
+before at both levels); modelif (gains 14.92 to 15.27, 13.50 to 13.91 and 11.23 to
+12.17 dB, each within 0.003 dB of before). In bench settle READY moves by
+4.7 to 7.5 ns earlier at tt, ss_cold and ss_hot and 4.8 ns later at ff_hot
+(three inverters on it in place of six 10/0.35 gates).
 
 ## Not run
 
-Fast-settle path (review E3): mismatch of the mixer's copy divider and of
-VCM's two stacks (a residue of the order of their offset at the release);
-the crossing corners on bench settle; rx at ss_hot and ff_hot, and the model
-bench, with the path in (see the rx table above for what was run); charge
-injection of the RB bypass on its own (it is inside the rx and settle
-figures).
+Fast-settle path (reviews E3, F2): the crossing corners on bench settle;
+rx, rx_offset and the model bench with the native bypass (the rx table above
+is the PMOS bypass's); mismatch of the release kick beyond three samples at
+ss_cold. The mismatch of the mixer's copy divider and of VCM's two stacks
+is inside row if_settle_mismatch (30 samples at ss_cold and ss_hot).
 
 Noise (.noise) of the IF chain, before and after the middle stage (the
 noise at the detector rises with the gain; the model, wurx/model.py, weighs

@@ -50,3 +50,7 @@ corners, extracted). Figures after the fix: docs/ifamp.md (settling).
 Also seen: the settle bench at a 50 ns step limit stepped over the release
 at READY; the 3.1 us figure at tt moved by 0.8 points between 50 and 20 ns.
 The bench now steps at 10 ns at most.
+
+Later (review F2): the PMOS of try 3 was itself nearly off at ss_cold (Vsg =
+VCM) and settling failed over mismatch there; it was replaced by a native
+NMOS with its gate at VDD (docs/failures/if-settle-switch-off-cold.md).
