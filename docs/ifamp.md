@@ -23,7 +23,10 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
 - `back` (benches/back.sp): the same back end with a keyed 20 MHz IF (three
   bursts of 300 ns at the rx bench's times), parameters vif (peak
   differential at the iffilt input) and ph (IF phase at the key edges);
-- `rx` (benches/rx.sp, the whole receiver), parameter pin_dbm.
+- `rx` (benches/rx.sp, the whole receiver), parameter pin_dbm;
+- `settle` (benches/settle.sp, the whole receiver with a static LO, every IF
+  common mode from enable to 20 us) and `ifsw` (benches/ifsw.sp, the
+  fast-settle switch alone and in the cell).
 
 ## Circuit
 
@@ -329,8 +332,13 @@ Met at the four corners (at most 2 %), with the native bypass (review F2).
 With the former PMOS bypass the same runs gave 0.103 (tt), 1.324 (ss_cold),
 0.210 (ss_hot) and 0.096 % (ff_hot), the worst at ss_cold on the mixer side
 and the first gates, which the switch, nearly off there, left 14 mV above
-their final at READY. Mismatch: the table in the section above. Not run: the
-crossing corners with the native bypass.
+their final at READY. Mismatch: the table in the section above. At the
+crossing corners (`signoff sim signoff/crossings/wurx-crossings.toml settle
+ifsw --samples 0`, nominal part, 2026-12-23): if_settle_pct 0.036
+(x_ss_cold_hv), 0.077 (x_ff_hot_lv), 0.031 (x_ss_rc_low), 0.070 %
+(x_ff_rc_high), against 0.11 to 0.57 % with the PMOS bypass (docs/review.md,
+E3); the gate's resistance to VCM 0.90, 1.59, 1.47 and 1.11 kohm with READY
+low and 246 to 350 kohm with READY high.
 
 Bench rx: settle_ifcm_pct is now the worst of the same eight common modes at
 3.1 us against each one's mean of 3.6 to 4.1 us (row settle_ifcm), with the
@@ -383,8 +391,8 @@ before at both levels); modelif (gains 14.92 to 15.27, 13.50 to 13.91 and 11.23 
 
 ## Not run
 
-Fast-settle path (reviews E3, F2): the crossing corners on bench settle;
-rx, rx_offset and the model bench with the native bypass (the rx table above
+Fast-settle path (reviews E3, F2): mismatch samples at the crossing corners
+on bench settle; rx, rx_offset and the model bench with the native bypass (the rx table above
 is the PMOS bypass's); mismatch of the release kick beyond three samples at
 ss_cold. The mismatch of the mixer's copy divider and of VCM's two stacks
 is inside row if_settle_mismatch (30 samples at ss_cold and ss_hot).
