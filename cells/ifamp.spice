@@ -6,23 +6,26 @@
 * The gates start high at enable, so the tail is in saturation as soon as its
 * current comes, and the output common mode does not wait for the AC coupling.
 * READY low (power-down and the start-up until iref's timer): each RB bypassed
-* by a native NMOS switch (gate not-READY at VDD; reviews E3 and F2, fast
-* settling): the gates follow VCM, their true final, so that when READY opens
-* the switches nothing is left to settle through RB's slow coupling
+* by an NMOS with its body on VCM, gate not-READY at VDD (reviews E3 and F2,
+* fast settling): the gates follow VCM, their true final, so that when READY
+* opens the switches nothing is left to settle through RB's slow coupling
 * (docs/ifamp.md, settling).
-.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16
+.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16 wsw=24
 * Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
-* lrl = length of RL, wcb = side of each band MIM Cband. The three stages in
-* wurx_if (cells/wurx.spice) differ only in these (reviews D1, D8, docs/ifamp.md):
+* lrl = length of RL, wcb = side of each band MIM Cband, wsw = width of the
+* RB bypass switch (below). The three stages in wurx_if (cells/wurx.spice)
+* differ only in these (reviews D1, D8, docs/ifamp.md):
 *   first  wc=45 lrb=300 lrl=24 wcb=11: Cc 4.05 pF, RB 300 kohm (tau about
 *          1.3 us: a small residue of a burst's edges, which the middle
 *          stage's gain follows), RL 4.2 kohm;
 *   middle wc=45 lrb=100 lrl=24 wcb=11: Cc 4.05 pF, RB 100 kohm (tau about
 *          435 ns), RL 4.2 kohm (review D8: the sensitivity stretch);
-*   last   wc=30 lrb=8 lrl=16 wcb=16: Cc 1.8 pF, RB 8 kohm (tau about 22 ns
-*          with the stage before's output: the residue of a full-scale burst
-*          clears in 75 ns), RL 2.8 kohm, the limiting stage.
-* The defaults are the first cut's sizes (both stages alike, tau 172 ns).
+*   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about
+*          22 ns with the stage before's output: the residue of a full-scale
+*          burst clears in 75 ns), RL 2.8 kohm, the limiting stage; its RB
+*          bypass minimal.
+* The defaults are the first cut's sizes (both stages alike, tau 172 ns) and
+* the first and middle stages' bypass (wsw = 24).
 
 * ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF:
 * Cc 4.05 pF loses 0.6 dB, 1.8 pF 1.4 dB.
@@ -30,33 +33,59 @@ XCP INP GP sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc, 2 fF/um2
 XCN INN GN sky130_fd_pr__cap_mim_m3_1 w={wc} l={wc}          $ Cc
 XRBP GP VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB, about 1 kohm/um
 XRBN GN VCM VSS sky130_fd_pr__res_high_po_0p35 l={lrb}      $ RB
-* fast-settle bypass of each RB while READY is low (review F2): a native NMOS
-* (nfet_03v3_nvt, Vt about 0 V: -0.24 V at ff_hot to +0.03 V at ss_cold
-* with VCM's 0.94 V of back bias), gate RDB = not READY at VDD. Its overdrive
-* is VDD - VCM - Vt, at least 0.66 V (ss_cold, VDD 1.62 V; VCM is a Vgs plus
-* 0.3 V, not a share of VDD): 2/0.5 is 1.2 kohm at ss_cold, 1.3 kohm at tt
-* and 2.1 kohm at ss_hot (bench ifsw, the switch alone; docs/ifamp.md), so
-* the gates follow VCM within 10 ns. The PMOS it replaces (10/0.35, gate
-* READY at 0 V, body on VCM) had only VCM as its Vsg, hardly over |Vtp| cold:
-* 242 kohm at ss_cold, 13 kohm at tt, and the first gates sat 14 mV above
-* their final at READY (docs/failures/if-settle-switch-off-cold.md). Off in
-* use its gate is at 0 V with both ends near VCM (Vgs about -0.94 V, 0.7 V or
-* more under Vt: 1.5 pA with 0.3 V across); in power-down it is on with both
-* ends at VDD. L = 0.5, the device's least: about 3 fF of channel.
-XSWP GP RDB VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RB bypass
-XSWN GN RDB VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ RB bypass
-* half-size dummies on the gate side, source and drain on the gate, driven by
-* RD (READY again, one inverter after RDB so that both edges are sharp): at
-* READY's release they take back the half of the switch's channel charge that
-* the gate side gets; the VCM side's half is absorbed by VCM's stacks within
-* a few ns. Release kick (bench settle, READY's 7 to 11 ns edge): first gates
-* -5.96 mV common mode without them, -2.91 mV with them (ff_hot), -4.37 and
-* -3.40 mV (ss_cold). In use each is a 1.5 fF MOS capacitor from GP to RD.
-XDP GP RD GP VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half of XSWP
-XDN GN RD GN VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ dummy, half of XSWN
-* RDB = not READY, RD = not RDB (each PMOS at L = 0.35: off in use or in
-* power-down with VDD across it, the project's leakage rule)
-XRDN RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY
+* fast-settle bypass of each RB while READY is low (reviews E3, F2): an
+* nfet_01v8 (gate RDB = not READY, at VDD) with its body on VCM: it sits in
+* its own p-well on VCM, isolated from the substrate by a deep n-well at VDD
+* (the drawn block needs the deep n-well and its ring; docs/ifamp.md). With
+* its body on VSS, VCM's 0.94 V of back bias lifts its Vt so that
+* VDD - VCM = 0.68 V leaves it nearly off at ss_cold (326 kohm at 24/0.15,
+* bench ifsw); on VCM it keeps its zero-bias Vt (0.79 V at ss_cold, 0.15 um)
+* and conducts in moderate inversion. wsw/0.15 in two fingers, wsw = 24 at the
+* first and middle stages: 4.5 kohm at ss_cold, 2.5 kohm at ss_hot (the
+* switch alone, bench ifsw), the gate 10.2 kohm to VCM at the worst of 30
+* mismatch samples at ss_cold (VCM's own mismatch, 18 mV sigma, moves it
+* most), against the 20 kohm the settling needs (rows if_switch_on and
+* if_switch_on_mismatch: 86 ns with the gate's 4.3 pF). L = 0.15: at ss_cold
+* half the gate area of L = 0.5 for the same resistance (16/0.5 is
+* 4.2 kohm on 8 um2, 24/0.15 4.5 kohm on 3.6 um2), and its channel charge is
+* what kicks the gates at the release. The last stage (wsw = 1,
+* cells/wurx.spice) has RB = 8 kohm, 17 ns on its own: its switch is kept
+* minimal, since its kick reaches IFO and DET directly (THR +0.40 mV at
+* ff_hot with wsw = 24 there, -0.15 mV with 1; a scratch copy of bench
+* settle). Off in use: gate at 0 V, both ends near VCM (Vgs about -0.94 V;
+* 0.3 pA with 0.3 V across at ss_cold, 3.3 pA at 85 C); in power-down it is
+* off with gate, ends and well at VDD. In use the switch and its dummy add
+* about 50 fF to each gate (by hand): -0.12 dB on the first stage's gain (bench
+* modelif, tt).
+* Weighed and left out: a PMOS in parallel (review E3's 10/0.35, gate READY,
+* body on VCM, making a transmission gate): 242 kohm at ss_cold, where the
+* bypass is needed, and on READY's slow edge (six such gates on it: 19.6 ns
+* against 11.7 ns, 10 to 90 %, ss_cold) it opened first and lifted VCM and
+* the first gates by about 1.3 mV before READY, left to settle through RB.
+* Tried first and dropped: a native 3.3 V NMOS with its gate at VDD, outside
+* the statement of work's devices, with thick-oxide layers in a 1.8 V macro
+* (docs/failures/if-settle-switch-off-cold.md).
+XSWNP GP RDB VCM VCM sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=2 ad={0.145*wsw} as={0.145*wsw} pd={wsw+0.58} ps={wsw+0.58} $ RB bypass (p-well on VCM in deep n-well)
+XSWNN GN RDB VCM VCM sky130_fd_pr__nfet_01v8 w={wsw} l=0.15 nf=2 ad={0.145*wsw} as={0.145*wsw} pd={wsw+0.58} ps={wsw+0.58} $ RB bypass (p-well on VCM in deep n-well)
+* dummies on the gate side, source and drain on the gate, driven by RD (READY
+* through two inverters, rising after RDB has fallen and the switch is off):
+* they take back the switch's channel charge that the gate side gets. 7/12 of
+* the switch, not a half: while the switch turns off, part of the VCM side's
+* charge reaches the gates too (VCM dips by its stacks' 6.6 kohm). Set in a
+* scratch copy of bench settle (first gates' common mode 22 ns after READY:
+* -1.30 / -3.34 mV with half, +0.55 / +0.01 mV with 7/12, ss_cold / ff_hot;
+* +10.0 / +16.6 mV with a full-size one). In use each is a MOS capacitor from
+* the gate to RD.
+XDNP GP RD GP VCM sky130_fd_pr__nfet_01v8 w={7*wsw/12} l=0.15 ad={0.29*7*wsw/12} as={0.29*7*wsw/12} pd={7*wsw/6+0.58} ps={7*wsw/6+0.58} $ dummy of XSWNP (same p-well)
+XDNN GN RD GN VCM sky130_fd_pr__nfet_01v8 w={7*wsw/12} l=0.15 ad={0.29*7*wsw/12} as={0.29*7*wsw/12} pd={7*wsw/6+0.58} ps={7*wsw/6+0.58} $ dummy of XSWNN (same p-well)
+* RDB = not READY, RD = not RDB. XRDN at 0.5/2 lets RDB fall in 5 ns (10 to
+* 90 %; 1.7 ns at 1/0.15) so that VCM's stacks take more of the switch's
+* charge while the gates still follow VCM: at the release VCM dips 49 mV
+* against 77 and 88 mV, the first gates' common mode 15 and 26 mV against 20
+* and 35 mV (ss_cold, ff_hot; the scratch copy of bench settle), gone within
+* 22 ns. Each PMOS at L = 0.35: off in use or in power-down with VDD across
+* it, the project's leakage rule.
+XRDN RDB READY VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RDB = not READY, slow fall
 XRDP RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ RDB = not READY
 XRD2N RD RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RD = not RDB
 XRD2P RD RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RD = not RDB
@@ -133,6 +162,7 @@ Cw_sy SY VSS 1f   $ estimated wire load
 Cw_enl ENL VSS 2f $ estimated wire load
 Cw_rdb RDB VSS 3f $ estimated wire load
 Cw_rd RD VSS 3f   $ estimated wire load
+Cw_pw VCM VDD 20f $ estimated: the switches' p-well (on VCM) to its deep n-well (VDD), about 120 um2
 Cw_op OUTP VSS 10f $ estimated wire load
 Cw_on OUTN VSS 10f $ estimated wire load
 .ends ifamp

@@ -34,10 +34,12 @@
 * load than the fast one), about +16 dB ahead of the detector for 0.4 mW.
 * A middle stage with the fast coupling was tried first and failed the
 * -10 dBm off edge (docs/failures/sensitivity-stretch.md).
+* wsw = 1: the last stage's RB bypass minimal (its RB of 8 kohm settles in
+* 17 ns alone; a full switch's release kick reached DET and THR: cells/ifamp.spice).
 .subckt wurx_if IFP IFN FLAG DET THR VDD VSS IBP_IF1 IBP_IF2 IBP_DET ENB IFOP IFON IBP_IFM READY
 xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11
 xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16
+xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB envdet
 cw_if1p   if1p   VSS 5f   $ estimated wire load
 cw_if1n   if1n   VSS 5f   $ estimated wire load

@@ -43,9 +43,12 @@ TOML in the lead's configuration), biased by the real `iref` (review D6):
   VDD (the gates follow through RB), the RX leg cut by MSY. Off PMOS have
   L = 0.3 um.
 - Fast settling while READY is low (reviews E3 and F2; section below): each
-  RB bypassed by a native NMOS (nfet_03v3_nvt 2/0.5 um, gate not-READY at
-  VDD) with a half-size dummy on the gate side; VCM held by a second stack at
-  four times the bias current (MP2F, MRF, RXF, MSF), on while enabled.
+  RB bypassed by an nfet_01v8 (24/0.15 um in two fingers at the first and
+  middle stages, minimal at the last; gate not-READY at VDD) whose body is
+  VCM, in its own p-well inside a deep n-well at VDD (the drawn block needs
+  the deep n-well), with a 7/12-size dummy on the gate side; VCM held by a
+  second stack at four times the bias current (MP2F, MRF, RXF, MSF), on while
+  enabled.
 
 ## Why the stages differ (review D1)
 
@@ -198,18 +201,27 @@ by the last stage's I·RL. The slow nodes were the mixer's outputs (RFM's
 ss_cold both 23 % from their final at 3.1 us (review E3, a copy run).
 
 Fast-settle path, while READY (iref's timer) is low:
-- each RB bypassed by a native NMOS (nfet_03v3_nvt, 2/0.5 um, Vt about 0 V),
-  gate RDB = not READY, body on VSS (review F2; the section below). Its
-  overdrive is VDD - VCM - Vt: at least 0.66 V at ss_cold (VDD 1.62 V), since
-  VCM is a Vgs plus 0.3 V and not a share of VDD. Off in use its gate is at
-  0 V with both ends near VCM; in power-down it is on with both ends at VDD.
-  A half-size dummy (1/0.5 um, source and drain on the gate, driven by RD,
-  READY buffered) takes back the gate side's half of the channel charge at
-  the release. The first bypass, a PMOS (10/0.35 um, gate READY, body on
-  VCM), had VCM alone as its drive and was nearly off at ss_cold
-  (docs/failures/if-settle-switch-off-cold.md); before it, with bodies on the
-  rails, neither a PMOS nor an NMOS conducted there
-  (docs/failures/if-settle-switch-body.md);
+- each RB bypassed by an nfet_01v8 (wsw/0.15 um in two fingers; wsw = 24 at
+  the first and middle stages), gate RDB = not READY, body on VCM (review F2;
+  the section below). Its body is its own p-well on VCM, isolated from the
+  substrate by a deep n-well at VDD: the drawn ifamp needs the deep n-well
+  (and its ring) around the switches and their dummies; the p-well's junction
+  to it is an estimated 20 fF from VCM to VDD in the cell. With the body on
+  VSS, VCM's 0.94 V of back bias leaves it nearly off at the slow process
+  (326 kohm at ss_cold); on VCM it keeps its zero-bias Vt and its Vgs is
+  VDD - VCM (0.68 V at ss_cold), in moderate inversion there. Off in use its
+  gate is at 0 V with both ends near VCM; in power-down it is off with its
+  gate, ends and well at VDD. A dummy of 7/12 its width (source and drain on
+  the gate, driven by RD, READY buffered twice) takes back the charge the gate
+  side gets at the release; RDB falls in 5 ns (XRDN 0.5/2 um) so that VCM's
+  stacks take more of it. The last stage's switch is minimal (wsw = 1): its
+  RB of 8 kohm settles in 17 ns alone, and a full switch's kick reached DET
+  and THR. Earlier bypasses: review E3's PMOS (10/0.35 um, gate READY, body
+  on VCM) had VCM alone as its drive and was nearly off at ss_cold; before
+  it, with bodies on the rails, neither a PMOS nor an NMOS conducted there; a
+  native 3.3 V NMOS was tried and dropped, being outside the statement of
+  work's four devices (docs/failures/if-settle-switch-off-cold.md,
+  docs/failures/if-settle-switch-body.md);
 - the four coupling caps (4 pF, charged from VDD to about 0.7 V at enable)
   drain into VCM, whose stack sinks only 10 uA: a second stack at four times
   the current (40 uA: MP2F 32/1 um, MRF 60/0.15, RXF 6.95 um, MSF cut in
@@ -220,95 +232,146 @@ Fast-settle path, while READY (iref's timer) is low:
   cleanly, the two stacks' mismatch is left to settle through RB (below);
 - the mixer's bias divider is held by a copy at a fifth of its impedance
   (docs/mixer.md);
-- the last stage's RB (8 kohm) is bypassed too (same cell); its gates are
-  fast either way.
+- the last stage's RB (8 kohm) has a minimal switch only (same cell,
+  wsw = 1); its gates are fast either way.
 At READY every gate and RFM sit at their final; the switches open with a
-release kick of a few mV common mode (below).
+release kick of 15 to 26 mV common mode at the first gates that is gone
+within 22 ns (below).
 Cost: 40 uA a stage while enabled (three stages, 0.22 mW at 1.8 V) and 23 uA
 in the mixer's copy (docs/mixer.md); the two inverters a stage draw only
 leakage.
 
 ### The bypass switch at ss_cold (review F2)
 
-The switch alone (bench ifsw, benches/ifsw.sp: a DC deck of the switch with
-one end at the VCM the cell sets at the corner, biased by iref, and the other
-5 mV above and below), and the first stage's gate-to-VCM resistance in the
-cell (RB 300 kohm in parallel with the switch, from the real part of the
-input impedance; READY low, then high), `signoff sim signoff/wurx.toml ifsw
---corner C`, schematic, 2026-12-23:
+The switch alone (bench ifsw, benches/ifsw.sp: a DC deck of the first
+stage's switch, 24/0.15 um, with one end at the VCM the cell sets at the
+corner, biased by iref, and the other 5 mV above and below; beside it the
+same NMOS with its body on VSS and review E3's PMOS), and the first stage's
+gate-to-VCM resistance in the cell (RB 300 kohm in parallel with the switch,
+from the real part of the input impedance; READY low, then high), `signoff
+sim signoff/wurx.toml ifsw --corner C`, schematic, 2026-12-23:
 
-| corner | VCM | native 2/0.5 alone: on | its Vt there | overdrive VDD - VCM - Vt | off, 0.3 V across | the former PMOS 10/0.35 alone | gate to VCM in the cell, READY low (row if_switch_on, at most 5) | READY high (row if_switch_off, at least 200) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.954 V | 1.27 kohm | -0.110 V | 0.96 V | 1.26 pA | 13.4 kohm | 1.26 kohm | 298 kohm |
-| ss_cold | 0.938 V | 1.22 kohm | +0.026 V | 0.66 V | 1.24 pA | 242 kohm | 1.20 kohm | 318 kohm |
-| ss_hot | 1.002 V | 2.13 kohm | -0.123 V | 0.74 V | 1.51 pA | 4.54 kohm | 2.11 kohm | 338 kohm |
-| ff_hot | 0.984 V | 1.32 kohm | -0.237 V | 1.23 V | 1.52 pA | 3.80 kohm | 1.31 kohm | 272 kohm |
+| corner | VCM | switch alone: on | its Vt (body on VCM) | VDD - VCM - Vt | off, 0.3 V across | body on VSS instead | review E3's PMOS 10/0.35 alone | gate to VCM in the cell, READY low (rows if_switch_on, if_switch_on_mismatch: at most 20) | READY high (row if_switch_off, at least 200) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.954 V | 0.176 kohm | 0.726 V | +0.12 V | 0.31 pA | 0.63 kohm | 13.4 kohm | 0.176 kohm | 297 kohm |
+| ss_cold | 0.938 V | 4.47 kohm | 0.790 V | -0.11 V | 0.30 pA | 326 kohm | 242 kohm | 4.42 kohm | 318 kohm |
+| ss_hot | 1.002 V | 2.46 kohm | 0.693 V | -0.08 V | 3.3 pA | 64 kohm | 4.54 kohm | 2.46 kohm | 337 kohm |
+| ff_hot | 0.984 V | 0.086 kohm | 0.679 V | +0.32 V | 3.3 pA | 0.13 kohm | 3.80 kohm | 0.086 kohm | 271 kohm |
 
-With the first stage's 4.3 pF (Cc and Cg) the switch is a 5 to 9 ns time
-constant at every corner; the PMOS was 1 us at ss_cold, where its drive
-(Vsg = VCM, 0.94 V) hardly passed its |Vt|. Off in use the native switch's
-gate sits 0.94 V under its ends, 0.7 V or more under Vt: about a pA.
+At the slow corners the switch works just under its threshold (moderate
+inversion) and conducts by its width. Over 30 mismatch samples (`--samples
+30`, the cell's and the switch's own draws), the gate's resistance to VCM is
+2.23 to 10.18 kohm at ss_cold (mean 4.76; the switch alone 2.23 to
+9.01 kohm) and 1.46 to 4.43 kohm at ss_hot (mean 2.54). The spread comes
+from VCM (0.907 to 0.969 V at ss_cold, sigma 17.6 mV: the replica MR's and
+RX's mismatch), which sets the switch's Vgs; the switch's own Vt moves by a
+sigma of 3.1 mV. In weak inversion the resistance moves by e per n UT of
+Vgs, here about 46 mV of VCM at ss_cold (4.2 to 9.9 kohm for VCM 40 mV up,
+a DC sweep of a 16/0.5 switch).
+
+Row if_switch_on's 20 kohm comes from the settling: with the first stage's
+4.3 pF (Cc and Cg) it is 86 ns, 23 time constants inside the 2 us between
+VCM's fall and READY at the earliest corner (ff_hot, READY 2.18 us after
+enable); review E3's PMOS, 120 kohm in the cell at ss_cold (about 0.5 us
+with RB, 1 us alone), left the first gates 14 mV above their final at READY.
+Row if_switch_on_mismatch holds the same limit over 30 samples at ss_cold,
+where the switch is weakest; the worst sample has a factor of 2 in hand.
+
+Sizing: at ss_cold a 16/0.5 NMOS gives 4.2 kohm on 8 um2 of gate, 24/0.15
+4.5 kohm on 3.6 um2 (the short device's Vt is higher, but per ohm it has
+half the gate); the gate area is the channel charge that kicks the gates at
+the release, so L = 0.15. A 16/0.15 switch (6.5 kohm nominal) reached
+15.3 kohm over the 30 samples at ss_cold, too near the row.
+
+A PMOS in parallel (review E3's 10/0.35, gate READY, body on VCM, the
+transmission gate) was tried and left out: it is 242 kohm at ss_cold, where
+the bypass is needed, and helps only at ss_hot (1.6 against 2.5 kohm). Six
+of its gates on READY slowed READY's edge to 19.6 ns (11.7 ns without,
+ss_cold, 10 to 90 %), and turning off first on that slow edge its holes and
+its n-well's coupling lifted VCM by 1.8 mV and the first gates by 1.3 mV in
+the last 100 ns before READY, left to settle through RB: the first gates
+sat 1.3 mV under their level at READY - 10 ns still 300 ns after it, against
+0.3 mV without it (scratch copy of bench settle, below).
 
 Settling over mismatch, bench settle, if_settle_pct (node), `signoff sim
-signoff/wurx.toml settle --corner C [--samples 30]`, lna and mixer
-extracted, the rest schematic, 2026-12-23 (rows if_settle, at every corner,
-and if_settle_mismatch, 30 samples at ss_cold and ss_hot, at most 2 %):
+signoff/wurx.toml settle --corner C --samples 0|30`, lna and mixer extracted,
+the rest schematic, 2026-12-23 (rows if_settle, at every corner, and
+if_settle_mismatch, 30 samples at ss_cold and ss_hot, at most 2 %). The PMOS
+column is the design before review F2 (commit 2751f19; its ss_cold nominal and
+modelif runs were repeated here with the same figures); the native column is
+the dropped attempt (docs/failures/if-settle-switch-off-cold.md):
 
-| run | PMOS bypass (before) | native bypass (after) |
-|---|---|---|
-| tt, nominal | 0.103 (1) | 0.032 (2) |
-| ss_cold, nominal | 1.324 (2) | 0.081 (5) |
-| ss_hot, nominal | 0.210 (3) | 0.141 (2) |
-| ff_hot, nominal | 0.096 (2) | 0.030 (2) |
-| ss_cold, 30 samples | 0.68 to 2.32, mean 1.43; 3 over 2 % (node 2, node 3 close behind) | 0.076 to 0.476, mean 0.20 |
-| ss_hot, 30 samples | 0.17 to 0.74, mean 0.36 | 0.047 to 0.739, mean 0.30 |
+| run | PMOS bypass (before) | native 3.3 V NMOS (dropped) | nfet_01v8, body on VCM (after) |
+|---|---|---|---|
+| tt, nominal | 0.103 (1) | 0.032 (2) | 0.048 (2) |
+| ss_cold, nominal | 1.324 (2) | 0.081 (5) | 0.109 (5) |
+| ss_hot, nominal | 0.210 (3) | 0.141 (2) | 0.083 (3) |
+| ff_hot, nominal | 0.096 (2) | 0.030 (2) | 0.061 (2) |
+| ss_cold, 30 samples | 0.68 to 2.32, mean 1.43; 3 over 2 % (node 2, node 3 close behind) | 0.076 to 0.476, mean 0.20 | 0.097 to 0.538, mean 0.23 (node 5 in 15, 2 in 8, 1 in 6, 3 in 1) |
+| ss_hot, 30 samples | 0.17 to 0.74, mean 0.36 | 0.047 to 0.739, mean 0.30 | 0.050 to 0.745, mean 0.33 (nodes 1 and 2 in 13 each, 3 in 4) |
 
 Before, the first gates sat 14 mV above their final 10 ns before READY at
-ss_cold and relaxed through RB (1.3 us), dragging the mixer side through Cc;
-now 0.4 mV. What is left over mismatch is the mixer side (nodes 1 and 2,
-about 1.7 mV at ss_hot's worst sample): RFM held at the copy divider's ratio,
-which is 0.6 % or less from the main divider's nominally (docs/mixer.md) but
-carries its own mismatch, relaxes after READY through RFM's 43 kohm. One
-settle run takes 4.0 s of CPU (ngspice, one thread, ss_cold, user and
-system); the 60 runs of row if_settle_mismatch about 4 CPU-minutes.
+ss_cold and relaxed through RB (1.3 us), dragging the mixer side through Cc.
+What is left over mismatch is the mixer side (nodes 1 and 2) and the middle
+stage's gates: RFM held at the copy divider's ratio, which is 0.6 % or less
+from the main divider's nominally (docs/mixer.md) but carries its own
+mismatch, relaxes after READY through RFM's 43 kohm. One settle run takes
+4.0 s of CPU (ngspice, one thread, ss_cold, user and system); the 60 runs of
+row if_settle_mismatch about 4 CPU-minutes; one ifsw run 0.7 s.
 
 Release kick at READY (scratch copy of bench settle with a 1 ns step limit
 to 3.6 us and probes on each VCM, each stage's gates, the mixer side, DET,
-THR and FLAG; lna and mixer extracted; READY's edge 11 ns at ss_cold, 7 ns at
-ff_hot, 10 to 90 %), change from 10 ns before READY, peak within 500 ns, at
-22 ns and at 300 ns, in mV (the peak is the larger of the rise and the fall):
+THR and FLAG; lna and mixer extracted; READY's edge 13.7 ns at ss_cold,
+7.6 ns at ff_hot, 10 to 90 %), change from 10 ns before READY, peak within
+500 ns, at 22 ns and at 300 ns, in mV (the peak is the larger of the rise
+and the fall), 2026-12-23:
 
-| node | ss_cold: peak, 22 ns, 300 ns | ff_hot: peak, 22 ns, 300 ns | before (PMOS), ss_cold / ff_hot peak |
-|---|---|---|---|
-| first stage's VCM | -6.64, -0.32, -0.50 | -9.04, -0.16, -0.23 | not probed |
-| first gates, common mode | -3.40, -0.88, -0.19 | -2.91, -1.36, 0.00 | -5.35 / +4.40 |
-| middle gates | -1.81, +0.02, -0.02 | +0.59, -0.22, -0.15 | -4.45 / +2.28 |
-| last gates | -2.24, -0.33, -0.34 | -1.45, -0.52, -0.19 | +6.33 / +9.92 |
-| mixer side | -2.03, -0.86, -0.14 | -2.88, -1.25, +0.13 | -2.37 / +3.24 |
-| DET | +0.32, +0.04, +0.25 | +0.23, +0.03, +0.13 | +0.32 / -0.23 |
-| THR | +0.30, +0.05, +0.23 | -0.21, +0.02, +0.12 | +0.30 / -0.41 |
+| node | ss_cold: peak, 22 ns, 300 ns | ff_hot: peak, 22 ns, 300 ns | native (dropped), ss_cold / ff_hot peak | PMOS (before), ss_cold / ff_hot peak |
+|---|---|---|---|---|
+| first stage's VCM | -49.4, -1.04, -0.54 | -49.2, -0.25, -0.24 | -6.64 / -9.04 | not probed |
+| first gates, common mode | -15.3, +0.55, -0.09 | -25.5, +0.01, +0.06 | -3.40 / -2.91 | -5.35 / +4.40 |
+| middle gates | -7.85, -0.32, -0.27 | -15.0, -0.91, -0.45 | -1.81 / +0.59 | -4.45 / +2.28 |
+| last gates | -1.47, -0.09, -0.42 | -2.17, -0.15, -0.19 | -2.24 / -1.45 | +6.33 / +9.92 |
+| mixer side | -11.1, +0.39, -0.14 | -20.7, -0.01, +0.12 | -2.03 / -2.88 | -2.37 / +3.24 |
+| DET | +0.32, +0.04, +0.25 | +0.16, +0.02, +0.13 | +0.32 / +0.23 | +0.32 / -0.23 |
+| THR | +0.30, +0.05, +0.23 | -0.15, +0.02, +0.12 | +0.30 / -0.21 | +0.30 / -0.41 |
 
-The native switch pulls the gates down (its channel's electrons), the PMOS
-pushed them up. Without the dummies the first gates' peak was -4.37 mV
-(ss_cold) and -5.96 mV (ff_hot); with dummies on READY itself -3.47 and
--4.08 mV; a full-size dummy on VCM as well cancelled VCM's dip at ff_hot
-(-0.52 mV) but not at ss_cold, and raised the first gates' peak there
-(-4.31 mV), so it was left out. DET and THR move by the same slow drift as
-before the change (+0.25 mV at 300 ns at ss_cold both ways), not by a step.
-No differential step on the nominal part (under 1 uV at every gate pair).
-Three mismatch samples at ss_cold (1 to 3): differential step at the first
-gates at most 0.15 mV, at IFO at most 1.8 mV, gone by 300 ns; DET and THR at
-most +0.39 mV, together; FLAG at most 1.0 mV in every run.
+The peaks are larger than with the native switch: the 1.8 V switch carries
+more channel charge (3.6 um2 of thin oxide, against 1 um2 of thick), and its
+body is VCM, so its gate couples into VCM as well. They are gone by 22 ns:
+the first gates are within 0.6 mV of their level before READY at 22 ns and
+within 0.1 mV at 300 ns. DET and THR move together by the slow drift seen
+with every bypass (+0.25 mV at 300 ns at ss_cold), at most 0.32 mV; FLAG at
+most 0.59 mV (ss_cold) and 1.01 mV (ff_hot). No differential step on the
+nominal part (under 11 uV at every gate pair and IFO). Three mismatch samples
+at ss_cold (1 to 3): differential blip at the first gates at most 0.34 mV
+peak (0.017 mV at 22 ns), at IFO at most 8.9 mV peak, 1.19 mV at 22 ns and
+0.15 mV at 300 ns, so no step is left; DET and THR at most +0.35 mV,
+together; FLAG at most 0.60 mV. The native switch's blip at IFO was at most
+1.8 mV.
 
-Cutting the fast stacks after READY (review F's minor list, 0.22 mW): tried
-in a scratch copy with the fast stack on its own node, joined to VCM by a
-native switch while READY is low and left running once disconnected (so
-that no cut race could enter): if_settle_pct 0.40 (tt), 0.48 (ss_cold),
-0.60 (ss_hot), 0.38 % (ff_hot) nominal, and over 30 samples up to 1.70 (tt),
-1.94 (ss_cold), 2.16 (ss_hot) and 1.35 % (ff_hot). At the release the gates
-are left at the two stacks' joint level and must settle through RB to the
-slow stack's own, which differs by the stacks' offset and mismatch. Not
-kept: the stacks stay on while enabled.
+How the kick was brought down (same scratch copy, first gates' common mode,
+ss_cold / ff_hot): a 16/0.5 switch with half-size dummies and a 1/0.15 XRDN
+gave peaks of -18.7 / -48.7 mV and -1.03 / -5.26 mV at 22 ns, VCM -106 /
+-116 mV; 24/0.15 took the ff_hot peak to -34 mV. With the switch at the last
+stage as large, its kick went straight to IFO: DET +0.29 and THR +0.40 mV at
+ff_hot, against +0.16 and -0.15 mV with the minimal one. XRDN at 0.5/2 um
+(RDB's fall 5 ns against 1.7 ns) lets VCM's stacks take more of the charge
+while the gates still follow VCM: peaks -15.3 / -25.5 mV against -20.2 /
+-35.0 mV, VCM -49 mV against -77 / -88 mV. The dummy at 7/12 of the switch
+leaves the first gates +0.55 / +0.01 mV off at 22 ns, against -1.30 /
+-3.34 mV at a half and +10.0 / +16.6 mV at full size: while the switch turns
+off, part of the VCM side's charge reaches the gates too.
+
+Cutting the fast stacks after READY (review F's minor list, 0.22 mW): tried in
+a scratch copy with the fast stack on its own node, joined to VCM by a switch
+(the native NMOS of the dropped attempt) while READY is low and left running
+once disconnected (so that no cut race could enter): if_settle_pct 0.40 (tt),
+0.48 (ss_cold), 0.60 (ss_hot), 0.38 % (ff_hot) nominal, and over 30 samples up
+to 1.70 (tt), 1.94 (ss_cold), 2.16 (ss_hot) and 1.35 % (ff_hot). At the
+release the gates are left at the two stacks' joint level and must settle
+through RB to the slow stack's own, which differs by the stacks' offset and
+mismatch. Not kept: the stacks stay on while enabled.
 
 Bench settle (benches/settle.sp: the whole receiver, both mixer switches on,
 no tone, EN at 0.1 us, run to 20 us at steps up to 10 ns; lna and mixer
@@ -323,29 +386,28 @@ Error of each common mode at 3.1 us against 20 us, in %, and the worst:
 
 | corner | 1 mix | 2 flt | 3 g1 | 4 o1 | 5 gm | 6 om | 7 g2 | 8 ifo | if_settle_pct (node) | READY us |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.021 | 0.032 | 0.022 | 0.001 | 0.027 | 0.001 | 0.004 | 0.000 | 0.032 (2) | 2.456 |
-| ss_cold | 0.042 | 0.046 | 0.048 | 0.016 | 0.081 | 0.017 | 0.021 | 0.008 | 0.081 (5) | 2.724 |
-| ss_hot | 0.137 | 0.141 | 0.045 | 0.013 | 0.045 | 0.011 | 0.012 | 0.004 | 0.141 (2) | 2.864 |
-| ff_hot | 0.022 | 0.030 | 0.017 | 0.003 | 0.003 | 0.004 | 0.008 | 0.002 | 0.030 (2) | 2.185 |
+| tt | 0.046 | 0.048 | 0.038 | 0.001 | 0.029 | 0.001 | 0.001 | 0.001 | 0.048 (2) | 2.458 |
+| ss_cold | 0.056 | 0.046 | 0.074 | 0.015 | 0.109 | 0.016 | 0.025 | 0.007 | 0.109 (5) | 2.726 |
+| ss_hot | 0.027 | 0.050 | 0.083 | 0.016 | 0.037 | 0.013 | 0.015 | 0.006 | 0.083 (3) | 2.867 |
+| ff_hot | 0.003 | 0.061 | 0.006 | 0.004 | 0.000 | 0.004 | 0.019 | 0.005 | 0.061 (2) | 2.182 |
 
-Met at the four corners (at most 2 %), with the native bypass (review F2).
-With the former PMOS bypass the same runs gave 0.103 (tt), 1.324 (ss_cold),
-0.210 (ss_hot) and 0.096 % (ff_hot), the worst at ss_cold on the mixer side
-and the first gates, which the switch, nearly off there, left 14 mV above
-their final at READY. Mismatch: the table in the section above. At the
-crossing corners (`signoff sim signoff/crossings/wurx-crossings.toml settle
-ifsw --samples 0`, nominal part, 2026-12-23): if_settle_pct 0.036
-(x_ss_cold_hv), 0.077 (x_ff_hot_lv), 0.031 (x_ss_rc_low), 0.070 %
+Met at the four corners (at most 2 %), with the bypass of review F2
+(`signoff sim signoff/wurx.toml settle --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0`). With the former PMOS bypass the same runs gave 0.103 (tt),
+1.324 (ss_cold), 0.210 (ss_hot) and 0.096 % (ff_hot), the worst at ss_cold on
+the mixer side and the first gates, which the switch, nearly off there, left
+14 mV above their final at READY. Mismatch: the table in the section above.
+At the crossing corners (`signoff sim signoff/crossings/wurx-crossings.toml
+settle ifsw --samples 0`, nominal part, 2026-12-23): if_settle_pct 0.035
+(x_ss_cold_hv), 0.111 (x_ff_hot_lv), 0.060 (x_ss_rc_low), 0.054 %
 (x_ff_rc_high), against 0.11 to 0.57 % with the PMOS bypass (docs/review.md,
-E3); the gate's resistance to VCM 0.90, 1.59, 1.47 and 1.11 kohm with READY
-low and 246 to 350 kohm with READY high.
+E3); the gate's resistance to VCM 0.082, 0.77, 0.31 and 0.11 kohm with READY
+low and 246 to 349 kohm with READY high.
 
 Bench rx: settle_ifcm_pct is now the worst of the same eight common modes at
 3.1 us against each one's mean of 3.6 to 4.1 us (row settle_ifcm), with the
 LO running; ifcm_node names it.
 
-| corner | settle_ifcm_pct (node) | edge_ns | false_edges | ready_us | power_mw | run |
-|---|---|---|---|---|---|---|
 | corner | settle_ifcm_pct (node) | settle_det_pct | edge_ns | false_edges | ready_us | power_mw |
 |---|---|---|---|---|---|---|
 | tt | 0.075 (5) | 0.0033 | 109.9 | 0 | 2.463 | 5.202 |
@@ -369,32 +431,46 @@ at ff_hot, 0.03 uA at tt; with the fast-settle path 0.203 uA (ff_hot) and
 2026-12-23. Its first version drew 192 uA at tt in power-down: the second
 stack's foot was gated by not-READY, high in power-down, where VCM is tied to
 VDD (docs/failures/if-settle-switch-body.md).
-With the native bypass (review F2), the same bench at the four corners:
-0.0282 uA (tt), 0.0056 (ss_cold), 0.0056 (ss_hot), 0.2027 uA (ff_hot), all
-at 85 C, against 0.0281, 0.0055, 0.0055 and 0.2026 uA with the PMOS bypass
-(`signoff sim signoff/wurx.toml pdown --corner tt,ss_cold,ss_hot,ff_hot`,
-lna and mixer extracted, 2026-12-23). In power-down the native switches are
-on with both ends at VDD, the dummies off (gate 0 V, both ends at VDD), and
-each stage's two inverters leak through one off device each.
+With the bypass of review F2, the same bench at the four corners: 0.02816 uA
+(tt), 0.00553 (ss_cold), 0.00553 (ss_hot), 0.2026 uA (ff_hot), all at 85 C,
+against 0.02814, 0.00552, 0.00552 and 0.2026 uA with the PMOS bypass
+(`signoff sim signoff/wurx.toml pdown --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0`, lna and mixer extracted, 2026-12-23). In power-down the
+switches are off with gate, ends and well at VDD, the dummies off (gate 0 V,
+both ends at VDD), and each stage's two inverters leak through one off
+device each.
 
-Other benches rerun with the native bypass, each against the same run with
-the PMOS bypass, four corners, 2026-12-23, lna and mixer extracted: supply
-(rows supply_flag, supply_ready_ramp, supply_ready_dip: 0 FLAG edges, READY
-2.171 to 2.844 us after the ramp and 2.185 to 2.870 us after the dip, each
-within 8 ns of before); back (`signoff sim signoff/notes/wurx-notes.toml
-back --at vif=0.02,0.84`: worst edge 101.5 to 195.3 ns, 0 false edges, DET
-step, swing and supply current within 0.1 % and ripple within 0.5 % of
-before at both levels); modelif (gains 14.92 to 15.27, 13.50 to 13.91 and 11.23 to
-12.17 dB, each within 0.003 dB of before). In bench settle READY moves by
-4.7 to 7.5 ns earlier at tt, ss_cold and ss_hot and 4.8 ns later at ff_hot
-(three inverters on it in place of six 10/0.35 gates).
+Other benches rerun with the bypass of review F2, each against the same run
+with the PMOS bypass, four corners, nominal part, 2026-12-23, lna and mixer
+extracted: supply (rows supply_flag, supply_ready_ramp, supply_ready_dip: 0
+FLAG edges, READY 2.171 to 2.846 us after the ramp and 2.186 to 2.872 us
+after the dip, 1.3 to 5.5 ns earlier than before: READY no longer drives six
+PMOS gates); back (`signoff sim signoff/notes/wurx-notes.toml back --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 --at vif=0.02,0.84`: 0 false edges at
+every corner and level; worst edge 101.2 to 161.0 ns at 0.02 V, each within
+0.4 ns of before, and 125.8 to 197.3 ns at 0.84 V, up to 2.0 ns later than
+before (ss_hot 195.3 to 197.3 ns); the gates' and IFO's offset after the
+-10 dBm burst up by up to 6.8 % (ss_hot: 41.1 to 43.9 mV at the gates,
+216.6 to 229.9 mV at IFO; 3.3 % or less at the other corners); DET step,
+swing, ripple and supply current within 1.7 % of before; its own settle
+figures equal or lower); modelif (gains
+14.79 to 15.15, 13.40 to 13.82 and 11.23 to 12.17 dB, against 14.91 to 15.27,
+13.50 to 13.91 and 11.22 to 12.16 dB: the switch and its dummy add about
+50 fF to each gate of the first and middle stages, -0.12 dB at the first and
+-0.10 dB at the middle stage; rows if1_gain, ifm_gain, if2_gain met at
+10 dB). The larger offset at -10 dBm and ss_hot is not traced further: the
+switch's n+ ends on the p-well at VCM are forward biased when a gate swings
+more than about 0.5 V under VCM, and the first cut's native switch (body on
+VSS) gave 41.06 mV there.
 
 ## Not run
 
 Fast-settle path (reviews E3, F2): mismatch samples at the crossing corners
-on bench settle; rx, rx_offset and the model bench with the native bypass (the rx table above
-is the PMOS bypass's); mismatch of the release kick beyond three samples at
-ss_cold. The mismatch of the mixer's copy divider and of VCM's two stacks
+on bench settle; rx, rx_offset and the model bench with the bypass of review
+F2 (the rx table above is the PMOS bypass's); mismatch of the release kick
+beyond three samples at ss_cold, and the kick at tt and ss_hot; the drawn
+switch (the ifamp is not drawn yet; it needs the deep n-well around the
+switches). The mismatch of the mixer's copy divider and of VCM's two stacks
 is inside row if_settle_mismatch (30 samples at ss_cold and ss_hot).
 
 Noise (.noise) of the IF chain, before and after the middle stage (the

@@ -52,5 +52,7 @@ at READY; the 3.1 us figure at tt moved by 0.8 points between 50 and 20 ns.
 The bench now steps at 10 ns at most.
 
 Later (review F2): the PMOS of try 3 was itself nearly off at ss_cold (Vsg =
-VCM) and settling failed over mismatch there; it was replaced by a native
-NMOS with its gate at VDD (docs/failures/if-settle-switch-off-cold.md).
+VCM) and settling failed over mismatch there; it was replaced by an NMOS
+(nfet_01v8, gate at VDD) with its body on VCM in its own p-well, which cause 1
+above (the body on VSS) had ruled out for an NMOS
+(docs/failures/if-settle-switch-off-cold.md).
