@@ -34,8 +34,12 @@ vkey  key 0 pwl(0 0 0.299u 0 0.301u 1 0.599u 1 0.601u 0 0.899u 0 0.901u 1 1.199u
 + 2.699u 0 2.701u 1 2.999u 1 3.001u 0 3.299u 0 3.301u 1 3.599u 1 3.601u 0)
 .include burst_body.inc
 
+.option acct
 .control
 run
+* the run's cost: timepoints, rejected points, Newton iterations, load time
+* (docs/convergence.md, the CI cost table)
+rusage all
 set ons = ( 0.3u 0.9u 1.5u )
 let ton = 0.3u
 .include burst_meas.inc

@@ -23,8 +23,12 @@ cfl   flag vssd 50f
 .param tmax = 10p                              $ largest step (make convergence halves it)
 .tran 10p 0.4u 0 {tmax}
 
+.option acct
 .control
 run
+* the run's cost: timepoints, rejected points, Newton iterations, load time
+* (docs/convergence.md, the CI cost table)
+rusage all
 let vif = v(xdut.ifop) - v(xdut.ifon)
 let w_if = 2*3.14159265358979*20e6
 let w_rf = 2*3.14159265358979*2.43e9

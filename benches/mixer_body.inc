@@ -29,7 +29,7 @@ xflt  mixp mixn ifp ifn vss_d iffilt
 * the first stage's load is the middle stage
 xif1  ifp ifn if1p if1n vdd_d vss_d ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11
 xifm  if1p if1n ifmp ifmn vdd_d vss_d ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=24 wcb=11
-xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16
+xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 
 .save v(lnaout) v(ifp) v(ifn)
 * 10 ps steps at most (docs/convergence.md, review F7); KLU
@@ -37,8 +37,12 @@ xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16
 .param tmax = 10p                              $ largest step (make convergence halves it)
 .tran 10p 0.4u 0 {tmax}
 
+.option acct
 .control
 run
+* the run's cost: timepoints, rejected points, Newton iterations, load time
+* (docs/convergence.md, the CI cost table)
+rusage all
 let vif = v(ifp) - v(ifn)
 let w_if = 2*3.14159265358979*20e6
 let w_rf = 2*3.14159265358979*2.43e9

@@ -38,8 +38,12 @@ cfl   flag vssd 50f                            $ FLAG drives 50 fF
 .param tmax = 10p                          $ largest step (make convergence halves it)
 .tran 1n 6.2u 0 {tmax}                        $ 1 ns output grid for the plot
 
+.option acct
 .control
 run
+* the run's cost: timepoints, rejected points, Newton iterations, load time
+* (docs/convergence.md, the CI cost table)
+rusage all
 let vh = 0.5*v(vdd)[0]
 * flag edges over the whole run, power-down and start-up included
 let hi = v(flag) gt vh

@@ -333,10 +333,11 @@ def mixer_deck(header: str, netlist: str, vdd: float) -> str:
         "cfl flag 0 50f",
         ".save v(rfn) v(ifp) v(ifn)",
         # 10 ps steps at most (docs/convergence.md, review F7); KLU
-        ".option klu",
+        ".option klu acct",
         f".tran 10p 0.4u 0 {TMAX}",
         ".control",
         "run",
+        "rusage all",  # the run's cost (docs/convergence.md)
         "wrdata mixer_tran.txt v(rfn) v(ifp) v(ifn)",
         f'echo "{TAG} done mixer=1"',
         ".endc",
@@ -435,10 +436,11 @@ def chain_deck(header: str, netlist: str, vdd: float) -> str:
         "cfl flag vssd 50f",
         ".save v(rfin) v(xdut.ifop) v(xdut.ifon)",
         # 10 ps steps at most (docs/convergence.md, review F7); KLU
-        ".option klu",
+        ".option klu acct",
         f".tran 10p 0.4u 0 {TMAX}",
         ".control",
         "run",
+        "rusage all",  # the run's cost (docs/convergence.md)
         "wrdata chain_tran.txt v(rfin) v(xdut.ifop) v(xdut.ifon)",
         f'echo "{TAG} done chain=1"',
         ".endc",
