@@ -40,3 +40,59 @@ The second set is wider for the flag delay and the gain because a different
 LO waveform of the same swing and edge time is a different stimulus, not
 the same one integrated better: the switches' conduction angle moves with
 the edge's shape.
+
+## What sets the step (exploration, committed chain of 2751f19)
+
+Runs of copies of bench conv and bench rx at tt (lna and mixer extracted,
+the other blocks schematic, the package of issue 11), 2026-12-23, each deck
+as `signoff sim` writes it with only the step, the LO or an option changed.
+These are the runs that chose the settings; the tables further down are
+made on the final chain by `make convergence` and `make reference`.
+
+| run (tt) | largest step | timepoints | CPU | figure |
+|---|---|---|---|---|
+| conv, pulse LO | 20 ps | 46.9k | 73 s | 65.79 dB |
+| conv, pulse LO, trtol = 1 | 20 ps | 85.9k | 120 s | 61.62 dB |
+| conv, pulse LO (as committed) | 10 ps | 51.0k | 81 s | 60.05 dB |
+| conv, pulse LO, gear | 10 ps | 58.6k | 89 s | 66.29 dB |
+| conv, breakpoint-free LO (benches/lo.inc) | 20 ps | 29.4k | 51 s | +9.6 dB on the IF against 5 ps |
+| conv, breakpoint-free LO | 15 ps | 28.0k | 53 s | -3.8 dB |
+| conv, breakpoint-free LO | 12.5 ps | 32.0k | 57 s | +0.27 dB |
+| conv, breakpoint-free LO | 10 ps | 40.0k | 65 s (KLU) | 60.05 dB (-0.04 dB) |
+| conv, breakpoint-free LO | 5 ps | 80.0k | 142 s | reference |
+| rx, pulse LO | 10 ps | 790k | 1329 s | worst edge 118.74 ns |
+| rx, pulse LO | 5 ps | 1428k | 2087 s | 118.86 ns |
+| rx, breakpoint-free LO, KLU | 20 ps | 445k | 631 s | a FLAG pulse at READY's release (2.59 us), worst edge 127.32 ns |
+| rx, breakpoint-free LO, KLU | 10 ps | 620k | 861 s | 115.96 ns |
+| rx, breakpoint-free LO, KLU | 5 ps | 1240k | 1451 s | 116.05 ns |
+
+Where the error comes from: the mixer's switches draw the LO's even
+harmonics from the LNA's tank (at its output 2.09 mV at 4.9 GHz, 0.77 mV at
+9.8 GHz, 0.13 mV at 24.5 GHz, against 0.69 mV of the wanted tone; conv at
+5 ps). At 20 ps the LNA's output at 2.43 GHz and the mixer's output at
+20 MHz both come out wrong (the mixer's conversion 2.7 times the 4/pi a
+passive mixer can give): the step aliases the switching harmonics into the
+band. No step over 10 ps held the gain within 0.2 dB with either LO, and
+gear, which damps, was further off. A step that adapts (two isolated 1 fF
+capacitors driven by keyed 10 GHz quadrature sines, whose truncation error
+holds the step under about 10 ps while the tone is on) gave +2.9 dB at an
+average of 9.3 ps: the error follows the largest steps, so only a fixed
+largest step serves. The step stays 10 ps in every RF transient.
+
+Settings taken, each against the runs above:
+- the LO without corners (benches/lo.inc): each of the pulse's four corners
+  a period is a breakpoint after which ngspice restarts the step at a tenth
+  of the distance to the next; 620k against 790k timepoints for rx, the
+  same swing and 51 ps edges (10 to 90 %);
+- KLU: conv's figures equal to the fourth digit with either solver, the
+  factorisation 17 % of the time with KLU;
+- reltol 2e-3 was tried and dropped: 2.8 Newton iterations a point became
+  2.8 (115k against 112k in conv), too little to pay for a looser tolerance;
+- the trim bench reads the other temperatures at the code found alone (18
+  operating points a part instead of 48, the same analyses); each operating
+  point there falls to ngspice's true gmin stepping after the direct Newton
+  iteration and the dynamic gmin stepping fail, and skipping those two
+  (.option noopiter gminsteps=10) moved trim_span_up by 0.08 percentage point
+  at ff_hot (vdd 1.62 V, sample 2), over the 0.05 stated above, so it was
+  not taken: its answer differs from the default's within ngspice's own
+  reltol, which is larger than that tolerance.
