@@ -13,7 +13,8 @@ let ready_v = v(xdut.ready)[0]/v(vdd)[0]
 let hi = v(flag) gt vh
 let n = length(hi)
 let d = abs(hi[1,n-1] - hi[0,n-2])
-let nedge = mean(d)*length(d)
+* a count: rounded, since mean*length carries float error (-8.9e-16 seen)
+let nedge = floor(mean(d)*length(d) + 0.5)
 let ntone = 0
 let edge_ns = 0
 foreach tn $ons

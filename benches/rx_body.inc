@@ -49,7 +49,8 @@ let vh = 0.5*v(vdd)[0]
 let hi = v(flag) gt vh
 let n = length(hi)
 let d = abs(hi[1,n-1] - hi[0,n-2])
-let nedge = mean(d)*length(d)
+* a count: rounded, since mean*length carries float error (-8.9e-16 seen)
+let nedge = floor(mean(d)*length(d) + 0.5)
 let false_edges = nedge - 6
 * flag delay after each tone edge at the pin (50 % of the keying edge)
 meas tran don1 trig at=4.1u targ v(flag) val=$&vh rise=1 td=4.1u
