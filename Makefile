@@ -131,32 +131,32 @@ NOTES := signoff/notes/wurx-notes.toml
 convergence: extract
 	@mkdir -p build/convergence
 	@set -e; for b in conv model strong rx; do \
-	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p,5p -j $(J) \
+	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	    --out build/convergence/$$b | tee build/convergence/$$b.txt; \
 	done
-	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p -j $(J) \
+	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
 	@set -e; for c in tt ss_hot; do \
 	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p,5p --at vos=$(VOS) \
-	    --at pin_dbm=$(SENS_$$c) -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
+	    --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
 	done
 
 reference: extract
 	@mkdir -p build/reference
 	@set -e; for b in rx rx_pulse conv conv_pulse mixer mixer_pulse strong; do \
-	  signoff sim $(NOTES) $$b --corner tt,ss_cold,ss_hot,ff_hot -j $(J) \
+	  signoff sim $(NOTES) $$b --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j $(J) \
 	    --out build/reference/$$b | tee build/reference/$$b.txt; \
 	done
-	signoff sim $(NOTES) rx --corner tt,ss_cold,ss_hot,ff_hot --at pin_dbm=-10 -j $(J) \
+	signoff sim $(NOTES) rx --corner tt,ss_cold,ss_hot,ff_hot --at pin_dbm=-10 --samples 0 -j $(J) \
 	  --out build/reference/rx_strong | tee build/reference/rx_strong.txt
-	signoff sim $(NOTES) burst --corner ss_hot --at vos=$(VOS) -j $(J) \
+	signoff sim $(NOTES) burst --corner ss_hot --at vos=$(VOS) --samples 0 -j $(J) \
 	  --out build/reference/burst_45 | tee build/reference/burst_45.txt
-	signoff sim $(NOTES) rx_offset --corner ss_hot --at vos=-$(VOS),$(VOS) -j $(J) \
+	signoff sim $(NOTES) rx_offset --corner ss_hot --at vos=-$(VOS),$(VOS) --samples 0 -j $(J) \
 	  --out build/reference/rx_offset_45 | tee build/reference/rx_offset_45.txt
 	@set -e; for c in $(CORNERS4); do \
-	  signoff sim $(NOTES) burst --corner $$c --at vos=$(VOS) --at pin_dbm=$(SENS_$$c) -j $(J) \
+	  signoff sim $(NOTES) burst --corner $$c --at vos=$(VOS) --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) \
 	    --out build/reference/burst_$$c | tee build/reference/burst_$$c.txt; \
-	  signoff sim $(NOTES) rx_offset --corner $$c --at vos=-$(VOS),$(VOS) --at pin_dbm=$(SENS_$$c) -j $(J) \
+	  signoff sim $(NOTES) rx_offset --corner $$c --at vos=-$(VOS),$(VOS) --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) \
 	    --out build/reference/rx_offset_$$c | tee build/reference/rx_offset_$$c.txt; \
 	done
 
