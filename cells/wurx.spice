@@ -38,7 +38,7 @@
 xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11
 xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=24 wcb=11
 xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16
-xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB envdet
+xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB READY envdet
 cw_if1p   if1p   VSS 5f   $ estimated wire load
 cw_if1n   if1n   VSS 5f   $ estimated wire load
 cw_ifmp   ifmp   VSS 5f   $ estimated wire load

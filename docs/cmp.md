@@ -39,64 +39,72 @@ back), which leaves the tail its headroom.
 
 ## Offset (slicer, schematic)
 
-With envdet's notch (review E4), on the three-stage chain, 2026-12-23:
+With envdet's notch (review E4) and its AC-coupled followers (review F1,
+docs/envdet.md), on the three-stage chain, 2026-12-23:
 `signoff sim signoff/notes/wurx-notes.toml slicer --corner
 tt,ss_cold,ss_hot,ff_hot` runs 30 mismatch samples at each corner (the
-same draws at each); mean / sigma [least, largest]:
+same seeds at each); mean / sigma [least, largest]:
 
 | | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| Voff = THR - DET at rest | 16.89 / 0.70 mV | 14.17 / 0.72 | 19.37 / 0.69 | 19.60 / 0.68 |
-| comparator offset (trip - Voff) | 0.62 / 1.87 mV | 0.84 / 1.95 | 0.54 / 1.86 | 0.54 / 1.79 |
-| trip, the DET rise that sets FLAG (the slicer offset) | 17.51 / 2.02 mV [13.95, 21.75] | 15.01 / 2.11 [11.17, 19.48] | 19.91 / 2.01 [16.31, 24.13] | 20.15 / 1.93 [16.96, 24.13] |
-| h (THR, FLAG low less FLAG high) | 5.21 / 0.17 mV | 3.73 / 0.17 | 5.85 / 0.18 | 6.65 / 0.17 |
+| Voff = THR - DET at rest | 17.30 / 0.83 mV | 14.67 / 0.87 | 19.79 / 0.83 | 20.00 / 0.82 |
+| comparator offset (trip - Voff) | 0.24 / 1.63 mV | 0.38 / 1.72 | 0.14 / 1.63 | 0.14 / 1.55 |
+| trip, the DET rise that sets FLAG (the slicer offset) | 17.53 / 1.86 mV [13.74, 20.78] | 15.05 / 1.93 [10.94, 18.36] | 19.93 / 1.85 [16.10, 23.12] | 20.14 / 1.80 [16.72, 23.35] |
+| h (THR, FLAG low less FLAG high) | 5.31 / 0.17 mV | 3.91 / 0.16 | 5.95 / 0.17 | 6.67 / 0.16 |
 
-The nominal part (model bench's operating point): Voff 16.96, 14.24, 19.44,
-19.67 mV. The trip includes the comparator's delay on the 5 mV/us ramp
-(about 0.1 mV: it moved by 0.14 mV between 10 and 5 mV/us at tt, on the
+The design before F1 (DC-coupled followers, 20 uA), the same bench and
+day: trip sigma 1.69 (tt), 1.74 (ss_cold), 1.67 (ss_hot), 1.66 mV (ff_hot),
+Voff sigma 0.97 to 1.02 mV, comparator offset sigma 1.30 to 1.49 mV. The
+comparator did not change; its sigma moved because the new devices in
+envdet, ahead of cmp in the netlist, shift which random draws cmp's devices
+take (30 samples give sigma to about +-13 %). Voff's sigma fell: the IF
+chain's offset no longer reaches the followers. This note's earlier figures, trip
+sigma 1.93 to 2.11 mV, were run on an earlier tree (which change since
+moved them was not traced); the model's sigma_os (2.11 mV) and the
+rx_offset rows' +-6.4 mV come from them and stay above the new figures.
+
+The nominal part (bench back_ac's operating point): Voff 17.19, 14.45,
+19.63, 19.94 mV. The trip includes the comparator's delay on the 5 mV/us
+ramp (about 0.1 mV: it moved by 0.14 mV between 10 and 5 mV/us at tt, on the
 two-stage chain). A DC sweep of the same source gave a systematic offset
 near -5 mV at tt that the ramp does not show; its operating points fell
 back to gmin stepping at every point, and the sweep is not used.
 
 sigma_off, the spread of the trip, gathers detector to replica, comparator
-and the IF chain's offset: 1.93 to 2.11 mV, so 3 sigma_off = 5.8 to 6.3 mV.
-The notch does not move it (no DC current flows in it): the same bench on
-the design before the notch, same tree otherwise, tt, 30 samples, gave
-trip sigma 1.98 mV (Voff 0.93, comparator 1.70 mV). This note's earlier
-figure, 1.29 mV (tt and ss_hot, 30 samples), was run on the two-stage IF
-chain and is no longer the design's. The Pelgrom estimate with the kit's
-numbers (pfet 5.856 mV·um, nfet 3.356 mV·um): detector to replica 0.98 mV,
-comparator pair 1.23 mV and loads 0.82 mV referred to the input, together
-1.78 mV, 3 sigma 5.3 mV. The rx_offset rows apply **±5.5 mV** (the value
-the earlier figure set, kept by this change's brief); the new runs put 3
-sigma at up to 6.3 mV and sigma's upper 95 % bound at 1.34 x 2.11 = 2.8 mV:
-listed in signoff/pending (slicer-offset-sigma), and the model's sigma_os
-(5.5 mV / 3) with it.
+and what of the IF chain reaches the detector: 1.80 to 1.93 mV, so 3
+sigma_off = 5.4 to 5.8 mV, inside the +-6.4 mV the rx_offset rows apply.
+The Pelgrom estimate with the kit's numbers (pfet 5.856 mV·um, nfet 3.356
+mV·um): detector to replica 0.98 mV, comparator pair 1.23 mV and loads 0.82
+mV referred to the input, together 1.78 mV, 3 sigma 5.3 mV.
 
-## Slicer window with the notch (reviews R3, E4)
+## Slicer window with the notch and the AC coupling (reviews R3, E4, F1)
 
 THR is where FLAG sets: trip = Voff + comparator offset above DET's rest.
 While FLAG is high THR is lower by h. The three inequalities, with the
-comparator's inputs after envdet's notch:
+comparator's inputs after envdet's notch, 3 sigma_off = 5.8 mV (the largest,
+ss_cold) and the means above:
 
-1. FLAG falls after a burst: 3 sigma_off + h < trip. With 5.5 mV:
-   ss_cold 5.5 + 3.7 = 9.2 < 14.2 mV (margin 5.0), ss_hot 5.5 + 5.9 = 11.4
-   < 19.4 (8.0), tt 10.7 < 17.0, ff_hot 12.2 < 19.7. With 3 x 2.11 = 6.3 mV
-   at ss_cold: 10.0 < 14.2 (4.2). Unchanged by the notch.
+1. FLAG falls after a burst: 3 sigma_off + h < trip: ss_cold 5.8 + 3.9 =
+   9.7 < 14.7 mV (margin 5.0), ss_hot 5.8 + 6.0 = 11.8 < 19.8 (8.0), tt
+   11.1 < 17.3, ff_hot 12.5 < 20.0. With the rows' 6.4 mV: ss_cold 10.3 <
+   14.7 (4.4).
 2. FLAG stays high in the burst: trip + 3 sigma_off + ripple < step. Near
-   the sensitivity the ripple at DET is now 0.3 to 2.4 mV (vif 2 mV, back,
-   docs/envdet.md) where it is 15 to 24 mV at DETA, the node that was DET
-   before: at ss_hot
-   19.4 + 5.5 + 2.0 = 26.9 < 39.0 mV (vif 2 mV); ff_hot 19.7 + 5.5 + 2.4 =
-   27.6 < 30.4 mV. At the rows' levels below the margin shows directly as
-   the trough.
-3. h larger than the ripple (review R3, E4): met at the comparator's input
-   at every corner, near the sensitivity (the rows' levels below, and back
-   at vif 2 mV: 0.07 to 0.36 h) and at -45 dBm (back, 22 mV: 0.25 to 0.62 h).
+   the sensitivity (back, vif 2 mV, docs/envdet.md): ss_hot 19.8 + 5.8 +
+   2.2 = 27.8 < 36.9 mV; ff_hot 20.0 + 5.8 + 2.5 = 28.3 < 28.8 mV (the
+   vif 2 mV step at ff_hot is 5 % under the design before F1's 30.8 mV: the
+   coupling's loss of swing; 2 mV is a level, not the sensitivity, which is
+   the model's, rx_offset below). At the rows' levels the margin shows
+   directly as the trough.
+3. h larger than the ripple (review R3, E4, F1): met at the comparator's
+   input at every corner near the sensitivity (back at vif 2 mV: 0.07 to
+   0.38 h), over 30 mismatch samples at ss_cold, ss_hot and ff_hot (bench
+   ripple, row ripple_mismatch: worst 0.51, 0.45 and 0.50 h; 0.85, 0.69 and
+   0.94 h before F1),
+   and at -45 dBm (back, 22 mV: 0.33 to 0.81 h, DET 139 to 211 mV over THR).
 
 ## The window at the model's sensitivity plus 1 dB (review E4)
 
-Receiver, rx_offset (lna and mixer extracted, the rest schematic), at the
+Before F1 (DC-coupled followers; not rerun here). Receiver, rx_offset (lna and mixer extracted, the rest schematic), at the
 model's sensitivity plus 1 dB with the 3-sigma slicer offset against it in
 each direction: the rows wake_sens_C, quiet_sens_C of signoff/wurx.toml,
 `signoff sim signoff/wurx.toml rx_offset --corner C --at
@@ -126,10 +134,11 @@ troughs 25 to 42 mV over THR.
 
 ## Speed
 
-Flag delays with the notch are in docs/envdet.md (back, IF phase 0): on
-edges 50 to 59 ns near the sensitivity (vif 2 mV), 14 to 22 ns at 22 mV;
-off edges 103 to 163 ns at 22 mV (about -45 dBm) and 124 to 195 ns at
-0.84 V; the receiver at -10 dBm 170.6 ns (ss_hot) and 132.3 ns (ff_hot).
+Flag delays are in docs/envdet.md (back, IF phase 0, with the AC coupling):
+on edges 50 to 60 ns near the sensitivity (vif 2 mV), 14 to 22 ns at 22 mV;
+off edges 97 to 154 ns at 22 mV (about -45 dBm) and 117 to 182 ns at
+0.84 V, 186.5 ns at worst through forty bursts at 0.84 V (backtrain); the
+receiver at -10 dBm before F1 170.6 ns (ss_hot) and 132.3 ns (ff_hot).
 
 ## Not run
 
