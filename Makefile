@@ -122,10 +122,10 @@ noiserates: extract
 # the slicer's 3-sigma offset and each corner's sensitivity level plus 1 dB,
 # as the burst rows of signoff/wurx.toml have them
 VOS ?= 0.0064
-SENS_tt ?= -63.3
-SENS_ss_cold ?= -63.3
-SENS_ss_hot ?= -62.8
-SENS_ff_hot ?= -62.0
+SENS_tt ?= -63.6
+SENS_ss_cold ?= -62.9
+SENS_ss_hot ?= -62.2
+SENS_ff_hot ?= -63.1
 CORNERS4 := tt ss_cold ss_hot ff_hot
 NOTES := signoff/notes/wurx-notes.toml
 convergence: extract
