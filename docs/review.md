@@ -62,3 +62,19 @@ outside the IP).
 | E4 | FLAG could chatter near the model's sensitivity | a twin-T notch at the IF's second harmonic between the followers' node and the comparator's DET input (cells/envdet.spice; a single pole and a filtered THR failed, docs/failures/envdet-single-pole-delay.md, envdet-thr-kickback.md); rows wake_sens_* and quiet_sens_* (bench rx_offset at the model's sensitivity + 1 dB at each corner, the slicer's 3-sigma offset, +-6.4 mV, in each direction); the -10 dBm off edge (row wake_strong) rerun; `make crossings` rerun (docs/crossings.md) | met in development runs: ripple at the comparator's input 0.07 to 0.36 h near the sensitivity (bench back); rx_offset at the model's sensitivity + 1 dB with +-5.5 mV: worst edge 94.3 ns, no false edge, at the four corners, on the chain before the package; the rows now sit at the package's levels with +-6.4 mV (the slicer's measured 3 sigma) and were not run there (pending ci-time); the -10 dBm off edge 170.6 ns at ss_hot; crossings rerun, no chatter |
 | E5 | the model's rates were never checked with noise | bench `noise` (`make noiserates`, wurx/noisebench.py): the IF back end's transistors driven by the tone and a seeded noise record shaped to the model's density, 2000 bits at 250 kb/s a level, missed and false bits counted; the counts disagreed with the model's one-decision law, and the model was mended (FLAG as a two-state chain with its hysteresis, docs/failures/model-rates-one-decision.md); the DET noise bandwidth measured through the notch; the slicer's sigma from bench slicer per corner, the largest taken (docs/model.md) | counted on the chain before review E: 0 misses and 0 false wakes in 1000 on and 1000 off bits at two levels against the first model's 0.29 / 0.028 and 0.043, the model mended to agree (docs/model.md); not counted on the chain of review E (pending noise-rates-final-chain) |
 | E6 | READY and the trim switches had thin margins | the timer's resistor recentred (READY 2.07 to 2.90 us over the corners, crossings and supply ends, bench `ready`; row ready_mismatch over 30 samples); shallow dips to 1.40 and 1.55 V run (bench supply, vdip); docs/iref.md on the kit's oxide scaling corrected; the trim legs' switches at L = 0.3 | partly met: READY 2.07 to 2.90 us over the corners, crossings and supply ends (in 2 to 3 us; the 2.0 to 2.7 us window is out of reach for the RC timer, pending ready-window-2p7); 2.43 to 2.49 us over 30 timer samples; dips to 1.40 and 1.55 V: READY stays high, no FLAG edge; trim switches at L = 0.3 (37 pA into the mirror at code 0, ff_hot) |
+
+## Review of the receiver on its package (F1 to F7)
+
+Figures are from the clean-clone CI run named in README.md unless a row
+names another run (development runs: `signoff sim`, 2026-12-23, lna and
+mixer extracted, the other blocks schematic).
+
+| id | finding | answered by | status |
+|---|---|---|---|
+| F1 | the slicer's ripple margin was gone over mismatch: the limiting stage's offset made a ripple at the IF fundamental | the detector's followers AC-coupled from IFO (3.6 pF, gates held on the IF common mode CMX through 0.6 Mohm, tied to it while READY is low), the sinks 1.2 times larger to win back the off edge a long strong train costs (cells/envdet.spice; docs/failures/envdet-if-offset-ripple.md, envdet-ac-coupling-creep.md); row ripple_mismatch (bench ripple: one burst at the sensitivity's IF level, no LO, 30 samples at ss_cold, ss_hot and ff_hot); the -10 dBm off edge (rows wake_strong, bench backtrain's forty bursts) and the slicer offset (bench slicer, 30 samples a corner: 3 sigma at most 5.8 mV, inside the rows' 6.4 mV) checked again | ripple over h at most 0.51 over the 90 samples (was 0.94); after forty strong bursts at one IF phase the margin at rest less h is smaller than the slicer's 3 sigma at ss_cold (pending envdet-train-gap) |
+| F2 | the fast-settle switch was nearly off at ss_cold; settling failed over mismatch there | the RB bypass an nfet_01v8 with its body on VCM (its own p-well in a deep n-well), gated by not-READY at VDD, 7/12-size dummies, a small one on the limiting stage (cells/ifamp.spice; a native device was tried and dropped as outside the specification's four devices, docs/failures/if-settle-switch-off-cold.md); bench ifsw (the switch alone) with rows if_switch_on (at most 20 kohm, every corner and 30 samples at ss_cold) and if_switch_off; row if_settle_mismatch (bench settle, 30 samples at ss_cold and ss_hot); faults if_switch_pmos and if_switch_body_vss | met: settling 0.097 to 0.538 % at ss_cold and 0.050 to 0.745 % at ss_hot over 30 samples (was up to 2.32 %) |
+| F3 | the stability row's margin rested on a bond loss that gold does not have | each bond's loss as skin effect, a three-section R-L ladder fitted to 25 um gold from 1 to 40 GHz within 1.25 % (cells/package.spice, wurx/bond.py with tests); the 8.4 GHz weak mode traced to the extraction's 1.16 pF from VDD to VSSRF and damped by half the tank capacitor returning through 21 ohm (cells/lna.spice, layout/core.py; docs/failures/package-bond-loss.md, lna-tank-return-undamped.md); bond sweep redone (docs/package.md) | met: mu at least 1.054 from 0.1 to 40 GHz at the four corners (the aim 1.05), 1.052 to 1.058 at the crossings (bench lnastab, development runs) |
+| F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | the next issue (the sensitivity won back); F3's tank damping moved the LNA's gain up 0.15 to 2.1 dB | open: the model's sensitivity -63.2 to -64.6 dBm (pending sensitivity-package) |
+| F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
+| F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; the LO without corners, KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU time is in README.md and pending ci-time |
+| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, shown within its tolerance of 5 ps at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md); every rx-length figure and the model's agreement redone on it | met (docs/convergence.md) |
