@@ -126,7 +126,6 @@ SENS_tt ?= -63.6
 SENS_ss_cold ?= -62.9
 SENS_ss_hot ?= -62.2
 SENS_ff_hot ?= -63.1
-CORNERS4 := tt ss_cold ss_hot ff_hot
 NOTES := signoff/notes/wurx-notes.toml
 convergence: extract
 	@mkdir -p build/convergence
@@ -136,9 +135,9 @@ convergence: extract
 	done
 	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
-	@set -e; for c in tt ss_hot; do \
+	@set -e; for cp in tt:$(SENS_tt) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
 	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p,5p --at vos=$(VOS) \
-	    --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
+	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
 	done
 
 reference: extract
@@ -153,10 +152,11 @@ reference: extract
 	  --out build/reference/burst_45 | tee build/reference/burst_45.txt
 	signoff sim $(NOTES) rx_offset --corner ss_hot --at vos=-$(VOS),$(VOS) --samples 0 -j $(J) \
 	  --out build/reference/rx_offset_45 | tee build/reference/rx_offset_45.txt
-	@set -e; for c in $(CORNERS4); do \
-	  signoff sim $(NOTES) burst --corner $$c --at vos=$(VOS) --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) \
+	@set -e; for cp in tt:$(SENS_tt) ss_cold:$(SENS_ss_cold) ss_hot:$(SENS_ss_hot) ff_hot:$(SENS_ff_hot); do \
+	  c=$${cp%%:*}; p=$${cp#*:}; \
+	  signoff sim $(NOTES) burst --corner $$c --at vos=$(VOS) --at pin_dbm=$$p --samples 0 -j $(J) \
 	    --out build/reference/burst_$$c | tee build/reference/burst_$$c.txt; \
-	  signoff sim $(NOTES) rx_offset --corner $$c --at vos=-$(VOS),$(VOS) --at pin_dbm=$(SENS_$$c) --samples 0 -j $(J) \
+	  signoff sim $(NOTES) rx_offset --corner $$c --at vos=-$(VOS),$(VOS) --at pin_dbm=$$p --samples 0 -j $(J) \
 	    --out build/reference/rx_offset_$$c | tee build/reference/rx_offset_$$c.txt; \
 	done
 
