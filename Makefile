@@ -20,9 +20,9 @@
 #                   inductance for mu >= 1 (review E1; docs/lna.md)
 #   make convergence  each RF transient bench at its largest step (10 ps) and at half
 #                   of it, at tt and ss_hot (review F7; docs/convergence.md)
-#   make reference  the faster benches against what they replaced, at every corner:
-#                   rx, conv and mixer against their pulse LO, strong against rx at
-#                   -10 dBm, burst against rx_offset at each offset (docs/convergence.md)
+#   make reference  the short benches against the rx-length runs they replaced, at
+#                   every corner: strong against rx at -10 dBm, burst against
+#                   rx_offset at each offset (docs/convergence.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -142,7 +142,7 @@ convergence: extract
 
 reference: extract
 	@mkdir -p build/reference
-	@set -e; for b in rx rx_pulse conv conv_pulse mixer mixer_pulse strong; do \
+	@set -e; for b in strong; do \
 	  signoff sim $(NOTES) $$b --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j $(J) \
 	    --out build/reference/$$b | tee build/reference/$$b.txt; \
 	done

@@ -21,7 +21,7 @@ vt3   trim3 vssd {vdd}                         $ code 8 = 1000
 vt2   trim2 vssd 0
 vt1   trim1 vssd 0
 vt0   trim0 vssd 0
-* LO: square through 50 ohm, 50 ps edges, no corners (benches/lo.inc)
+* LO: square through 50 ohm, 50 ps edges (benches/lo.inc)
 .include lo.inc
 xlo   lop lon vssd lo
 * RF: a 2.43 GHz tone keyed by v(key) through 50 ohm

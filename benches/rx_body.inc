@@ -3,7 +3,7 @@
 * series with THR, cmp). The including deck defines xdut with wurx's ports
 * (vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag) and the nets
 * xdut.det, xdut.thr, xdut.ifop, xdut.ifon, xdut.ready, and the LO as xlo
-* (benches/lo.inc, or benches/lo_pulse.inc in the reference rx_pulse); the IF chain's inner
+* (benches/lo.inc); the IF chain's inner
 * nets are named in one place, benches/if_nodes.inc (included below).
 .param pin_dbm = -45
 .param vrf = {2*sqrt(2*50*10**(pin_dbm/10)*1e-3)}  $ EMF for pin_dbm into a matched 50 ohm pin
@@ -18,7 +18,7 @@ vt1   trim1 vssd 0
 vt0   trim0 vssd 0
 
 * LO: the including deck's (benches/lo.inc: square through 50 ohm, 50 ps
-* edges, no corners), instance xlo between lop, lon and vssd
+* edges), instance xlo between lop, lon and vssd
 
 * RF: a 2.43 GHz tone keyed by a 2 ns-edged envelope, through 50 ohm
 vkey  key 0 pwl(0 0 4.099u 0 4.101u 1 4.399u 1 4.401u 0 4.699u 0 4.701u 1 4.999u 1 5.001u 0
