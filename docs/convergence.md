@@ -55,16 +55,16 @@ made on the final chain by `make convergence` and `make reference`.
 | conv, pulse LO, trtol = 1 | 20 ps | 85.9k | 120 s | 61.62 dB |
 | conv, pulse LO (as committed) | 10 ps | 51.0k | 81 s | 60.05 dB |
 | conv, pulse LO, gear | 10 ps | 58.6k | 89 s | 66.29 dB |
-| conv, breakpoint-free LO (benches/lo.inc) | 20 ps | 29.4k | 51 s | +9.6 dB on the IF against 5 ps |
-| conv, breakpoint-free LO | 15 ps | 28.0k | 53 s | -3.8 dB |
-| conv, breakpoint-free LO | 12.5 ps | 32.0k | 57 s | +0.27 dB |
-| conv, breakpoint-free LO | 10 ps | 40.0k | 65 s (KLU) | 60.05 dB (-0.04 dB) |
-| conv, breakpoint-free LO | 5 ps | 80.0k | 142 s | reference |
+| conv, LO without corners (tanh, not taken) | 20 ps | 29.4k | 51 s | +9.6 dB on the IF against 5 ps |
+| conv, LO without corners | 15 ps | 28.0k | 53 s | -3.8 dB |
+| conv, LO without corners | 12.5 ps | 32.0k | 57 s | +0.27 dB |
+| conv, LO without corners | 10 ps | 40.0k | 65 s (KLU) | 60.05 dB (-0.04 dB) |
+| conv, LO without corners | 5 ps | 80.0k | 142 s | reference |
 | rx, pulse LO | 10 ps | 790k | 1329 s | worst edge 118.74 ns |
 | rx, pulse LO | 5 ps | 1428k | 2087 s | 118.86 ns |
-| rx, breakpoint-free LO, KLU | 20 ps | 445k | 631 s | a FLAG pulse at READY's release (2.59 us), worst edge 127.32 ns |
-| rx, breakpoint-free LO, KLU | 10 ps | 620k | 861 s | 115.96 ns |
-| rx, breakpoint-free LO, KLU | 5 ps | 1240k | 1451 s | 116.05 ns |
+| rx, LO without corners, KLU | 20 ps | 445k | 631 s | a FLAG pulse at READY's release (2.59 us), worst edge 127.32 ns |
+| rx, LO without corners, KLU | 10 ps | 620k | 861 s | 115.96 ns |
+| rx, LO without corners, KLU | 5 ps | 1240k | 1451 s | 116.05 ns |
 
 Where the error comes from: the mixer's switches draw the LO's even
 harmonics from the LNA's tank (at its output 2.09 mV at 4.9 GHz, 0.77 mV at
@@ -79,20 +79,39 @@ holds the step under about 10 ps while the tone is on) gave +2.9 dB at an
 average of 9.3 ps: the error follows the largest steps, so only a fixed
 largest step serves. The step stays 10 ps in every RF transient.
 
-Settings taken, each against the runs above:
-- the LO without corners (benches/lo.inc): each of the pulse's four corners
-  a period is a breakpoint after which ngspice restarts the step at a tenth
-  of the distance to the next; 620k against 790k timepoints for rx, the
-  same swing and 51 ps edges (10 to 90 %);
-- KLU: conv's figures equal to the fourth digit with either solver, the
-  factorisation 17 % of the time with KLU;
-- reltol 2e-3 was tried and dropped: 2.8 Newton iterations a point became
-  2.8 (115k against 112k in conv), too little to pay for a looser tolerance;
-- the trim bench reads the other temperatures at the code found alone (18
-  operating points a part instead of 48, the same analyses); each operating
-  point there falls to ngspice's true gmin stepping after the direct Newton
-  iteration and the dynamic gmin stepping fail, and skipping those two
-  (.option noopiter gminsteps=10) moved trim_span_up by 0.08 percentage point
-  at ff_hot (vdd 1.62 V, sample 2), over the 0.05 stated above, so it was
-  not taken: its answer differs from the default's within ngspice's own
-  reltol, which is larger than that tolerance.
+Settings taken and tried, each against the runs above:
+- KLU (`.option klu` in every RF deck): conv's figures equal to the fourth
+  digit with either solver; the factorisation 17 % of rx's time with KLU.
+- The pulse LO stays (benches/lo.inc, now one LO for every RF bench, both
+  switches on at the operating point). An LO without corners,
+  vdd/2*(1 +- tanh(2.86 sin(wt))), was tried: 620k timepoints for rx against
+  790k, converged at 10 ps (the table above), but against the pulse on the
+  chain of issue 16 at the four corners (rx, `signoff sim`, 2026-12-23) its
+  worst flag delay came 4.6 ns (tt), 0.2 ns (ss_cold), 1.1 ns (ss_hot) and
+  5.5 ns (ff_hot: 89.5 against 95.0 ns) short, over the 5 ns stated above at
+  ff_hot; conv within 0.12 dB and mixer within 0.05 dB. Its 10-90 % edge is
+  51 ps where the pulse's (50 ps from rail to rail) is 40 ps; with the
+  pulse's 40 ps (tanh(3.62 sin(wt))) conv moved 0.24 dB between 10 and 5 ps
+  at tt, over the 0.2 dB stated, so that LO would need a finer step than the
+  pulse. Not taken.
+- reltol 2e-3 was tried and dropped: 2.88 Newton iterations a point became
+  2.81 (115k against 112k in conv), too little to pay for a looser tolerance.
+- The trim bench reads the other temperatures at the code found alone (18
+  operating points a part instead of 48, the same analyses): the 150 values
+  of the trim rows at ff_hot (30 parts) equal to the last digit with the
+  bench before it (`signoff sim`, 2026-12-23). Each operating point there
+  falls to ngspice's true gmin stepping after the direct Newton iteration and
+  the dynamic gmin stepping fail; skipping those two (.option noopiter
+  gminsteps=10) halved the time again but moved trim_span_up by 0.08
+  percentage point at ff_hot (vdd 1.62 V, sample 2), over the 0.05 stated
+  above, so it was not taken: its answer differs from the default's within
+  ngspice's own reltol, which is larger than that tolerance.
+- The project's own rx-length rows (the -10 dBm rows, the slicer-offset rows
+  at -45 dBm and at each corner's sensitivity level) moved to two short
+  benches from the enabled operating point (benches/strong.sp, three bursts
+  at -10 dBm, 2.4 us; benches/burst.sp, three bursts with THR lowered by the
+  slicer's 3 sigma and three with it raised, 4.2 us), in place of 14 runs of
+  6.2 us from power-down; their start-up before any tone is rx's. Against
+  the rx-length runs: the reference table below.
+- Bench mixer's window at 0.2 to 0.4 us (the LO starts with both switches
+  on): 0.4 us in place of 1.2 us; against the old bench: the reference table.
