@@ -76,5 +76,5 @@ mixer extracted, the other blocks schematic).
 | F3 | the stability row's margin rested on a bond loss that gold does not have | each bond's loss as skin effect, a three-section R-L ladder fitted to 25 um gold from 1 to 40 GHz within 1.25 % (cells/package.spice, wurx/bond.py with tests); the 8.4 GHz weak mode traced to the extraction's 1.16 pF from VDD to VSSRF and damped by half the tank capacitor returning through 21 ohm (cells/lna.spice, layout/core.py; docs/failures/package-bond-loss.md, lna-tank-return-undamped.md); bond sweep redone (docs/package.md) | met: mu at least 1.054 from 0.1 to 40 GHz at the four corners (the aim 1.05), 1.052 to 1.058 at the crossings (bench lnastab, development runs) |
 | F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | the next issue (the sensitivity won back); F3's tank damping moved the LNA's gain up 0.15 to 2.1 dB | open: the model's sensitivity -63.2 to -64.6 dBm (pending sensitivity-package) |
 | F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
-| F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; the LO without corners, KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU time is in README.md and pending ci-time |
+| F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU time is in README.md and pending ci-time |
 | F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, shown within its tolerance of 5 ps at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md); every rx-length figure and the model's agreement redone on it | met (docs/convergence.md) |

@@ -16,7 +16,8 @@ largest steps. At 20 ps bench rx also put a FLAG pulse at READY's release
 (2.59 us), with no tone at all (docs/convergence.md).
 
 **Fix.** Every RF transient at a 10 ps largest step, shown converged against
-5 ps at tt and ss_hot (make convergence, docs/convergence.md); the cost of
-the finer step won back by an LO without corners (benches/lo.inc), KLU, the
-project's own rows on short benches from the enabled operating point
-(benches/strong.sp, benches/burst.sp) and fewer trim operating points.
+5 ps at tt and ss_hot (make convergence, docs/convergence.md); part of the
+cost of the finer step won back by KLU, the project's own rows on short
+benches from the enabled operating point (benches/strong.sp,
+benches/burst.sp) and fewer trim operating points. An LO without corners
+(fewer timepoints) was tried and not taken (docs/convergence.md).
