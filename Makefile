@@ -127,17 +127,24 @@ SENS_ss_cold ?= -62.9
 SENS_ss_hot ?= -62.2
 SENS_ff_hot ?= -63.1
 NOTES := signoff/notes/wurx-notes.toml
+# the 5 ps points of make convergence: wurx.toml with ngspice's breakpoint
+# spacing set (the file says why)
+FINE := signoff/notes/wurx-fine.toml
 convergence: extract
 	@mkdir -p build/convergence
 	@set -e; for b in conv model strong rx; do \
-	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
-	    --out build/convergence/$$b | tee build/convergence/$$b.txt; \
+	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p --samples 0 -j $(J) \
+	    --out build/convergence/$$b-10p | tee build/convergence/$$b-10p.txt; \
+	  signoff sim $(FINE) $$b --corner tt,ss_hot --at tmax=5p --samples 0 -j $(J) \
+	    --out build/convergence/$$b-5p | tee build/convergence/$$b-5p.txt; \
 	done
 	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
 	@set -e; for cp in tt:$(SENS_tt) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
-	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p,5p --at vos=$(VOS) \
-	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c | tee build/convergence/burst_$$c.txt; \
+	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p --at vos=$(VOS) \
+	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c-10p | tee build/convergence/burst_$$c-10p.txt; \
+	  signoff sim $(FINE) burst --corner $$c --at tmax=5p --at vos=$(VOS) \
+	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c-5p | tee build/convergence/burst_$$c-5p.txt; \
 	done
 
 reference: extract
@@ -148,7 +155,7 @@ reference: extract
 	done
 	signoff sim $(NOTES) rx --corner tt,ss_cold,ss_hot,ff_hot --at pin_dbm=-10 --samples 0 -j $(J) \
 	  --out build/reference/rx_strong | tee build/reference/rx_strong.txt
-	signoff sim $(NOTES) burst --corner ss_hot --at vos=$(VOS) --samples 0 -j $(J) \
+	signoff sim $(NOTES) burst --corner ss_hot --at vos=$(VOS) --at pin_dbm=-45 --samples 0 -j $(J) \
 	  --out build/reference/burst_45 | tee build/reference/burst_45.txt
 	signoff sim $(NOTES) rx_offset --corner ss_hot --at vos=-$(VOS),$(VOS) --samples 0 -j $(J) \
 	  --out build/reference/rx_offset_45 | tee build/reference/rx_offset_45.txt
