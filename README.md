@@ -29,63 +29,68 @@ drawn core.
 
 ## Results (lna and mixer extracted, other blocks schematic)
 
-State after review E (issue 11): the receiver on its package. A clean-clone
-run of `.ci/run` on commit 6cbad48 (2026-12-23, empty HOME, a copy of the
-lock beside it) was started; in it signoff/lna.toml and signoff/mixer.toml
-ended SIGNOFF PASS (DRC, LVS, extraction, their rows and the layout fault);
-signoff/wurx.toml had not finished when the session ended: with the package
-and the fast-settle path each rx-length run takes about 22 minutes of CPU,
-against about 10 before, so the configuration's 23 such runs did not fit
-the session (pending ci-time); the rx runs that finished in it (the four
-corners and the five mismatch samples, by 07:12) are in the table. The other rows
-are given from the development runs named (`signoff sim signoff/wurx.toml BENCH --corner C`,
-2026-12-23, the same netlists as the commit unless said), not from a CI run.
+State after review F (issue 16): the chain on its package with skin-effect
+bonds, the LNA tank's damped return, the AC-coupled detector and the NMOS
+fast-settle switches, every RF transient at its converged 10 ps largest
+step (docs/convergence.md). Every figure below is from one run: `.ci/run` on
+a clean clone of commit 2a82215 (2026-12-23, empty HOME, a copy of the lock
+beside it): 125 tests passed; signoff/lna.toml, mixer.toml and wurx.toml
+each SIGNOFF PASS (wurx: 47 of 47 rows, 5 of 5 faults caught; lna: DRC, LVS,
+extraction and the layout fault); exit 0; CI printed 84 min 14 s and 411
+core-minutes of CPU, with two to six other ngspice runs sharing the machine
+throughout. The CPU budget of 200 core-minutes is not met (pending ci-time).
 In signoff/wurx.toml the lna and mixer are their extracted layout and iref,
 iffilt, ifamp, envdet and cmp their schematics; rows marked model are the
-Python model's figures (docs/model.md).
+Python model's figures (docs/model.md). All rows, as signoff wrote them, are
+in docs/datasheet.md.
 
-| row | limit | tt | worst over the four corners | run |
-|---|---|---|---|---|
-| flag delay, worst edge, -45 dBm (rx.edge_ns), package in place | at most 200 ns | 118.6 ns; 113.1 to 119.2 ns over the five mismatch samples | 145.1 ns (ss_hot) | the clean-clone CI run of 6cbad48, its finished rx runs (wurx.toml unfinished) |
-| false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0 at the four corners and five mismatch samples | the same runs |
-| READY after enable (rx.ready_us) | at most 3 us | 2.46 us | 2.87 us (ss_hot) | the same runs |
-| LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.03 / 0.08 / 0.004 % | 0.15 / 0.48 / 0.03 % (ss_cold, ss_cold, ss_hot) | the same runs; settle_ifcm now the worst of eight IF nodes (E3) |
-| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.16 mW | (7.90 mW at ff_hot, no row) | the same runs |
-| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -16.0 dB | -11.7 dB (ff_hot) | the CI run above (wurx.toml's finished lna runs); signoff/lna.toml there: -15.4 dB tt, -11.2 dB ff_hot |
-| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.85 dB | 4.92 dB (ss_hot) | the CI run above |
-| LNA stability mu, 0.1 to 40 GHz, package in place (lnastab) | at least 1 | 1.027 | 1.026 (ss_hot) | the CI run above, with the bonds' loss (1.005 to 1.008 without it, bench lnastab); make bondsweep (without it): VSSRF bonds 0.25 to 40 nH, each VSSLS bond at least 0.75 nH (docs/package.md) |
-| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.05 dB | 57.98 dB (ss_cold) | the CI run above |
-| mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.86 dB | +1.70 dB (ff_hot) | the CI run above |
-| every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct, own row, E3) | at most 2 % | 0.10 % | 1.33 % (ss_cold, the filter outputs) | bench settle |
-| READY after enable (rx.ready_us, startup, ready; own rows) | 2 to 3 us | 2.46 us | 2.07 to 2.90 us over the corners, crossings and supply ends; 2.43 to 2.49 us over 30 timer samples at tt | benches startup, ready (docs/iref.md) |
-| FLAG edges over the supply ramp and the 1.0 V dip (supply.flag_edges) | 0 | 0 | 0 at the four corners and four crossings | bench supply, after the notch's legs moved to VDD |
-| flag delay and false edges at the model's sensitivity + 1 dB, +-6.4 mV at THR (rx_offset, own rows wake_sens_*, quiet_sens_*, E4) | at most 200 ns, 0 | - | 94.3 ns, 0 edges (ss_cold), on the chain before the package at that chain's levels | bench rx_offset, docs/envdet.md; not run at the package's levels (-63.3 to -62.0 dBm) |
-| ripple at the comparator's input against h near the sensitivity (E4) | under h | 0.07 h | 0.36 h (ff_hot) | bench back at vif 2 mV (docs/envdet.md) |
-| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.70 dB | 0.70 dB (tt); 0.53 to 0.70 dB | bench model, package in place |
-| sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -64.3 dBm | -63.0 dBm (ff_hot): missed | bench model; pending sensitivity-package |
-| IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 15.0 / 13.7 / 11.5 dB | 14.9 / 13.5 / 11.2 dB | bench model's IF deck, four corners |
-| supply current, each block (budget) | - | 2.86 mA, 5.15 mW | 3.99 mA (ff_hot) | bench budget (docs/datasheet.md) |
-| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.203 uA (ff_hot); 0.147 uA at x_ff_rc_high (crossings) | the CI run above; make crossings |
-| trim error / reach (trim) | at most 5 %, at least 25 % | - | 2.95 %, 39.6 / 33.2 % at the crossings | make crossings (docs/crossings.md) |
-| model's miss rate counted with noise on the transistors (E5) | - | 0 of 1000 misses and false wakes at -76.1 and -74.3 dBm; mended model 6.5e-4 and 1e-5 | - | bench noise on the chain before review E (docs/model.md); not made on this chain |
+| row | limit | tt | worst over the corners (where) |
+|---|---|---|---|
+| flag delay, worst edge, -45 dBm (rx.edge_ns) | at most 200 ns | 112.0 ns; 107.7 to 118.6 ns over the five mismatch samples | 132.6 ns (ss_hot) |
+| false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0 at the four corners and five mismatch samples |
+| READY after enable (rx.ready_us) | at most 3 us | 2.46 us | 2.87 us (ss_hot); 2.15 to 2.90 us at the supply ends, 2.43 to 2.49 us over 30 timer samples |
+| LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.023 / 0.014 / 0.001 % | 0.147 / 0.068 / 0.025 % (ss_cold) |
+| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.17 mW | - |
+| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -16.1 dB | -11.6 dB (ff_hot); signoff/lna.toml -15.5 dB tt, -11.0 dB ff_hot |
+| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.74 dB | 4.89 dB (ss_hot) |
+| LNA stability mu, 0.1 to 40 GHz, skin-effect bonds (lnastab, review F3) | at least 1 (aim 1.05) | 1.055 | 1.054 (ss_hot) |
+| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.89 dB | 57.89 dB (ss_cold) |
+| mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.95 dB | +1.77 dB (ss_hot) |
+| every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct) | at most 2 % | 0.065 % | 0.107 % (ss_cold); 0.083 to 0.892 % over 30 samples at ss_cold and ss_hot (review F2) |
+| fast-settle switch, gate to VCM while READY is low (ifsw, review F2) | at most 20 kohm | 0.18 kohm | 4.42 kohm (ss_cold); 10.2 kohm over 30 samples at ss_cold; off: at least 271 kohm |
+| ripple at the comparator's input over h, sensitivity's IF level, 30 samples a corner (ripple, review F1) | at most 1 | - | 0.53 (ss_cold sample 8), 90 samples at ss_cold, ss_hot, ff_hot |
+| flag delay / false edges at -10 dBm (strong, own rows) | at most 200 ns, 0 | 119.6 ns, 0 | 161.5 ns (ss_hot), 0 |
+| flag delay / false edges, +-6.4 mV at THR, -45 dBm (burst, own rows) | at most 200 ns, 0 | - | 149.7 ns, 0 (ss_hot) |
+| the same at the model's sensitivity + 1 dB (burst, own rows wake_sens_*, quiet_sens_*) | at most 200 ns, 0 | 70.8 ns, 0 at -63.6 dBm | 91.7 ns (ss_cold, -62.9 dBm), 0 at every corner |
+| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.80 dB | 0.95 dB (ff_hot); least 0.43 dB |
+| sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -64.6 dBm | -63.2 dBm (ss_hot): missed (pending sensitivity-package) |
+| IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 14.9 / 13.6 / 11.5 dB | 14.8 / 13.4 / 11.2 dB |
+| power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.203 uA (ff_hot) |
+| trim error / reach (trim, 90 runs) | at most 5 %, at least 25 % | - | 2.91 %, 39.7 / 33.2 % (ff_hot) |
 
-The planted faults: the trim leg's via (layout) was caught by LVS in the CI
-run above; the IF-load fault now reruns bench modelif (the model's IF deck,
-AC alone), the start-up fault the startup row, the reversed trim search the
-trim tests; they were not run in this session outside that unfinished run.
+The rx-length figures come from benches shown converged in their step: each
+figure at 10 ps and at 5 ps within its tolerance stated beforehand at tt and
+ss_hot (docs/convergence.md, "Convergence table"; the 5 ps runs of rx and
+burst need ngspice's breakpoint spacing set, signoff/notes/wurx-fine.toml).
+One bench is not: burst at ss_hot's sensitivity level, whose worst edge
+moves 3.0 ns (88.6 to 85.6 ns) when its step is halved, over the 2 ns
+stated, so row wake_sens_ss_hot's figure does not stand as converged
+(pending burst-sens-step).
+The project's own burst rows run on two short benches from the enabled
+operating point (strong, burst) in place of 14 rx-length runs; against those
+runs every figure agreed within 0.7 ns of flag delay and the same edge
+counts at every corner (docs/convergence.md, "Reference table").
 
-Crossings rerun on this chain (`make crossings`, docs/crossings.md): every
-block's bench met at the four crossings, after one mend (the slicer's notch
-made FLAG pulse on a supply dip at three of them,
-docs/failures/envdet-notch-supply-lag.md).
-
-What is not met or not built stands in signoff/pending, which CI prints.
+What is not met or not built stands in signoff/pending, which CI prints:
+among them the CPU budget (ci-time: the nine locked rx runs alone take about
+216 CPU-minutes at the converged step), the sensitivity stretch row, the
+margin after forty strong bursts at ss_cold (envdet-train-gap) and a FLAG
+pulse on a shallow supply dip (supply-shallow-dip-flag).
 
 ![rx at tt](docs/img/rx_tt.png)
 
-Bench rx at tt, from the clean-clone CI run of 8fd971d (2026-12-22), before
-the package, the fast-settle path and the notch (wurx/plot_rx.py); not
-redrawn on this chain. The model's curves and the rows' earlier figures are
+Bench rx at tt, from the clean-clone CI run of 2a82215 (2026-12-23), the
+chain of issue 16 at the 10 ps step (wurx/plot_rx.py). The model's curves and the rows' earlier figures are
 in docs/datasheet.md, with its note on which run each comes from.
 
 ![drawn core](docs/img/core.png)
@@ -105,11 +110,17 @@ in docs/datasheet.md, with its note on which run each comes from.
     make noiserates # the model's miss and false-wake rates counted on the IF back end's
                     # transistors with a seeded noise record (review E5, docs/model.md)
     make bondsweep  # bench lnastab with the ground bonds' inductance swept (review E1)
+    make convergence  # every RF transient at 10 ps and at 5 ps, tt and ss_hot (review F7)
+    make reference  # the short benches strong and burst against rx-length runs, every corner
+    python3 -m wurx.costs FOLDER  # each bench's timepoints, iterations and load share
+                    # from a run's logs (.option acct; docs/convergence.md)
 
 `signoff` is a tool the project needs (on PATH; `signoff help`). Its last
 line is the verdict, and only SIGNOFF PASS is signed off; SIGNOFF OPEN means
 that everything that failed is on signoff/pending. `.ci/run` installs what
-the project uses and runs `make test`.
+the project uses, runs `make test`, prints signoff/pending, and ends with its
+duration and its summed CPU time (its children's, read by `times` in its own
+shell; a line it cannot read fails CI).
 
 ## Layout of the repository
 
@@ -120,6 +131,7 @@ finger merge; wurx/ the tester's trim procedure (trim.py), its bench
 (trimbench.py), the lot summary (trimlot.py), the LNA stability measurement
 (stability.py), the receiver's model (model.py) and its bench (modelbench.py),
 the noise bench that counts the model's rates on the transistors (noisebench.py),
+the bond ladder's fit (bond.py), the run-cost table (costs.py),
 and the plots (plot_rx.py, plot_lna.py, plot_model.py); signoff/ the configurations (wurx, lna, mixer),
 the locked limits' copy, the pending list, and crossings/ and notes/ (run by
 make targets, outside CI); tests/ pytest, with cases/ (own inputs) and

@@ -115,3 +115,153 @@ Settings taken and tried, each against the runs above:
   the rx-length runs: the reference table below.
 - Bench mixer's window at 0.2 to 0.4 us (the LO starts with both switches
   on): 0.4 us in place of 1.2 us; against the old bench: the reference table.
+
+## Convergence table (the final chain)
+
+The chain of issue 16 (package with skin-effect bonds, the tank's damped
+return, the AC-coupled detector, the NMOS fast-settle switches; lna and mixer
+extracted, the other blocks schematic; LO benches/lo.inc). Each figure from
+`signoff sim` of the bench at its committed largest step (10 ps) and at half
+of it (`--at tmax=5p`), `--samples 0`, one run a corner and step, the runs
+of `make convergence` made one by one, 2026-12-23. Tolerances as stated
+above. Every figure the bench's rows read is in the table.
+
+| bench (rows) | figure | tt 10 ps | tt 5 ps | ss_hot 10 ps | ss_hot 5 ps | tolerance | within |
+|---|---|---|---|---|---|---|---|
+| conv (conv_gain) | gain_db | 60.892 | 60.920 | 59.138 | 59.272 | 0.2 dB | yes (0.03, 0.13) |
+| mixer, signoff/mixer.toml (mixer_gain) | gain_db | 1.954 | 1.940 | 1.770 | 1.774 | 0.2 dB | yes (0.01, 0.004) |
+| model, chain run | chain_gain_db | 60.896 | 60.921 | 59.138 | 59.272 | 0.2 dB | yes |
+| model, mixer run | mixer_gain_db | 1.497 | 1.494 | 1.435 | 1.441 | 0.2 dB | yes |
+| model (model_gain) | gain_err_db | 0.799 | 0.827 | 0.435 | 0.561 | 0.2 dB | yes (0.03, 0.13) |
+| model (sensitivity) | sensitivity_dbm | -64.6 | -64.6 | -63.2 | -63.2 | 0.2 dB | yes |
+| strong (wake_strong) | edge_ns | 119.63 | 119.39 | 161.48 | 161.27 | 2 ns | yes (0.24, 0.21) |
+| strong (quiet_strong) | false_edges | 0 | 0 | 0 | 0 | equal | yes |
+| strong | ready_v, voff_mv | 1.000, 17.19 | 1.000, 17.19 | 1.000, 19.63 | 1.000, 19.63 | - | equal |
+| rx (wake, wake_typical) | edge_ns | 111.98 | 112.13 | 132.64 | 132.77 | 2 ns | yes (0.15, 0.13) |
+| rx (quiet, quiet_typical) | false_edges | 0 | 0 | 0 | 0 | equal | yes |
+| rx (ready) | ready_us | 2.4605 | 2.4605 | 2.8673 | 2.8673 | 0.01 us | yes |
+| rx (settle_lna) | settle_lna_pct | 0.0233 | 0.0246 | 0.0939 | 0.0991 | 0.05 pp | yes |
+| rx (settle_ifcm) | settle_ifcm_pct | 0.0138 | 0.0151 | 0.0341 | 0.0386 | 0.05 pp | yes |
+| rx (settle_det) | settle_det_pct | 0.0013 | 0.0016 | 0.0197 | 0.0208 | 0.05 pp | yes |
+| rx (active_power) | power_mw | 5.1726 | 5.1724 | 4.7624 | 4.7624 | 0.5 % | yes |
+| burst at the sensitivity + 1 dB, +-6.4 mV (wake_sens_*, quiet_sens_*) | edge_lo_ns (THR lowered) | 70.83 | 71.08 | 80.23 | 80.82 | 2 ns | yes (0.26, 0.58) |
+| burst, the same | edge_hi_ns (THR raised) | 58.26 | 57.86 | 88.64 | 85.63 | 2 ns | **no at ss_hot (3.01 ns)**; yes at tt (0.40) |
+| burst, the same | false_edges | 0 | 0 | 0 | 0 | equal | yes |
+| burst, the same | ready_v, voff_mv | 1.000, 17.19 | 1.000, 17.19 | 1.000, 19.63 | 1.000, 19.63 | - | equal |
+
+Bench burst at ss_hot's sensitivity level (-62.2 dBm) with THR raised by
+the slicer's 3 sigma is not converged at 10 ps: its worst edge, an on edge
+of the raised half, moves 3.0 ns (88.64 to 85.63 ns) when the step is
+halved, over the 2 ns stated. The chain's gain there moves 0.13 dB (bench
+conv, within its 0.2 dB), but at that level DET crosses the raised
+threshold on a slow slope, so a small gain error becomes a larger delay
+error. The figure of row wake_sens_ss_hot (88.6 ns, limit 200 ns) does not
+stand until the bench runs at a step that passes (pending
+burst-sens-step); burst at tt's level, bench rx at -45 dBm and bench strong
+at -10 dBm are within their tolerances. Burst at -45 dBm was not run at
+5 ps.
+
+The 5 ps runs of rx and burst were first made on wurx.toml as it stands:
+each stopped at 3.8151 us with ngspice's "timestep too small" (6.25e-24 s,
+at the RFIN bond's inner node xdut.xpkg.rf_m), rx at tt and at ss_hot, burst
+at tt and at ss_hot, with KLU and with ngspice's default solver alike (rx at
+tt); that instant is 9347 LO periods from the start in both benches, whose
+other events differ, and the LO alone with capacitive loads runs through it
+at 5 ps. Run again with `.option minbreak=1e-14` (breakpoints closer than
+10 fs, 1/5000 of the LO's 50 ps edge, taken as one), they ran to their end;
+that is the 5 ps column above. The option moves nothing at the committed
+step: bench rx at tt at 10 ps with it gave the same figures to every
+printed digit (edge_ns 111.98, settle_lna_pct 0.023292, power_mw 5.1726;
+`signoff sim`, 2026-12-23). So make convergence runs its 5 ps points through
+signoff/notes/wurx-fine.toml (wurx.toml with that option) and its 10 ps
+points through wurx.toml; CI's decks do not carry it. The runs above put the
+option in copies of benches/rx_body.inc and burst_body.inc; the
+configuration file gives the same deck line (checked on bench conv at 5 ps,
+60.920 dB both ways).
+
+The model's transistor runs (its LNA AC and .noise, the IF deck's AC and
+.noise) are not transients and do not depend on the step; its sensitivity
+moves with the chain's gain only.
+
+## Reference table: the short benches against rx-length runs
+
+The project's own rows on the bursts moved from 6.2 us runs from power-down
+(bench rx at -10 dBm, bench rx_offset with a DC offset at THR) to the short
+benches strong (2.4 us) and burst (4.2 us, the offset in each direction in
+one run), both from the enabled operating point. Each figure those rows read,
+old bench against new, at every corner and level the rows use, 10 ps largest
+step, `signoff sim` with `--samples 0`, one run a corner, the runs of `make
+reference` made one by one, 2026-12-23 (rx and rx_offset through
+signoff/notes/wurx-notes.toml). The tolerances are the second set above
+(flag delay 5 ns, edge counts equal).
+
+Rows wake_strong and quiet_strong, -10 dBm (bench rx at pin_dbm = -10
+against bench strong):
+
+| corner | rx edge_ns | strong edge_ns | difference | rx false_edges | strong false_edges | within |
+|---|---|---|---|---|---|---|
+| tt | 119.62 | 119.63 | 0.01 ns | 0 | 0 | yes |
+| ss_cold | 159.47 | 159.61 | 0.14 ns | 0 | 0 | yes |
+| ss_hot | 161.38 | 161.48 | 0.10 ns | 0 | 0 | yes |
+| ff_hot | 114.34 | 114.41 | 0.07 ns | 0 | 0 | yes |
+
+Rows wake_offset and quiet_offset (ss_hot, -45 dBm) and wake_sens_* and
+quiet_sens_* (each corner's model sensitivity plus 1 dB: tt -63.6, ss_cold
+-62.9, ss_hot -62.2, ff_hot -63.1 dBm), the offset 6.4 mV: bench rx_offset at
+vos = -6.4 mV (THR lowered) and +6.4 mV (raised), two runs, against bench
+burst's two halves (edge_lo_ns: bursts 1 to 3, THR lowered; edge_hi_ns:
+bursts 4 to 6, raised), one run:
+
+| corner, level | rx_offset -6.4 mV | burst, lowered | rx_offset +6.4 mV | burst, raised | largest difference | false edges, rx_offset / burst | within |
+|---|---|---|---|---|---|---|---|
+| ss_hot, -45 dBm | 149.67 | 149.69 | 122.07 | 121.43 | 0.64 ns | 0, 0 / 0 | yes |
+| tt, -63.6 dBm | 70.82 | 70.83 | 58.22 | 58.26 | 0.04 ns | 0, 0 / 0 | yes |
+| ss_cold, -62.9 dBm | 91.56 | 91.68 | 89.56 | 89.22 | 0.34 ns | 0, 0 / 0 | yes |
+| ss_hot, -62.2 dBm | 80.23 | 80.23 | 88.30 | 88.64 | 0.34 ns | 0, 0 / 0 | yes |
+| ff_hot, -63.1 dBm | 58.66 | 58.56 | 47.91 | 47.95 | 0.10 ns | 0, 0 / 0 | yes |
+
+The slicer's margin at rest (voff_mv, THR over DET before the first burst) is
+the same on both benches within 0.06 mV at every corner (strong 17.19,
+14.45, 19.63, 19.94 mV against rx's 17.15, 14.46, 19.62, 19.88 mV at tt,
+ss_cold, ss_hot, ff_hot): the short benches start from the operating point
+that rx reaches by 3.6 us. READY and the start-up edges stay rx's (rows
+ready, quiet, quiet_typical, quiet_mismatch), from power-down.
+
+Bench mixer's window (0.2 to 0.4 us in place of 1.0 to 1.2 us, 10 ps): old
+against new, mixer_gain 1.894 / 1.954 dB (tt), 2.104 / 1.924 (ss_cold),
+1.735 / 1.770 (ss_hot), 1.788 / 1.867 (ff_hot), within the 0.3 dB stated
+(`signoff sim signoff/mixer.toml mixer`, 2026-12-23).
+
+## CI cost table
+
+The clean-clone run of `.ci/run` on 2a82215 (2026-12-23, empty HOME, the lock
+beside it; three configurations SIGNOFF PASS) printed 84 min 14 s and 411
+core-minutes 55 s of CPU, with two to six other ngspice runs (the 5 ps runs
+above) sharing the 8 cores throughout; the project's CI of the stop before
+(927006d, the same benches but for the fault patch's context) printed 53 min
+13 s and 383 core-minutes 52 s. The RF runs' costs, from each run's
+`.option acct` and `rusage all` lines in that run's logs (`python3 -m
+wurx.costs build/signoff/wurx`); ngspice's analysis time is elapsed time,
+so on the shared machine it runs over the CPU time; the CPU a run is from
+`/usr/bin/time` on the same bench at tt and ss_hot (`signoff sim`, 10 ps,
+2026-12-23, 8 to 14 runs on the 8 cores):
+
+| bench | runs in CI | timepoints a run | rejected | Newton iterations a point | device load share | analysis time, summed (elapsed) | CPU a run | CPU in CI |
+|---|---|---|---|---|---|---|---|---|
+| rx (locked rows) | 9 | 790k | 0.0 % | 2.74 | 66 % | 391.5 min | 23.5 to 23.8 min | about 214 min |
+| burst (own rows) | 5 | 536k | 0.1 % | 2.73 | 66 % | 98.0 min | 16.3 to 18.3 min | about 85 min |
+| strong (own rows) | 4 | 307k | 0.1 % | 2.87 | 66 % | 51.1 min | 9.3 to 10.5 min | about 39 min |
+| model (chain and mixer runs) | 8 | 51k | 0.0 % | 2.67 | 68 % | 14.0 min | 3.8 to 4.1 min a corner, its other decks included | about 16 min |
+| conv | 4 | 51k | 0.0 % | 2.72 | 66 % | 7.9 min | 1.5 to 1.6 min | about 6 min |
+
+The rest of CI (pytest, GDS and extraction, lna.toml and mixer.toml with
+their mixer and LNA benches, the trim bench's 90 parts, the mismatch rows
+ripple, if_settle_mismatch and if_switch_on_mismatch, the block benches and
+the five faults) is the remaining 50 or so core-minutes. Bench rx alone, the
+specification's nine runs of 6.2 us from power-down (architecture R7) at the
+10 ps step that convergence needs, is about 214 CPU-minutes, over the budget
+of 200 before any other row: the budget is out of reach with that bench at a
+converged step (pending ci-time, with the attempts). What the work above
+cut: the 14 rx-length runs of the project's own rows (about 336 CPU-minutes
+at 24 a run) became 9 short runs (about 124), and the trim bench 18
+operating points a part in place of 48.

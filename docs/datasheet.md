@@ -207,16 +207,16 @@ wurx/trimbench.py runs it against ngspice. It trims at 27 C.
    sign (equal magnitudes of opposite sign give the positive one, whatever
    the order). The code found is held on TRIM3..TRIM0 in use.
 
-The trim bench's rows, from the clean-clone CI run of commit 5f9619f,
-2026-12-22 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
+The trim bench's rows, from the clean-clone CI run of commit 2a82215,
+2026-12-23 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
 `trim`, lna extracted, iref schematic; tt, ss_cold and ff_hot at 1.62, 1.8
 and 1.98 V, 27 C, 10 mismatch samples each: 90 runs):
 
 | row | limit | worst (where) |
 |---|---|---|
-| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 3.24 % (ff_hot, 1.62 V) |
-| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 40.1 % / 33.8 % (ff_hot, 1.62 V) |
-| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | up to 33.0 % / 18.8 to 22.1 % |
+| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 2.91 % (ff_hot, 1.8 V) |
+| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 39.7 % / 33.2 % (ff_hot, 1.62 V) |
+| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | 0.21 to 29.2 % / 19.4 to 22.8 % |
 
 The trimmed bias is set at 27 C only: over -40 to 85 C it moves by the drift
 above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
@@ -226,64 +226,91 @@ since; the trim bench's circuit is otherwise the same).
 
 ## Rows
 
-**Note (review E, issue 11).** The table below is the clean-clone CI run of
-the chain before the package, the IF's fast-settle path and the slicer's
-notch. The chain as it now stands was not run whole in CI within issue 11
-(pending ci-time); its figures, from the development runs named there, are
-in README.md ("Results"), docs/crossings.md and docs/model.md, and its own
-new rows (lna_stability to 40 GHz with the package, if_settle,
-ready_mismatch, wake_sens_* and quiet_sens_*) are in signoff/wurx.toml.
-
 Every row of the specification and the project's own, from one run:
-`.ci/run` on a clean clone of commit 5f9619f (and again of 8fd971d, the same values), 2026-12-22, empty HOME
-(`signoff run` on signoff/wurx.toml, lna.toml and mixer.toml, each ending
-SIGNOFF PASS; 47 min 8 s). The about column is the row's own text; the
-values are those of signoff's values.csv and table.md of that run, the
-worst with the corner (and parameter or mismatch sample) where it fell. In
-signoff/wurx.toml the lna and mixer are their extracted layout and the
-other blocks schematics (signoff's table says "on the schematic" for such
-rows); "model" rows are figures of the Python model (docs/model.md).
+`.ci/run` on a clean clone of commit 2a82215, 2026-12-23, empty HOME, a copy
+of the lock beside it (`signoff run` on signoff/lna.toml, mixer.toml and
+wurx.toml, each ending SIGNOFF PASS; 125 tests passed; the five faults of
+wurx and the layout fault of lna caught; 84 min 14 s with other runs sharing
+the machine, 411 core-minutes of CPU: pending ci-time). The chain is that of
+issue 16 (package with skin-effect bonds, the LNA tank's damped return, the
+AC-coupled detector, the NMOS fast-settle switches). The tables are signoff's
+spec/table.md of that run, copied as it wrote them: "Where" is the corner
+(and parameter or mismatch sample) of the worst value. In signoff/wurx.toml
+the lna and mixer are their extracted layout and the other blocks
+schematics (signoff's status says "on the schematic" for such rows); the
+model rows are the Python model's figures (docs/model.md). The rx-length
+figures come from benches converged in their step (docs/convergence.md),
+but for bench burst at ss_hot's sensitivity level (row wake_sens_ss_hot: 3.0
+ns between the 10 and 5 ps steps, over the 2 ns stated; pending
+burst-sens-step).
 
-| row | about | limit | at tt | worst (where) | unit | from |
-|---|---|---|---|---|---|---|
-| wake_typical | Flag delay after each on and off edge of the keyed tone, worst edge, typical | at most 200 | 110 | 110 (tt) | ns | lna, mixer extracted; rest schematic |
-| wake | Flag delay after each on and off edge of the keyed tone, worst edge | at most 200 | 110 | 121.8 (ss_cold) | ns | lna, mixer extracted; rest schematic |
-| wake_mismatch | Flag delay after each edge, worst edge, over mismatch at typical | at most 200 | - | 113 (tt sample 3) | ns | lna, mixer extracted; rest schematic |
-| quiet_typical | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge, typical | at most 0 | 0 | 0 (tt) |  | lna, mixer extracted; rest schematic |
-| quiet | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge | at most 0 | 0 | 0 (tt) |  | lna, mixer extracted; rest schematic |
-| quiet_mismatch | Flag edges over the whole run beyond one for each tone edge, over mismatch at typical | at most 0 | - | 0 (tt sample 1) |  | lna, mixer extracted; rest schematic |
-| settle_lna | LNA drain current 3 us after enable, distance from final | at most 2 | 0.02342 | 0.1427 (ss_cold) | % | lna, mixer extracted; rest schematic |
-| settle_ifcm | IF common mode 3 us after enable, distance from final | at most 2 | 0.002579 | 0.01288 (ss_cold) | % | lna, mixer extracted; rest schematic |
-| settle_det | Detector baseline 3 us after enable, distance from final | at most 2 | 0.004717 | 0.02762 (ss_cold) | % | lna, mixer extracted; rest schematic |
-| active_power | Active power from the supply, LO drive excluded | at most 6 | 4.948 | 4.948 (tt) | mW | lna, mixer extracted; rest schematic |
-| powerdown | Supply current with enable low, at 85 C | at most 1 | 0.02798 | 0.2022 (ff_hot temp=85) | uA | lna, mixer extracted; rest schematic |
-| lna_s11 | LNA input reflection, worst from 2.4 to 2.5 GHz | at most -8 | -19.7 | -14.38 (ss_cold) | dB | lna, mixer extracted; rest schematic |
-| lna_s11_stretch | LNA input reflection, worst from 2.4 to 2.5 GHz (stretch) | at most -10 | -19.7 | -14.38 (ss_cold) | dB | lna, mixer extracted; rest schematic |
-| lna_nf | LNA noise figure at 2.45 GHz, from .noise | at most 6 | 3.038 | 3.973 (ss_hot) | dB | lna, mixer extracted; rest schematic |
-| conv_gain | Conversion voltage gain, RF pin to differential IF at 20 MHz | at least 30 | 65.9 | 63.19 (ss_cold) | dB | lna, mixer extracted; rest schematic |
-| trim_bias | LNA bias distance from target after trim, 27 C | at most 5 | - | 3.235 (ff_hot temp=27 vdd=1.62 sample 8) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
-| trim_span_down | Trim reach below the mid code, share of the mid-code current | at least 25 | - | 40.06 (ff_hot temp=27 vdd=1.62 sample 4) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
-| trim_span_up | Trim reach above the mid code, share of the mid-code current | at least 25 | - | 33.82 (ff_hot temp=27 vdd=1.62 sample 4) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
-| untrimmed_spread | LNA bias distance from target at the mid code, untrimmed (reported) | no limit | - | 33.03 (greatest of 90; least 0.061) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
-| trimmed_drift | Trimmed LNA bias, largest move from its 27 C value over -40 to 85 C (reported) | no limit | - | 22.11 (greatest of 90; least 18.78) | % | lna extracted; iref schematic (90 runs: tt, ss_cold, ff_hot x 3 supplies x 10 samples) |
-| startup | Reference current 3 us after supply and enable are up, distance from final, slow ramp and enable step | at most 2 | 0.008383 | 0.039 (ss_cold) | % | iref schematic, its loads |
-| model_gain | Magnitude of model minus transistor conversion gain at the same corner | at most 1.5 | 0.9192 | 0.9192 (tt) | dB | model against the transistors (chain run, lna and mixer extracted) |
-| sensitivity | Model sensitivity for miss and false-wake rates of 1e-3 at 250 kb/s, noise estimated from .noise (stretch) | at most -65 | -68.4 | -66.9 (ss_hot) | dBm | model (stretch; gates nothing) |
-| ready | READY, which releases FLAG, at most 3 us after enable at every corner (second review, case 1) | at most 3 | 2.473 | 2.881 (ss_hot) | us | lna, mixer extracted; rest schematic |
-| lna_stability | LNA with its coils as a two-port: least stability factor mu from 0.1 to 10 GHz (architecture, revisions after the first cut) | at least 1 | 1.014 | 1.011 (ss_cold) |  | lna, mixer extracted; rest schematic |
-| wake_strong | Flag delay after each on and off edge of a -10 dBm keyed tone, worst edge (review D1) | at most 200 | 105.5 | 133.9 (ss_hot pin_dbm=-10) | ns | lna, mixer extracted; rest schematic |
-| quiet_strong | Flag edges beyond one for each tone edge with a -10 dBm keyed tone, power-down and start-up included (review D1) | at most 0 | 0 | 0 (tt pin_dbm=-10) |  | lna, mixer extracted; rest schematic |
-| wake_offset | Flag delay after each edge, worst edge, with the 3-sigma slicer offset applied at THR in each direction, ss_hot (second review C2) | at most 200 | - | 130.7 (ss_hot vos=-0.0055) | ns | lna, mixer extracted; rest schematic |
-| quiet_offset | Flag edges beyond one for each tone edge with the 3-sigma slicer offset applied at THR in each direction, ss_hot (second review C2) | at most 0 | - | 0 (ss_hot vos=-0.0055) |  | lna, mixer extracted; rest schematic |
-| ready_supply_ends | READY 2 to 3 us after EN, at both supply ends (review D3) | at least 2, at most 3 | 2.46, 2.488 | 2.919 (ss_hot vdd=1.98) | us | iref schematic, its loads |
-| supply_flag | FLAG edges over a supply ramp and a 1 us dip to 1.0 V with EN tied high (review D2) | at most 0 | 0 | 0 (tt) |  | iref schematic, its loads |
-| supply_ready_ramp | READY after VDD crosses 1.62 V on its ramp, EN tied high (review D2) | at least 2, at most 3 | 2.469 | 2.858 (ss_hot) | us | iref schematic, its loads |
-| supply_ready_dip | READY after VDD is back above 1.62 V from a 1 us dip to 1.0 V, EN tied high (review D2) | at least 2, at most 3 | 2.487 | 2.886 (ss_hot) | us | iref schematic, its loads |
-| if1_gain | First IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 15.03 | 14.95 (ff_hot) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
-| ifm_gain | Middle IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 13.76 | 13.5 (ss_cold) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
-| if2_gain | Limiting (last) IF stage's gain at 20 MHz, loaded, as the model takes it: the plan's +10 dB a stage (architecture, budgets) | at least 10 | 11.55 | 11.26 (ff_hot) | dB | model parameter: AC of the IF back end (schematic), block run of bench model |
-| s11 (lna.toml) | Input match \|S11\| worst from 2.4 to 2.5 GHz, the extracted lna alone drawn | at most -8 | -19.48 | -14.28 (ss_cold) | dB | lna extracted; neighbours schematic |
-| mixer_gain (mixer.toml) | Mixer and filter conversion gain, RF node to the held IF at 20 MHz, the budget +1 dB | at least 1 | 2.073 | 1.811 (ff_hot) | dB | mixer extracted; neighbours schematic |
+signoff/wurx.toml (the receiver):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Flag delay after each on and off edge of the keyed tone, worst edge, typical | at most 200 | 111.98 | ns | tt | 111.98 | 111.98 | met on the schematic |
+| Flag delay after each on and off edge of the keyed tone, worst edge | at most 200 | 132.64 | ns | ss_hot | 95.001 | 132.64 | met on the schematic |
+| Flag delay after each edge, worst edge, over mismatch at typical | at most 200 | 118.61 | ns | tt sample 2 | 107.7 | 118.61 | met on the schematic |
+| Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Flag edges over the whole run beyond one for each tone edge, over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| LNA drain current 3 us after enable, distance from final | at most 2 | 0.14668 | % | ss_cold | 0.0030383 | 0.14668 | met on the schematic |
+| IF common mode 3 us after enable, distance from final | at most 2 | 0.067531 | % | ss_cold | 0.013757 | 0.067531 | met on the schematic |
+| Detector baseline 3 us after enable, distance from final | at most 2 | 0.024951 | % | ss_cold | 0.0012924 | 0.024951 | met on the schematic |
+| Active power from the supply, LO drive excluded | at most 6 | 5.1726 | mW | tt | 5.1726 | 5.1726 | met on the schematic |
+| Supply current with enable low, at 85 C | at most 1 | 0.20262 | uA | ff_hot temp=85 | 0.0055434 | 0.20262 | met on the schematic |
+| LNA input reflection, worst from 2.4 to 2.5 GHz | at most -8 | -11.585 | dB | ff_hot | -20.78 | -11.585 | met on the schematic |
+| LNA input reflection, worst from 2.4 to 2.5 GHz (stretch) | at most -10 | -11.585 | dB | ff_hot | -20.78 | -11.585 | met on the schematic (stretch) |
+| LNA noise figure at 2.45 GHz, from .noise | at most 6 | 4.892 | dB | ss_hot | 3.5748 | 4.892 | met on the schematic |
+| Conversion voltage gain, RF pin to differential IF at 20 MHz | at least 30 | 57.886 | dB | ss_cold | 57.886 | 62.487 | met on the schematic |
+| LNA bias distance from target after trim, 27 C | at most 5 | 2.914 | % | ff_hot temp=27 vdd=1.8 sample 4 | 0.06267 | 2.914 | met on the schematic |
+| Trim reach below the mid code, share of the mid-code current | at least 25 | 39.73 | % | ff_hot temp=27 vdd=1.62 sample 5 | 39.73 | 41.16 | met on the schematic |
+| Trim reach above the mid code, share of the mid-code current | at least 25 | 33.19 | % | ff_hot temp=27 vdd=1.62 sample 3 | 33.19 | 35.46 | met on the schematic |
+| LNA bias distance from target at the mid code, untrimmed (reported) | no limit | 0.3787 | % | tt temp=27 vdd=1.62 sample 1 | 0.2133 | 29.18 | measured on the schematic (stretch) |
+| Trimmed LNA bias, largest move from its 27 C value over -40 to 85 C (reported) | no limit | 20.25 | % | tt temp=27 vdd=1.62 sample 1 | 19.35 | 22.84 | measured on the schematic (stretch) |
+| Reference current 3 us after supply and enable are up, distance from final, slow ramp and enable step | at most 2 | 0.038691 | % | ss_cold | 0.008483 | 0.038691 | met on the schematic |
+| Magnitude of model minus transistor conversion gain at the same corner | at most 1.5 | 0.94654 | dB | ff_hot | 0.43466 | 0.94654 | met on the schematic |
+| Model sensitivity for miss and false-wake rates of 1e-3 at 250 kb/s, noise estimated from .noise (stretch) | at most -65 | -63.2 | dBm | ss_hot | -64.6 | -63.2 | missed on the schematic (stretch) |
+| READY, which releases FLAG, at most 3 us after enable at every corner (second review, case 1) | at most 3 | 2.8673 | us | ss_hot | 2.1831 | 2.8673 | met on the schematic |
+| LNA with its on-chip coils on the package (bonds, pads, ESD, die decoupling) as a two-port from the board's RFIN to the tank node: least stability factor mu from 0.1 to 40 GHz, every corner (review E1) | at least 1 | 1.054 |  | ss_hot | 1.054 | 1.056 | met on the schematic |
+| Flag delay after each on and off edge of three bursts of a -10 dBm keyed tone, worst edge, the enabled receiver (review D1) | at most 200 | 161.48 | ns | ss_hot | 114.41 | 161.48 | met on the schematic |
+| Flag edges beyond one for each tone edge over three bursts of a -10 dBm keyed tone and their rest, the enabled receiver (review D1); the start-up before any tone is rx's (rows quiet, quiet_typical) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, with the 3-sigma slicer offset applied at THR in each direction (three bursts each), the enabled receiver, ss_hot (second review C2) | at most 200 | 149.69 | ns | ss_hot vos=0.0064 | 149.69 | 149.69 | met on the schematic |
+| Flag edges beyond one for each tone edge with the 3-sigma slicer offset applied at THR in each direction (three bursts each), the enabled receiver, ss_hot (second review C2) | at most 0 | 0 |  | ss_hot vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 200 | 70.825 | ns | tt pin_dbm=-63.6 vos=0.0064 | 70.825 | 70.825 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 0 | 0 |  | tt pin_dbm=-63.6 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 200 | 91.683 | ns | ss_cold pin_dbm=-62.9 vos=0.0064 | 91.683 | 91.683 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 0 | 0 |  | ss_cold pin_dbm=-62.9 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 200 | 88.639 | ns | ss_hot pin_dbm=-62.2 vos=0.0064 | 88.639 | 88.639 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 0 | 0 |  | ss_hot pin_dbm=-62.2 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 200 | 58.556 | ns | ff_hot pin_dbm=-63.1 vos=0.0064 | 58.556 | 58.556 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 0 | 0 |  | ff_hot pin_dbm=-63.1 vos=0.0064 | 0 | 0 | met on the schematic |
+| READY 2 to 3 us after EN, at both supply ends (review D3) | at least 2, at most 3 | 2.9006 | us | ss_hot vdd=1.98 | 2.1544 | 2.9006 | met on the schematic |
+| READY 2 to 3 us after EN with the cell's mismatch, 30 fixed-seed samples (review E6) | at least 2, at most 3 | 2.427 | us | tt sample 17 | 2.427 | 2.4932 | met on the schematic |
+| FLAG edges over a supply ramp and a 1 us dip to 1.0 V with EN tied high (review D2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| READY after VDD crosses 1.62 V on its ramp, EN tied high (review D2) | at least 2, at most 3 | 2.8445 | us | ss_hot | 2.1702 | 2.8445 | met on the schematic |
+| READY after VDD is back above 1.62 V from a 1 us dip to 1.0 V, EN tied high (review D2) | at least 2, at most 3 | 2.8719 | us | ss_hot | 2.1858 | 2.8719 | met on the schematic |
+| Worst IF common mode (mixer outputs, filter outputs, each stage's gates and outputs, IFO) 3 us after enable against its value at 20 us, static LO, every corner (review E3) | at most 2 | 0.10738 | % | ss_cold | 0.057836 | 0.10738 | met on the schematic |
+| First IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 14.794 | dB | ff_hot | 14.794 | 15.147 | met on the schematic |
+| Middle IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 13.398 | dB | ss_cold | 13.398 | 13.812 | met on the schematic |
+| Limiting (last) IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 11.179 | dB | ff_hot | 11.179 | 12.094 | met on the schematic |
+| ifamp's first-stage gate to VCM while READY is low (RB 300 kohm in parallel with the fast-settle switch), in the cell biased by iref, every corner: at most 20 kohm, so that with the gate's 4.3 pF (Cc and Cg) the gates follow VCM within 86 ns, 23 time constants inside the 2 us from VCM's fall to READY at the earliest (ff_hot); the PMOS bypass at 121 kohm here (1 us with RB) left the first gates 14 mV above their final at READY, ss_cold (review F2) | at most 20 | 4.4236 | kohm | ss_cold | 0.086165 | 4.4236 | met on the schematic |
+| The same as if_switch_on over 30 fixed-seed mismatch samples at ss_cold, every sample (review F2) | at most 20 | 10.181 | kohm | ss_cold sample 6 | 2.2345 | 10.181 | met on the schematic |
+| The same with READY high: RB alone (300 kohm drawn), the fast-settle switch off in use, every corner (review F2) | at least 200 | 271.25 | kohm | ff_hot | 271.25 | 337.45 | met on the schematic |
+| Worst IF common mode 3 us after enable against its value at 20 us (bench settle), 30 fixed-seed mismatch samples at each slow corner, every sample (review F2) | at most 2 | 0.89228 | % | ss_hot sample 13 | 0.082523 | 0.89228 | met on the schematic |
+| Ripple at the comparator's input (DET, peak to peak) over the hysteresis h at THR, in a 20 MHz IF burst at the sensitivity's IF level (vif 2 mV), every one of 30 mismatch samples (review F1) | at most 1 | 0.52931 |  | ss_cold sample 8 | 0.31343 | 0.52931 | met on the schematic |
+
+signoff/lna.toml (the drawn LNA alone extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input match \|S11\| worst from 2.4 to 2.5 GHz at the board's RFIN, package in place, extracted lna with its on-chip coils, iref and the mixer, filter and IF stages as schematics | at most -8 | -11.047 | dB | ff_hot | -20.19 | -11.047 | met |
+
+signoff/mixer.toml (the drawn mixer alone extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Mixer and filter conversion gain, RF node to the held IF at 20 MHz, extracted mixer between schematic neighbours: the budget's +1 dB (each side holds its half-cycle average, 4/pi = +2.1 dB, less switch and filter loss) | at least 1 | 1.7704 | dB | ss_hot | 1.7704 | 1.9535 | met |
 
 ## Model: conversion gain and wake rates against level
 
@@ -353,7 +380,7 @@ The "S11 at most -10 dB" column is read from the written curves
 The lna (188 x 172 um) and the mixer (43 x 38 um) as drawn by layout/core.py
 (`make gds`), rendered from that GDS by layout/plot.py. DRC (KLayout deck and
 Magic) clean and LVS (netgen) matched in the clean-clone CI run of commit
-5f9619f (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
+2a82215 (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
 matching choices in docs/layout.md.
 
 ## FLAG waveform
@@ -361,8 +388,9 @@ matching choices in docs/layout.md.
 ![rx at tt](img/rx_tt.png)
 
 Bench `rx` at tt, lna and mixer extracted, other blocks schematic, from the
-clean-clone CI run of commit 5f9619f, 2026-12-22 (README.md); wurx/plot_rx.py
-draws it from the run's rx_wave.txt (`make` reruns it). EN rises at 0.1 us,
+clean-clone CI run of commit 2a82215, 2026-12-23 (README.md), the chain of
+issue 16 at the 10 ps step; wurx/plot_rx.py draws it from the run's
+rx_wave.txt (`make` reruns it). EN rises at 0.1 us,
 DET and THR settle, and three bursts of -45 dBm at 2.43 GHz, 300 ns on and
 300 ns off from 4.1 us, each give one FLAG pulse.
 

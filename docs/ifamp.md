@@ -310,6 +310,12 @@ the dropped attempt (docs/failures/if-settle-switch-off-cold.md):
 | ss_cold, 30 samples | 0.68 to 2.32, mean 1.43; 3 over 2 % (node 2, node 3 close behind) | 0.076 to 0.476, mean 0.20 | 0.097 to 0.538, mean 0.23 (node 5 in 15, 2 in 8, 1 in 6, 3 in 1) |
 | ss_hot, 30 samples | 0.17 to 0.74, mean 0.36 | 0.047 to 0.739, mean 0.30 | 0.050 to 0.745, mean 0.33 (nodes 1 and 2 in 13 each, 3 in 4) |
 
+On the whole chain of issue 16 (review F1's detector and F3's LNA merged),
+the clean-clone CI run of 2a82215 (2026-12-23) read row if_settle_mismatch
+at 0.083 to 0.892 % over the 60 samples (worst ss_hot sample 13) and the
+nominal row if_settle at 0.058 to 0.107 % (ss_cold worst); the columns above
+are the development runs of the ifamp change alone.
+
 Before, the first gates sat 14 mV above their final 10 ns before READY at
 ss_cold and relaxed through RB (1.3 us), dragging the mixer side through Cc.
 What is left over mismatch is the mixer side (nodes 1 and 2) and the middle
