@@ -172,7 +172,8 @@ at 5 ps. Run again with `.option minbreak=1e-14` (breakpoints closer than
 that is the 5 ps column above. The option moves nothing at the committed
 step: bench rx at tt at 10 ps with it gave the same figures to every
 printed digit (edge_ns 111.98, settle_lna_pct 0.023292, power_mw 5.1726;
-`signoff sim`, 2026-12-23). So make convergence runs its 5 ps points through
+`signoff sim`, 2026-12-23), and so did bench burst at ss_hot's sensitivity
+level (edge_lo_ns 80.233, edge_hi_ns 88.639, voff_mv 19.633). So make convergence runs its 5 ps points through
 signoff/notes/wurx-fine.toml (wurx.toml with that option) and its 10 ps
 points through wurx.toml; CI's decks do not carry it. The runs above put the
 option in copies of benches/rx_body.inc and burst_body.inc; the
@@ -261,7 +262,11 @@ the five faults) is the remaining 50 or so core-minutes. Bench rx alone, the
 specification's nine runs of 6.2 us from power-down (architecture R7) at the
 10 ps step that convergence needs, is about 214 CPU-minutes, over the budget
 of 200 before any other row: the budget is out of reach with that bench at a
-converged step (pending ci-time, with the attempts). What the work above
+converged step (pending ci-time, with the attempts). The CPU a run grows with
+the machine's load: bench burst at ss_hot took 13.3 CPU-minutes with three
+other runs on the 8 cores against 16.3 with 8 to 14 (`/usr/bin/time`,
+2026-12-23), so on a machine of its own CI would print less than 411, but
+not under 200 with rx's nine runs. What the work above
 cut: the 14 rx-length runs of the project's own rows (about 336 CPU-minutes
 at 24 a run) became 9 short runs (about 124), and the trim bench 18
 operating points a part in place of 48.
