@@ -74,7 +74,8 @@ ss_hot (docs/convergence.md, "Convergence table"; the 5 ps runs of rx and
 burst need ngspice's breakpoint spacing set, signoff/notes/wurx-fine.toml).
 One bench is not: burst at ss_hot's sensitivity level, whose worst edge
 moves 3.0 ns (88.6 to 85.6 ns) when its step is halved, over the 2 ns
-stated, so row wake_sens_ss_hot's figure does not stand as converged
+stated, so row wake_sens_ss_hot's figure does not stand as converged; at
+ss_cold's level it moves 2.36 ns, so wake_sens_ss_cold's does not either
 (pending burst-sens-step).
 The project's own burst rows run on two short benches from the enabled
 operating point (strong, burst) in place of 14 rx-length runs; against those

@@ -159,7 +159,17 @@ error. The figure of row wake_sens_ss_hot (88.6 ns, limit 200 ns) does not
 stand until the bench runs at a step that passes (pending
 burst-sens-step); burst at tt's level, bench rx at -45 dBm and bench strong
 at -10 dBm are within their tolerances. Burst at -45 dBm was not run at
-5 ps.
+5 ps. The other two corners at their levels, run after the table's (10 ps
+from the CI-length runs above, 5 ps through signoff/notes/wurx-fine.toml,
+`signoff sim`, 2026-12-23):
+
+| corner, level | edge_lo_ns 10 / 5 ps | edge_hi_ns 10 / 5 ps | false_edges | within 2 ns |
+|---|---|---|---|---|
+| ss_cold, -62.9 dBm | 91.68 / 92.26 | 89.22 / 86.86 | 0 / 0 | **no (2.36 ns, raised half)** |
+| ff_hot, -63.1 dBm | 58.56 / 56.88 | 47.95 / 49.56 | 0 / 0 | yes (1.68, 1.61) |
+
+So at both slow corners the raised half's on edge at the sensitivity level
+is not converged at 10 ps (pending burst-sens-step).
 
 The 5 ps runs of rx and burst were first made on wurx.toml as it stands:
 each stopped at 3.8151 us with ngspice's "timestep too small" (6.25e-24 s,

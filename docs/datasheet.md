@@ -240,9 +240,9 @@ the lna and mixer are their extracted layout and the other blocks
 schematics (signoff's status says "on the schematic" for such rows); the
 model rows are the Python model's figures (docs/model.md). The rx-length
 figures come from benches converged in their step (docs/convergence.md),
-but for bench burst at ss_hot's sensitivity level (row wake_sens_ss_hot: 3.0
-ns between the 10 and 5 ps steps, over the 2 ns stated; pending
-burst-sens-step).
+but for bench burst at the slow corners' sensitivity levels (rows
+wake_sens_ss_hot and wake_sens_ss_cold: 3.0 and 2.36 ns between the 10 and
+5 ps steps, over the 2 ns stated; pending burst-sens-step).
 
 signoff/wurx.toml (the receiver):
 

@@ -77,4 +77,4 @@ mixer extracted, the other blocks schematic).
 | F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | the next issue (the sensitivity won back); F3's tank damping moved the LNA's gain up 0.15 to 2.1 dB | open: the model's sensitivity -63.2 to -64.6 dBm (pending sensitivity-package) |
 | F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
 | F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU line is true (411 core-minutes in the CI run of 2a82215, 383 in the project's CI before it); the budget of 200 is not met and is out of reach with the specification's nine rx runs at the converged step, about 214 CPU-minutes alone (docs/convergence.md, "CI cost table"; pending ci-time) |
-| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, shown within its tolerance of 5 ps at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md); every rx-length figure and the model's agreement redone on it | met but for one bench: conv, mixer, the model, strong and rx within their tolerances at tt and ss_hot, burst at tt (docs/convergence.md, "Convergence table"; rx and burst at 5 ps with ngspice's breakpoint spacing set); burst at ss_hot's sensitivity level moves 3.0 ns when its step is halved, over the 2 ns stated (pending burst-sens-step); the short benches within their reference at every corner ("Reference table") |
+| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, shown within its tolerance of 5 ps at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md); every rx-length figure and the model's agreement redone on it | met but for one bench: conv, mixer, the model, strong and rx within their tolerances at tt and ss_hot, burst at tt (docs/convergence.md, "Convergence table"; rx and burst at 5 ps with ngspice's breakpoint spacing set); burst at ss_hot's and ss_cold's sensitivity levels moves 3.0 and 2.36 ns when its step is halved, over the 2 ns stated (pending burst-sens-step); the short benches within their reference at every corner ("Reference table") |
