@@ -169,7 +169,13 @@ from the CI-length runs above, 5 ps through signoff/notes/wurx-fine.toml,
 | ff_hot, -63.1 dBm | 58.56 / 56.88 | 47.95 / 49.56 | 0 / 0 | yes (1.68, 1.61) |
 
 So at both slow corners the raised half's on edge at the sensitivity level
-is not converged at 10 ps (pending burst-sens-step).
+is not converged at 10 ps (pending burst-sens-step). At 5 ps it is, at
+ss_hot: halved again to 2.5 ps (signoff/notes/wurx-fine.toml, 2026-12-23,
+39 CPU-minutes) the edges read 80.99 and 84.72 ns against 80.82 and 85.63 ns
+at 5 ps, 0.17 and 0.91 ns apart, and no false edge. Bench burst at a 5 ps
+largest step is the fix; it was not made in issue 16 (it would add some 70
+CPU-minutes to CI's five burst runs, and no CI run was left in the session
+to show it).
 
 The 5 ps runs of rx and burst were first made on wurx.toml as it stands:
 each stopped at 3.8151 us with ngspice's "timestep too small" (6.25e-24 s,
