@@ -132,19 +132,17 @@ NOTES := signoff/notes/wurx-notes.toml
 FINE := signoff/notes/wurx-fine.toml
 convergence: extract
 	@mkdir -p build/convergence
-	@set -e; for b in conv model strong rx; do \
-	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --at tmax=10p --samples 0 -j $(J) \
-	    --out build/convergence/$$b-10p | tee build/convergence/$$b-10p.txt; \
-	  signoff sim $(FINE) $$b --corner tt,ss_hot --at tmax=5p --samples 0 -j $(J) \
-	    --out build/convergence/$$b-5p | tee build/convergence/$$b-5p.txt; \
-	done
+	@set -e; for b in conv model strong rx; do for cs in signoff/wurx.toml:10p $(FINE):5p; do \
+	  signoff sim $${cs%%:*} $$b --corner tt,ss_hot --at tmax=$${cs#*:} --samples 0 -j $(J) \
+	    --out build/convergence/$$b-$${cs#*:} | tee build/convergence/$$b-$${cs#*:}.txt; \
+	done; done
 	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
 	@set -e; for cp in tt:$(SENS_tt) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
-	  signoff sim signoff/wurx.toml burst --corner $$c --at tmax=10p --at vos=$(VOS) \
-	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c-10p | tee build/convergence/burst_$$c-10p.txt; \
-	  signoff sim $(FINE) burst --corner $$c --at tmax=5p --at vos=$(VOS) \
-	    --at pin_dbm=$$p --samples 0 -j $(J) --out build/convergence/burst_$$c-5p | tee build/convergence/burst_$$c-5p.txt; \
+	  for cs in signoff/wurx.toml:10p $(FINE):5p; do \
+	    signoff sim $${cs%%:*} burst --corner $$c --at tmax=$${cs#*:} --at vos=$(VOS) --at pin_dbm=$$p \
+	      --samples 0 -j $(J) --out build/convergence/burst_$$c-$${cs#*:} | tee build/convergence/burst_$$c-$${cs#*:}.txt; \
+	  done; \
 	done
 
 reference: extract
