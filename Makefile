@@ -18,8 +18,9 @@
 #                   inductance swept (bench param lbrf), then each VSSLS
 #                   bond's (lbls), once, outside CI: the largest ground
 #                   inductance for mu >= 1 (review E1; docs/lna.md)
-#   make convergence  each RF transient bench at its largest step (10 ps) and at half
-#                   of it, at tt and ss_hot (review F7; docs/convergence.md)
+#   make convergence  each RF transient bench at its largest step (10 ps; burst
+#                   5 ps) and at half of it, at tt and ss_hot (review F7;
+#                   docs/convergence.md)
 #   make reference  the short benches against the rx-length runs they replaced, at
 #                   every corner: strong against rx at -10 dBm, burst against
 #                   rx_offset at each offset (docs/convergence.md)
@@ -127,7 +128,7 @@ SENS_ss_cold ?= -62.9
 SENS_ss_hot ?= -62.2
 SENS_ff_hot ?= -63.1
 NOTES := signoff/notes/wurx-notes.toml
-# the 5 ps points of make convergence: wurx.toml with ngspice's breakpoint
+# the halved-step points of make convergence (5 ps; burst 2.5 ps): wurx.toml with ngspice's breakpoint
 # spacing set (the file says why)
 FINE := signoff/notes/wurx-fine.toml
 convergence: extract
@@ -139,7 +140,7 @@ convergence: extract
 	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
 	@set -e; for cp in tt:$(SENS_tt) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
-	  for cs in signoff/wurx.toml:10p $(FINE):5p; do \
+	  for cs in signoff/wurx.toml:5p $(FINE):2.5p; do \
 	    signoff sim $${cs%%:*} burst --corner $$c --at tmax=$${cs#*:} --at vos=$(VOS) --at pin_dbm=$$p \
 	      --samples 0 -j $(J) --out build/convergence/burst_$$c-$${cs#*:} | tee build/convergence/burst_$$c-$${cs#*:}.txt; \
 	  done; \

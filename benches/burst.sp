@@ -17,6 +17,15 @@ burst: the enabled receiver with the slicer offset at THR, three bursts each way
 .param pin_dbm = -45
 .param vos = 0
 .param tend = 4.2u
+* 5 ps largest step: at a corner's sensitivity level the raised half's on
+* edge is a slow crossing of THR by DET, and at 10 ps it moved 3.0 ns
+* (ss_hot) and 2.36 ns (ss_cold) against 5 ps, over the 2 ns stated; at
+* 5 ps ss_hot is within 0.91 ns of 2.5 ps (docs/convergence.md,
+* docs/failures/burst-sens-step.md)
+.param tmax = 5p
+* breakpoints closer than 10 fs taken as one: at a 5 ps step the default
+* spacing stops the run at 3.8151 us with "timestep too small"; inert at 10 ps
+.option minbreak=1e-14
 
 * wurx with the offset, in wurx's hierarchy: the die as wurx_die with vos
 * between THR and the comparator, and the package as in wurx

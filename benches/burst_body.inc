@@ -3,7 +3,8 @@
 * and a 2.43 GHz tone keyed by the deck's own vkey (node key, 0..1).
 * The including deck defines xdut with wurx's ports (vdd 0 itest rfin lop
 * lon en trim3 trim2 trim1 trim0 flag vssd) and the nets xdut.det, xdut.thr,
-* xdut.ready, and the parameters pin_dbm and tend (the run's end).
+* xdut.ready, and the parameters pin_dbm, tend (the run's end) and tmax
+* (the largest step; make convergence halves it).
 * Why from the operating point: every bench that starts from power-down
 * pays the 4 us of start-up at the LO's 10 ps steps (bench rx: 620k
 * timepoints); the enabled operating point has READY high, each AC
@@ -30,7 +31,7 @@ rrf   rf_s rfin 50
 cfl   flag vssd 50f                            $ FLAG drives 50 fF
 
 .save v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ready) v(vdd)
-* 10 ps steps at most, KLU (as bench rx; docs/convergence.md)
+* KLU (as bench rx); the largest step tmax is the including deck's: 10 ps
+* for strong, 5 ps for burst (docs/convergence.md)
 .option klu
-.param tmax = 10p                              $ largest step (make convergence halves it)
 .tran 1n {tend} 0 {tmax}

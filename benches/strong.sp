@@ -9,6 +9,7 @@ strong: the enabled receiver, three keyed bursts of a strong tone (review D1)
 .include ../cells/wurx.spice
 .param pin_dbm = -10
 .param tend = 2.4u
+.param tmax = 10p                              $ largest step: converged at 10 ps (docs/convergence.md)
 
 xdut  vdd 0 itest rfin lop lon en trim3 trim2 trim1 trim0 flag vssd wurx
 vkey  key 0 pwl(0 0 0.299u 0 0.301u 1 0.599u 1 0.601u 0 0.899u 0 0.901u 1 1.199u 1 1.201u 0
