@@ -53,10 +53,10 @@ cw_ifmn   ifmn   VSS 5f   $ estimated wire load
 * the LNA's RF ground pad; VSSLS: Ls's own return pad (cells/package.spice). Each spiral's substrate side is VSSRF (the LNA's
 * substrate ties). Values: docs/lna.md (retuned with the package in place).
 .subckt lna_rf RFP OUT VDD VSSRF VSSLS ITEST IBN TRIM3 TRIM2 TRIM1 TRIM0 ENI ENB
-xlg   RFP  rfg  VSSRF spiral l=4.7n   $ Lg: with RFIN's bond, Lg+Ls+bonds resonate with the input C
-xls   src  VSSLS VSSRF spiral l=1.9n  $ Ls: with the VSSLS bonds (0.65 nH), the 50 ohm real part (gm1*Ls/Ct)
-xla   d1   s2   VSSRF spiral l=3n     $ La: interstage coil between M1 and M2
-xlout OUT  ITEST VSSRF spiral l=4.4n  $ Lout: output tank, top at ITEST (R2)
+xlg   RFP  rfg  VSSRF spiral l=4.5n   $ Lg: with RFIN's bond, Lg+Ls+bonds resonate with the input C at 2.45 GHz
+xls   src  VSSLS VSSRF spiral l=1.8n  $ Ls: with the VSSLS bonds (0.65 nH), the real part (gm1*Ls/Ct); 1.8 keeps mu >= 1.05 (review F4)
+xla   d1   s2   VSSRF spiral l=8n     $ La: interstage coil between M1 and M2; 8 nH for gain (review F4, docs/lna.md)
+xlout OUT  ITEST VSSRF spiral l=4.3n  $ Lout: output tank, top at ITEST (R2); 4.3 with La 8 (review F4)
 xlna  rfg src d1 s2 OUT VDD VSSRF IBN TRIM3 TRIM2 TRIM1 TRIM0 ENI ENB lna
 .ends lna_rf
 
