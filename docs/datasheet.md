@@ -95,14 +95,16 @@ Coils. The four coils are on-chip spirals in `lna_rf` (cells/wurx.spice), the
 lumped model `spiral` (cells/coil.spice): L in series with R = 2 pi (2.45 GHz)
 L / 10, that is Q = 10 at 2.45 GHz, the same R at DC, and about 38 fF/nH to
 the substrate (VSSRF), half at each end. Every figure of the receiver holds
-for these values (retuned with the package, review E2; docs/lna.md):
+for these values (retuned with the package, review E2, and for gain, review
+F4, issue 17; docs/lna.md; the Rows below are the clean-clone CI run's,
+before that retune):
 
 | coil | between | L | job |
 |---|---|---|---|
-| Lg | the RFIN pad and the LNA input RFG | 4.7 nH | gate coil: with RFIN's bond, Lg + Ls + the bonds resonate with the input capacitance |
-| Ls | M1's source SRC and VSSLS | 1.9 nH | source degeneration, with the VSSLS bonds (0.65 nH): gm1 Ls/Ct sets the 50 ohm real part |
-| La | M1's drain D1 and M2's source S2 | 3.0 nH | interstage coil between the common-source and common-gate devices |
-| Lout | the LNA output OUT and ITEST | 4.4 nH | output tank; its top is ITEST |
+| Lg | the RFIN pad and the LNA input RFG | 4.5 nH | gate coil: with RFIN's bond, Lg + Ls + the bonds resonate with the input capacitance |
+| Ls | M1's source SRC and VSSLS | 1.8 nH | source degeneration, with the VSSLS bonds (0.65 nH): gm1 Ls/Ct sets the 50 ohm real part |
+| La | M1's drain D1 and M2's source S2 | 8.0 nH | interstage coil between the common-source and common-gate devices (8 nH for gain, review F4) |
+| Lout | the LNA output OUT and ITEST | 4.3 nH | output tank; its top is ITEST |
 
 Package (review E2; cells/package.spice, docs/package.md). Every RF and
 receiver bench carries a QFN package model between the board (the bench's

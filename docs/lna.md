@@ -24,14 +24,19 @@ capacitance to the substrate (VSSRF), about 38 fF/nH, half at each end
 a side in Magic's tech, the fringe halved by the neighbouring turns, about
 500 um of track a nH). The package (cells/package.spice, docs/package.md)
 adds RFIN's bond (1 nH) ahead of Lg and the two VSSLS bonds (0.65 nH
-together) under Ls. Values retuned with the package in place (below):
+together) under Ls. Values retuned for gain in issue 17 (review F4, section
+below; before it Lg 4.7, Ls 1.9, La 3.0, Lout 4.4 nH, the package retune of
+issue 11):
 
 | coil | value | series R | substrate C (each end) | role |
 |---|---|---|---|---|
-| Lg (RFIN pad to RFG) | 4.7 nH | 7.2 ohm | 89 fF | with RFIN's bond, Lt = 1 + 4.7 + 1.9 + 0.65 = 8.3 nH resonates with the input capacitance |
-| Ls (SRC to the VSSLS pad) | 1.9 nH | 2.9 ohm | 36 fF | with the VSSLS bonds, the real part of Zin (eq. 7) |
-| La (D1 to S2) | 3.0 nH | 4.6 ohm | 57 fF | interstage match (eq. 13) |
-| Lout (OUT to the ITEST pad) | 4.4 nH | 6.8 ohm | 84 fF | output tank near 2.4 GHz; its top on the die's ITEST decap |
+| Lg (RFIN pad to RFG) | 4.5 nH | 6.9 ohm | 86 fF | with RFIN's bond, Lt = 1 + 4.5 + 1.8 + 0.65 = 7.95 nH resonates with the input capacitance |
+| Ls (SRC to the VSSLS pad) | 1.8 nH | 2.8 ohm | 34 fF | with the VSSLS bonds, the real part of Zin (eq. 7); the least that keeps mu at 1.05 or more (review F4) |
+| La (D1 to S2) | 8.0 nH | 12.3 ohm | 152 fF | interstage coil (eq. 13): from 3 to 8 nH, +0.35 dB of gain a nH for about +0.07 dB of NF (review F4) |
+| Lout (OUT to the ITEST pad) | 4.3 nH | 6.6 ohm | 82 fF | output tank near 2.45 GHz; its top on the die's ITEST decap |
+
+The series R is the model's Q = 10; a 6 um met5 track's own resistance
+gives less (Q about 6.4; review F4 below, docs/failures/spiral-q-track-resistance.md).
 
 Before issue 11 the coils were ideal-grounded Q = 10 coils with no pad or
 bond: Lg 6.3, Ls 1.5, La 3.0, Lout 4.3 nH.
@@ -130,6 +135,100 @@ first cut's sweep of La (0.1, 3 and 8 nH) was made in a scratch deck that was
 not kept, so its figures are not given here. The model's short-channel
 channel noise at L = 0.15 um is well above eq. (11)'s long-channel term,
 which is why the simulated F sits above the equation's.
+
+## Review F4: the input side retuned (issue 17)
+
+Review F4 (issue 17, item 1): win back the gain the package took
+(docs/failures/lna-package-gain-loss.md) at the four corners, with every LNA
+row met and mu at least 1.05 (the F3 margin). Only lna_rf's coils in
+cells/wurx.spice changed (no layout, no change to cells/lna.spice or the
+package). Kept: Lg 4.5, Ls 1.8, La 8.0, Lout 4.3 nH (before: 4.7, 1.9, 3.0,
+4.4 nH).
+
+Committed benches, 2026-12-24, the lna and the mixer the extracted layout
+(build/extracted as of issue 16), the rest schematic: `signoff sim
+signoff/wurx.toml lna --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2
+--out build/runs/f4_lna`, the same for lnastab (`--out build/runs/f4_stab`),
+conv one corner a run (`--out build/runs/f4c2_conv_CORNER`) and model at tt
+and ss_hot (`--out build/runs/f4c2_model_CORNER`):
+
+| corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | Zin at RFIN, 2.45 GHz | gain RFIN to OUT, 2.45 GHz (before) | mu_min (at) | conv gain_db | model sensitivity_dbm (before) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -14.1 | 3.94 | 1.494 | 35.7 + j5.0 ohm | 20.47 dB (18.43) | 1.054 (30 GHz) | 62.77 | -66.1 (-64.6) |
+| ss_cold | -15.5 | 3.97 | 1.032 | 38.4 + j8.7 ohm | 17.90 dB (15.62) | 1.053 (30 GHz) | 60.07 | not run (-63.9) |
+| ss_hot | -16.9 | 5.12 | 1.533 | 39.9 + j7.0 ohm | 18.26 dB (15.91) | 1.052 (30 GHz) | 61.39 | -65.3 (-63.2) |
+| ff_hot | -10.7 | 3.77 | 2.116 | 29.6 + j1.4 ohm | 22.35 dB (20.47) | 1.055 (30 GHz) | 64.04 | not run (-64.1) |
+
+"Before" is the same bench on the coils before (`--out
+build/runs/base_lna_tt`, `build/runs/base_lna`, 2026-12-24; model figures
+from signoff/wurx.toml's rows of issue 16). Gain +1.9 to +2.4 dB at the four
+corners; the model's lna_gain_db 20.66 dB at tt and 18.54 dB at ss_hot, and
+its sensitivity moves 1.5 dB (tt) and 2.1 dB (ss_hot), about dB for dB as
+the model said: the stretch row (at most -65 dBm) is met at tt and ss_hot.
+Limits: S11 at most -8 dB (stretch -10 dB: ff_hot at -10.7 dB against
+-11.6 dB before, 0.7 dB of margin), NF at most 6 dB (NF +0.2 dB
+at every corner, from La's loss), mu at least 1 (1.052 at the worst, ss_hot:
+the 1.05 margin kept), conversion gain at least 30 dB (tt 61.24 dB before,
+review F3): met at the four
+corners. The minimum of mu stays the die's motion on its bonds near 30 GHz;
+below 20 GHz mu is at least 1.115 (dev runs). Conv at tt at half the step
+(`--at tmax=5p`, `--out build/runs/f4c2_conv_tt_5p`, tolerance
+stated beforehand 0.2 dB): 62.79 dB against 62.77 dB at 10 ps, within it.
+
+Candidates (dev runs: a scratch copy of the decks of the committed runs
+above, base_lna and base_stab, with lna_rf's coils replaced, ngspice with
+signoff's start-up settings, 2026-12-24; the scratch reproduces the committed
+base runs to the printed digits; Lg / Ls / La / Lout in nH; gain RFIN to OUT
+at 2.45 GHz):
+
+| Lg / Ls / La / Lout | corner | gain | S11 worst | NF | mu_min (at) | note |
+|---|---|---|---|---|---|---|
+| 4.7 / 1.9 / 3 / 4.4 (before) | tt, ss_hot, ff_hot | 18.43, 15.91, 20.47 | -16.1, -20.8, -11.6 | 3.74, 4.89, 3.57 | 1.055, 1.054, 1.056 (30 GHz) | committed runs |
+| 4.5 / 1.5 / 3 / 4.4 | tt, ss_hot, ff_hot | 19.72, 17.19, 21.76 | -13.3, -16.0, -10.1 | 3.58, 4.67, 3.44 | 1.047, 1.045, 1.048 (34 GHz) | the failure note's try, Lg retuned; mu under 1.05 |
+| 4.5 / 1.2 / 3 / 4.4 | tt, ff_hot | 20.75, 22.94 | -11.6, -9.2 | 3.50, 3.37 | - | S11 stretch missed at ff_hot |
+| 4.5 / 1.2 / 3 / 4.7 | tt, ss_hot, ff_hot | 19.96, 17.24, 22.53 | -12.5, -13.9, -10.2 | 3.50, 4.57, 3.37 | 1.041, 1.039, 1.041 (38 GHz) | a larger Lout raises the real part, costs gain; mu low |
+| 4.6 / 1.2 / 4 / 4.7 | tt, ss_hot, ff_hot | 20.20, 17.46, 22.83 | -12.5, -13.7, -10.2 | 3.57, 4.67, 3.43 | 1.041, 1.039, 1.041 (38 GHz) | mu low |
+| 4.55 / 1.7 / 4 / 4.4 | ss_hot, ff_hot | 16.88, 21.45 | -17.6, -10.6 | 4.84, 3.55 | 1.0495, 1.052 (32 GHz) | |
+| 4.55 / 1.7 / 6 / 4.4 | ss_hot, ff_hot | 17.59, 22.18 | -16.9, -10.6 | 4.99, 3.66 | 1.049, 1.053 (32 GHz) | La for gain |
+| 4.55 / 1.8 / 7 / 4.4 | all four | 20.07, 17.34, 17.68, 22.16 | -14.6, -16.2, -17.6, -11.0 | 3.91, 3.95, 5.09, 3.74 | 1.052 to 1.055 (30 GHz) | tt, ss_cold, ss_hot, ff_hot |
+| 4.55 / 1.8 / 8 / 4.3 | all four | 20.40, 17.83, 18.20, 22.29 | -14.2, -15.3, -16.8, -10.8 | 3.95, 3.99, 5.13, 3.78 | 1.052 to 1.055 (30 GHz) | |
+| 4.55 / 1.8 / 9 / 4.2 | ss_hot, ff_hot | 18.55, 22.09 | -15.8, -10.8 | 5.16, 3.81 | 1.052, 1.056 (30 GHz) | ff_hot loses |
+| 4.5 / 1.8 / 8 / 4.3 (kept) | all four | 20.47, 17.90, 18.26, 22.35 | -14.1, -15.5, -16.9, -10.7 | 3.94, 3.97, 5.12, 3.77 | 1.052 to 1.055 (30 GHz) | committed runs, table above |
+| kept, Lg at 10 fF/nH (a narrower track) | ss_hot, ff_hot | 18.25, 22.18 | -20.2, -11.7 | 5.00, 3.68 | 1.054, 1.058 | less C at RFG: match and mu, no gain; the narrower track's R not in it |
+| kept, Lg at Q 15 and 28 fF/nH (a wider track) | ss_hot, ff_hot | 18.61, 22.81 | -13.4, -8.8 | 5.02, 3.66 | 1.050, 1.054 | S11 stretch missed at ff_hot |
+| kept, every coil at Q 6.4 | tt, ss_hot | 17.72, 15.74 | -16.4, -19.8 | 4.60, 5.84 | 1.058, 1.056 | the track's own R (docs/failures/spiral-q-track-resistance.md) |
+| before, every coil at Q 6.4 | tt, ss_hot | 15.97, 13.78 | -17.0, -22.4 | 4.38, 5.60 | 1.060, 1.059 | |
+
+Also tried (docs/failures/lna-f4-degeneration-stability.md): Lg's
+substrate capacitance removed on the coils before (tt: 17.47 dB, Zin 50.4 -
+j13.8 ohm; with Lg 5.2 nH 17.43 dB): less capacitance at RFG raises the real
+part, not the gain, which follows Ls; a shunt capacitor at the RFIN pad
+(100 fF to 1.4 pF) with Lg up to 6.6 nH; an RC of 50 ohm and 60 or 100 fF
+from the RFIN pad to VSSRF (mu 1.050 to 1.052 with Ls 1.5, S11 at ff_hot
+-8.9 to -9.3 dB). None kept.
+
+Why La: the interstage coil from 3 to 8 nH adds about 0.35 dB of gain a nH
+at every corner with mu unchanged and NF about +0.07 dB a nH (read as La
+resonating more of D1's and S2's capacitance, so that less of M1's signal
+current is lost into them, eq. 13; not broken down by a run); Ls sets mu near 30 to 38 GHz, and 1.8 nH
+is the least that holds 1.05 at ss_hot. Lout 4.3 nH with La 8 keeps the
+tank centred. Lg 4.5 nH sets Xin near zero between ss_hot (+j7) and ff_hot
+(+j1.4).
+
+La's DC drop: M1's current crosses La (12.3 ohm of the Q = 10 model, the same
+R at DC): 18 mV at tt against 7 mV before, so D1 sits 11 mV further from M3's
+drain Y in the bias mirror (Vds3 = Vds1 held by the cascodes): the LNA's
+current at code 8 moves from 1.503 to 1.494 mA at tt (-0.6 %), 1.538 to 1.533
+mA at ss_hot, 2.140 to 2.116 mA at ff_hot (-1.1 %; bench lna's id_ma). The
+trim rows were not rerun.
+
+Not run for review F4: the model bench at ss_cold and ff_hot; rx, burst,
+strong, rx_offset (the receiver transients whose levels follow the model's
+sensitivity: signoff/wurx.toml's sens rows still use the sensitivities of
+issue 16); trim and its 300-part lots; the mixer row (signoff/mixer.toml);
+make bondsweep (the bond sweeps above are of the coils before); the crossing
+corners; signoff/lna.toml. The physical size of an 8 nH spiral (about 4 mm
+of track at 500 um a nH) is not placed in any floorplan.
 
 ## Review F3: the bonds' physical loss, the tank's return damped (extracted lna and mixer, 2026-12-23)
 

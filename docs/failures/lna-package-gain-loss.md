@@ -27,6 +27,14 @@ Tried (dev runs of bench lna at tt and ff_hot, not kept): Lout 4.1 nH gave
 degeneration lowers mu (the VSSLS sweep, docs/lna.md) and it was not run
 through lnastab and conv in the time; the kept values are 4.7 / 1.9 / 4.4 nH.
 
-Not fixed: the sensitivity stretch is a stretch row (it gates nothing); the
-gain is open for a retune with stability in the loop (a lower Ls with more
-damping elsewhere, or more IF gain, review D8).
+Fixed in part (review F4, issue 17, 2026-12-24): the coils retuned with mu
+in the loop, Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH: the gain to OUT at 2.45 GHz
+is 20.5 / 17.9 / 18.3 / 22.3 dB (+1.9 to +2.4 dB; bench lna, four corners,
+`--out build/runs/f4_lna`), mu_min 1.052 at the worst, and the model's
+sensitivity -66.1 dBm at tt and -65.3 dBm at ss_hot (bench model, `--out
+build/runs/f4c2_model_tt` and `..._ss_hot`), the stretch met there. A
+lower Ls took mu under the 1.05 margin (docs/failures/lna-f4-degeneration-stability.md);
+the gain came from La (docs/lna.md, "Review F4"). Against the figures before
+the package (23.8 / 20.9 / 21.2 / 23.8 dB) 1.5 to 3.3 dB is still lost;
+the coils' Q = 10 is itself above what their track allows
+(docs/failures/spiral-q-track-resistance.md).
