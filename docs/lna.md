@@ -149,29 +149,32 @@ Committed benches, 2026-12-24, the lna and the mixer the extracted layout
 (build/extracted as of issue 16), the rest schematic: `signoff sim
 signoff/wurx.toml lna --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 2
 --out build/runs/f4_lna`, the same for lnastab (`--out build/runs/f4_stab`),
-conv one corner a run (`--out build/runs/f4c2_conv_CORNER`) and model at tt
-and ss_hot (`--out build/runs/f4c2_model_CORNER`):
+conv and model one corner a run (`--out build/runs/f4c2_conv_CORNER`,
+`build/runs/f4c2_model_CORNER`):
 
 | corner | s11_db (worst 2.4-2.5 GHz) | nf_db (2.45 GHz, 290 K) | id_ma | Zin at RFIN, 2.45 GHz | gain RFIN to OUT, 2.45 GHz (before) | mu_min (at) | conv gain_db | model sensitivity_dbm (before) |
 |---|---|---|---|---|---|---|---|---|
 | tt | -14.1 | 3.94 | 1.494 | 35.7 + j5.0 ohm | 20.47 dB (18.43) | 1.054 (30 GHz) | 62.77 | -66.1 (-64.6) |
-| ss_cold | -15.5 | 3.97 | 1.032 | 38.4 + j8.7 ohm | 17.90 dB (15.62) | 1.053 (30 GHz) | 60.07 | not run (-63.9) |
+| ss_cold | -15.5 | 3.97 | 1.032 | 38.4 + j8.7 ohm | 17.90 dB (15.62) | 1.053 (30 GHz) | 60.07 | -65.8 (-63.9) |
 | ss_hot | -16.9 | 5.12 | 1.533 | 39.9 + j7.0 ohm | 18.26 dB (15.91) | 1.052 (30 GHz) | 61.39 | -65.3 (-63.2) |
-| ff_hot | -10.7 | 3.77 | 2.116 | 29.6 + j1.4 ohm | 22.35 dB (20.47) | 1.055 (30 GHz) | 64.04 | not run (-64.1) |
+| ff_hot | -10.7 | 3.77 | 2.116 | 29.6 + j1.4 ohm | 22.35 dB (20.47) | 1.055 (30 GHz) | 64.04 | -64.9 (-64.1) |
 
 "Before" is the same bench on the coils before (`--out
 build/runs/base_lna_tt`, `build/runs/base_lna`, 2026-12-24; model figures
 from signoff/wurx.toml's rows of issue 16). Gain +1.9 to +2.4 dB at the four
-corners; the model's lna_gain_db 20.66 dB at tt and 18.54 dB at ss_hot, and
-its sensitivity moves 1.5 dB (tt) and 2.1 dB (ss_hot), about dB for dB as
-the model said: the stretch row (at most -65 dBm) is met at tt and ss_hot.
+corners; at 2.43 GHz (the receiver's tone; dev runs below) 20.66 / 18.20 /
+18.54 / 22.43 dB against F3's 18.65 / 15.96 / 16.24 / 20.50 dB, the model's
+lna_gain_db to the digit. The model's sensitivity moves 1.5 / 1.9 / 2.1 dB
+at tt / ss_cold / ss_hot, about dB for dB, but only 0.8 dB at ff_hot for
+1.9 dB of gain (not broken down): the stretch row (at most -65 dBm) is met
+at tt, ss_cold and ss_hot and missed by 0.1 dB at ff_hot.
 Limits: S11 at most -8 dB (stretch -10 dB: ff_hot at -10.7 dB against
--11.6 dB before, 0.7 dB of margin), NF at most 6 dB (NF +0.2 dB
-at every corner, from La's loss), mu at least 1 (1.052 at the worst, ss_hot:
+-11.6 dB before, 0.7 dB of margin), NF at most 6 dB (NF +0.19 to
++0.23 dB, with La: about +0.07 dB a nH in the candidates), mu at least 1 (1.052 at the worst, ss_hot:
 the 1.05 margin kept), conversion gain at least 30 dB (tt 61.24 dB before,
 review F3): met at the four
 corners. The minimum of mu stays the die's motion on its bonds near 30 GHz;
-below 20 GHz mu is at least 1.115 (dev runs). Conv at tt at half the step
+below 20 GHz mu is at least 1.116 (dev runs). Conv at tt at half the step
 (`--at tmax=5p`, `--out build/runs/f4c2_conv_tt_5p`, tolerance
 stated beforehand 0.2 dB): 62.79 dB against 62.77 dB at 10 ps, within it.
 
@@ -222,7 +225,7 @@ current at code 8 moves from 1.503 to 1.494 mA at tt (-0.6 %), 1.538 to 1.533
 mA at ss_hot, 2.140 to 2.116 mA at ff_hot (-1.1 %; bench lna's id_ma). The
 trim rows were not rerun.
 
-Not run for review F4: the model bench at ss_cold and ff_hot; rx, burst,
+Not run for review F4: rx, burst,
 strong, rx_offset (the receiver transients whose levels follow the model's
 sensitivity: signoff/wurx.toml's sens rows still use the sensitivities of
 issue 16); trim and its 300-part lots; the mixer row (signoff/mixer.toml);

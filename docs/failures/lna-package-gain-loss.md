@@ -31,8 +31,8 @@ Fixed in part (review F4, issue 17, 2026-12-24): the coils retuned with mu
 in the loop, Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH: the gain to OUT at 2.45 GHz
 is 20.5 / 17.9 / 18.3 / 22.3 dB (+1.9 to +2.4 dB; bench lna, four corners,
 `--out build/runs/f4_lna`), mu_min 1.052 at the worst, and the model's
-sensitivity -66.1 dBm at tt and -65.3 dBm at ss_hot (bench model, `--out
-build/runs/f4c2_model_tt` and `..._ss_hot`), the stretch met there. A
+sensitivity -66.1 / -65.8 / -65.3 / -64.9 dBm (bench model, `--out
+build/runs/f4c2_model_CORNER`), the stretch met but at ff_hot. A
 lower Ls took mu under the 1.05 margin (docs/failures/lna-f4-degeneration-stability.md);
 the gain came from La (docs/lna.md, "Review F4"). Against the figures before
 the package (23.8 / 20.9 / 21.2 / 23.8 dB) 1.5 to 3.3 dB is still lost;
