@@ -222,13 +222,17 @@ La's DC drop: M1's current crosses La (12.3 ohm of the Q = 10 model, the same
 R at DC): 18 mV at tt against 7 mV before, so D1 sits 11 mV further from M3's
 drain Y in the bias mirror (Vds3 = Vds1 held by the cascodes): the LNA's
 current at code 8 moves from 1.503 to 1.494 mA at tt (-0.6 %), 1.538 to 1.533
-mA at ss_hot, 2.140 to 2.116 mA at ff_hot (-1.1 %; bench lna's id_ma). The
-trim rows were not rerun.
+mA at ss_hot, 2.140 to 2.116 mA at ff_hot (-1.1 %; bench lna's id_ma). Trim
+at tt (`signoff sim signoff/wurx.toml trim --corner tt -j 2 --out
+build/runs/f4_trim_tt`, 10 samples at each of 1.62, 1.8 and 1.98 V, 27 C,
+2026-12-24): error after trim at most 2.50 %, reach at least 39.84 % down
+and 33.32 % up (2.25, 39.96 and 33.55 % before, review F3; limits 5, 25 and
+25 %).
 
 Not run for review F4: rx, burst,
 strong, rx_offset (the receiver transients whose levels follow the model's
 sensitivity: signoff/wurx.toml's sens rows still use the sensitivities of
-issue 16); trim and its 300-part lots; the mixer row (signoff/mixer.toml);
+issue 16); trim at ss_cold and ff_hot and the 300-part lots; the mixer row (signoff/mixer.toml);
 make bondsweep (the bond sweeps above are of the coils before); the crossing
 corners; signoff/lna.toml. The physical size of an 8 nH spiral (about 4 mm
 of track at 500 um a nH) is not placed in any floorplan.
