@@ -32,7 +32,7 @@ XM1 D1 G1 SRC VSSRF sky130_fd_pr__nfet_01v8 w=148 l=0.15 nf=37 ad=22.04 as=22.04
 XM2 OUT G2 S2 VSSRF sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64
 * output tank capacitor 0.87 pF, in two halves of 0.435 pF: with M2's drain,
 * the mixer and Lout's substrate share (84 fF), about 1.0 pF at OUT, which
-* resonates with Lout = 4.4 nH near 2.4 GHz (Lout set on the match and gain,
+* resonates with Lout = 4.3 nH near 2.4 GHz (Lout set on the match and gain,
 * docs/lna.md). CTA returns to VSSRF directly; CTB returns through RC, about
 * 21 ohm (five res_high_po_5p73 of l = 0.6 in parallel, 107 ohm each at tt;
 * l = 0.6 is the shortest Magic reads as drawn, docs/layout.md), the tank's

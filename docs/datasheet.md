@@ -93,8 +93,9 @@ the LO static or leave it out as their headers say):
 
 Coils. The four coils are on-chip spirals in `lna_rf` (cells/wurx.spice), the
 lumped model `spiral` (cells/coil.spice): L in series with R = 2 pi (2.45 GHz)
-L / 10, that is Q = 10 at 2.45 GHz, the same R at DC, and about 38 fF/nH to
-the substrate (VSSRF), half at each end. Every figure of the receiver holds
+L / 10, that is Q = 10 at 2.45 GHz, the same R at DC (a 6 um track of met5
+with met4 strapped under it), and about 44 fF/nH to the substrate (VSSRF),
+half at each end. Every figure of the receiver holds
 for these values (retuned with the package, review E2, and for gain, review
 F4, issue 17; docs/lna.md; the Rows below are the clean-clone CI run's,
 before that retune):
@@ -122,7 +123,7 @@ for a package within them.
 | VDD pad | 50 fF to VSS | as RFIN's pad |
 | VSSRF (the LNA's RF ground: tank capacitors, cascode gate decap, ITEST decap, the LNA's substrate ties) | three down-bonds to the exposed paddle, 1 nH each with its loss, k = 0.3 between them: 0.53 nH together | several bonds in parallel keep the LNA's ground apart from the macro's VSS and low in inductance; neighbouring bonds couple, so three give 0.53 nH, not 0.33 nH |
 | VSSLS (Ls's return) | two down-bonds, 1 nH each with its loss, k = 0.3: 0.65 nH together, part of the source degeneration | the input loop's current must not share the VSSRF bonds: shared, mu fell to 0.66 at 4 GHz (docs/failures/lna-shared-ground-bond.md) |
-| coils | none on the board | Lg, Ls, La and Lout are on-chip spirals (Q = 10, with their substrate capacitance, about 38 fF/nH, half at each end); with Lg on the die the RFIN pad's capacitance sits ahead of Lg, where it costs little (review E2) |
+| coils | none on the board | Lg, Ls, La and Lout are on-chip spirals (Q = 10, met4 strapped under met5, with their substrate capacitance, about 44 fF/nH, half at each end); with Lg on the die the RFIN pad's capacitance sits ahead of Lg, where it costs little (review E2) |
 
 LO, EN, TRIM3..TRIM0 and FLAG are on-chip nets of the MCU: no pads, no bonds;
 a bench drives and loads them on the die's VSS (VSSD).

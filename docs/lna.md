@@ -19,10 +19,13 @@ point are schematic, the S11, NF, gain and stability table extracted.
 
 Since issue 11 (review E2) every coil is an on-chip spiral outside the drawn
 cell, lumped as before (L with the series R of Q = 10) with its shunt
-capacitance to the substrate (VSSRF), about 38 fF/nH, half at each end
-(cells/coil.spice: a 6 um met5 track, the kit's 6.32 aF/um2 and 38.85 aF/um
-a side in Magic's tech, the fringe halved by the neighbouring turns, about
-500 um of track a nH). The package (cells/package.spice, docs/package.md)
+capacitance to the substrate (VSSRF), about 44 fF/nH, half at each end
+(cells/coil.spice: a 6 um track of met5 with met4 strapped under it, about
+500 um of track a nH: 18 mohm/sq, 1.5 ohm a nH at DC, so Q 10.3; the
+stack's bottom is met4, 8.42 aF/um2 and 36.68 aF/um a side in Magic's
+tech, the fringe halved by the neighbouring turns; until issue 17 the
+model's track was met5 alone at 38 fF/nH, whose resistance allows a Q of
+6.4 only, docs/failures/spiral-q-track-resistance.md). The package (cells/package.spice, docs/package.md)
 adds RFIN's bond (1 nH) ahead of Lg and the two VSSLS bonds (0.65 nH
 together) under Ls. Values retuned for gain in issue 17 (review F4, section
 below; before it Lg 4.7, Ls 1.9, La 3.0, Lout 4.4 nH, the package retune of
@@ -30,13 +33,15 @@ issue 11):
 
 | coil | value | series R | substrate C (each end) | role |
 |---|---|---|---|---|
-| Lg (RFIN pad to RFG) | 4.5 nH | 6.9 ohm | 86 fF | with RFIN's bond, Lt = 1 + 4.5 + 1.8 + 0.65 = 7.95 nH resonates with the input capacitance |
-| Ls (SRC to the VSSLS pad) | 1.8 nH | 2.8 ohm | 34 fF | with the VSSLS bonds, the real part of Zin (eq. 7); the least that keeps mu at 1.05 or more (review F4) |
-| La (D1 to S2) | 8.0 nH | 12.3 ohm | 152 fF | interstage coil (eq. 13): from 3 to 8 nH, +0.35 dB of gain a nH for about +0.07 dB of NF (review F4) |
-| Lout (OUT to the ITEST pad) | 4.3 nH | 6.6 ohm | 82 fF | output tank near 2.45 GHz; its top on the die's ITEST decap |
+| Lg (RFIN pad to RFG) | 4.5 nH | 6.9 ohm | 99 fF | with RFIN's bond, Lt = 1 + 4.5 + 1.8 + 0.65 = 7.95 nH resonates with the input capacitance |
+| Ls (SRC to the VSSLS pad) | 1.8 nH | 2.8 ohm | 40 fF | with the VSSLS bonds, the real part of Zin (eq. 7); the least that keeps mu at 1.05 or more (review F4) |
+| La (D1 to S2) | 8.0 nH | 12.3 ohm | 176 fF | interstage coil (eq. 13): from 3 to 8 nH, +0.35 dB of gain a nH for about +0.07 dB of NF (review F4) |
+| Lout (OUT to the ITEST pad) | 4.3 nH | 6.6 ohm | 95 fF | output tank near 2.45 GHz; its top on the die's ITEST decap |
 
-The series R is the model's Q = 10; a 6 um met5 track's own resistance
-gives less (Q about 6.4; review F4 below, docs/failures/spiral-q-track-resistance.md).
+The series R is the model's Q = 10, which the strapped track's resistance
+allows (a 6 um met5 track alone gives Q about 6.4; review F4 below,
+docs/failures/spiral-q-track-resistance.md). The coils' geometry is an
+estimate: not drawn and not field-solved (pending coil-geometry).
 
 Before issue 11 the coils were ideal-grounded Q = 10 coils with no pad or
 bond: Lg 6.3, Ls 1.5, La 3.0, Lout 4.3 nH.
@@ -228,6 +233,19 @@ build/runs/f4_trim_tt`, 10 samples at each of 1.62, 1.8 and 1.98 V, 27 C,
 2026-12-24): error after trim at most 2.50 %, reach at least 39.84 % down
 and 33.32 % up (2.25, 39.96 and 33.55 % before, review F3; limits 5, 25 and
 25 %).
+
+The coils' track made to carry its Q (issue 17, after the table above;
+docs/failures/spiral-q-track-resistance.md): the model's Q = 10 needs met4
+strapped under the 6 um met5 track (1.5 ohm a nH at DC), whose bottom on
+met4 raises the substrate capacitance from 38 to 44 fF/nH (cells/coil.spice).
+The same benches with it, the coils' values kept (`signoff sim
+signoff/wurx.toml lna --corner tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4
+--out build/runs/q/lna`, the same for lnastab, 2026-12-24, lna and mixer
+extracted): gain RFIN to OUT 20.17 / 17.62 / 17.99 / 22.06 dB (tt /
+ss_cold / ss_hot / ff_hot; 0.3 dB under the table's), S11 worst -14.4 /
+-15.4 / -16.9 / -11.1 dB, NF 4.10 / 4.15 / 5.32 / 3.92 dB (+0.15 to
++0.20 dB), Xin +3.6 to +9.4 ohm, mu_min 1.061 / 1.056 / 1.055 / 1.064.
+Every row is met; these are the committed coils' figures from here on.
 
 Not run for review F4: rx, burst,
 strong, rx_offset (the receiver transients whose levels follow the model's

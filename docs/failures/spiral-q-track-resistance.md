@@ -18,7 +18,11 @@ rises to 1.058 and 1.056, S11 -16.4 and -19.8 dB. On the coils before
 (4.7 / 1.9 / 3.0 / 4.4 nH) the same change gives 15.97 and 13.78 dB, NF 4.38
 and 5.60 dB.
 
-Not fixed: the model's Q is the project's assumption and every RF figure
+Fixed in the model (issue 17): cells/coil.spice now describes a 6 um met5
+track with met4 strapped under it (18 mohm/sq, 1.5 ohm a nH, Q 10.3) and
+its larger substrate capacitance, 44 fF/nH for 38; on the F4 coils the LNA
+loses 0.3 dB of gain and gains 0.15 to 0.20 dB of NF, mu 1.055 at least
+(docs/lna.md, review F4). Still open: the model's Q is the project's assumption and every RF figure
 rests on it. Ways to a Q near 10 that the model could then carry with a
 reason: met4 strapped under met5 (29 and 47 mohm/sq in parallel, 18
 mohm/sq: about 1.5 ohm a nH at DC for the same track) at the cost of met4's
