@@ -10,22 +10,25 @@
 * fast settling): the gates follow VCM, their true final, so that when READY
 * opens the switches nothing is left to settle through RB's slow coupling
 * (docs/ifamp.md, settling).
-.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16 wsw=24
+.subckt ifamp INP INN OUTP OUTN VDD VSS IBP ENB READY wc=45 lrb=40 lrl=16 wcb=16 wsw=24 lp=0.15
 * Instance sizes (um): wc = side of each coupling MIM Cc, lrb = length of RB,
 * lrl = length of RL, wcb = side of each band MIM Cband, wsw = width of the
 * RB bypass switch (below). The three stages in wurx_if (cells/wurx.spice)
 * differ only in these (reviews D1, D8, docs/ifamp.md):
-*   first  wc=45 lrb=300 lrl=24 wcb=11: Cc 4.05 pF, RB 300 kohm (tau about
-*          1.3 us: a small residue of a burst's edges, which the middle
-*          stage's gain follows), RL 4.2 kohm;
-*   middle wc=45 lrb=100 lrl=24 wcb=11: Cc 4.05 pF, RB 100 kohm (tau about
-*          435 ns), RL 4.2 kohm (review D8: the sensitivity stretch);
+*   first  wc=45 lrb=300 lrl=30 wcb=8 lp=0.25: Cc 4.05 pF, RB 300 kohm
+*          (tau about 1.3 us: a small residue of a burst's edges, which the
+*          middle stage's gain follows), RL 5.25 kohm, pair L 0.25 um;
+*   middle wc=45 lrb=100 lrl=30 wcb=8 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
+*          about 435 ns), RL 5.25 kohm, pair L 0.25 um (review D8: the
+*          sensitivity stretch; review F4: the pair's L and RL, +5 dB over
+*          the two stages, docs/ifamp.md);
 *   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about
 *          22 ns with the stage before's output: the residue of a full-scale
 *          burst clears in 75 ns), RL 2.8 kohm, the limiting stage; its RB
 *          bypass minimal.
-* The defaults are the first cut's sizes (both stages alike, tau 172 ns) and
-* the first and middle stages' bypass (wsw = 24).
+* The defaults are the first cut's sizes (both stages alike, tau 172 ns), the
+* first and middle stages' bypass (wsw = 24) and the limiting stage's pair
+* length (lp = 0.15: lp sets the pair's L only, never the replica MR's).
 
 * ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF:
 * Cc 4.05 pF loses 0.6 dB, 1.8 pF 1.4 dB.
@@ -90,11 +93,15 @@ XRDP RDB READY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 XRD2N RD RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ RD = not RDB
 XRD2P RD RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RD = not RDB
 
-* ---- pair: 100 uA each; W/L = 1000 puts it near weak inversion,
-* gm/Id about 20 (gm about 2 mS at tt); L = 0.15 for the least gate C.
+* ---- pair: 100 uA each; W = 150 puts it near weak inversion, gm/Id about
+* 20 (gm about 2.2 mS at tt). L = lp: 0.15 (W/L 1000) at the limiting stage
+* for the least gate C; 0.25 (W/L 600) at the first and middle stages (review
+* F4): ro 30 kohm against 10 kohm at 0.15 (tt; short-channel DIBL), so RL,
+* not ro, sets their gain, for 0.17 pF of Cgg against 0.08 pF and gm within
+* 1 % (0.18 um, the kit's next bin, gave 17 kohm; docs/ifamp.md).
 * M1's drain is OUTN so that OUTP-OUTN follows INP-INN (non-inverting).
-XM1 OUTN GP S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair, 15 fingers of 10 um
-XM2 OUTP GN S VSS sky130_fd_pr__nfet_01v8 w=150 l=0.15 nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair
+XM1 OUTN GP S VSS sky130_fd_pr__nfet_01v8 w=150 l={lp} nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair, 15 fingers of 10 um
+XM2 OUTP GN S VSS sky130_fd_pr__nfet_01v8 w=150 l={lp} nf=15 ad=21.75 as=21.75 pd=179 ps=179   $ pair
 
 * ---- loads: RL = 2.8 kohm at l=16 (w=2), with the pair's ro = 11 k:
 * gain gm*(RL||ro) = 2.28m*2.24k = 5.1 at the gate; the first stage's
@@ -115,6 +122,10 @@ XMD IBP IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 * ---- pair bias VCM = Vgs(MR) + 10 uA * RX. MR is the pair at its current density
 * (15/150 of its width at 10/100 of its current) and its source sits near the
 * pair's, so the pair's source is about 10 uA*RX = 0.3 V: the tail's headroom.
+* MR stays at L = 0.15 when the pair is at 0.25 (review F4): VCM, and with it
+* the RB bypass's overdrive VDD - VCM (rows if_switch_on), stays where it was;
+* the longer pair's Vgs is about 60 mV more, taken from the tail's headroom
+* (tail Vds 0.20 V at ss_cold against its Vdsat 0.10 V, docs/ifamp.md).
 * After enable VCM falls from VDD with tau = (RX + 1/gm(MR))*2*(Cc+Cg), 0.28 us
 * with 4 pF Cc; the first stage's gates follow with its tau.
 XMS PB IBP VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ 10 uA sink (= MD)
