@@ -15,13 +15,14 @@
 * lrl = length of RL, wcb = side of each band MIM Cband, wsw = width of the
 * RB bypass switch (below). The three stages in wurx_if (cells/wurx.spice)
 * differ only in these (reviews D1, D8, docs/ifamp.md):
-*   first  wc=45 lrb=300 lrl=30 wcb=8 lp=0.25: Cc 4.05 pF, RB 300 kohm
+*   first  wc=45 lrb=300 lrl=24 wcb=11 lp=0.25: Cc 4.05 pF, RB 300 kohm
 *          (tau about 1.3 us: a small residue of a burst's edges, which the
-*          middle stage's gain follows), RL 5.25 kohm, pair L 0.25 um;
-*   middle wc=45 lrb=100 lrl=30 wcb=8 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
-*          about 435 ns), RL 5.25 kohm, pair L 0.25 um (review D8: the
-*          sensitivity stretch; review F4: the pair's L and RL, +5 dB over
-*          the two stages, docs/ifamp.md);
+*          middle stage's gain follows), RL 4.2 kohm (its limited swing is
+*          what the middle gates' bypass junctions see), pair L 0.25 um;
+*   middle wc=45 lrb=200 lrl=42 wcb=8 lp=0.25: Cc 4.05 pF, RB 200 kohm (tau
+*          about 0.87 us), RL 7.35 kohm, pair L 0.25 um (review D8: the
+*          sensitivity stretch; review F4: the pair's L and RL, about +5 dB
+*          over the two stages, docs/ifamp.md);
 *   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about
 *          22 ns with the stage before's output: the residue of a full-scale
 *          burst clears in 75 ns), RL 2.8 kohm, the limiting stage; its RB
