@@ -19,8 +19,8 @@
 *          (tau about 1.3 us: a small residue of a burst's edges, which the
 *          middle stage's gain follows), RL 4.2 kohm (its limited swing is
 *          what the middle gates' bypass junctions see), pair L 0.25 um;
-*   middle wc=45 lrb=200 lrl=42 wcb=8 lp=0.25: Cc 4.05 pF, RB 200 kohm (tau
-*          about 0.87 us), RL 7.35 kohm, pair L 0.25 um (review D8: the
+*   middle wc=45 lrb=100 lrl=42 wcb=8 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
+*          about 435 ns; 200 kohm failed if_settle_mismatch), RL 7.35 kohm, pair L 0.25 um (review D8: the
 *          sensitivity stretch; review F4: the pair's L and RL, about +5 dB
 *          over the two stages, docs/ifamp.md);
 *   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about

@@ -22,8 +22,8 @@
 
 * ---- the IF chain: three ifamp stages and the detector. The stages differ
 * only in their sizes (docs/ifamp.md, reviews D1 and D8). The first and the
-* middle stage have the slow coupling (RB 300 and 200 kohm, tau about 1.3 us
-* and 0.87 us: a small residue of a burst's edges at their gates; the first
+* middle stage have the slow coupling (RB 300 and 100 kohm, tau about 1.3 us
+* and 435 ns: a small residue of a burst's edges at their gates; the first
 * slower still, since its residue now passes the middle stage's gain), and
 * their pair at L = 0.25 (review F4: ro 30 kohm for 10). RL: 4.2 kohm at the
 * first stage, whose limited swing must stay under the middle gates' bypass
@@ -42,7 +42,7 @@
 * 17 ns alone; a full switch's release kick reached DET and THR: cells/ifamp.spice).
 .subckt wurx_if IFP IFN FLAG DET THR VDD VSS IBP_IF1 IBP_IF2 IBP_DET ENB IFOP IFON IBP_IFM READY
 xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11 lp=0.25
-xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=200 lrl=42 wcb=8 lp=0.25
+xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=42 wcb=8 lp=0.25
 xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB READY envdet
 cw_if1p   if1p   VSS 5f   $ estimated wire load

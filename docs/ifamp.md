@@ -7,8 +7,8 @@ length, RL's length, Cband's side, in um). The three instances are in
 
 | instance | Cc | RB | tau = RB (Cc + Cg) | RL | Cband |
 |---|---|---|---|---|---|
-| first (xif1) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 4.2 kohm (lrl = 24) | 0.24 pF (wcb = 11) |
-| middle (xifm, review D8) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 4.2 kohm (lrl = 24) | 0.24 pF (wcb = 11) |
+| first (xif1) | 4.05 pF (wc = 45) | 300 kohm (lrb = 300) | about 1.3 us | 4.2 kohm (lrl = 24), pair L 0.25 um (lp = 0.25, review F4) | 0.24 pF (wcb = 11) |
+| middle (xifm, review D8) | 4.05 pF (wc = 45) | 100 kohm (lrb = 100) | about 435 ns | 7.35 kohm (lrl = 42), pair L 0.25 um (review F4) | 0.13 pF (wcb = 8) |
 | second, limiting (xif2) | 1.8 pF (wc = 30) | 8 kohm (lrb = 8) | about 22 ns (17 ns, plus the first stage's 2.3 kohm in series) | 2.8 kohm (lrl = 16) | 0.51 pF (wcb = 16) |
 
 Every figure here is a schematic simulation (ngspice, kit models, junction
@@ -426,6 +426,118 @@ tone's at the release of the fast path (false_edges counts the whole run). Activ
 5.202 mW against 4.948 mW in the datasheet before the path (at most 6 mW):
 the three second VCM stacks' 0.22 mW and the mixer's copy. Not run: rx at
 ss_hot and ff_hot with the path in.
+
+## Review F4: IF gain (issue 17)
+
+The model's sensitivity (stretch row `sensitivity`, at most -65 dBm) read
+-64.6 dBm at tt and -63.2 dBm at ss_hot after the package took 5 to 6 dB of
+LNA gain; the threshold (Voff plus 3 sigma of the slicer, about 22.5 mV at
+DET), not noise, sets it, so the brief was +4 to +6 dB of small-signal IF
+gain ahead of the detector at every corner, for the least cost.
+
+Equation (each stage at 20 MHz): A = gm (RL ‖ ro ‖ Zload) Cc/(Cc + Cg), and
+for a resistively loaded pair the limited swing a side is Itail RL, so gain
+over swing is gm/Id (section above). Figures below: a scratch copy of the
+model's IF deck (bench modelif's circuit: iref, iffilt from 300 ohm a side,
+wurx_if, cmp; operating point and AC; schematic; build/scratch, 2026-12-24)
+unless a bench is named.
+
+| tt, 100 uA a side | gm | ro | RL | Zload at 20 MHz | RL ‖ ro ‖ Zload | stage gain |
+|---|---|---|---|---|---|---|
+| first, before (L 0.15) | 2.26 mS | 10.1 kohm | 4.2 kohm | about 25 kohm (middle gate via Cc) | 2.64 kohm | 14.88 dB |
+| first, now (L 0.25) | 2.25 mS | 31 kohm | 4.2 kohm | about 20 kohm (Cg 0.17 pF) | 3.12 kohm (hand +1.4 dB) | 16.11 dB |
+| middle, before (L 0.15) | 2.26 mS | 10.1 kohm | 4.2 kohm | about 10 kohm (last stage: RB 8 kohm behind 1.8 pF) | 2.3 kohm | 13.63 dB |
+| middle, now (L 0.25) | 2.25 mS | about 28 kohm | 7.35 kohm | about 10 kohm | 3.7 kohm (hand +4.1 dB) | 17.42 dB |
+
+The short pair's ro (10 kohm at L = 0.15, the kit's DIBL; 7.4 kohm at
+ff_hot) is why RL alone could not do it (docs/failures/ifamp-gain-short-pair-ro.md):
+at L = 0.25 um (W 150 um, W/L 600) ro is 30 to 42 kohm over the corners, gm
+within 1 %, Cgg 0.17 pF against 0.08 pF. The replica MR stays at L = 0.15:
+VCM does not move (bench ifsw: 0.954 / 0.938 / 1.002 / 0.984 V at tt /
+ss_cold / ss_hot / ff_hot, as before), so the RB bypass keeps its overdrive
+(row if_switch_on: 0.176 / 4.42 / 2.46 / 0.086 kohm, the same as before); the
+longer pair's Vgs, about 60 mV more, comes out of the tail's headroom (tail
+Vds 0.26 V at tt and 0.20 V at ss_cold against its Vdsat 0.14 and 0.10 V).
+
+Where the RL goes: not at the first stage. The first stage's limited swing
+(Itail RL) is what the middle stage's gates see; with RL 5.25 kohm there the
+gates swung to 0.35 V against VCM 0.98 V, forward-biased the bypass switch's
+junctions on the p-well at VCM, and the rectified charge missed row
+wake_strong at ff_hot (docs/failures/ifamp-f4-strong-rectification.md). The
+middle stage's swing goes to the limiting stage, whose bypass is minimal
+(wsw = 1) behind RB 8 kohm. The middle RL is 7.35 kohm (its pair's Vds at
+ss_hot about 0.42 V, out 0.73 V), Cband 0.13 pF, its RB 100 kohm as before:
+the middle gates' residue after a -10 dBm burst now passes a gain 1.55 times
+larger. RB 200 kohm (tau 0.87 us) took the part the limiting stage's fast
+coupling passes back down (scratch strong at ff_hot 124.9 against 134.1 ns;
+signoff strong ff_hot 128.5 ns) but missed row if_settle_mismatch: 0.16 to
+4.83 % over 30 samples at ss_cold, 7 over 2 %, all at node 5, the middle
+gates settling through RB after READY (`signoff sim signoff/wurx.toml settle
+--corner ss_cold --samples 30 -j 1`, 2026-12-24); with RB 100 kohm the same
+run reads 0.100 to 0.533 % (row met; 0.097 to 0.538 % before review F4).
+
+Band (each stage's -3 dB edge from its own peak, scratch AC): first 52 MHz
+(tt), 46 (ss_cold), 44 (ss_hot), 66 (ff_hot); middle 24, 16, 18, 35 MHz
+(before: 63 and 46 MHz at tt and ss_cold): the middle stage is now past its edge at
+ss_cold, 3.3 dB under its own peak at 20 MHz, which bench modelif's 20 MHz
+figure includes.
+
+Candidates (first plus middle stage gain at 20 MHz against before: 28.51 /
+28.25 / 28.96 / 28.55 dB at tt / ss_cold / ss_hot / ff_hot; scratch AC
+unless a bench is named):
+
+| candidate | tt | ss_cold | ss_hot | ff_hot | kept? |
+|---|---|---|---|---|---|
+| RL 6.3 kohm both (lrl 36), L 0.15 | +2.6 dB | - | +2.4 | - | no: ro (failure note) |
+| RL 8.4 kohm both (lrl 48), L 0.15 | +3.5 | - | +2.8 | - | no: ro; pair Vds 0.29 V at ss_hot |
+| L 0.18 both, RL 4.2 kohm | +0.95 | - | - | - | no: ro 16.7 kohm |
+| L 0.25 both, RL 4.2 kohm | +2.45 | - | - | - | no: too little |
+| L 0.25 both with the replica at 0.25, RL 6.3 kohm | +6.5 | - | +6.2 | - | no: VCM +62 mV, the bypass's Vgs |
+| L 0.25 both, RL 5.25 kohm, Cband 0.13 pF (first cut, 3915ca6) | +4.99 (modelif) | +4.95 | +5.19 | +4.94 | no: wake_strong at ff_hot 243.1 ns |
+| the same, RB 500 / 200 kohm | same gain | | | | not run on signoff; scratch strong ff_hot 119.2 ns, rectification left |
+| L 0.25 both, first RL 4.2, middle RL 7.35 kohm, RB 100 kohm (kept) | +4.92 | +4.78 | +4.88 | +4.96 | yes; scratch strong ff_hot 134.1 ns, 0 false edges, followers' gates -67 to -92 mV after the bursts |
+| the same, middle RB 200 kohm (a69f07c) | +5.01 (modelif) | +4.90 | +4.98 | +5.03 | no: if_settle_mismatch 4.83 % at ss_cold; strong ff_hot 128.5 ns |
+| a fourth stage (about 0.4 mW, +12 dB) | - | - | - | - | not tried: a sixth iref output, another residue in the strong path, more than asked |
+
+Figures of commit a69f07c (middle RB 200 kohm; the gains, ifsw and the model are the kept design's within the AC's and the operating point's reach, RB carrying no DC and its 20 MHz load under 0.1 %: scratch AC, kept design, tt 16.01 / 17.42 dB), schematic IF chain, lna
+and mixer extracted where the bench takes them, `signoff sim
+signoff/wurx.toml BENCH --corner C --samples 0 -j 1`, 2026-12-24:
+
+- modelif: if1_gain_db 16.107 / 15.981 / 16.489 / 16.062, ifm_gain_db
+  17.419 / 17.170 / 17.453 / 17.521, if2_gain_db 11.475 / 11.542 / 12.094 /
+  11.179 dB (tt / ss_cold / ss_hot / ff_hot), against 14.883 / 14.850 /
+  15.147 / 14.794, 13.634 / 13.398 / 13.812 / 13.757 and the same if2
+  before: +4.90 to +5.03 dB over the two stages;
+- model, tt: sensitivity_dbm -68.7 (before -64.6), gain_db 64.82,
+  chain_gain_db 65.57, gain_err_db 0.75, noise_ifo_mv 15.86, if_gain_db
+  45.00, voff_mv 17.19, hyst_mv 5.35;
+- model, ss_hot: sensitivity_dbm -67.3 (before -63.2), gain_db 63.38,
+  chain_gain_db 63.78, gain_err_db 0.40, noise_ifo_mv 17.93, if_gain_db
+  46.04; the first cut (3915ca6) read -68.7 (tt) and -67.4 dBm (ss_hot);
+- ifsw: gate_r_on_kohm 0.176 / 4.423 / 2.463 / 0.086, gate_r_off_kohm
+  295.7 / 315.9 / 335.1 / 270.1 (rows if_switch_on, if_switch_off met);
+- settle: if_settle_pct 0.058 (node 5) / 0.615 (5) / 0.188 (2) / 0.052 (2)
+  against 0.048 / 0.109 / 0.083 / 0.061 % before (row if_settle, at most
+  2 %, met): the middle gates (node 5) now settle through RB 200 kohm and
+  the larger Cg after READY; with RB 100 kohm (kept) 0.106 % at ss_cold
+  nominal and 0.100 to 0.533 % over 30 samples (row if_settle_mismatch met);
+- strong at ff_hot: edge_ns 128.48, false_edges 0 (114.41 ns before,
+  docs/convergence.md; the first cut 243.09 ns); with RB 100 kohm (kept) a
+  scratch copy of the same deck read 134.08 ns, 0 false edges (not a signoff
+  run); at ss_hot the first cut read 186.40 ns (161.48 before);
+- fault if_load_halved (tests/faults/if_load_halved.patch) remade on the
+  new context of wurx_if, the same deliberate bug (the limiting stage's RL at
+  half length); every patch under tests/faults applies (`git apply
+  --check`); the fault's run was not repeated;
+- active power: the stages' currents are unchanged (same tails and bias
+  branches); rx.power_mw not rerun.
+
+Not run with the kept design: rx, burst (rows wake_offset, quiet_offset and
+the wake_sens_* pairs, whose levels follow the model's sensitivity), back,
+ripple and ripple_mismatch, backtrain (pending envdet-train-gap), strong through signoff with the kept
+design at any corner (scratch ff_hot only), model at ss_cold and ff_hot, if_settle_mismatch beyond the
+runs named above, noise (.noise) of the chain, mismatch of the gain, the
+crossing corners.
 
 ## Current
 

@@ -34,4 +34,18 @@ tau 435 ns and passes the middle stage's gain (also 1.3 times larger).
   scratch copy: 24 to 31 mV left at the middle gates, -33 to -55 mV at the
   followers' gates 150 to 200 ns after the bursts, worst off edge 119.2 ns.
   Less, not gone: the rectification stays.
-- The fix kept: see docs/ifamp.md, "Review F4: IF gain (issue 17)".
+- The first stage at RL 4.2 kohm again and the gain taken at the middle
+  stage (RL 7.35 kohm), middle RB 100 kohm: scratch strong at ff_hot
+  134.1 ns; the middle gates now swing down to 0.43 V, their common mode up
+  0.02 V through the burst, but the followers' gates still sit -67 to
+  -92 mV apart 150 to 200 ns after the bursts (the middle stage's larger
+  gain on its gates' residue).
+
+## Fix
+
+The first stage back at RL 4.2 kohm, the gain at the middle stage (RL
+7.35 kohm), both pairs at L = 0.25, the middle RB at 100 kohm as before:
+scratch strong at ff_hot 134.1 ns, 0 false edges. The middle RB at
+200 kohm (commit a69f07c) read 128.5 ns in bench strong at ff_hot but missed
+row if_settle_mismatch (4.83 % at ss_cold) and was dropped. Figures in
+docs/ifamp.md, "Review F4: IF gain (issue 17)".
