@@ -495,7 +495,7 @@ unless a bench is named):
 | L 0.25 both with the replica at 0.25, RL 6.3 kohm | +6.5 | - | +6.2 | - | no: VCM +62 mV, the bypass's Vgs |
 | L 0.25 both, RL 5.25 kohm, Cband 0.13 pF (first cut, 3915ca6) | +4.99 (modelif) | +4.95 | +5.19 | +4.94 | no: wake_strong at ff_hot 243.1 ns |
 | the same, RB 500 / 200 kohm | same gain | | | | not run on signoff; scratch strong ff_hot 119.2 ns, rectification left |
-| L 0.25 both, first RL 4.2, middle RL 7.35 kohm, RB 100 kohm (kept) | +4.92 | +4.78 | +4.88 | +4.96 | yes; scratch strong ff_hot 134.1 ns, 0 false edges, followers' gates -67 to -92 mV after the bursts |
+| L 0.25 both, first RL 4.2, middle RL 7.35 kohm, RB 100 kohm (kept) | +4.92 (modelif) | +4.81 | +4.89 | +4.94 | yes; scratch strong ff_hot 134.1 ns, 0 false edges, followers' gates -67 to -92 mV after the bursts |
 | the same, middle RB 200 kohm (a69f07c) | +5.01 (modelif) | +4.90 | +4.98 | +5.03 | no: if_settle_mismatch 4.83 % at ss_cold; strong ff_hot 128.5 ns |
 | a fourth stage (about 0.4 mW, +12 dB) | - | - | - | - | not tried: a sixth iref output, another residue in the strong path, more than asked |
 
@@ -503,7 +503,12 @@ Figures of commit a69f07c (middle RB 200 kohm; the gains, ifsw and the model are
 and mixer extracted where the bench takes them, `signoff sim
 signoff/wurx.toml BENCH --corner C --samples 0 -j 1`, 2026-12-24:
 
-- modelif: if1_gain_db 16.107 / 15.981 / 16.489 / 16.062, ifm_gain_db
+- modelif, kept design (da44116): if1_gain_db 16.012 / 15.882 / 16.393 /
+  15.972, ifm_gain_db 17.420 / 17.172 / 17.454 / 17.521, if2_gain_db as
+  before: +4.92 / +4.81 / +4.89 / +4.94 dB over the two stages (rows if1_gain,
+  ifm_gain, if2_gain met); the model bench was not rerun on it (its first
+  stage is 0.1 dB under a69f07c's);
+- modelif, a69f07c: if1_gain_db 16.107 / 15.981 / 16.489 / 16.062, ifm_gain_db
   17.419 / 17.170 / 17.453 / 17.521, if2_gain_db 11.475 / 11.542 / 12.094 /
   11.179 dB (tt / ss_cold / ss_hot / ff_hot), against 14.883 / 14.850 /
   15.147 / 14.794, 13.634 / 13.398 / 13.812 / 13.757 and the same if2
