@@ -529,7 +529,8 @@ signoff/wurx.toml BENCH --corner C --samples 0 -j 1`, 2026-12-24:
 - strong at ff_hot: edge_ns 128.48, false_edges 0 (114.41 ns before,
   docs/convergence.md; the first cut 243.09 ns); with RB 100 kohm (kept) a
   scratch copy of the same deck read 134.08 ns, 0 false edges (not a signoff
-  run); at ss_hot the first cut read 186.40 ns (161.48 before);
+  run); at ss_hot a69f07c read 189.31 ns, 0 false edges, and the first cut 186.40 ns
+  (161.48 before): 11 ns from the row's 200 ns, the kept design not run there;
 - fault if_load_halved (tests/faults/if_load_halved.patch) remade on the
   new context of wurx_if, the same deliberate bug (the limiting stage's RL at
   half length); every patch under tests/faults applies (`git apply
