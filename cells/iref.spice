@@ -3,7 +3,7 @@
 * supply-good detector and the READY timer. Equations and simulated figures: docs/iref.md.
 *
 * Core: I = n*UT*ln(K)/R, K = 8 (M2 = 8 x M1), R = res_high_po.
-* Outputs: IBN_LNA sinks 4 x Ic, IBP_* (5, IFM the third ifamp's) 4 x Ic each (Ic = core branch).
+* Outputs: IBN_LNA sinks 4.2 x Ic (10.5 uA), IBP_* (5, IFM the third ifamp's) 4 x Ic each (Ic = core branch).
 * Power-down (EN low): VP tied to VDD, VN tied to VSS, start-up node tied low,
 * timer cap precharged to VDD, supply-good divider and detector cut at their
 * foot (MKS), settle node X held low: no bias path, no floating gate.
@@ -70,11 +70,17 @@ XMPO2 IBP_IF2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 
 XMPO3 IBP_DET ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO4 IBP_CMP ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPO6 IBP_IFM ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMPO1..4
-* IBN_LNA: 4 x M1 -> 10 uA sunk from the LNA's PMOS diode (one trim unit at
-* 10 uA: review D4, the larger unit halves the mirror's mismatch); W = 168
-* (4 x 40 + 5 %) for its lower Vds under the cascode MC5 (gate VBN), needed as
-* the LNA node moves with VDD
-XMO5 D5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=1 nf=16 ad=48.7 as=48.7 pd=346 ps=346
+* IBN_LNA: 4.2 x Ic -> 10.5 uA sunk from the LNA's PMOS diode, the LNA's
+* trim unit Iu (a unit of about 10 uA, review D4: the larger unit halves the
+* mirror's mismatch). W = 176 (11 um fingers): 4 x 40, + 5 % for its lower Vds under
+* the cascode MC5 (gate VBN), needed as the LNA node moves with VDD, and
+* + 4.8 % (168 -> 176) to centre the LNA's trim reach on the signed untrimmed
+* spread (review D4): it puts the mid code about 5 % above the 1.5 mA target
+* at tt, so the 300-part lots' farthest parts clear the reach by about 10
+* points both ways (3.7 up at ss_cold with 168; docs/lna.md). Scaling Iu
+* here moves every LNA unit alike (diode, legs, G2's leg), so the code law,
+* the reach fractions and the drawn array stay as they are.
+XMO5 D5 VN VSS VSS sky130_fd_pr__nfet_01v8 w=176 l=1 nf=16 ad=51.04 as=51.04 pd=361.3 ps=361.3
 XMC5 IBN_LNA VBN D5 VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=165 ps=165
 
 * ---- READY timer (docs/iref.md): ratiometric RC discharge on a MOS gate cap.

@@ -10,10 +10,12 @@
 * cell is one node (no deep n-well), so all its ties, and so every NMOS bulk
 * and resistor body here, are one net; the bias and trim NMOS take VSSRF too,
 * so that M3's source sits on M1's ground (the mirror sees no bond drop).
-* Bias: IBN takes 10 uA from iref into a PMOS diode (one unit); PMOS legs of 22
-* fixed units plus 2,4,8,16 units set by TRIM0..3 feed M3: I_M3 = Iu*(22+2*code),
-* Iu = 10 uA, code 8 = 380 uA; M3 mirrors to M1 through RB (about 1.56 mA at tt).
-* M2's gate G2 is a bias (2 units into M5 + R5), shared with M3's cascode M4.
+* Bias: IBN takes the unit Iu from iref into a PMOS diode (one unit); PMOS legs
+* of 22 fixed units plus 2,4,8,16 units set by TRIM0..3 feed M3:
+* I_M3 = Iu*(22+2*code), Iu = 10.5 uA (set in iref, its XMO5, which centres
+* the trim: cells/iref.spice), code 8 = 399 uA; M3 mirrors to M1 through RB
+* (about 1.57 mA at tt, code 8). M2's gate G2 is a bias (1 unit into M5 + R5),
+* shared with M3's cascode M4.
 * Power-down (ENI low, ENB high): IBN pulled to VDD (legs off), source switches
 * open, NB pulled to VSSRF (M1 gate through RB), G2 pulled to VSSRF.
 .subckt lna RFG SRC D1 S2 OUT VDD VSSRF IBN TRIM3 TRIM2 TRIM1 TRIM0 ENI ENB
@@ -69,9 +71,11 @@ XRB NB G1 VSSRF sky130_fd_pr__res_high_po_0p35 l=14.1
 * M3 36/0.15, 9 fingers of 4 um: 1/4.11 of M1, same finger and length. Its
 * W*L (5.4 um2) sets the largest mismatch term of the untrimmed bias: sigma(Vt)
 * 1.6 mV, about 2 % in current at M1's gm/Id of 14 (review D4; the first cut's
-* 12/0.15 gave 3.6 %). 380 uA x 4.11 = 1.56 mA at code 8: the mid code sits
-* about 4 % above the 1.5 mA target at tt, which centres the reach on the
-* signed untrimmed spread (ss parts low, ff parts high; docs/lna.md).
+* 12/0.15 gave 3.6 %). At code 8 M1 takes about 1.57 mA at tt (ITEST, bench
+* trim): the mid code sits about 5 % above the 1.5 mA target, which centres
+* the reach on the signed untrimmed spread (ss parts low, ff parts high): the
+* 300-part lots clear the reach by about 10 points both ways. The unit Iu in
+* iref sets that position, not M3 (one finger is 12 %); docs/lna.md.
 XM3 Y NB VSSRF VSSRF sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=9 ad=5.22 as=5.22 pd=47.2 ps=47.2
 * M4 16/0.15, 4 fingers: M2's finger, about M2's current density at I_M3.
 XM4 NB G2 Y VSSRF sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.61 as=3.19 pd=22.6 ps=27.3
@@ -80,7 +84,7 @@ XM4 NB G2 Y VSSRF sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.61 as=3.19 pd=22
 XCNB NB VSSRF sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * power-down: NB (and through RB, M1's gate) to VSSRF.
 XMNPD NB ENB VSSRF VSSRF sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* cascode gate G2 = Vgs5 + I5*R5: 1 unit (10 uA) into the diode M5 over R5,
+* cascode gate G2 = Vgs5 + I5*R5: 1 unit (Iu) into the diode M5 over R5,
 * so D1 and Y sit near 0.35 V (0.29 to 0.42 V over corners), independent of
 * VDD; the leg keeps 0.25 V of Vsd at ss_cold (vdsat 0.12 V).
 XSV SV ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.3 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -100,7 +104,7 @@ XCG2 G2C VSSRF sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 * power-down: G2 to VSSRF.
 XMGPD G2 ENB VSSRF VSSRF sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- PMOS mirror (review D4): unit 16/2 (two fingers of 8 um) at 10 uA, the
+* ---- PMOS mirror (review D4): unit 16/2 (two fingers of 8 um) at Iu, the
 * diode's own size: W*L = 32 um2 gives sigma(Vt) 1.0 mV, half the first cut's
 * 8/1 unit. IBN sits near 0.6 V at tt. Every unit has its own source switch
 * 4/0.3 (two fingers of 2 um), so every leg, the diode too, sees the same
