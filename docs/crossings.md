@@ -58,22 +58,37 @@ Since review F3 (the bonds' skin-effect loss, the tank's return damped;
 NF 3.73 / 3.64 / 3.39 / 4.12 dB, id 1.062 / 2.076 / 1.774 / 1.348 mA, mu_min
 1.055 / 1.056 / 1.058 / 1.052 at 30 GHz (x_ss_cold_hv / x_ff_hot_lv /
 x_ss_rc_low / x_ff_rc_high): met. The table above is issue 11's, before
-the bonds' loss was revised (docs/failures/package-bond-loss.md); trim and
-conv at the crossings were not rerun.
+the bonds' loss was revised (docs/failures/package-bond-loss.md); conv at
+the crossings was not rerun; trim was rerun for issue 17 (below).
 
-Trim, 10 mismatch samples at each of 1.62, 1.8 and 1.98 V, 27 C:
+Trim, 10 mismatch samples at each of 1.62, 1.8 and 1.98 V, 27 C
+(`signoff sim signoff/crossings/wurx-crossings.toml trim --corner ...
+-j 2`, the lna extracted, iref schematic; summaries a crossing by `python3
+-m wurx.trimlot` over its 30 parts). Before: XMO5 168 um, 2026-12-24, the
+four crossings; after: XMO5 176 um (issue 17, docs/lna.md), 2026-12-24,
+x_ss_rc_low and x_ff_rc_high. The trim runs at 27 C, so x_ss_cold_hv and
+x_ff_hot_lv are the ss_cold and ff_hot models at the same three supplies
+and seeds: before, their figures equal the rows' ss_cold and ff_hot sample
+for sample (docs/lna.md), and they were not rerun after; their after
+figures are the rows' ss_cold and ff_hot.
 
-| crossing | error after trim (<= 5 %) | reach down / up (>= 25 %) | signed untrimmed |
-|---|---|---|---|
-| x_ss_cold_hv | 2.17 % | 40.1 / 33.9 % | +7.7 to +20.9 % |
-| x_ff_hot_lv | 2.81 % | 39.6 / 33.2 % | +7.9 to +26.3 % |
-| x_ss_rc_low | 2.95 % | 39.9 / 33.8 % | +6.5 to +23.7 % |
-| x_ff_rc_high | 2.25 % | 39.9 / 33.5 % | +5.4 to +19.6 % |
+| crossing | run | error after trim (<= 5 %) | reach down / up (>= 25 %) | signed untrimmed, mean (least to greatest) | margin down / up |
+|---|---|---|---|---|---|
+| x_ss_cold_hv | before | 2.18 % | 40.18 / 33.81 % | -13.36 % (-20.92 to -5.59) | 46.4 / 8.6 points |
+| x_ff_hot_lv | before | 2.91 % | 39.73 / 33.19 % | +18.17 % (+7.83 to +29.18) | 17.4 / 41.4 points |
+| x_ss_rc_low | before | 2.87 % | 39.97 / 33.65 % | +16.26 % (+6.51 to +26.29) | 19.4 / 41.0 points |
+| x_ss_rc_low | after | 2.87 % | 39.93 / 33.62 % | +21.56 % (+11.37 to +32.00) | 16.0 / 45.1 points |
+| x_ff_rc_high | before | 2.13 % | 40.03 / 33.50 % | -11.67 % (-19.65 to -3.17) | 43.6 / 10.0 points |
+| x_ff_rc_high | after | 2.14 % | 39.98 / 33.45 % | -7.66 % (-16.01 to +1.19) | 39.1 / 15.3 points |
 
-Met. The untrimmed error is now positive at every crossing (it was -17.4
-to +32.9 % on the chain before the package): the mid code no longer sits at
-the centre of the spread, and the 300-part lots of review D4 were not
-rerun (pending trim-centring-package).
+Met. The table of 2026-12-23 (issue 16) gave the bench's untrimmed_pct, a
+magnitude, under "signed untrimmed" (+5.4 to +26.3 %, all positive), which
+pending row trim-centring-package read as a spread above the target; the
+signed figure of the same bench is negative at x_ss_cold_hv and
+x_ff_rc_high (above), so the spread is two-sided at the crossings as in the
+lots (docs/failures/trim-centring-package.md). The crossings' tails lie
+inside the lots' (-23.88 and +34.79 % before, -20.35 and +40.72 % after),
+which set the centring.
 
 ## mixer and iffilt: conv; the whole receiver in power-down: pdown
 

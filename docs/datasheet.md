@@ -59,7 +59,7 @@ load. Leaf blocks in cells/.
 | RFIN | in | RF | antenna pin, 50 ohm source, through its bond to the pad (pad and ESD capacitance); the spiral Lg in series on the die (outside the drawn core), then DC-blocked inside `lna` by CB (6.6 pF) |
 | LOP, LON | in | logic (2.45 GHz LO) | differential square LO, 0 to VDD, driving the two mixer switches' gates; its drive current is not counted in active power |
 | EN | in | logic | high: active. Low: power-down, every bias path cut, every gate tied, FLAG low |
-| TRIM3..TRIM0 | in | logic | static LNA bias code, 0 to 15, TRIM3 the most significant bit; code 8 is the untrimmed mid code. The mirror gives I_M3 = Iu (22 + 2 code), Iu = 10 uA, so the LNA current rises with the code |
+| TRIM3..TRIM0 | in | logic | static LNA bias code, 0 to 15, TRIM3 the most significant bit; code 8 is the untrimmed mid code. The mirror gives I_M3 = Iu (22 + 2 code), Iu = 10.5 uA (10 uA until issue 17), so the LNA current rises with the code |
 | FLAG | out | logic | wake flag, rail to rail, drives 50 fF; low in power-down and until the reference's ready timer releases it, 2 to 3 us after EN rises |
 
 ## Operating conditions
@@ -220,9 +220,11 @@ and 1.98 V, 27 C, 10 mismatch samples each: 90 runs):
 
 The trimmed bias is set at 27 C only: over -40 to 85 C it moves by the drift
 above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
-(1.62 V) and ff_hot (1.98 V), `make trim300`, schematic, are in docs/lna.md:
-none out of span (run before the middle IF stage, whose bias leg iref gained
-since; the trim bench's circuit is otherwise the same).
+(1.62 V) and ff_hot (1.98 V), `make trim300`, are in docs/lna.md: none out
+of span; rerun for issue 17 (2026-12-24, lna extracted, iref schematic), where
+iref's LNA unit was widened to recentre the mid code: the reach passes the
+lots' farthest parts by 9.5 points up (ss_cold) and 10.7 down (ff_hot),
+3.7 and 13.8 before. The rows above are from before that change.
 
 ## Rows
 

@@ -21,7 +21,7 @@ done".
       M4 diode   M3          MB1 (Ic/5)  MO1..MO4      MRUN (Ic)
        │ VP ──────┴───gates───┴──────────┴─ 4x Ic ─► IBP_*  │ RUN ─ RRUN ─ VSS
       MC2 (VBN)   │ VN       VBN ── MBN
-      M2 (8x)    M1 diode     MC5 ◄ IBN_LNA (MO5 4x M1)
+      M2 (8x)    M1 diode     MC5 ◄ IBN_LNA (MO5 4.4x M1)
        R (26.5k)  │
  VSS ──┴──────────┴──────────────────────────────────────────────
  divider: VDD ─ RK1 ─ KT ─ RK2 ─ MKD (ENI) ─ VSS          KT = 0.65·VDD
@@ -45,8 +45,9 @@ cascode MC2 whose gate VBN (about 0.75 V) comes from Ic/5 into a long NMOS
 diode (docs/failures/iref-supply-sensitivity.md). Outputs: IBP_* = 4 x Ic
 (PMOS 160/2 um each; five: IBP_IF1, IBP_IFM, IBP_IF2 for the three ifamp
 stages, IBP_DET, IBP_CMP; IBP_IFM came with the middle ifamp stage, review
-D8, docs/ifamp.md), IBN_LNA = 4 x Ic = 10 uA (NMOS 168/1 um under the
-cascode MC5, 80/0.5 um).
+D8, docs/ifamp.md), IBN_LNA = 4.2 x Ic = 10.5 uA, the LNA's trim unit
+(NMOS 176/1 um under the cascode MC5, 80/0.5 um; 168/1 um and 10 uA until
+issue 17, when its width recentred the LNA's trim: docs/lna.md, Trim).
 
 | output | run | 1.62 V | 1.98 V |
 |---|---|---|---|

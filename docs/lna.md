@@ -72,18 +72,19 @@ bond: Lg 6.3, Ls 1.5, La 3.0, Lout 4.3 nH.
   tank's top at RF ground on the die) and 40 pF behind about 13 ohm, which
   damps the 10 pF's 1.3 GHz resonance with the ITEST and VSSRF bonds; VDD to
   VSS the same (docs/package.md).
-- Bias (review D4, below): IBN takes 10 uA from iref into a PMOS diode, one
+- Bias (review D4, below): IBN takes the trim unit Iu from iref, 10.5 uA
+  since issue 17 (10 uA before; Trim, below), into a PMOS diode, one
   unit of 16/2 um (two fingers of 8 um). PMOS legs of the same unit, 22 fixed
   + 2, 4, 8, 16 switched by TRIM0..3 (every unit with its own 4/0.3 um source
   switch, L = 0.3 by the project's leakage rule, review E6; the off legs
   pass 37 pA at code 0, ff_hot, 0.18 uA at L = 0.15, below; TRIM bits
   through inverters), feed M3: I_M3 = Iu (22 + 2 code),
-  380 uA at code 8. M3 (36/0.15 um, M1's finger, 1/4.11 of M1) sits under a
+  399 uA at code 8. M3 (36/0.15 um, M1's finger, 1/4.11 of M1) sits under a
   cascode M4 (16/0.15 um, M2's finger) whose gate is G2, as M2's is: D1 and
   M3's drain Y both sit at V(G2) - Vgs, so Vds3 = Vds1 at every code, corner
   and supply (low-voltage cascode mirror; the first cut's plain diode
   compressed the trim span, docs/failures/lna-trim-span-compression.md).
-  G2 = Vgs5 + I5 R5 with one unit (10 uA) into the diode M5 over R5 (40 um of
+  G2 = Vgs5 + I5 R5 with one unit (Iu) into the diode M5 over R5 (40 um of
   0.35 um res_high_po).
 - Power-down (ENI low, ENB high): IBN pulled to VDD (every leg gate), all source
   switches open, NB to VSSRF (so M1's gate to VSSRF through RB), G2 to VSSRF. No gate
@@ -414,11 +415,13 @@ ff_hot untrimmed at code 8); trim (below) centres it at 27 C.
 
 ## Trim (review D4)
 
-I_M3 = Iu (22 + 2 code), Iu = 10 uA: nominal reach 16/38 = 42% down and
+I_M3 = Iu (22 + 2 code), Iu = 10.5 uA (iref's IBN_LNA; 10 uA until issue 17,
+below): nominal reach 16/38 = 42% down and
 14/38 = 37% up from the mid code; one step is 2/(22 + 2 code) of the current,
 7.7% at code 2 where the fastest parts trim, so half a step stays under 4%.
-The mid code sits about 4% above the 1.5 mA target at tt, which centres the
-reach on the signed untrimmed spread: the reference's current at 27 C follows
+The mid code sits about 5 % above the 1.5 mA target at tt (issue 17, below;
+about 4 % in the first cut, 0.2 % with the package before the recentring),
+which centres the reach on the signed untrimmed spread: the reference's current at 27 C follows
 res_high_po, so parts at the res-high corners sit low and parts at the
 res-low corners sit high (ss with res and cap low, a crossing, sits as high as
 ff_hot: docs/crossings.md).
@@ -469,6 +472,66 @@ and 1.98 V each, extracted lna, 2026-12-23): error after trim at most 2.81 %
 package, die decoupling and lna_rf (wurx/trimbench.py), so ITEST is read on
 the board through its bond, as the tester reads it.
 
+Issue 17 (pending trim-centring-package): the lots rerun on the design as it
+stands (`make trim300 J=2`, the lna extracted as redrawn for issues 11 and
+16, the package in the deck, iref schematic, 2026-12-24) showed the slow
+tail too near the upward reach: 3.72 points at ss_cold, under review D4's 5
+(docs/failures/trim-centring-package.md). The mid code was recentred by the
+trim unit itself: iref's IBN_LNA output XMO5 168 -> 176 um (cells/iref.spice),
+Iu 10 -> about 10.5 uA. It scales the diode, every leg and G2's leg alike,
+so the code law, the reach fractions, the step and the drawn array are
+unchanged, and nothing in the drawn cell moved (no new extraction or LVS
+needed); the trimmed current stays the 1.5 mA target. The other ways
+considered: the fixed leg 22 -> 24 units (+5.3 %; the array redrawn, and the
+reach's ratio I(15)/I(0) narrowed from 52/22 to 54/24: about 8.4 up and 8.6
+down, an estimate from the lots' readings with two units, (I(15) - I(0))/15
+of each part, added to every code), and
+M3 one finger less (+12 %, too coarse). The scale was chosen from the lots'
+own readings before the change: with every current times k the margins are
+3.7 / 13.8 points at k = 1, 7.6 / 11.7 at 1.03, 10.0 / 10.3 at 1.05 (up at
+ss_cold / down at ff_hot); W 176 is k = 1.048 by width.
+
+Lots (300 parts, 27 C; `make trim300 J=2`, `python3 -m wurx.trimlot`):
+
+| lot | run | out of span | worst residual after trim | untrimmed mean | sigma | least | greatest | margin down | margin up |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold, 1.62 V | before (XMO5 168) | 0 | -2.22 % | -12.84 % | 3.71 % | -23.88 % | -2.57 % | 42.8 points | 3.7 points |
+| ss_cold, 1.62 V | after (XMO5 176) | 0 | -2.32 % | -8.86 % | 3.85 % | -20.35 % | +1.78 % | 38.4 points | 9.5 points |
+| ff_hot, 1.98 V | before | 0 | -3.19 % | +21.64 % | 4.69 % | +7.04 % | +34.79 % | 13.8 points | 40.8 points |
+| ff_hot, 1.98 V | after | 0 | +3.25 % | +27.10 % | 4.87 % | +11.90 % | +40.72 % | 10.7 points | 44.8 points |
+
+Run folders build/trim300_before and build/trim300 (both 2026-12-24).
+
+Rows (`signoff sim signoff/wurx.toml trim --corner tt,ss_cold,ss_hot,ff_hot
+-j 2`, 10 samples at each of 1.62, 1.8 and 1.98 V, 27 C, 2026-12-24;
+summaries a corner by `python3 -m wurx.trimlot` over its 30 parts; ss_hot
+at 27 C is the ss_cold models, and its figures equal ss_cold's sample for
+sample; before: XMO5 168, after: 176):
+
+| corner | run | error after trim (<= 5 %) | reach down / up (>= 25 %) | signed untrimmed, mean (least to greatest) | margin down / up |
+|---|---|---|---|---|---|
+| tt | before | 2.25 % | 39.96 / 33.55 % | -1.50 % (-10.09 to +7.43) | 33.3 / 23.5 points |
+| tt | after | 2.44 % | 39.92 / 33.51 % | +2.97 % (-6.00 to +12.26) | 29.3 / 28.2 points |
+| ss_cold, ss_hot | before | 2.18 % | 40.18 / 33.81 % | -13.36 % (-20.92 to -5.59) | 46.4 / 8.6 points |
+| ss_cold, ss_hot | after | 2.22 % | 40.14 / 33.77 % | -9.39 % (-17.29 to -1.30) | 41.7 / 14.1 points |
+| ff_hot | before | 2.91 % | 39.73 / 33.19 % | +18.17 % (+7.83 to +29.18) | 17.4 / 41.4 points |
+| ff_hot | after | 2.93 % | 39.68 / 33.14 % | +23.49 % (+12.68 to +34.95) | 14.1 / 45.3 points |
+
+The mean untrimmed error is not brought to zero at code 8: the reach is
+not symmetric about the mid code (I(0) at about 0.60 and I(15) at about 1.34
+of I(8)), so the margins are balanced when the mid code sits about 5 %
+above the target at tt, as the first cut set it; with the tt mean near zero
+(-1.5 %, before) the ss_cold lot's slow tail was 3.7 points from the reach. The crossings are in docs/crossings.md.
+
+Code 8 is also where the RF benches run (lna, lnastab, conv, rx, budget:
+code 8 on the TRIM pins), so their untrimmed current moves with Iu: at tt
+1.571 mA at code 8 (ITEST, `signoff sim signoff/wurx.toml trim --corner tt --samples 0`,
+2026-12-24) against 1.503 mA (bench lna, review F3's table above), +4.5 %.
+By hand, the active power at tt rises by about 0.16 mW (M1 +68 uA, the
+mirror's VDD pin about +19 uA, at 1.8 V) from the 5.17 mW of the last CI
+run, under the 6 mW row; gain and match at code 8 move with the current as
+well. Those benches were not rerun for issue 17.
+
 Trim switches' leakage (review E6; ngspice on a copy of the deck of
 `signoff sim signoff/wurx.toml lna --corner ff_hot --schematic`, 1.98 V,
 85 C, TRIM = 0000, the four bit legs' drain current into NB, 2026-12-23):
@@ -478,6 +541,15 @@ by this measure (the legs' own current, which the off switch starves); it
 was not rerun with the review's measure.
 
 ## Not done
+
+Runs not made for issue 17 (iref's IBN_LNA widened, the trim recentred,
+2026-12-24): the benches that run at code 8 (lna, lnastab, conv, rx,
+rx_offset, strong, burst, the model bench, budget), so the gain, match,
+noise, stability and power figures above are those of Iu = 10 uA; startup
+and settle (the LNA's current within 2 % in 3 us); x_ss_cold_hv and
+x_ff_hot_lv's trim after the change (the ss_cold and ff_hot runs at 27 C).
+No layout, extraction or signoff/lna.toml run was needed: the drawn cell
+did not change.
 
 Runs not made for issue 11 (the lead's CI runs them): bench rx (any corner),
 supply and startup; rx_offset at ss_hot with vos = -5.5 mV was started and
