@@ -36,8 +36,8 @@ rs     rfp 0 50
 xlnarf rfp lnaout d_lnab 0 0 d_lnac ibn_lna trim3 trim2 trim1 trim0 eni enb lna_rf
 xmix   lnaout lop lon mixp mixn d_mix 0 eni enb ready mixer
 xflt   mixp mixn ifp ifn 0 iffilt
-xif1   ifp ifn if1p if1n d_if1 0 ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11 lp=0.25
-xifm   if1p if1n ifmp ifmn d_ifm 0 ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=42 wcb=8 lp=0.25
+xif1   ifp ifn if1p if1n d_if1 0 ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm   if1p if1n ifmp ifmn d_ifm 0 ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=24 wcb=11 lp=0.25
 xif2   ifmp ifmn ifop ifon d_if2 0 ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 xdet   ifop ifon flag det thr d_det 0 ibp_det enb ready envdet
 xcmp   det thr ready flag d_cmp 0 ibp_cmp enb cmp

@@ -41,7 +41,7 @@ xiref vdd 0 en eni enb ready_i ibn_lna ibp ibp_if2 ibp_det ibp_cmp ibp_ifm iref
 xmlna ibn_lna ibn_lna vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vinp  inp 0 dc 0.25 ac 0.5
 vinn  inn 0 dc 0.25 ac 0.5 180
-xamp  inp inn outp outn vdd 0 ibp enb rdy ifamp wc=45 lrb=300 lrl=24 wcb=11 lp=0.25
+xamp  inp inn outp outn vdd 0 ibp enb rdy ifamp wc=45 lrb=300 lrl=24 wcb=11
 
 * part 1: the switch alone, at the cell's VCM (set below)
 va    sa 0 0.94

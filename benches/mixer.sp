@@ -48,8 +48,8 @@ xmix  lnaout lop lon mixp mixn vdd_d vss_d eni enb ready mixer
 xflt  mixp mixn ifp ifn vss_d iffilt
 * the three IF stages with the sizes the top gives them (wurx_if, cells/wurx.spice):
 * the first stage's load is the middle stage
-xif1  ifp ifn if1p if1n vdd_d vss_d ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11 lp=0.25
-xifm  if1p if1n ifmp ifmn vdd_d vss_d ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=42 wcb=8 lp=0.25
+xif1  ifp ifn if1p if1n vdd_d vss_d ibp_if1 enb ready ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn vdd_d vss_d ibp_ifm enb ready ifamp wc=45 lrb=100 lrl=24 wcb=11 lp=0.25
 xif2  ifmp ifmn ifop ifon vdd_d vss_d ibp_if2 enb ready ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 
 .save v(lnaout) v(ifp) v(ifn)

@@ -15,21 +15,21 @@
 * lrl = length of RL, wcb = side of each band MIM Cband, wsw = width of the
 * RB bypass switch (below). The three stages in wurx_if (cells/wurx.spice)
 * differ only in these (reviews D1, D8, docs/ifamp.md):
-*   first  wc=45 lrb=300 lrl=24 wcb=11 lp=0.25: Cc 4.05 pF, RB 300 kohm
-*          (tau about 1.3 us: a small residue of a burst's edges, which the
-*          middle stage's gain follows), RL 4.2 kohm (its limited swing is
-*          what the middle gates' bypass junctions see), pair L 0.25 um;
-*   middle wc=45 lrb=100 lrl=42 wcb=8 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
-*          about 435 ns; 200 kohm failed if_settle_mismatch), RL 7.35 kohm, pair L 0.25 um (review D8: the
-*          sensitivity stretch; review F4: the pair's L and RL, about +5 dB
-*          over the two stages, docs/ifamp.md);
+*   first  wc=45 lrb=300 lrl=24 wcb=11: Cc 4.05 pF, RB 300 kohm (tau about
+*          1.3 us: a small residue of a burst's edges, which the middle
+*          stage's gain follows), RL 4.2 kohm;
+*   middle wc=45 lrb=100 lrl=24 wcb=11 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
+*          about 435 ns; 200 kohm failed if_settle_mismatch), RL 4.2 kohm,
+*          pair L 0.25 um (review D8: the sensitivity stretch; review F4:
+*          the pair's L, about +1.3 dB; more gain here cost the -10 dBm off
+*          edge, docs/ifamp.md);
 *   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about
 *          22 ns with the stage before's output: the residue of a full-scale
 *          burst clears in 75 ns), RL 2.8 kohm, the limiting stage; its RB
 *          bypass minimal.
 * The defaults are the first cut's sizes (both stages alike, tau 172 ns), the
-* first and middle stages' bypass (wsw = 24) and the limiting stage's pair
-* length (lp = 0.15: lp sets the pair's L only, never the replica MR's).
+* first and middle stages' bypass (wsw = 24) and the pair length of the first
+* and limiting stages (lp = 0.15: lp sets the pair's L only, never the replica MR's).
 
 * ---- AC coupling: Cc with RB to VCM. Cg (pair gate with Miller) is 0.31 pF:
 * Cc 4.05 pF loses 0.6 dB, 1.8 pF 1.4 dB.
@@ -95,8 +95,8 @@ XRD2N RD RDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 XRD2P RD RDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ RD = not RDB
 
 * ---- pair: 100 uA each; W = 150 puts it near weak inversion, gm/Id about
-* 20 (gm about 2.2 mS at tt). L = lp: 0.15 (W/L 1000) at the limiting stage
-* for the least gate C; 0.25 (W/L 600) at the first and middle stages (review
+* 20 (gm about 2.2 mS at tt). L = lp: 0.15 (W/L 1000) at the first and limiting stages,
+* for the least gate C; 0.25 (W/L 600) at the middle stage (review
 * F4): ro 30 kohm against 10 kohm at 0.15 (tt; short-channel DIBL), so RL,
 * not ro, sets their gain, for 0.17 pF of Cgg against 0.08 pF and gm within
 * 1 % (0.18 um, the kit's next bin, gave 17 kohm; docs/ifamp.md).

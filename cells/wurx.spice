@@ -25,11 +25,12 @@
 * middle stage have the slow coupling (RB 300 and 100 kohm, tau about 1.3 us
 * and 435 ns: a small residue of a burst's edges at their gates; the first
 * slower still, since its residue now passes the middle stage's gain), and
-* their pair at L = 0.25 (review F4: ro 30 kohm for 10). RL: 4.2 kohm at the
-* first stage, whose limited swing must stay under the middle gates' bypass
-* junctions, 7.35 kohm at the middle (+4.8 to +5.0 dB over the two for no
-* current; docs/ifamp.md, docs/failures/ifamp-f4-strong-rectification.md);
-* the last
+* RL 4.2 kohm. The middle stage's pair at L = 0.25 (review F4: ro 30 kohm
+* for 10, so RL sets its gain: about +1.3 dB for no current). More IF gain
+* (both pairs at 0.25, the middle RL 7.35 kohm: +4.9 dB) lengthened the
+* -10 dBm off edge past 200 ns at ss_hot with review F4's LNA: every dB ahead
+* of the limiter costs some 5 ns there (docs/ifamp.md,
+* docs/failures/ifamp-f4-strong-offedge.md); the last
 * (limiting) stage has the fast coupling (Cc 1.8 pF, RB 8 kohm, tau about
 * 22 ns) that clears the offset a full-scale burst leaves at its gates, and
 * turns the slow residues ahead of it into a small one (times tau2/tau1).
@@ -41,8 +42,8 @@
 * wsw = 1: the last stage's RB bypass minimal (its RB of 8 kohm settles in
 * 17 ns alone; a full switch's release kick reached DET and THR: cells/ifamp.spice).
 .subckt wurx_if IFP IFN FLAG DET THR VDD VSS IBP_IF1 IBP_IF2 IBP_DET ENB IFOP IFON IBP_IFM READY
-xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11 lp=0.25
-xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=42 wcb=8 lp=0.25
+xif1  IFP IFN if1p if1n VDD VSS IBP_IF1 ENB READY ifamp wc=45 lrb=300 lrl=24 wcb=11
+xifm  if1p if1n ifmp ifmn VDD VSS IBP_IFM ENB READY ifamp wc=45 lrb=100 lrl=24 wcb=11 lp=0.25
 xif2  ifmp ifmn IFOP IFON VDD VSS IBP_IF2 ENB READY ifamp wc=30 lrb=8 lrl=16 wcb=16 wsw=1
 xdet  IFOP IFON FLAG DET THR VDD VSS IBP_DET ENB READY envdet
 cw_if1p   if1p   VSS 5f   $ estimated wire load
