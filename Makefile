@@ -123,10 +123,10 @@ noiserates: extract
 # the slicer's 3-sigma offset and each corner's sensitivity level plus 1 dB,
 # as the burst rows of signoff/wurx.toml have them
 VOS ?= 0.0064
-SENS_tt ?= -63.6
-SENS_ss_cold ?= -62.9
-SENS_ss_hot ?= -62.2
-SENS_ff_hot ?= -63.1
+SENS_tt ?= -65.9
+SENS_ss_cold ?= -65.6
+SENS_ss_hot ?= -65.2
+SENS_ff_hot ?= -64.8
 NOTES := signoff/notes/wurx-notes.toml
 # the halved-step points of make convergence (5 ps; burst 2.5 ps): wurx.toml with ngspice's breakpoint
 # spacing set (the file says why)

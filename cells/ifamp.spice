@@ -21,7 +21,7 @@
 *   middle wc=45 lrb=100 lrl=24 wcb=11 lp=0.25: Cc 4.05 pF, RB 100 kohm (tau
 *          about 435 ns; 200 kohm failed if_settle_mismatch), RL 4.2 kohm,
 *          pair L 0.25 um (review D8: the sensitivity stretch; review F4:
-*          the pair's L, about +1.3 dB; more gain here cost the -10 dBm off
+*          the pair's L, about +1.2 dB; more gain here cost the -10 dBm off
 *          edge, docs/ifamp.md);
 *   last   wc=30 lrb=8 lrl=16 wcb=16 wsw=1: Cc 1.8 pF, RB 8 kohm (tau about
 *          22 ns with the stage before's output: the residue of a full-scale

@@ -26,7 +26,7 @@
 * and 435 ns: a small residue of a burst's edges at their gates; the first
 * slower still, since its residue now passes the middle stage's gain), and
 * RL 4.2 kohm. The middle stage's pair at L = 0.25 (review F4: ro 30 kohm
-* for 10, so RL sets its gain: about +1.3 dB for no current). More IF gain
+* for 10, so RL sets its gain: about +1.2 dB for no current). More IF gain
 * (both pairs at 0.25, the middle RL 7.35 kohm: +4.9 dB) lengthened the
 * -10 dBm off edge past 200 ns at ss_hot with review F4's LNA: every dB ahead
 * of the limiter costs some 5 ns there (docs/ifamp.md,
