@@ -29,69 +29,73 @@ drawn core.
 
 ## Results (lna and mixer extracted, other blocks schematic)
 
-State after review F (issue 16): the chain on its package with skin-effect
-bonds, the LNA tank's damped return, the AC-coupled detector and the NMOS
-fast-settle switches, every RF transient at its converged 10 ps largest
-step (docs/convergence.md). Every figure below is from one run: `.ci/run` on
-a clean clone of commit 2a82215 (2026-12-23, empty HOME, a copy of the lock
-beside it): 125 tests passed; signoff/lna.toml, mixer.toml and wurx.toml
-each SIGNOFF PASS (wurx: 47 of 47 rows, 5 of 5 faults caught; lna: DRC, LVS,
-extraction and the layout fault); exit 0; CI printed 84 min 14 s and 411
-core-minutes of CPU, with two to six other ngspice runs sharing the machine
-throughout. The CPU budget of 200 core-minutes is not met (pending ci-time).
-In signoff/wurx.toml the lna and mixer are their extracted layout and iref,
-iffilt, ifamp, envdet and cmp their schematics; rows marked model are the
-Python model's figures (docs/model.md). All rows, as signoff wrote them, are
-in docs/datasheet.md.
+State after review F4 (issue 17): the LNA's coils retuned for gain on
+strapped spirals, the trim's mid code recentred, the middle IF pair at
+L = 0.25, on issue 16's chain (the package with skin-effect bonds, the LNA
+tank's damped return, the AC-coupled detector, the NMOS fast-settle
+switches); every RF transient at its converged largest step, 10 ps, bench
+burst 5 ps (docs/convergence.md). Every figure below is from one run:
+`.ci/run` on a clean clone of commit 56d9dd1 (2026-12-24, empty HOME, a
+copy of the lock beside it): 125 tests passed; signoff/lna.toml, mixer.toml
+and wurx.toml each SIGNOFF PASS (wurx: 47 of 47 rows, 5 of 5 faults
+caught; lna: DRC, LVS, extraction and the layout fault); exit 0; CI printed
+92 min 22 s and 444 core-minutes of CPU, with four to six other ngspice runs
+sharing the machine throughout. The CPU budget of 200 core-minutes is not
+met (pending ci-time). In signoff/wurx.toml the lna and mixer are their
+extracted layout and iref, iffilt, ifamp, envdet and cmp their schematics;
+rows marked model are the Python model's figures (docs/model.md). All rows,
+as signoff wrote them, are in docs/datasheet.md.
 
 | row | limit | tt | worst over the corners (where) |
 |---|---|---|---|
-| flag delay, worst edge, -45 dBm (rx.edge_ns) | at most 200 ns | 112.0 ns; 107.7 to 118.6 ns over the five mismatch samples | 132.6 ns (ss_hot) |
+| flag delay, worst edge, -45 dBm (rx.edge_ns) | at most 200 ns | 109.4 ns; 107.4 to 114.4 ns over the five mismatch samples | 139.5 ns (ss_hot) |
 | false FLAG edges, power-down and start-up included (rx.false_edges) | 0 | 0 | 0 at the four corners and five mismatch samples |
 | READY after enable (rx.ready_us) | at most 3 us | 2.46 us | 2.87 us (ss_hot); 2.15 to 2.90 us at the supply ends, 2.43 to 2.49 us over 30 timer samples |
-| LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.023 / 0.014 / 0.001 % | 0.147 / 0.068 / 0.025 % (ss_cold) |
-| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.17 mW | - |
-| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -16.1 dB | -11.6 dB (ff_hot); signoff/lna.toml -15.5 dB tt, -11.0 dB ff_hot |
-| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 3.74 dB | 4.89 dB (ss_hot) |
-| LNA stability mu, 0.1 to 40 GHz, skin-effect bonds (lnastab, review F3) | at least 1 (aim 1.05) | 1.055 | 1.054 (ss_hot) |
-| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 60.89 dB | 57.89 dB (ss_cold) |
-| mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.95 dB | +1.77 dB (ss_hot) |
-| every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct) | at most 2 % | 0.065 % | 0.107 % (ss_cold); 0.083 to 0.892 % over 30 samples at ss_cold and ss_hot (review F2) |
-| fast-settle switch, gate to VCM while READY is low (ifsw, review F2) | at most 20 kohm | 0.18 kohm | 4.42 kohm (ss_cold); 10.2 kohm over 30 samples at ss_cold; off: at least 271 kohm |
-| ripple at the comparator's input over h, sensitivity's IF level, 30 samples a corner (ripple, review F1) | at most 1 | - | 0.53 (ss_cold sample 8), 90 samples at ss_cold, ss_hot, ff_hot |
-| flag delay / false edges at -10 dBm (strong, own rows) | at most 200 ns, 0 | 119.6 ns, 0 | 161.5 ns (ss_hot), 0 |
-| flag delay / false edges, +-6.4 mV at THR, -45 dBm (burst, own rows) | at most 200 ns, 0 | - | 149.7 ns, 0 (ss_hot) |
-| the same at the model's sensitivity + 1 dB (burst, own rows wake_sens_*, quiet_sens_*) | at most 200 ns, 0 | 70.8 ns, 0 at -63.6 dBm | 91.7 ns (ss_cold, -62.9 dBm), 0 at every corner |
-| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.80 dB | 0.95 dB (ff_hot); least 0.43 dB |
-| sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -64.6 dBm | -63.2 dBm (ss_hot): missed (pending sensitivity-package) |
-| IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 14.9 / 13.6 / 11.5 dB | 14.8 / 13.4 / 11.2 dB |
+| LNA current / worst IF node / detector settling at 3 us (rx.settle_*) | at most 2 % | 0.023 / 0.014 / 0.001 % | 0.144 / 0.069 / 0.026 % (ss_cold) |
+| active power, LO excluded (rx.power_mw) | at most 6 mW, tt | 5.31 mW | - |
+| LNA S11, 2.4 to 2.5 GHz, package in place (lna.s11_db) | at most -8 dB (stretch -10) | -14.5 dB | -11.2 dB (ff_hot); signoff/lna.toml -10.8 dB (ff_hot) |
+| LNA noise figure, .noise, 290 K (lna.nf_db) | at most 6 dB | 4.02 dB | 5.20 dB (ss_hot) |
+| LNA stability mu, 0.1 to 40 GHz, skin-effect bonds (lnastab, review F3) | at least 1 (aim 1.05) | 1.062 | 1.055 (ss_hot) |
+| conversion gain, pin to IFO at 20 MHz (conv.gain_db) | at least 30 dB | 63.62 dB | 60.93 dB (ss_cold) |
+| mixer and filter gain into the real IF stage (signoff/mixer.toml) | at least +1 dB | +1.89 dB | +1.75 dB (ss_hot) |
+| every IF node's common mode at 3.1 us against 20 us (settle.if_settle_pct) | at most 2 % | 0.048 % | 0.203 % (ss_hot); 0.064 to 0.902 % over 30 samples at ss_cold and ss_hot (review F2) |
+| fast-settle switch, gate to VCM while READY is low (ifsw, review F2) | at most 20 kohm | 0.18 kohm | 4.42 kohm (ss_cold); 12.5 kohm over 30 samples at ss_cold; off: at least 271 kohm |
+| ripple at the comparator's input over h, sensitivity's IF level, 30 samples a corner (ripple, review F1) | at most 1 | - | 0.57 (ff_hot sample 22), 90 samples at ss_cold, ss_hot, ff_hot |
+| flag delay / false edges at -10 dBm (strong, own rows) | at most 200 ns, 0 | 137.8 ns, 0 | 182.6 ns (ss_hot), 0 |
+| flag delay / false edges, +-6.4 mV at THR, -45 dBm (burst, own rows) | at most 200 ns, 0 | - | 156.5 ns, 0 (ss_hot) |
+| the same at the model's sensitivity + 1 dB (burst, own rows wake_sens_*, quiet_sens_*) | at most 200 ns, 0 | 71.2 ns, 0 at -65.9 dBm | 95.5 ns (ss_cold, -65.6 dBm), 0 at every corner |
+| model against transistors, conversion gain (model.gain_err_db) | at most 1.5 dB | 0.65 dB | 0.65 dB (tt); least 0.38 dB |
+| sensitivity, miss and false wake 1e-3 at 250 kb/s, model (stretch) | at most -65 dBm | -66.9 dBm | -65.8 dBm (ff_hot): met at every corner |
+| IF stages' gain at 20 MHz, first / middle / limiting (modelif) | at least 10 dB each | 14.8 / 14.8 / 11.5 dB | 14.7 / 14.5 / 11.2 dB |
 | power-down current at 85 C (pdown.idd_ua) | at most 1 uA | 0.028 uA | 0.203 uA (ff_hot) |
-| trim error / reach (trim, 90 runs) | at most 5 %, at least 25 % | - | 2.91 %, 39.7 / 33.2 % (ff_hot) |
+| trim error / reach (trim, 90 runs) | at most 5 %, at least 25 % | - | 2.90 %, 39.4 / 32.7 % |
 
-The rx-length figures come from benches shown converged in their step: each
-figure at 10 ps and at 5 ps within its tolerance stated beforehand at tt and
-ss_hot (docs/convergence.md, "Convergence table"; the 5 ps runs of rx and
-burst need ngspice's breakpoint spacing set, signoff/notes/wurx-fine.toml).
-One bench is not: burst at ss_hot's sensitivity level, whose worst edge
-moves 3.0 ns (88.6 to 85.6 ns) when its step is halved, over the 2 ns
-stated, so row wake_sens_ss_hot's figure does not stand as converged; at
-ss_cold's level it moves 2.36 ns, so wake_sens_ss_cold's does not either
-(pending burst-sens-step).
+The figures come from benches shown converged in their step: each at its
+largest step and at half of it within its tolerance stated beforehand, at
+tt and ss_hot (docs/convergence.md: issue 16's table, and issue 17's for
+the benches its chain changed; the halved-step runs of rx and burst need
+ngspice's breakpoint spacing set, signoff/notes/wurx-fine.toml; bench burst
+carries it itself at its 5 ps step). The sensitivity stretch is won back
+(review F4, docs/model.md): -66.9 to -65.8 dBm against -64.6 to -63.2 dBm on
+issue 16's chain; more IF gain reached -69 dBm in the model but lengthened
+the -10 dBm off edge past 200 ns (docs/failures/ifamp-f4-strong-offedge.md).
 The project's own burst rows run on two short benches from the enabled
 operating point (strong, burst) in place of 14 rx-length runs; against those
 runs every figure agreed within 0.7 ns of flag delay and the same edge
-counts at every corner (docs/convergence.md, "Reference table").
+counts at every corner on issue 16's chain (docs/convergence.md, "Reference
+table"; not rerun on issue 17's).
 
 What is not met or not built stands in signoff/pending, which CI prints:
 among them the CPU budget (ci-time: the nine locked rx runs alone take about
-216 CPU-minutes at the converged step), the sensitivity stretch row, the
-margin after forty strong bursts at ss_cold (envdet-train-gap) and a FLAG
-pulse on a shallow supply dip (supply-shallow-dip-flag).
+216 CPU-minutes at the converged step), the margin after forty strong
+bursts at ss_cold (envdet-train-gap), a FLAG pulse on a shallow supply dip
+(supply-shallow-dip-flag) and the coils' geometry, estimated and not drawn
+(coil-geometry).
 
 ![rx at tt](docs/img/rx_tt.png)
 
-Bench rx at tt, from the clean-clone CI run of 2a82215 (2026-12-23), the
-chain of issue 16 at the 10 ps step (wurx/plot_rx.py). The model's curves and the rows' earlier figures are
+Bench rx at tt, from the clean-clone CI run of 56d9dd1 (2026-12-24), the
+chain of issue 17 at the 10 ps step (wurx/plot_rx.py). The model's curves and the rows' earlier figures are
 in docs/datasheet.md, with its note on which run each comes from.
 
 ![drawn core](docs/img/core.png)

@@ -200,6 +200,30 @@ The model's transistor runs (its LNA AC and .noise, the IF deck's AC and
 .noise) are not transients and do not depend on the step; its sensitivity
 moves with the chain's gain only.
 
+## Issue 17's chain: the benches it changed, at their steps
+
+Issue 17 changed the chain ahead of the detector (review F4: the LNA's
+coils, the spirals' strapped track, the trim unit, the middle IF pair at
+L = 0.25) and moved the sensitivity rows' levels (signoff/wurx.toml:
+-65.9 / -65.6 / -65.2 / -64.8 dBm at tt / ss_cold / ss_hot / ff_hot), and
+bench burst now runs at a 5 ps largest step (the check above failed it at
+10 ps; docs/failures/burst-sens-step.md). The step check on this chain, the
+tolerances stated above, `signoff sim`, `--samples 0`, lna and mixer
+extracted, 2026-12-24 (the halved step through signoff/notes/wurx-fine.toml):
+
+| bench (rows) | figure | tt, step / half | ss_hot, step / half | tolerance | within |
+|---|---|---|---|---|---|
+| strong (wake_strong), 10 / 5 ps | edge_ns | 137.80 / 137.51 | 182.59 / 182.45 | 2 ns | yes (0.29, 0.14) |
+| strong (quiet_strong) | false_edges | 0 / 0 | 0 / 0 | equal | yes |
+BURST_ROWS
+The 10 ps strong figures are `--out build/runs/f/strong` (tt) and a scratch
+worktree holding the same tree (ss_hot); the 5 ps `--out
+build/convergence/strong-5p`. Bench conv at tt on the LNA's retune alone
+(before the IF pair and the strapped track): 62.77 dB at 10 ps, 62.79 dB at
+5 ps (docs/lna.md). Not rerun at half the step on this chain: rx, conv at
+ss_hot, the model's chain and mixer runs; nor the reference table below
+(the short benches against rx-length runs), which is issue 16's chain.
+
 ## Reference table: the short benches against rx-length runs
 
 The project's own rows on the bursts moved from 6.2 us runs from power-down
@@ -270,6 +294,25 @@ so on the shared machine it runs over the CPU time; the CPU a run is from
 | strong (own rows) | 4 | 307k | 0.1 % | 2.87 | 66 % | 51.1 min | 9.3 to 10.5 min | about 39 min |
 | model (chain and mixer runs) | 8 | 51k | 0.0 % | 2.67 | 68 % | 14.0 min | 3.8 to 4.1 min a corner, its other decks included | about 16 min |
 | conv | 4 | 51k | 0.0 % | 2.72 | 66 % | 7.9 min | 1.5 to 1.6 min | about 6 min |
+
+Issue 17's clean-clone run of `.ci/run` on 56d9dd1 (2026-12-24, empty HOME,
+the lock beside it; three configurations SIGNOFF PASS) printed 92 min 22 s
+and 444 core-minutes 24 s, with four to six other ngspice runs (the step
+checks above and bench noise) sharing the machine throughout. Its RF runs
+(`python3 -m wurx.costs` on that run's build/signoff/wurx; analysis time
+elapsed, on the shared machine):
+
+| bench | runs in CI | timepoints a run | rejected | Newton iterations a point | device load share | analysis time, summed (elapsed) |
+|---|---|---|---|---|---|---|
+| rx (locked rows) | 9 | 790k | 0.0 % | 2.74 | 66 % | 357.0 min |
+| burst (own rows, 5 ps since issue 17) | 5 | 967k | 0.0 % | 2.46 | 66 % | 153.4 min |
+| strong (own rows) | 4 | 306k | 0.0 % | 2.87 | 67 % | 55.8 min |
+| model (chain and mixer runs) | 8 | 51k | 0.0 % | 2.66 | 68 % | 15.8 min |
+| conv | 4 | 51k | 0.0 % | 2.70 | 66 % | 10.0 min |
+
+Bench burst at 5 ps is 967k timepoints a run against 536k at 10 ps, about
+22 CPU-minutes a run alone against 13.3 (signoff sim, 2026-12-23): some 45
+CPU-minutes more in CI.
 
 The rest of CI (pytest, GDS and extraction, lna.toml and mixer.toml with
 their mixer and LNA benches, the trim bench's 90 parts, the mismatch rows

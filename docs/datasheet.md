@@ -210,16 +210,16 @@ wurx/trimbench.py runs it against ngspice. It trims at 27 C.
    sign (equal magnitudes of opposite sign give the positive one, whatever
    the order). The code found is held on TRIM3..TRIM0 in use.
 
-The trim bench's rows, from the clean-clone CI run of commit 2a82215,
-2026-12-23 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
+The trim bench's rows, from the clean-clone CI run of commit 56d9dd1,
+2026-12-24 (`signoff run signoff/wurx.toml`, as README.md gives them; bench
 `trim`, lna extracted, iref schematic; tt, ss_cold and ff_hot at 1.62, 1.8
 and 1.98 V, 27 C, 10 mismatch samples each: 90 runs):
 
 | row | limit | worst (where) |
 |---|---|---|
-| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 2.91 % (ff_hot, 1.8 V) |
-| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 39.7 % / 33.2 % (ff_hot, 1.62 V) |
-| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | 0.21 to 29.2 % / 19.4 to 22.8 % |
+| LNA bias after trim, 27 C (trim.error_pct) | at most 5 % | 2.90 % (ff_hot, 1.98 V) |
+| trim reach down / up (trim.span_down_pct, span_up_pct) | at least 25 % | 39.4 % / 32.7 % (ff_hot, 1.62 V) |
+| untrimmed spread / trimmed drift -40 to 85 C (reported) | none | 0.47 to 33.4 % / 19.4 to 22.9 % |
 
 The trimmed bias is set at 27 C only: over -40 to 85 C it moves by the drift
 above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
@@ -227,126 +227,129 @@ above (the reference's current follows PTAT/R). Lots of 300 parts at ss_cold
 of span; rerun for issue 17 (2026-12-24, lna extracted, iref schematic), where
 iref's LNA unit was widened to recentre the mid code: the reach passes the
 lots' farthest parts by 9.5 points up (ss_cold) and 10.7 down (ff_hot),
-3.7 and 13.8 before. The rows above are from before that change.
+3.7 and 13.8 before. The rows above are after that change.
 
 ## Rows
 
 Every row of the specification and the project's own, from one run:
-`.ci/run` on a clean clone of commit 2a82215, 2026-12-23, empty HOME, a copy
+`.ci/run` on a clean clone of commit 56d9dd1, 2026-12-24, empty HOME, a copy
 of the lock beside it (`signoff run` on signoff/lna.toml, mixer.toml and
 wurx.toml, each ending SIGNOFF PASS; 125 tests passed; the five faults of
-wurx and the layout fault of lna caught; 84 min 14 s with other runs sharing
-the machine, 411 core-minutes of CPU: pending ci-time). The chain is that of
-issue 16 (package with skin-effect bonds, the LNA tank's damped return, the
-AC-coupled detector, the NMOS fast-settle switches). The tables are signoff's
-spec/table.md of that run, copied as it wrote them: "Where" is the corner
-(and parameter or mismatch sample) of the worst value. In signoff/wurx.toml
-the lna and mixer are their extracted layout and the other blocks
-schematics (signoff's status says "on the schematic" for such rows); the
-model rows are the Python model's figures (docs/model.md). The rx-length
-figures come from benches converged in their step (docs/convergence.md),
-but for bench burst at the slow corners' sensitivity levels (rows
-wake_sens_ss_hot and wake_sens_ss_cold: 3.0 and 2.36 ns between the 10 and
-5 ps steps, over the 2 ns stated; pending burst-sens-step).
+wurx and the layout fault of lna caught; 92 min 22 s with four to six other
+ngspice runs sharing the machine, 444 core-minutes of CPU: pending ci-time).
+The chain is that of issue 17 (review F4's LNA coils on strapped spirals,
+the trim unit at 10.5 uA, the middle IF pair at L = 0.25, on issue 16's
+package with skin-effect bonds, the LNA tank's damped return, the
+AC-coupled detector and the NMOS fast-settle switches). The tables are
+signoff's spec/table.md of that run, copied as it wrote them: "Where" is the
+corner (and parameter or mismatch sample) of the worst value. In
+signoff/wurx.toml the lna and mixer are their extracted layout and the other
+blocks schematics (signoff's status says "on the schematic" for such rows);
+the model rows are the Python model's figures (docs/model.md). The
+rx-length figures come from benches converged in their step
+(docs/convergence.md); bench burst runs at a 5 ps largest step since
+issue 17.
 
 signoff/wurx.toml (the receiver):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Flag delay after each on and off edge of the keyed tone, worst edge, typical | at most 200 | 111.98 | ns | tt | 111.98 | 111.98 | met on the schematic |
-| Flag delay after each on and off edge of the keyed tone, worst edge | at most 200 | 132.64 | ns | ss_hot | 95.001 | 132.64 | met on the schematic |
-| Flag delay after each edge, worst edge, over mismatch at typical | at most 200 | 118.61 | ns | tt sample 2 | 107.7 | 118.61 | met on the schematic |
+| Flag delay after each on and off edge of the keyed tone, worst edge, typical | at most 200 | 109.43 | ns | tt | 109.43 | 109.43 | met on the schematic |
+| Flag delay after each on and off edge of the keyed tone, worst edge | at most 200 | 139.54 | ns | ss_hot | 91.228 | 139.54 | met on the schematic |
+| Flag delay after each edge, worst edge, over mismatch at typical | at most 200 | 114.4 | ns | tt sample 3 | 107.43 | 114.4 | met on the schematic |
 | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Flag edges over the whole run, power-down and start-up included, beyond one for each tone edge | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Flag edges over the whole run beyond one for each tone edge, over mismatch at typical | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
-| LNA drain current 3 us after enable, distance from final | at most 2 | 0.14668 | % | ss_cold | 0.0030383 | 0.14668 | met on the schematic |
-| IF common mode 3 us after enable, distance from final | at most 2 | 0.067531 | % | ss_cold | 0.013757 | 0.067531 | met on the schematic |
-| Detector baseline 3 us after enable, distance from final | at most 2 | 0.024951 | % | ss_cold | 0.0012924 | 0.024951 | met on the schematic |
-| Active power from the supply, LO drive excluded | at most 6 | 5.1726 | mW | tt | 5.1726 | 5.1726 | met on the schematic |
-| Supply current with enable low, at 85 C | at most 1 | 0.20262 | uA | ff_hot temp=85 | 0.0055434 | 0.20262 | met on the schematic |
-| LNA input reflection, worst from 2.4 to 2.5 GHz | at most -8 | -11.585 | dB | ff_hot | -20.78 | -11.585 | met on the schematic |
-| LNA input reflection, worst from 2.4 to 2.5 GHz (stretch) | at most -10 | -11.585 | dB | ff_hot | -20.78 | -11.585 | met on the schematic (stretch) |
-| LNA noise figure at 2.45 GHz, from .noise | at most 6 | 4.892 | dB | ss_hot | 3.5748 | 4.892 | met on the schematic |
-| Conversion voltage gain, RF pin to differential IF at 20 MHz | at least 30 | 57.886 | dB | ss_cold | 57.886 | 62.487 | met on the schematic |
-| LNA bias distance from target after trim, 27 C | at most 5 | 2.914 | % | ff_hot temp=27 vdd=1.8 sample 4 | 0.06267 | 2.914 | met on the schematic |
-| Trim reach below the mid code, share of the mid-code current | at least 25 | 39.73 | % | ff_hot temp=27 vdd=1.62 sample 5 | 39.73 | 41.16 | met on the schematic |
-| Trim reach above the mid code, share of the mid-code current | at least 25 | 33.19 | % | ff_hot temp=27 vdd=1.62 sample 3 | 33.19 | 35.46 | met on the schematic |
-| LNA bias distance from target at the mid code, untrimmed (reported) | no limit | 0.3787 | % | tt temp=27 vdd=1.62 sample 1 | 0.2133 | 29.18 | measured on the schematic (stretch) |
-| Trimmed LNA bias, largest move from its 27 C value over -40 to 85 C (reported) | no limit | 20.25 | % | tt temp=27 vdd=1.62 sample 1 | 19.35 | 22.84 | measured on the schematic (stretch) |
-| Reference current 3 us after supply and enable are up, distance from final, slow ramp and enable step | at most 2 | 0.038691 | % | ss_cold | 0.008483 | 0.038691 | met on the schematic |
-| Magnitude of model minus transistor conversion gain at the same corner | at most 1.5 | 0.94654 | dB | ff_hot | 0.43466 | 0.94654 | met on the schematic |
-| Model sensitivity for miss and false-wake rates of 1e-3 at 250 kb/s, noise estimated from .noise (stretch) | at most -65 | -63.2 | dBm | ss_hot | -64.6 | -63.2 | missed on the schematic (stretch) |
+| LNA drain current 3 us after enable, distance from final | at most 2 | 0.1438 | % | ss_cold | 0.0026691 | 0.1438 | met on the schematic |
+| IF common mode 3 us after enable, distance from final | at most 2 | 0.069192 | % | ss_cold | 0.013747 | 0.069192 | met on the schematic |
+| Detector baseline 3 us after enable, distance from final | at most 2 | 0.025792 | % | ss_cold | 0.0014843 | 0.025792 | met on the schematic |
+| Active power from the supply, LO drive excluded | at most 6 | 5.3083 | mW | tt | 5.3083 | 5.3083 | met on the schematic |
+| Supply current with enable low, at 85 C | at most 1 | 0.20262 | uA | ff_hot temp=85 | 0.005544 | 0.20262 | met on the schematic |
+| LNA input reflection, worst from 2.4 to 2.5 GHz | at most -8 | -11.22 | dB | ff_hot | -17.256 | -11.22 | met on the schematic |
+| LNA input reflection, worst from 2.4 to 2.5 GHz (stretch) | at most -10 | -11.22 | dB | ff_hot | -17.256 | -11.22 | met on the schematic (stretch) |
+| LNA noise figure at 2.45 GHz, from .noise | at most 6 | 5.2038 | dB | ss_hot | 3.8448 | 5.2038 | met on the schematic |
+| Conversion voltage gain, RF pin to differential IF at 20 MHz | at least 30 | 60.933 | dB | ss_cold | 60.933 | 64.988 | met on the schematic |
+| LNA bias distance from target after trim, 27 C | at most 5 | 2.895 | % | ff_hot temp=27 vdd=1.98 sample 1 | 0.02 | 2.895 | met on the schematic |
+| Trim reach below the mid code, share of the mid-code current | at least 25 | 39.42 | % | ff_hot temp=27 vdd=1.62 sample 5 | 39.42 | 41.06 | met on the schematic |
+| Trim reach above the mid code, share of the mid-code current | at least 25 | 32.72 | % | ff_hot temp=27 vdd=1.62 sample 3 | 32.72 | 35.26 | met on the schematic |
+| LNA bias distance from target at the mid code, untrimmed (reported) | no limit | 4.257 | % | tt temp=27 vdd=1.62 sample 1 | 0.472 | 33.42 | measured on the schematic (stretch) |
+| Trimmed LNA bias, largest move from its 27 C value over -40 to 85 C (reported) | no limit | 20.32 | % | tt temp=27 vdd=1.62 sample 1 | 19.4 | 22.9 | measured on the schematic (stretch) |
+| Reference current 3 us after supply and enable are up, distance from final, slow ramp and enable step | at most 2 | 0.039347 | % | ss_cold | 0.0083832 | 0.039347 | met on the schematic |
+| Magnitude of model minus transistor conversion gain at the same corner | at most 1.5 | 0.64774 | dB | tt | 0.38107 | 0.64774 | met on the schematic |
+| Model sensitivity for miss and false-wake rates of 1e-3 at 250 kb/s, noise estimated from .noise (stretch) | at most -65 | -65.8 | dBm | ff_hot | -66.9 | -65.8 | met on the schematic (stretch) |
 | READY, which releases FLAG, at most 3 us after enable at every corner (second review, case 1) | at most 3 | 2.8673 | us | ss_hot | 2.1831 | 2.8673 | met on the schematic |
-| LNA with its on-chip coils on the package (bonds, pads, ESD, die decoupling) as a two-port from the board's RFIN to the tank node: least stability factor mu from 0.1 to 40 GHz, every corner (review E1) | at least 1 | 1.054 |  | ss_hot | 1.054 | 1.056 | met on the schematic |
-| Flag delay after each on and off edge of three bursts of a -10 dBm keyed tone, worst edge, the enabled receiver (review D1) | at most 200 | 161.48 | ns | ss_hot | 114.41 | 161.48 | met on the schematic |
+| LNA with its on-chip coils on the package (bonds, pads, ESD, die decoupling) as a two-port from the board's RFIN to the tank node: least stability factor mu from 0.1 to 40 GHz, every corner (review E1) | at least 1 | 1.055 |  | ss_hot | 1.055 | 1.064 | met on the schematic |
+| Flag delay after each on and off edge of three bursts of a -10 dBm keyed tone, worst edge, the enabled receiver (review D1) | at most 200 | 182.59 | ns | ss_hot | 97.157 | 182.59 | met on the schematic |
 | Flag edges beyond one for each tone edge over three bursts of a -10 dBm keyed tone and their rest, the enabled receiver (review D1); the start-up before any tone is rx's (rows quiet, quiet_typical) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Flag delay after each edge, worst edge, with the 3-sigma slicer offset applied at THR in each direction (three bursts each), the enabled receiver, ss_hot (second review C2) | at most 200 | 149.69 | ns | ss_hot vos=0.0064 | 149.69 | 149.69 | met on the schematic |
+| Flag delay after each edge, worst edge, with the 3-sigma slicer offset applied at THR in each direction (three bursts each), the enabled receiver, ss_hot (second review C2) | at most 200 | 156.51 | ns | ss_hot vos=0.0064 | 156.51 | 156.51 | met on the schematic |
 | Flag edges beyond one for each tone edge with the 3-sigma slicer offset applied at THR in each direction (three bursts each), the enabled receiver, ss_hot (second review C2) | at most 0 | 0 |  | ss_hot vos=0.0064 | 0 | 0 | met on the schematic |
-| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 200 | 70.825 | ns | tt pin_dbm=-63.6 vos=0.0064 | 70.825 | 70.825 | met on the schematic |
-| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 0 | 0 |  | tt pin_dbm=-63.6 vos=0.0064 | 0 | 0 | met on the schematic |
-| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 200 | 91.683 | ns | ss_cold pin_dbm=-62.9 vos=0.0064 | 91.683 | 91.683 | met on the schematic |
-| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 0 | 0 |  | ss_cold pin_dbm=-62.9 vos=0.0064 | 0 | 0 | met on the schematic |
-| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 200 | 88.639 | ns | ss_hot pin_dbm=-62.2 vos=0.0064 | 88.639 | 88.639 | met on the schematic |
-| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 0 | 0 |  | ss_hot pin_dbm=-62.2 vos=0.0064 | 0 | 0 | met on the schematic |
-| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 200 | 58.556 | ns | ff_hot pin_dbm=-63.1 vos=0.0064 | 58.556 | 58.556 | met on the schematic |
-| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 0 | 0 |  | ff_hot pin_dbm=-63.1 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 200 | 71.199 | ns | tt pin_dbm=-65.9 vos=0.0064 | 71.199 | 71.199 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, tt (review E4) | at most 0 | 0 |  | tt pin_dbm=-65.9 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 200 | 95.5 | ns | ss_cold pin_dbm=-65.6 vos=0.0064 | 95.5 | 95.5 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_cold (review E4) | at most 0 | 0 |  | ss_cold pin_dbm=-65.6 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 200 | 87.496 | ns | ss_hot pin_dbm=-65.2 vos=0.0064 | 87.496 | 87.496 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ss_hot (review E4) | at most 0 | 0 |  | ss_hot pin_dbm=-65.2 vos=0.0064 | 0 | 0 | met on the schematic |
+| Flag delay after each edge, worst edge, at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 200 | 54.643 | ns | ff_hot pin_dbm=-64.8 vos=0.0064 | 54.643 | 54.643 | met on the schematic |
+| Flag edges beyond one for each tone edge (no chatter) at the model's sensitivity plus 1 dB with the 3-sigma slicer offset at THR in each direction (three bursts each), the enabled receiver, ff_hot (review E4) | at most 0 | 0 |  | ff_hot pin_dbm=-64.8 vos=0.0064 | 0 | 0 | met on the schematic |
 | READY 2 to 3 us after EN, at both supply ends (review D3) | at least 2, at most 3 | 2.9006 | us | ss_hot vdd=1.98 | 2.1544 | 2.9006 | met on the schematic |
 | READY 2 to 3 us after EN with the cell's mismatch, 30 fixed-seed samples (review E6) | at least 2, at most 3 | 2.427 | us | tt sample 17 | 2.427 | 2.4932 | met on the schematic |
 | FLAG edges over a supply ramp and a 1 us dip to 1.0 V with EN tied high (review D2) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | READY after VDD crosses 1.62 V on its ramp, EN tied high (review D2) | at least 2, at most 3 | 2.8445 | us | ss_hot | 2.1702 | 2.8445 | met on the schematic |
 | READY after VDD is back above 1.62 V from a 1 us dip to 1.0 V, EN tied high (review D2) | at least 2, at most 3 | 2.8719 | us | ss_hot | 2.1858 | 2.8719 | met on the schematic |
-| Worst IF common mode (mixer outputs, filter outputs, each stage's gates and outputs, IFO) 3 us after enable against its value at 20 us, static LO, every corner (review E3) | at most 2 | 0.10738 | % | ss_cold | 0.057836 | 0.10738 | met on the schematic |
-| First IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 14.794 | dB | ff_hot | 14.794 | 15.147 | met on the schematic |
-| Middle IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 13.398 | dB | ss_cold | 13.398 | 13.812 | met on the schematic |
+| Worst IF common mode (mixer outputs, filter outputs, each stage's gates and outputs, IFO) 3 us after enable against its value at 20 us, static LO, every corner (review E3) | at most 2 | 0.20301 | % | ss_hot | 0.048483 | 0.20301 | met on the schematic |
+| First IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 14.733 | dB | ff_hot | 14.733 | 15.025 | met on the schematic |
+| Middle IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 14.548 | dB | ss_cold | 14.548 | 15.125 | met on the schematic |
 | Limiting (last) IF stage's gain at 20 MHz, loaded, as the model takes it (its IF deck, bench modelif): the plan's +10 dB a stage (architecture, budgets) | at least 10 | 11.179 | dB | ff_hot | 11.179 | 12.094 | met on the schematic |
 | ifamp's first-stage gate to VCM while READY is low (RB 300 kohm in parallel with the fast-settle switch), in the cell biased by iref, every corner: at most 20 kohm, so that with the gate's 4.3 pF (Cc and Cg) the gates follow VCM within 86 ns, 23 time constants inside the 2 us from VCM's fall to READY at the earliest (ff_hot); the PMOS bypass at 121 kohm here (1 us with RB) left the first gates 14 mV above their final at READY, ss_cold (review F2) | at most 20 | 4.4236 | kohm | ss_cold | 0.086165 | 4.4236 | met on the schematic |
-| The same as if_switch_on over 30 fixed-seed mismatch samples at ss_cold, every sample (review F2) | at most 20 | 10.181 | kohm | ss_cold sample 6 | 2.2345 | 10.181 | met on the schematic |
+| The same as if_switch_on over 30 fixed-seed mismatch samples at ss_cold, every sample (review F2) | at most 20 | 12.523 | kohm | ss_cold sample 8 | 2.7188 | 12.523 | met on the schematic |
 | The same with READY high: RB alone (300 kohm drawn), the fast-settle switch off in use, every corner (review F2) | at least 200 | 271.25 | kohm | ff_hot | 271.25 | 337.45 | met on the schematic |
-| Worst IF common mode 3 us after enable against its value at 20 us (bench settle), 30 fixed-seed mismatch samples at each slow corner, every sample (review F2) | at most 2 | 0.89228 | % | ss_hot sample 13 | 0.082523 | 0.89228 | met on the schematic |
-| Ripple at the comparator's input (DET, peak to peak) over the hysteresis h at THR, in a 20 MHz IF burst at the sensitivity's IF level (vif 2 mV), every one of 30 mismatch samples (review F1) | at most 1 | 0.52931 |  | ss_cold sample 8 | 0.31343 | 0.52931 | met on the schematic |
+| Worst IF common mode 3 us after enable against its value at 20 us (bench settle), 30 fixed-seed mismatch samples at each slow corner, every sample (review F2) | at most 2 | 0.9017 | % | ss_hot sample 17 | 0.064263 | 0.9017 | met on the schematic |
+| Ripple at the comparator's input (DET, peak to peak) over the hysteresis h at THR, in a 20 MHz IF burst at the sensitivity's IF level (vif 2 mV), every one of 30 mismatch samples (review F1) | at most 1 | 0.56598 |  | ff_hot sample 22 | 0.28211 | 0.56598 | met on the schematic |
 
 signoff/lna.toml (the drawn LNA alone extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input match \|S11\| worst from 2.4 to 2.5 GHz at the board's RFIN, package in place, extracted lna with its on-chip coils, iref and the mixer, filter and IF stages as schematics | at most -8 | -11.047 | dB | ff_hot | -20.19 | -11.047 | met |
+| Input match \|S11\| worst from 2.4 to 2.5 GHz at the board's RFIN, package in place, extracted lna with its on-chip coils, iref and the mixer, filter and IF stages as schematics | at most -8 | -10.761 | dB | ff_hot | -16.785 | -10.761 | met |
 
 signoff/mixer.toml (the drawn mixer alone extracted):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Mixer and filter conversion gain, RF node to the held IF at 20 MHz, extracted mixer between schematic neighbours: the budget's +1 dB (each side holds its half-cycle average, 4/pi = +2.1 dB, less switch and filter loss) | at least 1 | 1.7704 | dB | ss_hot | 1.7704 | 1.9535 | met |
+| Mixer and filter conversion gain, RF node to the held IF at 20 MHz, extracted mixer between schematic neighbours: the budget's +1 dB (each side holds its half-cycle average, 4/pi = +2.1 dB, less switch and filter loss) | at least 1 | 1.7454 | dB | ss_hot | 1.7454 | 1.959 | met |
 
 ## Model: conversion gain and wake rates against level
 
 The receiver's model (wurx/model.py, docs/model.md) takes its parameters from
 block runs at each corner (bench `model`) and agrees with the transistors'
-conversion gain within 0.56 to 0.92 dB (row model_gain, CI run below). The
-curves are model figures from `make datasheet`, 2026-12-22 (bench `model` at
-the four corners and bench `conv` at -70, -50 and -30 dBm at tt; lna and
-mixer extracted, other blocks schematic; the same design as the CI run);
-wurx/plot_model.py draws them.
+conversion gain within 0.38 to 0.65 dB (row model_gain). The curves are
+model figures from bench `model` of the clean-clone CI run of 56d9dd1
+(2026-12-24, its four corners' model_blocks.json) and the transistors'
+conversion gain from bench `conv` at -70, -50 and -30 dBm at tt (`signoff
+sim signoff/wurx.toml conv --corner tt --at pin_dbm=-70,-50,-30`,
+2026-12-24, the same tree); lna and mixer extracted, other blocks
+schematic; wurx/plot_model.py draws them.
 
 ![conversion gain against level](img/model_gain.png)
 
 Conversion gain, pin to IFO at 20 MHz: the model at each corner (lines) and
-the transistors at tt (bench conv, points): 65.9 dB at -70 dBm (model
-64.96), 57.55 dB at -50 dBm and 37.82 dB at -30 dBm, where the limiting
-stage holds IFO's swing. The small-signal gain is 62.6 (ss_cold) to 65.0 dB
-(tt) in the model and 63.2 to 65.9 dB on the transistors (chain run of
-bench model).
+the transistors at tt (bench conv, points): 63.62 dB at -70 dBm (model
+62.97), 57.75 dB at -50 dBm and 38.35 dB at -30 dBm, where the limiting
+stage holds IFO's swing. The small-signal gain is 60.5 (ss_cold) to 64.5 dB
+(ff_hot) in the model and 60.9 to 65.0 dB on the transistors (bench conv,
+the CI run).
 
 ![miss and false-wake rates against level](img/model_rates.png)
 
 Miss and false-wake rates per bit at 250 kb/s (model, trimmed part, slicer
 offset 3 sigma against it in each case; noise from .noise, an estimate, the
-mixer being clocked): the miss rate falls through 1e-3 at -68.4 dBm (tt),
--67.4 (ss_cold), -66.9 (ss_hot, ff_hot): the model's sensitivity, against
-the stretch row's -65 dBm. The false-wake rate is under 1e-12 at every level
-(drawn at the floor): the noise at DET with no tone stays about 40 sigma (tt)
-under the falling threshold. The receiver at the model's level, with the
-slicer offset against it (bench rx_offset at -68.0 dBm, tt, and -66.6 dBm,
-ss_hot), follows every edge (docs/model.md).
+mixer being clocked): the miss rate falls through 1e-3 at -66.9 dBm (tt),
+-66.6 (ss_cold), -66.2 (ss_hot), -65.8 (ff_hot): the model's sensitivity,
+against the stretch row's -65 dBm. The false-wake rate is under 1e-12 at
+every level (drawn at the floor). The receiver at each corner's level plus
+1 dB, with the slicer offset both ways (bench burst, rows wake_sens_* and
+quiet_sens_*), follows every edge: 54.6 to 95.5 ns, no false edge (the CI
+run). Counted with noise on the transistors at tt: docs/model.md.
 
 ## LNA S11 and noise figure against frequency
 
@@ -385,7 +388,7 @@ The "S11 at most -10 dB" column is read from the written curves
 The lna (188 x 172 um) and the mixer (43 x 38 um) as drawn by layout/core.py
 (`make gds`), rendered from that GDS by layout/plot.py. DRC (KLayout deck and
 Magic) clean and LVS (netgen) matched in the clean-clone CI run of commit
-2a82215 (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
+56d9dd1 (signoff/lna.toml, signoff/mixer.toml, README.md); floorplan and
 matching choices in docs/layout.md.
 
 ## FLAG waveform
@@ -393,8 +396,8 @@ matching choices in docs/layout.md.
 ![rx at tt](img/rx_tt.png)
 
 Bench `rx` at tt, lna and mixer extracted, other blocks schematic, from the
-clean-clone CI run of commit 2a82215, 2026-12-23 (README.md), the chain of
-issue 16 at the 10 ps step; wurx/plot_rx.py draws it from the run's
+clean-clone CI run of commit 56d9dd1, 2026-12-24 (README.md), the chain of
+issue 17 at the 10 ps step; wurx/plot_rx.py draws it from the run's
 rx_wave.txt (`make` reruns it). EN rises at 0.1 us,
 DET and THR settle, and three bursts of -45 dBm at 2.43 GHz, 300 ns on and
 300 ns off from 4.1 us, each give one FLAG pulse.
@@ -410,11 +413,6 @@ work, outside this specification's rows.
 
 Open items of signoff/pending (each with its run there):
 
-- `sensitivity-package`: the stretch row (model sensitivity at most
-  -65 dBm) is missed with the package: -64.3 to -63.0 dBm over the corners
-  (model), against -68.4 to -66.9 dBm before it; the LNA's gain to its
-  output fell 5 to 6 dB with the pad, the bond, the spirals' substrate
-  capacitance and the damping the stability row needs.
 - `ready-window-2p7`: READY 2.0 to 2.7 us after enable (review E6) is out of
   reach for the RC timer (the resistor's corner alone spreads it 1.366
   against 1.35); it is centred in 2 to 3 us instead, 2.07 to 2.90 us over
@@ -423,14 +421,14 @@ Open items of signoff/pending (each with its run there):
   at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight corners and
   crossings; with EN raised once VDD is in range READY comes 2 to 3 us after
   EN (the startup rows).
-- `trim-centring-package`: the untrimmed LNA current now sits +5 to +26 %
-  over target at the crossings (10 samples each); the trim rows are met, the
-  300-part lots were not rerun.
 - `noise-rates-final-chain`: the model's miss rate was counted with noise on
   the transistors only on the chain before review E (docs/model.md).
 - `lna-bias-ratio`, `lna-die-decap-undrawn`, `ifamp-swing`: the LNA mirror's
   ratio not revisited for power; the on-die decoupling in the netlist only;
   the limiting stage's swing above the plan's.
+- `coil-geometry`: the four LNA coils are lumped spirals, estimated from
+  their track (met4 strapped under met5), neither drawn nor field-solved;
+  La's 8 nH is about 4 mm of track, not placed in a floorplan.
 - `mim-overlap-extraction` (tool): the extraction counts each MIM's
   met4-over-met3 overlap on top of the kit's MIM model, about 4.2 % of every
   MIM (docs/layout.md).

@@ -435,6 +435,25 @@ LNA gain; the threshold (Voff plus 3 sigma of the slicer, about 22.5 mV at
 DET), not noise, sets it, so the brief was +4 to +6 dB of small-signal IF
 gain ahead of the detector at every corner, for the least cost.
 
+**Kept, after the LNA's retune was merged (issue 17).** The sizes this
+section weighs below (both pairs at L = 0.25, the middle RL 7.35 kohm,
++4.9 dB) gave the model -69.9 to -69.0 dBm with review F4's LNA, but bench
+strong then read 203.6 ns at ss_hot (row wake_strong, at most 200 ns):
+every dB ahead of the limiter costs some 5 ns of the -10 dBm off edge there
+(docs/failures/ifamp-f4-strong-offedge.md, with the candidates run). Kept:
+the middle stage's pair at L = 0.25 with RL 4.2 kohm and Cband 0.24 pF
+(wcb 11) as before, the first stage as before issue 17 (L = 0.15): bench
+model (`signoff sim signoff/wurx.toml model --corner
+tt,ss_cold,ss_hot,ff_hot --samples 0 -j 4`, 2026-12-24, lna and mixer
+extracted, the rest schematic) if1_gain_db 14.80 / 14.74 / 15.03 / 14.73,
+ifm_gain_db 14.80 / 14.55 / 15.13 / 14.90 (13.63 / 13.40 / 13.81 / 13.76
+before), if2_gain_db 11.48 / 11.54 / 12.09 / 11.18 dB (tt / ss_cold /
+ss_hot / ff_hot), noise_ifo_mv 11.8 / 9.0 / 13.3 / 13.6, sensitivity_dbm
+-66.9 / -66.6 / -66.2 / -65.8; bench strong 182.6 ns at ss_hot and 176.4 ns
+at ss_cold (a scratch worktree holding the same tree, 2026-12-24). The rest
+of this section is the first cut's record, kept for its equations and
+candidates; the clean-clone CI run's figures are in docs/datasheet.md.
+
 Equation (each stage at 20 MHz): A = gm (RL ‖ ro ‖ Zload) Cc/(Cc + Cg), and
 for a resistively loaded pair the limited swing a side is Itail RL, so gain
 over swing is gm/Id (section above). Figures below: a scratch copy of the

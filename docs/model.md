@@ -115,6 +115,42 @@ The narrower B_v lowers DET's noise by sqrt(21.8/8.9) = 1.6 at tt, and the
 sensitivity moves by 0.4 (ff_hot) to 0.9 dB (ss_cold). The rows wake_sens_C and quiet_sens_C
 (signoff/wurx.toml) run rx_offset at these levels plus 1 dB.
 
+### Issue 17: the sensitivity won back (review F4), development runs
+
+`signoff sim signoff/wurx.toml model --corner tt,ss_cold,ss_hot,ff_hot
+--samples 0 -j 4 --out build/runs/f/model`, 2026-12-24, lna and mixer
+extracted, the other blocks schematic; the chain of issue 17 (review F4's
+LNA coils Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH on strapped spirals,
+docs/lna.md; the trim unit at 10.5 uA, docs/lna.md "Trim"; the middle IF
+pair at L = 0.25, docs/ifamp.md). Model figures but chain_gain_db (the
+transistors'):
+
+| figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| LNA, pin to RF node, code 8 (lna_gain_db) | 20.51 dB | 18.10 | 18.44 | 22.28 |
+| mixer and filter (mixer_gain_db) | 1.48 dB | 1.61 | 1.42 | 1.35 |
+| IF stages first / middle / limiting | 14.80 / 14.80 / 11.48 dB | 14.74 / 14.55 / 11.54 | 15.03 / 15.13 / 12.09 | 14.73 / 14.90 / 11.18 |
+| conversion gain, model / transistors, -70 dBm | 62.97 / 63.62 dB | 60.45 / 60.93 | 62.05 / 62.43 | 64.38 / 65.01 |
+| gain_err_db (row model_gain, at most 1.5 dB) | 0.65 | 0.49 | 0.38 | 0.63 |
+| noise at IFO, rms differential (estimate) | 11.8 mV | 9.0 | 13.3 | 13.6 |
+| Voff / h | 17.19 / 5.34 mV | 14.45 / 4.02 | 19.63 / 6.02 | 19.94 / 6.68 |
+| sensitivity (row sensitivity, stretch, at most -65 dBm) | -66.9 dBm | -66.6 | -66.2 | -65.8 |
+
+Against issue 16's chain (-64.6 / -63.9 / -63.2 / -64.1 dBm): +2.3 to
++3.0 dB at tt, ss_cold and ss_hot, +1.7 dB at ff_hot. Of it, the LNA's
+retune about +2 dB of gain (its coils alone: -66.1 / -65.8 / -65.3 /
+-64.9 dBm, docs/lna.md), the spirals' strapped track -0.3 dB, the IF's
+middle pair +1.2 dB. More IF gain gave the model -69.9 to -69.0 dBm but
+pushed the -10 dBm off edge past its 200 ns at ss_hot
+(docs/failures/ifamp-f4-strong-offedge.md): gain ahead of the limiter is
+paid in the strong tone's recovery. The lever that does not pay it is the
+slicer's threshold (review F4's second step): the comparator's offset
+(3 sigma = 6.3 mV of the 21 to 26 mV rise threshold) auto-zeroed while
+READY is low; on the saved block parameters of issue 16's chain a quarter of
+the offset sigma and Voff 5 mV lower moved the model by 3.1 dB at tt and
+2.6 dB at ss_hot (wurx.model on the bench's model_blocks.json, a scratch
+script, 2026-12-24). Not built in issue 17.
+
 ## Counted with noise on the transistors (bench noise, review E5)
 
 ngspice's transient is noiseless, so bench `noise` (wurx/noisebench.py,
@@ -185,6 +221,15 @@ docs/failures/sensitivity-stretch.md; that design is no longer in the tree). Wit
 34 mV against a rise threshold of 22.5 mV (Voff + 3 sigma), 3.5 sigma of
 DET's noise (3.3 mV) above it. Noise and threshold now share the limit, so a
 smaller threshold alone would gain less than it would have before.
+
+Since the package (issues 11 to 17) the threshold sets it again: the
+package's input loss lowered the noise at IFO with the gain (9.6 mV at tt on
+issue 16's chain against 13.6 mV before), and on issue 16's saved block
+parameters +3 dB of LNA gain moved the model by 3.0 dB at tt and at ss_hot,
+with or without the LNA's noise scaled with it (the scratch what-if of the
+section above). So the chain's gain ahead of the detector and the slicer's
+threshold are the levers; the strong tone's recovery limits the first
+(docs/failures/ifamp-f4-strong-offedge.md).
 
 ## The transistors at the model's threshold
 

@@ -74,7 +74,7 @@ mixer extracted, the other blocks schematic).
 | F1 | the slicer's ripple margin was gone over mismatch: the limiting stage's offset made a ripple at the IF fundamental | the detector's followers AC-coupled from IFO (3.6 pF, gates held on the IF common mode CMX through 0.6 Mohm, tied to it while READY is low), the sinks 1.2 times larger to win back the off edge a long strong train costs (cells/envdet.spice; docs/failures/envdet-if-offset-ripple.md, envdet-ac-coupling-creep.md); row ripple_mismatch (bench ripple: one burst at the sensitivity's IF level, no LO, 30 samples at ss_cold, ss_hot and ff_hot); the -10 dBm off edge (rows wake_strong, bench backtrain's forty bursts) and the slicer offset (bench slicer, 30 samples a corner: 3 sigma at most 5.8 mV, inside the rows' 6.4 mV) checked again | ripple over h at most 0.53 over the 90 samples (ss_cold sample 8; was 0.94); after forty strong bursts at one IF phase the margin at rest less h is smaller than the slicer's 3 sigma at ss_cold (pending envdet-train-gap) |
 | F2 | the fast-settle switch was nearly off at ss_cold; settling failed over mismatch there | the RB bypass an nfet_01v8 with its body on VCM (its own p-well in a deep n-well), gated by not-READY at VDD, 7/12-size dummies, a small one on the limiting stage (cells/ifamp.spice; a native device was tried and dropped as outside the specification's four devices, docs/failures/if-settle-switch-off-cold.md); bench ifsw (the switch alone) with rows if_switch_on (at most 20 kohm, every corner and 30 samples at ss_cold) and if_switch_off; row if_settle_mismatch (bench settle, 30 samples at ss_cold and ss_hot); faults if_switch_pmos and if_switch_body_vss | met: settling 0.083 to 0.892 % over 30 samples at each of ss_cold and ss_hot (worst ss_hot sample 13; was up to 2.32 %); the switch at most 10.2 kohm over 30 samples at ss_cold, 4.42 kohm at the nominal ss_cold |
 | F3 | the stability row's margin rested on a bond loss that gold does not have | each bond's loss as skin effect, a three-section R-L ladder fitted to 25 um gold from 1 to 40 GHz within 1.25 % (cells/package.spice, wurx/bond.py with tests); the 8.4 GHz weak mode traced to the extraction's 1.16 pF from VDD to VSSRF and damped by half the tank capacitor returning through 21 ohm (cells/lna.spice, layout/core.py; docs/failures/package-bond-loss.md, lna-tank-return-undamped.md); bond sweep redone (docs/package.md) | met: mu 1.054 to 1.056 from 0.1 to 40 GHz at the four corners (the aim 1.05); 1.052 to 1.058 at the crossings (bench lnastab, development runs) |
-| F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | the next issue (the sensitivity won back); F3's tank damping moved the LNA's gain up 0.15 to 2.1 dB | open: the model's sensitivity -63.2 to -64.6 dBm (pending sensitivity-package) |
+| F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | issue 17: the LNA's coils retuned for gain under the stability row (Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH; less substrate capacitance at RFG tried and found to move the match, not the gain; docs/lna.md "Review F4", docs/failures/lna-f4-degeneration-stability.md), the spirals' Q given its track (met4 strapped under met5, docs/failures/spiral-q-track-resistance.md), the middle IF pair at L = 0.25 (+1.2 dB; more IF gain lengthened the -10 dBm off edge past 200 ns, docs/failures/ifamp-f4-strong-offedge.md); the slicer's auto-zero weighed on the model and not built (docs/model.md); row sensitivity, rows wake_sens_* and quiet_sens_* at the new levels | met: the model's sensitivity -66.9 / -66.6 / -66.2 / -65.8 dBm at tt / ss_cold / ss_hot / ff_hot (bench model, development runs of 2026-12-24; the clean-clone CI run's in docs/datasheet.md), toward -68 dBm not reached; mu at least 1.055 |
 | F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
 | F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU line is true (411 core-minutes in the CI run of 2a82215, 383 in the project's CI before it); the budget of 200 is not met and is out of reach with the specification's nine rx runs at the converged step, about 214 CPU-minutes alone (docs/convergence.md, "CI cost table"; pending ci-time) |
-| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, shown within its tolerance of 5 ps at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md); every rx-length figure and the model's agreement redone on it | met but for one bench: conv, mixer, the model, strong and rx within their tolerances at tt and ss_hot, burst at tt (docs/convergence.md, "Convergence table"; rx and burst at 5 ps with ngspice's breakpoint spacing set); burst at ss_hot's and ss_cold's sensitivity levels moves 3.0 and 2.36 ns when its step is halved, over the 2 ns stated (pending burst-sens-step); the short benches within their reference at every corner ("Reference table") |
+| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, bench burst at 5 ps (issue 17), each shown within its tolerance of half its step at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md, burst-sens-step.md); every rx-length figure and the model's agreement redone on it | conv, mixer, the model, strong and rx within their tolerances at 10 against 5 ps at tt and ss_hot; burst at 5 against 2.5 ps (docs/convergence.md, "Convergence table"); the short benches within their reference at every corner ("Reference table") |
