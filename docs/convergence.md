@@ -169,7 +169,7 @@ from the CI-length runs above, 5 ps through signoff/notes/wurx-fine.toml,
 | ff_hot, -63.1 dBm | 58.56 / 56.88 | 47.95 / 49.56 | 0 / 0 | yes (1.68, 1.61) |
 
 So at both slow corners the raised half's on edge at the sensitivity level
-is not converged at 10 ps (pending burst-sens-step). At 5 ps it is, at
+is not converged at 10 ps (pending burst-sens-step then; fixed in issue 17, below). At 5 ps it is, at
 ss_hot: halved again to 2.5 ps (signoff/notes/wurx-fine.toml, 2026-12-23,
 39 CPU-minutes) the edges read 80.99 and 84.72 ns against 80.82 and 85.63 ns
 at 5 ps, 0.17 and 0.91 ns apart, and no false edge. Bench burst at a 5 ps
@@ -215,7 +215,18 @@ extracted, 2026-12-24 (the halved step through signoff/notes/wurx-fine.toml):
 |---|---|---|---|---|---|
 | strong (wake_strong), 10 / 5 ps | edge_ns | 137.80 / 137.51 | 182.59 / 182.45 | 2 ns | yes (0.29, 0.14) |
 | strong (quiet_strong) | false_edges | 0 / 0 | 0 / 0 | equal | yes |
-BURST_ROWS
+| burst at the sensitivity + 1 dB, +-6.4 mV (wake_sens_*, quiet_sens_*), 5 / 2.5 ps | edge_lo_ns (THR lowered) | 71.20 / 71.22 | 83.51 / 83.60 | 2 ns | yes (0.02, 0.09) |
+| burst, the same | edge_hi_ns (THR raised) | 57.71 / 57.56 | 87.50 / 87.23 | 2 ns | yes (0.16, 0.27) |
+| burst, the same | false_edges | 0 / 0 | 0 / 0 | equal | yes |
+
+The 5 ps burst figures are the clean-clone CI run's (56d9dd1, at -65.9 dBm
+at tt and -65.2 dBm at ss_hot); the 2.5 ps `--out
+build/convergence/burst_tt-2.5p` and `burst_ss_hot-2.5p` (run with
+signoff/notes/wurx-fine.toml's patience, 2026-12-24). At 5 ps bench burst is
+converged at both corners' sensitivity levels, which the 10 ps step was not
+(issue 16's levels, above); row wake_offset (-45 dBm, ss_hot) at 5 ps read
+149.81 ns on issue 16's chain against 149.69 ns at 10 ps (`signoff sim`,
+2026-12-24).
 The 10 ps strong figures are `--out build/runs/f/strong` (tt) and a scratch
 worktree holding the same tree (ss_hot); the 5 ps `--out
 build/convergence/strong-5p`. Bench conv at tt on the LNA's retune alone

@@ -173,7 +173,10 @@ corners; at 2.43 GHz (the receiver's tone; dev runs below) 20.66 / 18.20 /
 lna_gain_db to the digit. The model's sensitivity moves 1.5 / 1.9 / 2.1 dB
 at tt / ss_cold / ss_hot, about dB for dB, but only 0.8 dB at ff_hot for
 1.9 dB of gain (not broken down): the stretch row (at most -65 dBm) is met
-at tt, ss_cold and ss_hot and missed by 0.1 dB at ff_hot.
+at tt, ss_cold and ss_hot and missed by 0.1 dB at ff_hot. With the
+strapped spirals (below) and the middle IF pair at L = 0.25 (docs/ifamp.md)
+the chain reads -66.9 / -66.6 / -66.2 / -65.8 dBm, met at every corner
+(the clean-clone CI run of 56d9dd1, README.md).
 Limits: S11 at most -8 dB (stretch -10 dB: ff_hot at -10.7 dB against
 -11.6 dB before, 0.7 dB of margin), NF at most 6 dB (NF +0.19 to
 +0.23 dB, with La: about +0.07 dB a nH in the candidates), mu at least 1 (1.052 at the worst, ss_hot:

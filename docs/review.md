@@ -77,4 +77,4 @@ mixer extracted, the other blocks schematic).
 | F4 | the package's gain loss is on the LNA's input side; the sensitivity stretch is missed | issue 17: the LNA's coils retuned for gain under the stability row (Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH; less substrate capacitance at RFG tried and found to move the match, not the gain; docs/lna.md "Review F4", docs/failures/lna-f4-degeneration-stability.md), the spirals' Q given its track (met4 strapped under met5, docs/failures/spiral-q-track-resistance.md), the middle IF pair at L = 0.25 (+1.2 dB; more IF gain lengthened the -10 dBm off edge past 200 ns, docs/failures/ifamp-f4-strong-offedge.md); the slicer's auto-zero weighed on the model and not built (docs/model.md); row sensitivity, rows wake_sens_* and quiet_sens_* at the new levels | met: the model's sensitivity -66.9 / -66.6 / -66.2 / -65.8 dBm at tt / ss_cold / ss_hot / ff_hot (bench model, development runs of 2026-12-24; the clean-clone CI run's in docs/datasheet.md), toward -68 dBm not reached; mu at least 1.055 |
 | F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
 | F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU line is true (411 core-minutes in the CI run of 2a82215, 383 in the project's CI before it); the budget of 200 is not met and is out of reach with the specification's nine rx runs at the converged step, about 214 CPU-minutes alone (docs/convergence.md, "CI cost table"; pending ci-time) |
-| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, bench burst at 5 ps (issue 17), each shown within its tolerance of half its step at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md, burst-sens-step.md); every rx-length figure and the model's agreement redone on it | conv, mixer, the model, strong and rx within their tolerances at 10 against 5 ps at tt and ss_hot; burst at 5 against 2.5 ps (docs/convergence.md, "Convergence table"); the short benches within their reference at every corner ("Reference table") |
+| F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, bench burst at 5 ps (issue 17), each shown within its tolerance of half its step at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md, burst-sens-step.md); every rx-length figure and the model's agreement redone on it | conv, mixer, the model, strong and rx within their tolerances at 10 against 5 ps at tt and ss_hot; burst at 5 against 2.5 ps within 0.27 ns at issue 17's levels (docs/convergence.md, "Issue 17's chain"); the short benches within their reference at every corner ("Reference table") |

@@ -20,3 +20,8 @@ ss_hot's level 5 and 2.5 ps agree within 0.91 ns (80.99 and 84.72 ns against
 CPU-minutes to CI's five burst runs; the check's result came after the
 session's last CI run, so the change waits (signoff/pending
 burst-sens-step).
+
+**Fixed (issue 17).** benches/burst.sp at a 5 ps largest step with its own
+`.option minbreak=1e-14`: at issue 17's levels (-65.9 dBm at tt, -65.2 dBm
+at ss_hot) 5 and 2.5 ps agree within 0.27 ns (docs/convergence.md, "Issue
+17's chain"); bench burst's five CI runs are 967k timepoints each for 536k.

@@ -32,7 +32,9 @@ in the loop, Lg 4.5, Ls 1.8, La 8, Lout 4.3 nH: the gain to OUT at 2.45 GHz
 is 20.5 / 17.9 / 18.3 / 22.3 dB (+1.9 to +2.4 dB; bench lna, four corners,
 `--out build/runs/f4_lna`), mu_min 1.052 at the worst, and the model's
 sensitivity -66.1 / -65.8 / -65.3 / -64.9 dBm (bench model, `--out
-build/runs/f4c2_model_CORNER`), the stretch met but at ff_hot. A
+build/runs/f4c2_model_CORNER`), the stretch met but at ff_hot; with the
+strapped spirals and the middle IF pair at L = 0.25, -66.9 / -66.6 / -66.2 /
+-65.8 dBm, met at every corner (the clean-clone CI run of 56d9dd1). A
 lower Ls took mu under the 1.05 margin (docs/failures/lna-f4-degeneration-stability.md);
 the gain came from La (docs/lna.md, "Review F4"). Against the figures before
 the package (23.8 / 20.9 / 21.2 / 23.8 dB) 1.5 to 3.3 dB is still lost;
