@@ -421,8 +421,6 @@ Open items of signoff/pending (each with its run there):
   at VDD = 1.40 to 1.73 V, below 1.62 V at six of eight corners and
   crossings; with EN raised once VDD is in range READY comes 2 to 3 us after
   EN (the startup rows).
-- `noise-rates-final-chain`: the model's miss rate was counted with noise on
-  the transistors only on the chain before review E (docs/model.md).
 - `lna-bias-ratio`, `lna-die-decap-undrawn`, `ifamp-swing`: the LNA mirror's
   ratio not revisited for power; the on-die decoupling in the netlist only;
   the limiting stage's swing above the plan's.

@@ -198,16 +198,36 @@ levels now (the model's miss case: the threshold raised by 3 sigma of the
 slicer's offset, the levels where the mended model gives about 0.3 and
 0.03), and the false-wake rate only as zero against the model's zero.
 
-Not run: the counting at the levels the bench picks now, on the chain of
-review E (package, notch, fast settling). Two starts on it, 2026-12-23, were
-stopped: the first calibrated its drive with the receiver in power-down
-(0.61 where the enabled chain gives 0.98, mended: the calibration is now
-taken enabled, READY high, and checked), the second was stopped to leave
-the machine to the CI run. On that chain the bench picks, at tt, a
-threshold 6.33 mV over Voff and the levels -64.7 and -64.5 dBm, where the
-mended model gives a miss rate of 0.12 and 0.0073 (a short try of 2 bits a
-level, `NOISE_BITS=4`, ran through; the counts of 2000 bits were not made).
-Listed in signoff/pending (noise-rates-final-chain).
+On the final chain (issue 17, the tree of 56d9dd1, the clean-clone CI
+run's: review F4's LNA and IF pair, package, notch, fast settling), tt,
+`make noiserates NJ=2` (`signoff sim signoff/notes/wurx-notes.toml noise
+--corner tt`, NOISE_JOBS 2, 2026-12-24, lna and mixer extracted in the
+model's block runs, the back end schematic): the threshold 6.33 mV over
+Voff (the slicer's 3 sigma against the part), the record's rms at the drive
+188.5 uV, the drive's gain to the filter output 0.975 (taken enabled), two
+records of 2000 bits (1000 on, 1000 off) in eight segments each:
+
+| level | model: miss / false | counted: miss / false |
+|---|---|---|
+| -67.60 dBm | 0.267 / 0 | 194 of 1000 (0.194) / 0 of 1000 |
+| -67.32 dBm | 0.0254 / 0 | 6 of 1000 (0.006) / 0 of 1000 |
+
+The counts are under the model's rates at both levels, by 1.4 and 4.2
+times, each beyond the counts' own spread (binomial sigma 12.5 and 2.4
+bits): the model is pessimistic. In level the two agree closely: the
+model's miss rate falls tenfold in the 0.28 dB between the levels, and it
+reads 0.194 about 0.04 dB above -67.60 dBm and 0.006 about 0.17 dB above
+-67.32 dBm (its curve between the levels, log-linear, extrapolated for the
+second), so the model's sensitivity is on the safe side by 0.04 to 0.17 dB
+at tt. The counted fall is
+steeper than the model's (32 times against 10.5 over the same 0.28 dB): the
+model's DET is Gaussian with its variance from the low-passed square, where
+the transistors' detector and slicer see a little less of the tails. The
+model is not mended for it: its sensitivity, the only figure a row reads,
+moves by less than its 0.1 dB step. The false wakes are 0 against the
+model's 0, as on the chain before (the false-wake rate cannot be counted on
+this design, above). Not counted: the other corners (about 85 minutes of
+the machine a corner).
 
 ## What sets the sensitivity now
 

@@ -60,7 +60,7 @@ outside the IP).
 | E2 | no RF bench had a pad | the package model cells/package.spice (pads, ESD, bonds, every coil an on-chip spiral with its substrate capacitance) inside the top `wurx`, so every receiver bench carries it, and in the LNA, mixer, stability, trim and model decks; the die's decoupling (die_decap, damped); Lg, Ls and Lout retuned; values and reasons in docs/package.md and the datasheet's operating conditions; rows lna_s11, lna_nf, conv_gain, mixer_gain at every corner | met in development runs: S11 -11.5 to -20.8 dB, NF 3.72 to 4.88 dB, conversion gain 58.1 to 60.8 dB at the four corners (benches lna, conv); signoff/lna.toml s11 and signoff/mixer.toml SIGNOFF PASS in the clean-clone run of 6cbad48; the sensitivity stretch row is missed with the package (pending sensitivity-package) |
 | E3 | the IF settling row read the one IF node that cannot move | a fast-settle path while READY is low: each ifamp stage's RB bypassed by a PMOS switch and a second VCM stack, a low-impedance copy of the mixer's bias divider on RFM (cells/ifamp.spice, cells/mixer.spice, layout/core.py fast_copy); rx's settle_ifcm is the worst of eight IF common modes (benches/if_nodes.inc; ifcm_node names it); bench `settle` (static LO, to 20 us) and row if_settle against the true final at every corner | met in development runs: worst IF node within 0.09 to 1.33 % of its 20 us value at 3.1 us at the four corners and 0.11 to 0.57 % at the crossings (bench settle); rx's settle_ifcm on the worst node 0.08 % (tt) and 0.48 % (ss_cold) (bench rx, before the package's last change) |
 | E4 | FLAG could chatter near the model's sensitivity | a twin-T notch at the IF's second harmonic between the followers' node and the comparator's DET input (cells/envdet.spice; a single pole and a filtered THR failed, docs/failures/envdet-single-pole-delay.md, envdet-thr-kickback.md); rows wake_sens_* and quiet_sens_* (bench rx_offset at the model's sensitivity + 1 dB at each corner, the slicer's 3-sigma offset, +-6.4 mV, in each direction); the -10 dBm off edge (row wake_strong) rerun; `make crossings` rerun (docs/crossings.md) | met in development runs: ripple at the comparator's input 0.07 to 0.36 h near the sensitivity (bench back); rx_offset at the model's sensitivity + 1 dB with +-5.5 mV: worst edge 94.3 ns, no false edge, at the four corners, on the chain before the package; the rows now sit at the package's levels with +-6.4 mV (the slicer's measured 3 sigma) and were not run there (pending ci-time); the -10 dBm off edge 170.6 ns at ss_hot; crossings rerun, no chatter |
-| E5 | the model's rates were never checked with noise | bench `noise` (`make noiserates`, wurx/noisebench.py): the IF back end's transistors driven by the tone and a seeded noise record shaped to the model's density, 2000 bits at 250 kb/s a level, missed and false bits counted; the counts disagreed with the model's one-decision law, and the model was mended (FLAG as a two-state chain with its hysteresis, docs/failures/model-rates-one-decision.md); the DET noise bandwidth measured through the notch; the slicer's sigma from bench slicer per corner, the largest taken (docs/model.md) | counted on the chain before review E: 0 misses and 0 false wakes in 1000 on and 1000 off bits at two levels against the first model's 0.29 / 0.028 and 0.043, the model mended to agree (docs/model.md); not counted on the chain of review E (pending noise-rates-final-chain) |
+| E5 | the model's rates were never checked with noise | bench `noise` (`make noiserates`, wurx/noisebench.py): the IF back end's transistors driven by the tone and a seeded noise record shaped to the model's density, 2000 bits at 250 kb/s a level, missed and false bits counted; the counts disagreed with the model's one-decision law, and the model was mended (FLAG as a two-state chain with its hysteresis, docs/failures/model-rates-one-decision.md); the DET noise bandwidth measured through the notch; the slicer's sigma from bench slicer per corner, the largest taken (docs/model.md) | counted on the chain before review E: 0 misses and 0 false wakes in 1000 on and 1000 off bits at two levels against the first model's 0.29 / 0.028 and 0.043, the model mended to agree (docs/model.md); on the final chain of issue 17 at tt, 194 and 6 misses in 1000 on bits against the model's 0.267 and 0.0254, no false wake (the model 0.04 to 0.17 dB pessimistic in level; docs/model.md) |
 | E6 | READY and the trim switches had thin margins | the timer's resistor recentred (READY 2.07 to 2.90 us over the corners, crossings and supply ends, bench `ready`; row ready_mismatch over 30 samples); shallow dips to 1.40 and 1.55 V run (bench supply, vdip); docs/iref.md on the kit's oxide scaling corrected; the trim legs' switches at L = 0.3 | partly met: READY 2.07 to 2.90 us over the corners, crossings and supply ends (in 2 to 3 us; the 2.0 to 2.7 us window is out of reach for the RC timer, pending ready-window-2p7); 2.43 to 2.49 us over 30 timer samples; dips to 1.40 and 1.55 V: READY stays high, no FLAG edge; trim switches at L = 0.3 (37 pA into the mirror at code 0, ff_hot) |
 
 ## Review of the receiver on its package (F1 to F7)
