@@ -57,7 +57,7 @@ load. Leaf blocks in cells/.
 | VSSLS | supply | RF ground | the return of Ls, M1's source coil; two down-bonds of its own, part of the source degeneration (review E1) |
 | ITEST | supply / test | VDD | the LNA stack's own supply, the top of Lout. Tied to VDD in use. On the tester held at VDD while its current, the LNA input device M1's own drain current, is read for trim (below). Counted in active and power-down current |
 | RFIN | in | RF | antenna pin, 50 ohm source, through its bond to the pad (pad and ESD capacitance); the spiral Lg in series on the die (outside the drawn core), then DC-blocked inside `lna` by CB (6.6 pF) |
-| LOP, LON | in | logic (2.45 GHz LO) | differential square LO, 0 to VDD, driving the two mixer switches' gates; its drive current is not counted in active power |
+| LOP, LON | in | logic (2.45 GHz LO) | differential square LO, 0 to VDD, driving the two mixer switches' gates; its drive current is not counted in active power. It must be running when EN rises, as in bench rx. An LO started after READY, or held with LOP high until READY, gives a false FLAG pulse |
 | EN | in | logic | high: active. Low: power-down, every bias path cut, every gate tied, FLAG low |
 | TRIM3..TRIM0 | in | logic | static LNA bias code, 0 to 15, TRIM3 the most significant bit; code 8 is the untrimmed mid code. The mirror gives I_M3 = Iu (22 + 2 code), Iu = 10.5 uA (10 uA until issue 17), so the LNA current rises with the code |
 | FLAG | out | logic | wake flag, rail to rail, drives 50 fF; low in power-down and until the reference's ready timer releases it, 2 to 3 us after EN rises |
