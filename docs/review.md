@@ -78,4 +78,4 @@ mixer extracted, the other blocks schematic).
 | F5 | no channel selectivity | the I/Q channel with its complex IF band-pass (later work, architecture) | open, later work |
 | F6 | CI did not fit a small machine; its CPU line printed 0 | CI's CPU line read by `times` in CI's own shell and failing when unreadable (.ci/run); each RF run prints its cost (.option acct, rusage); the cost table in docs/convergence.md; KLU, the project's own rows on short benches from the enabled operating point (strong, burst), the trim bench's other temperatures at the code found | the CPU line is true (411 core-minutes in the CI run of 2a82215, 383 in the project's CI before it); the budget of 200 is not met and is out of reach with the specification's nine rx runs at the converged step, about 214 CPU-minutes alone (docs/convergence.md, "CI cost table"; pending ci-time) |
 | F7 | the receiver's bench was not converged in its step | every RF transient at a 10 ps largest step, bench burst at 5 ps (issue 17), each shown within its tolerance of half its step at tt and ss_hot (make convergence); the exploration that chose it (docs/convergence.md, docs/failures/rf-transient-step.md, burst-sens-step.md); every rx-length figure and the model's agreement redone on it | conv, mixer, the model, strong and rx within their tolerances at 10 against 5 ps at tt and ss_hot; burst at 5 against 2.5 ps within 0.27 ns at issue 17's levels (docs/convergence.md, "Issue 17's chain"); the short benches within their reference at every corner ("Reference table") |
-| issue 23 | an LO started after READY, or held with LOP high until READY, gave a false FLAG pulse | datasheet, Pins: the LO must be running when EN rises | documented; no circuit change |
+| issue 23 | an LO started after READY, or held with LOP high until READY, gave a false FLAG pulse | the datasheet's Pins table, row LOP, LON | documented; no circuit change |
