@@ -340,3 +340,95 @@ not under 200 with rx's nine runs. What the work above
 cut: the 14 rx-length runs of the project's own rows (about 336 CPU-minutes
 at 24 a run) became 9 short runs (about 124), and the trim bench 18
 operating points a part in place of 48.
+
+The clean-clone run of `.ci/run` on 638952e (2026-12-24, empty HOME, the
+lock beside it; the guards of rx, burst and strong raised, nothing else
+changed from 56d9dd1's benches; three configurations SIGNOFF PASS, wurx 47
+of 47 rows and 5 of 5 faults) printed 177 min 8 s and 1099 core-minutes
+21 s, on an 8-core machine with one to six other ngspice runs (the LO
+runs below) beside it. One ngspice thread there is about half as fast as
+on the machine of the runs above (docs/failures/ci-guard-slow-machine.md).
+The run of 13d1836 on the same machine with nothing beside it printed
+165 min 7 s and 1141 core-minutes 33 s, with three burst runs stopped by
+their 60-minute guard. 638952e's RF runs (`python3 -m wurx.costs`; analysis
+time elapsed):
+
+| bench | runs in CI | timepoints a run | rejected | Newton iterations a point | device load share | analysis time, summed (elapsed) | longest run |
+|---|---|---|---|---|---|---|---|
+| rx (locked rows) | 9 | 790k | 0.0 % | 2.74 | 68 % | 629.5 min | 72 min |
+| burst (own rows, 5 ps) | 5 | 967k | 0.0 % | 2.46 | 67 % | 353.8 min | 75 min |
+| strong (own rows) | 4 | 306k | 0.0 % | 2.87 | 69 % | 117.5 min | 31 min |
+| model (chain and mixer runs) | 8 | 51k | 0.0 % | 2.66 | 69 % | 26.6 min | - |
+| conv | 4 | 51k | 0.0 % | 2.70 | 68 % | 15.8 min | - |
+
+On such a machine CI is over its own 120-minute time-out as well as over the
+budget (pending ci-time).
+
+## A breakpoint-free LO of the same trapezoid (tried, not yet taken)
+
+Review F6 names a breakpoint-free LO of the same edge time as one way to cut
+the transient's cost. The LO without corners tried in issue 16 (tanh) was
+another waveform. This one is the pulse pair's own trapezoid, 0 to vdd with
+50 ps edges, LON falling at t = 0 and LOP held high until half a period,
+written as B sources of `time` (`floor` takes the phase in the period), so
+ngspice sets no breakpoint at its corners:
+
+    blon lon_s REF v = {vdd}*max(0, min(1, max(1 - ph/tr, (ph - tlo/2)/tr)))
+    blop lop_s REF v = {vdd}*(time < tlo/2 ? 1 : max(0, min(1, min(ph/tr, 1 - (ph - tlo/2)/tr))))
+
+with ph = time - tlo*floor(time/tlo) and tr = 50 ps. Into 1 kohm, sampled
+every 0.5 ps over 3 ns, it differs from the pulse pair by at most 1e-14 V
+(2026-12-24). Runs of the decks that `signoff sim` writes, with only the
+`lo` subcircuit replaced, one ngspice thread each, beside the CI run of
+638952e and each other (2026-12-24, 11 to 12 runs on the 8 cores). The
+pulse's figures are from that CI run's logs (conv and rx at 10 ps). The
+tolerances are the ones stated at the top of this note: 0.2 dB for the
+halved step; for another LO waveform against the pulse, 0.3 dB and 5 ns.
+
+| bench, corner | figure | pulse, 10 ps | trapezoid, 10 ps | trapezoid, 5 ps | within |
+|---|---|---|---|---|---|
+| conv, tt | gain_db | 63.624 | 63.535 | 63.648 | yes: 0.09 dB from the pulse, 0.11 dB on halving |
+| conv, ss_hot | gain_db | 62.426 | 62.465 | 62.564 | yes: 0.04 dB, 0.10 dB |
+| conv, tt and ss_hot | timepoints | 50,965 | 40,012 and 40,008 | 80,007 | - |
+
+| bench rx, tt, 10 ps | pulse | trapezoid | difference |
+|---|---|---|---|
+| edge_ns | 109.431 | 109.344 | 0.09 ns |
+| false_edges | 0 | 0 | equal |
+| ready_us | 2.46054 | 2.46055 | 0.00001 us |
+| settle_lna / ifcm / det, % | 0.02261 / 0.01375 / 0.00148 | 0.02261 / 0.01425 / 0.00148 | 0.0005 pp at most |
+| power_mw | 5.30835 | 5.30834 | 0.0002 % |
+| timepoints | 789,984 | 620,464 | -21.5 % |
+| Newton iterations | 2,165,877 (2.74 a point) | 1,847,892 (2.98 a point) | -14.7 % |
+| analysis time (elapsed, beside other runs) | 4210 s | 3583 s | -14.9 % |
+
+| bench rx, ss_hot, 10 ps | pulse | trapezoid | difference |
+|---|---|---|---|
+| edge_ns | 139.542 | 139.550 | 0.01 ns |
+| false_edges | 0 | 0 | equal |
+| ready_us | 2.86734 | 2.86734 | 0 |
+| settle_lna / ifcm / det, % | 0.09586 / 0.06440 / 0.01999 | 0.09586 / 0.03993 / 0.01996 | 0.025 pp at most (ifcm) |
+| power_mw | 4.89875 | 4.89870 | 0.001 % |
+| timepoints | 790,093 | 620,674 | -21.4 % |
+| Newton iterations | 2,118,950 | 1,800,382 | -15.0 % |
+
+(A first trapezoid run at ss_hot was made from the tt deck with only its
+header swapped; `signoff sim` also closes each deck with `.param vdd=`,
+which that deck kept at 1.8 V, so that run is void and is not in the
+table.)
+
+The timepoints fall by a fifth, but the Newton iterations, which set the
+device loading, by only a seventh: the small steps that follow each
+breakpoint converge in fewer iterations than the 10 ps steps that replace
+them. On bench rx's nine runs that is about 15 % of their CPU, some 85
+core-minutes of the 1141 that CI printed on 13d1836's run; on every RF
+bench together about a tenth of CI, so it does not bring CI inside the
+budget of 200 core-minutes or inside 120 minutes on this machine.
+
+Not taken yet: a new LO stands only beside reference runs at every corner
+for every row it serves (rx, strong, burst, conv, mixer, the model's chain
+and mixer runs) and the halved-step check at tt and a slow corner for each
+RF bench. Run so far: conv at tt and ss_hot (both checks), rx at tt and
+at ss_hot (against the pulse only). Not run: rx at ss_cold and
+ff_hot, the mismatch samples, rx at 5 ps, strong, burst, mixer and the
+model's runs.
