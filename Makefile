@@ -24,6 +24,11 @@
 #   make reference  the short benches against the rx-length runs they replaced, at
 #                   every corner: strong against rx at -10 dBm, burst against
 #                   rx_offset at each offset (docs/convergence.md)
+#   make lotrap     the LO of benches/lo_trap.inc (the pulse's trapezoid with
+#                   no breakpoints) against the pulse: each of LOTRAP_BENCHES
+#                   at tt and ss_hot through signoff sim, then the same decks
+#                   with only the lo subcircuit swapped, at LOTRAP_STEPS;
+#                   outside CI (docs/convergence.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -33,7 +38,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference lotrap
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply ready settle lna lnastab pdown conv trim back_ac slicer
@@ -112,6 +117,36 @@ datasheet: extract
 	  --out build/datasheet/conv | tee build/datasheet/conv.txt
 	$(PY) -m wurx.plot_model build/datasheet/model build/datasheet/conv docs/img \
 	  "make datasheet, $$(date +%F), lna and mixer extracted"
+
+# the trapezoid LO against the pulse: signoff sim writes each deck (the pulse's
+# run and figures), then each deck runs again with its lo subcircuit swapped
+# for benches/lo_trap.inc at each step, under signoff's own .spiceinit
+LOTRAP_BENCHES ?= conv rx
+LOTRAP_STEPS ?= 10p 5p
+lotrap: extract
+	@mkdir -p build/lotrap; rm -f build/lotrap/runs.txt build/lotrap/trap.txt
+	cd benches && ngspice -b lo_trap_check.sp > ../build/lotrap/check.log 2>&1
+	@grep -E '^lo_dev_v = ' build/lotrap/check.log || { echo "lo_trap_check printed no lo_dev_v"; exit 1; }
+	@awk '/^lo_dev_v = / { exit !($$3 < 1e-6) }' build/lotrap/check.log || { echo "the trapezoid is not the pulse (over 1 uV)"; exit 1; }
+	@set -e; for b in $(LOTRAP_BENCHES); do \
+	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --samples 0 -j $(J) \
+	    --out build/lotrap/$$b | tee build/lotrap/$$b.txt; \
+	  for d in build/lotrap/$$b/spec/$$b/*; do for t in $(LOTRAP_STEPS); do \
+	    mkdir -p $$d/trap-$$t; cp $$d/cells.spice $$d/trap-$$t/; \
+	    sed -e '/^\.subckt lo /,/^\.ends lo/c\.include $(CURDIR)/benches/lo_trap.inc' \
+	      -e "s/^\.param tmax = .*/.param tmax = $$t/" $$d/run.sp > $$d/trap-$$t/run.sp; \
+	    grep -q lo_trap.inc $$d/trap-$$t/run.sp || { echo "no lo subcircuit swapped in $$d"; exit 1; }; \
+	    echo "$$d/trap-$$t $(CURDIR)/build/lotrap/$$b/spice" >> build/lotrap/runs.txt; \
+	  done; done; \
+	done
+	xargs -P $(J) -L 1 sh -c 'cd $$0 && SPICE_USERINIT_DIR=$$1 ngspice -b run.sp > run.log 2>&1' < build/lotrap/runs.txt
+	@set -e; for d in $$(cut -d' ' -f1 build/lotrap/runs.txt); do \
+	  grep -q "Transient timepoints" $$d/run.log || { echo "$$d: no finished transient"; exit 1; }; \
+	  ! grep -Eq "Error|Timestep too small" $$d/run.log || { echo "$$d: ngspice error"; exit 1; }; \
+	  echo "== $$d" >> build/lotrap/trap.txt; \
+	  grep -E '^(gain_db|edge_ns|false_edges|ready_us|settle_[a-z]+_pct|power_mw) =|Transient (timepoints|iterations) =' \
+	    $$d/run.log >> build/lotrap/trap.txt; \
+	done; cat build/lotrap/trap.txt
 
 NJ ?= 8
 NOISE_CORNERS ?= tt

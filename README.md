@@ -44,8 +44,8 @@ sharing the machine throughout. The same benches passed again in the
 clean-clone run of 638952e (2026-12-24) on a machine where one ngspice
 thread is about half as fast: 177 min 8 s and 1099 core-minutes, over CI's
 own 120 minutes (docs/convergence.md, the CI cost table). The CPU budget of
-200 core-minutes is not met (pending ci-time). In signoff/wurx.toml the lna and mixer are their
-extracted layout and iref, iffilt, ifamp, envdet and cmp their schematics;
+200 core-minutes is not met (pending ci-time). In signoff/wurx.toml the lna
+and mixer are their extracted layout and iref, iffilt, ifamp, envdet and cmp their schematics;
 rows marked model are the Python model's figures (docs/model.md). All rows,
 as signoff wrote them, are in docs/datasheet.md.
 

@@ -27,6 +27,6 @@ slowest wall times seen, with room: rx 150 minutes (was 90), burst 150 (was
 In the clean-clone CI of 638952e on the same machine (2026-12-24, one to
 six other ngspice runs beside it) the runs ended inside the new guards:
 rx 68 to 72 minutes, burst 67 to 75, strong 28 to 31 (analysis time from
-their logs); all three configurations SIGNOFF PASS. CI's cost on such a machine is over the budget of 200 core-minutes and the
-120 minutes of CI's own time-out; that stays open in signoff/pending
-(ci-time).
+their logs); all three configurations SIGNOFF PASS. CI's cost on such a
+machine is over the budget of 200 core-minutes and the 120 minutes of CI's
+own time-out; that stays open in signoff/pending (ci-time).
