@@ -16,8 +16,9 @@ ngspice thread is about twice as slow as there, and runs side by side slow
 each other: the first 0.4 us of bench rx at tt (51k timepoints, 143k Newton
 iterations, one thread) took 172 s of analysis time alone, 233 to 244 s with
 four copies running at once and 272 to 304 s with eight (2026-12-24, copies
-of the deck that `signoff sim` writes, its .spiceinit with
-`set num_threads=1`). Device loading is most of the difference: 110 s of the
+of the deck that `signoff sim signoff/wurx.toml rx --corner tt` writes,
+its `.tran` stopped at 0.4 us, run by ngspice under that run's .spiceinit,
+which sets `num_threads=1`; no make target runs them). Device loading is most of the difference: 110 s of the
 172 s alone. Bench burst at 5 ps (967k timepoints) then needs about 59
 minutes beside seven other runs.
 
