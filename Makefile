@@ -18,17 +18,13 @@
 #                   inductance swept (bench param lbrf), then each VSSLS
 #                   bond's (lbls), once, outside CI: the largest ground
 #                   inductance for mu >= 1 (review E1; docs/lna.md)
-#   make convergence  each RF transient bench at its largest step (10 ps; burst
-#                   5 ps) and at half of it, at tt and ss_hot (review F7;
-#                   docs/convergence.md)
+#   make convergence  the LO's trapezoid against the pulse of the same edges
+#                   (benches/lo_trap_check.sp), then each RF transient bench
+#                   at its largest step and at half of it, at tt and ss_hot
+#                   (review F7; docs/convergence.md)
 #   make reference  the short benches against the rx-length runs they replaced, at
 #                   every corner: strong against rx at -10 dBm, burst against
 #                   rx_offset at each offset (docs/convergence.md)
-#   make lotrap     the LO of benches/lo_trap.inc (the pulse's trapezoid with
-#                   no breakpoints) against the pulse: each of LOTRAP_BENCHES
-#                   at tt and ss_hot through signoff sim, then the same decks
-#                   with only the lo subcircuit swapped, at LOTRAP_STEPS;
-#                   outside CI (docs/convergence.md)
 #   make datasheet  the model bench at the four corners and conv at three levels
 #                   at tt, and the model's curves docs/img/model_gain.png and
 #                   model_rates.png (docs/datasheet.md, docs/model.md)
@@ -38,7 +34,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference lotrap
+.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply ready settle lna lnastab pdown conv trim back_ac slicer
@@ -118,36 +114,6 @@ datasheet: extract
 	$(PY) -m wurx.plot_model build/datasheet/model build/datasheet/conv docs/img \
 	  "make datasheet, $$(date +%F), lna and mixer extracted"
 
-# the trapezoid LO against the pulse: signoff sim writes each deck (the pulse's
-# run and figures), then each deck runs again with its lo subcircuit swapped
-# for benches/lo_trap.inc at each step, under signoff's own .spiceinit
-LOTRAP_BENCHES ?= conv rx
-LOTRAP_STEPS ?= 10p 5p
-lotrap: extract
-	@mkdir -p build/lotrap; rm -f build/lotrap/runs.txt build/lotrap/trap.txt
-	cd benches && ngspice -b lo_trap_check.sp > ../build/lotrap/check.log 2>&1
-	@grep -E '^lo_dev_v = ' build/lotrap/check.log || { echo "lo_trap_check printed no lo_dev_v"; exit 1; }
-	@awk '/^lo_dev_v = / { exit !($$3 < 1e-6) }' build/lotrap/check.log || { echo "the trapezoid is not the pulse (over 1 uV)"; exit 1; }
-	@set -e; for b in $(LOTRAP_BENCHES); do \
-	  signoff sim signoff/wurx.toml $$b --corner tt,ss_hot --samples 0 -j $(J) \
-	    --out build/lotrap/$$b | tee build/lotrap/$$b.txt; \
-	  for d in build/lotrap/$$b/spec/$$b/*; do for t in $(LOTRAP_STEPS); do \
-	    mkdir -p $$d/trap-$$t; cp $$d/cells.spice $$d/trap-$$t/; \
-	    sed -e '/^\.subckt lo /,/^\.ends lo/c\.include $(CURDIR)/benches/lo_trap.inc' \
-	      -e "s/^\.param tmax = .*/.param tmax = $$t/" $$d/run.sp > $$d/trap-$$t/run.sp; \
-	    grep -q lo_trap.inc $$d/trap-$$t/run.sp || { echo "no lo subcircuit swapped in $$d"; exit 1; }; \
-	    echo "$$d/trap-$$t $(CURDIR)/build/lotrap/$$b/spice" >> build/lotrap/runs.txt; \
-	  done; done; \
-	done
-	xargs -P $(J) -L 1 sh -c 'cd $$0 && SPICE_USERINIT_DIR=$$1 ngspice -b run.sp > run.log 2>&1' < build/lotrap/runs.txt
-	@set -e; for d in $$(cut -d' ' -f1 build/lotrap/runs.txt); do \
-	  grep -q "Transient timepoints" $$d/run.log || { echo "$$d: no finished transient"; exit 1; }; \
-	  ! grep -Eq "Error|Timestep too small" $$d/run.log || { echo "$$d: ngspice error"; exit 1; }; \
-	  echo "== $$d" >> build/lotrap/trap.txt; \
-	  grep -E '^(gain_db|edge_ns|false_edges|ready_us|settle_[a-z]+_pct|power_mw) =|Transient (timepoints|iterations) =' \
-	    $$d/run.log >> build/lotrap/trap.txt; \
-	done; cat build/lotrap/trap.txt
-
 NJ ?= 8
 NOISE_CORNERS ?= tt
 noiserates: extract
@@ -163,19 +129,22 @@ SENS_ss_cold ?= -65.6
 SENS_ss_hot ?= -65.2
 SENS_ff_hot ?= -64.8
 NOTES := signoff/notes/wurx-notes.toml
-# the halved-step points of make convergence (5 ps; burst 2.5 ps): wurx.toml with ngspice's breakpoint
+# the halved-step points of make convergence (5 ps): wurx.toml with ngspice's breakpoint
 # spacing set (the file says why)
 FINE := signoff/notes/wurx-fine.toml
 convergence: extract
 	@mkdir -p build/convergence
+	cd benches && ngspice -b lo_trap_check.sp > ../build/convergence/lo_check.log 2>&1
+	@grep -E '^lo_dev_v = ' build/convergence/lo_check.log || { echo "lo_trap_check printed no lo_dev_v"; exit 1; }
+	@awk '/^lo_dev_v = / { exit !($$3 < 1e-6) }' build/convergence/lo_check.log || { echo "the LO is not the pulse's trapezoid (over 1 uV)"; exit 1; }
 	@set -e; for b in conv model strong rx; do for cs in signoff/wurx.toml:10p $(FINE):5p; do \
 	  signoff sim $${cs%%:*} $$b --corner tt,ss_hot --at tmax=$${cs#*:} --samples 0 -j $(J) \
 	    --out build/convergence/$$b-$${cs#*:} | tee build/convergence/$$b-$${cs#*:}.txt; \
 	done; done
 	signoff sim signoff/mixer.toml mixer --corner tt,ss_hot --at tmax=10p,5p --samples 0 -j $(J) \
 	  --out build/convergence/mixer | tee build/convergence/mixer.txt
-	@set -e; for cp in tt:$(SENS_tt) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
-	  for cs in signoff/wurx.toml:5p $(FINE):2.5p; do \
+	@set -e; for cp in tt:$(SENS_tt) ss_cold:$(SENS_ss_cold) ss_hot:$(SENS_ss_hot); do c=$${cp%%:*}; p=$${cp#*:}; \
+	  for cs in signoff/wurx.toml:10p $(FINE):5p; do \
 	    signoff sim $${cs%%:*} burst --corner $$c --at tmax=$${cs#*:} --at vos=$(VOS) --at pin_dbm=$$p \
 	      --samples 0 -j $(J) --out build/convergence/burst_$$c-$${cs#*:} | tee build/convergence/burst_$$c-$${cs#*:}.txt; \
 	  done; \

@@ -4,8 +4,12 @@ burst: the enabled receiver with the slicer offset at THR, three bursts each way
 * (benches/burst_body.inc: READY high, every coupling at its bias), LO from
 * t = 0. The slicer sees its threshold lowered by vos for the first three
 * bursts (a later off edge, a FLAG that stays high) and raised by vos for
-* the last three (a later on edge, a missed burst): vos steps at 1.75 us, in
-* the rest after the third burst, with a 2 ns edge. From 0.3 us six bursts
+* the last three (a later on edge, a missed burst): vos steps at 1.75 us
+* with a 2 ns edge, 50 ns before the third burst's off edge, so that off
+* edge already sees the raised threshold (the lowered half reads three on
+* edges and two off edges, the raised half three on edges and four off
+* edges; edge_lo_ns and edge_hi_ns below group them by burst, bursts 1 to 3
+* and 4 to 6). From 0.3 us six bursts
 * of 300 ns on and 300 ns off of pin_dbm at 2.43 GHz through 50 ohm, keyed
 * with 2 ns edges (as rx); the run ends 0.6 us after the last burst. The rows
 * set vos to the 3-sigma slicer offset of docs/cmp.md and pin_dbm to -45 dBm
@@ -17,15 +21,12 @@ burst: the enabled receiver with the slicer offset at THR, three bursts each way
 .param pin_dbm = -45
 .param vos = 0
 .param tend = 4.2u
-* 5 ps largest step: at a corner's sensitivity level the raised half's on
-* edge is a slow crossing of THR by DET, and at 10 ps it moved 3.0 ns
-* (ss_hot) and 2.36 ns (ss_cold) against 5 ps, over the 2 ns stated; at
-* 5 ps ss_hot is within 0.91 ns of 2.5 ps (docs/convergence.md,
-* docs/failures/burst-sens-step.md)
-.param tmax = 5p
-* breakpoints closer than 10 fs taken as one: at a 5 ps step the default
-* spacing stops the run at 3.8151 us with "timestep too small"; inert at 10 ps
-.option minbreak=1e-14
+* 10 ps largest step, as strong and rx: with the LO's trapezoid
+* (benches/lo.inc) the worst edges at ss_cold's and ss_hot's sensitivity
+* levels move 0.72 and 1.26 ns at 5 ps, within the 2 ns stated; with the
+* pulse LO ss_hot's moved 3.0 ns and the bench ran at 5 ps
+* (docs/convergence.md, docs/failures/burst-sens-step.md)
+.param tmax = 10p
 
 * wurx with the offset, in wurx's hierarchy: the die as wurx_die with vos
 * between THR and the comparator, and the package as in wurx

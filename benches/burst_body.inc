@@ -31,7 +31,7 @@ rrf   rf_s rfin 50
 cfl   flag vssd 50f                            $ FLAG drives 50 fF
 
 .save v(key) v(flag) v(xdut.det) v(xdut.thr) v(xdut.ready) v(vdd)
-* KLU (as bench rx); the largest step tmax is the including deck's: 10 ps
-* for strong, 5 ps for burst (docs/convergence.md)
+* KLU (as bench rx); the largest step tmax is the including deck's, 10 ps
+* in both (docs/convergence.md)
 .option klu
 .tran 1n {tend} 0 {tmax}

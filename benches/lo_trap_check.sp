@@ -1,15 +1,15 @@
-lo_trap_check: the trapezoid LO (benches/lo_trap.inc) against the pulse pair of benches/lo.inc
-* The two pulse sources are lo.inc's lines, at the top level; the trapezoid
-* is lo_trap.inc's subcircuit. Each side into 1 kohm, sampled at 0.5 ps over
+lo_trap_check: the benches' trapezoid LO (benches/lo.inc) against the pulse pair of the same edges
+* The two pulse sources are at the top level; the trapezoid is lo.inc's
+* subcircuit. Each side into 1 kohm, sampled at 0.5 ps over
 * 3 ns (seven LO periods). Prints lo_dev_v, the largest difference of
-* either side (make lotrap).
+* either side (make convergence, its first step).
 .param vdd = 1.8
 .param tlo = {1/2.45e9}
 vlop plop 0 pulse({vdd} 0 {tlo/2} 50p 50p {tlo/2-50p} {tlo})
 vlon plon 0 pulse({vdd} 0 0 50p 50p {tlo/2-50p} {tlo})
 r1 plop 0 1k
 r2 plon 0 1k
-.include lo_trap.inc
+.include lo.inc
 xlo tlop tlon 0 lo
 r3 tlop 0 1k
 r4 tlon 0 1k

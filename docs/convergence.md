@@ -82,7 +82,7 @@ largest step serves. The step stays 10 ps in every RF transient.
 Settings taken and tried, each against the runs above:
 - KLU (`.option klu` in every RF deck): conv's figures equal to the fourth
   digit with either solver; the factorisation 17 % of rx's time with KLU.
-- The pulse LO stays (benches/lo.inc, now one LO for every RF bench, both
+- The pulse LO stayed in issue 16 (benches/lo.inc, one LO for every RF bench, both
   switches on at the operating point). An LO without corners,
   vdd/2*(1 +- tanh(2.86 sin(wt))), was tried: 620k timepoints for rx against
   790k, converged at 10 ps (the table above), but against the pulse on the
@@ -93,7 +93,8 @@ Settings taken and tried, each against the runs above:
   51 ps where the pulse's (50 ps from rail to rail) is 40 ps; with the
   pulse's 40 ps (tanh(3.62 sin(wt))) conv moved 0.24 dB between 10 and 5 ps
   at tt, over the 0.2 dB stated, so that LO would need a finer step than the
-  pulse. Not taken.
+  pulse. Not taken. The pulse itself gave way on 2026-12-25 to its own
+  trapezoid written without breakpoints (the last section of this note).
 - reltol 2e-3 was tried and dropped: 2.88 Newton iterations a point became
   2.81 (115k against 112k in conv), too little to pay for a looser tolerance.
 - The trim bench reads the other temperatures at the code found alone (18
@@ -120,7 +121,7 @@ Settings taken and tried, each against the runs above:
 
 The chain of issue 16 (package with skin-effect bonds, the tank's damped
 return, the AC-coupled detector, the NMOS fast-settle switches; lna and mixer
-extracted, the other blocks schematic; LO benches/lo.inc). Each figure from
+extracted, the other blocks schematic; LO benches/lo.inc, then the pulse). Each figure from
 `signoff sim` of the bench at its committed largest step (10 ps) and at half
 of it (`--at tmax=5p`), `--samples 0`, one run a corner and step, the runs
 of `make convergence` made one by one, 2026-12-23. Tolerances as stated
@@ -364,7 +365,7 @@ time elapsed):
 On such a machine CI is over its own 120-minute time-out as well as over the
 budget (pending ci-time).
 
-## A breakpoint-free LO of the same trapezoid (tried, not yet taken)
+## A breakpoint-free LO of the same trapezoid (taken; burst back at 10 ps)
 
 Review F6 names a breakpoint-free LO of the same edge time as one way to cut
 the transient's cost. The LO without corners tried in issue 16 (tanh) was

@@ -25,3 +25,10 @@ burst-sens-step).
 `.option minbreak=1e-14`: at issue 17's levels (-65.9 dBm at tt, -65.2 dBm
 at ss_hot) 5 and 2.5 ps agree within 0.27 ns (docs/convergence.md, "Issue
 17's chain"); bench burst's five CI runs are 967k timepoints each for 536k.
+
+**Since (2026-12-25).** The LO is now the pulse's own trapezoid without
+breakpoints (benches/lo.inc). With it bench burst at the sensitivity levels
+moves 0.20 and 0.72 ns (ss_cold, THR lowered and raised) and 0.27 and
+1.26 ns (ss_hot) between 10 and 5 ps, within the 2 ns stated, so the bench
+is back at the 10 ps step of the other RF benches (docs/convergence.md, the
+last section).
