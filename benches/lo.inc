@@ -3,8 +3,9 @@
 * LOP falls at half a period and LON at t = 0, so both switches are on at the
 * operating point and the held IF nodes start balanced
 * (docs/failures/conv-unsettled-window.md); complementary from t = 0 on.
-* Every RF bench includes it (rx, rx_offset, conv, mixer, strong, burst and
-* the model's mixer and chain runs), so they share one LO.
+* Every RF bench includes it (rx, rx_offset, conv, strong, burst and the
+* model's mixer and chain runs), so they share one LO; bench mixer has the
+* same waveform as pulse sources (benches/lo_pulse.inc, which says why).
 * The trapezoid is written as B sources of time, not as pulse sources: a
 * pulse's corners are breakpoints, after which ngspice restarts its step
 * small (bench rx: 790k timepoints with the pulse at a 10 ps largest step,

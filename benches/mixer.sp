@@ -6,12 +6,14 @@ mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20
 * the pin through 50 ohm (linear); behind it iffilt, loaded by the first
 * ifamp stage (its input: AC coupling and pair), itself loaded by the second,
 * both biased by iref.
-* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges (benches/lo.inc). Code 8,
+* LO 2.45 GHz square, 0..vdd, through 50 ohm with 50 ps edges (benches/lo_pulse.inc,
+* lo.inc's waveform as pulse sources: the RF node's reading needs their
+* breakpoints). Code 8,
 * enabled from the start (operating point first, so the bias is settled).
 * gain_db: amplitude of v(ifp)-v(ifn) (the filter outputs, the ifamp input)
 * at 20 MHz against v(lnaout) (the mixer's RF pin) at 2.43 GHz, each by a
 * single-bin Fourier integral over the same 200 ns window, 0.2 to 0.4 us
-* (4 IF cycles, 486 RF cycles: whole cycles of both). The LO (benches/lo.inc)
+* (4 IF cycles, 486 RF cycles: whole cycles of both). The LO
 * has both switches on at the operating point, so the held IF nodes and the
 * ifamp's input coupling start balanced and the window need not wait for its
 * RB*Cc (it waited until 1.0 us behind an LO that started with one switch
@@ -21,7 +23,7 @@ mixer: conversion gain of the mixer and its filter, RF node to the held IF at 20
 .include ../cells/iref.spice
 .include ../cells/iffilt.spice
 .include ../cells/ifamp.spice
-.include lo.inc
+.include lo_pulse.inc
 xlo   lop lon vss_d lo
 .param vrf = {2*sqrt(2*50*10**(-70/10)*1e-3)}
 

@@ -369,22 +369,22 @@ budget (pending ci-time).
 
 Review F6 names a breakpoint-free LO of the same edge time as one way to cut
 the transient's cost. The LO without corners tried in issue 16 (tanh) was
-another waveform. This one, benches/lo_trap.inc, is the pulse pair's own
-trapezoid (0 to vdd, 50 ps edges, LON falling at t = 0, LOP held high until
-half a period) written as B sources of `time`, so ngspice sets no
+another waveform. This one, benches/lo.inc since 2026-12-25, is the pulse
+pair's own trapezoid (0 to vdd, 50 ps edges, LON falling at t = 0, LOP held
+high until half a period) written as B sources of `time`, so ngspice sets no
 breakpoint at its corners. Into 1 kohm, sampled every 0.5 ps over 3 ns, it
 differs from the pulse pair by under 1e-14 V (benches/lo_trap_check.sp,
-the first step of `make lotrap`, 2026-12-24). The runs below
-are the decks that `signoff sim` writes with only the `lo` subcircuit
-swapped, one ngspice thread each, under signoff's .spiceinit, beside the CI
-run of 638952e and each other (2026-12-24, 11 to 14 runs on the 8 cores);
-`make lotrap` makes them (LOTRAP_BENCHES, LOTRAP_STEPS; the conv rows were
-run again through it on 2026-12-25 and came out the same to every printed
-digit, the rx rows are the session's hand copies of the
-same decks made the same way). The pulse's figures are from that CI run's
-logs (conv and rx at 10 ps). The tolerances are the ones stated at the top
-of this note: 0.2 dB for the halved step; for another LO waveform against
-the pulse, 0.3 dB and 5 ns.
+the first step of `make convergence`). The tolerances are the ones stated
+at the top of this note: for the halved step 0.2 dB and 2 ns; for another
+LO waveform against the pulse, 0.3 dB and 5 ns.
+
+The first trial (2026-12-24): the decks that `signoff sim` wrote with the
+pulse, with only the `lo` subcircuit swapped for the trapezoid, one ngspice
+thread each, under signoff's .spiceinit, beside the CI run of 638952e and
+each other (11 to 14 runs on the 8 cores); a make target (since retired)
+made the conv rows, and the rx rows are hand copies of the same decks made
+the same way. The pulse's figures are from that CI run's logs (conv and rx
+at 10 ps).
 
 | bench, corner | figure | pulse, 10 ps | trapezoid, 10 ps | trapezoid, 5 ps | within |
 |---|---|---|---|---|---|
