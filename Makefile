@@ -21,7 +21,7 @@
 #   make convergence  the LO's trapezoid against the pulse of the same edges
 #                   (benches/lo_trap_check.sp), then each RF transient bench
 #                   at its largest step and at half of it, at tt and ss_hot
-#                   (review F7; docs/convergence.md)
+#                   (burst at ss_cold too) (review F7; docs/convergence.md)
 #   make reference  the short benches against the rx-length runs they replaced, at
 #                   every corner: strong against rx at -10 dBm, burst against
 #                   rx_offset at each offset (docs/convergence.md)

@@ -43,8 +43,17 @@ caught; lna: DRC, LVS, extraction and the layout fault); exit 0; CI printed
 sharing the machine throughout. The same benches passed again in the
 clean-clone run of 638952e (2026-12-24) on a machine where one ngspice
 thread is about half as fast: 177 min 8 s and 1099 core-minutes, over CI's
-own 120 minutes (docs/convergence.md, the CI cost table). The CPU budget of
-200 core-minutes is not met (pending ci-time). In signoff/wurx.toml the lna
+own 120 minutes (docs/convergence.md, the CI cost table). Since 2026-12-25
+every RF bench but mixer has the same LO waveform written without
+breakpoints, and bench burst is back at its 10 ps step (docs/convergence.md,
+the last section): the clean-clone run of 42cf3da on that slower machine
+passed again (125 tests; lna, mixer and wurx SIGNOFF PASS, 47 of 47 rows,
+5 of 5 faults) and printed 141 min 35 s and 948 core-minutes; every figure
+it shares with the table below is within the tolerances stated in
+docs/convergence.md but ff_hot's conversion gain, 0.39 dB over the pulse's
+(pending lo-trap-ff-hot);
+the table keeps 56d9dd1's figures. The CPU budget of 200 core-minutes is
+not met (pending ci-time). In signoff/wurx.toml the lna
 and mixer are their extracted layout and iref, iffilt, ifamp, envdet and cmp their schematics;
 rows marked model are the Python model's figures (docs/model.md). All rows,
 as signoff wrote them, are in docs/datasheet.md.

@@ -95,6 +95,12 @@ Settings taken and tried, each against the runs above:
   at tt, over the 0.2 dB stated, so that LO would need a finer step than the
   pulse. Not taken. The pulse itself gave way on 2026-12-25 to its own
   trapezoid written without breakpoints (the last section of this note).
+- ngspice's bypass (`.option bypass=1`, a device's evaluation skipped
+  where its terminal voltages have not moved) on the first 0.4 us of bench
+  rx at tt (a copy of the deck `signoff sim` writes, 2026-12-24, the pulse
+  LO): device load time 128 s against 155 s (-18 %), analysis time 203 s
+  against 233 s (-13 %), for 144.9k Newton iterations against 142.9k. Its
+  figures were not compared with the default's, and it was not pursued.
 - reltol 2e-3 was tried and dropped: 2.88 Newton iterations a point became
   2.81 (115k against 112k in conv), too little to pay for a looser tolerance.
 - The trim bench reads the other temperatures at the code found alone (18
@@ -365,6 +371,44 @@ time elapsed):
 On such a machine CI is over its own 120-minute time-out as well as over the
 budget (pending ci-time).
 
+The clean-clone run of `.ci/run` on 42cf3da (2026-12-25, empty HOME, the
+lock beside it, the same 8-core machine; the trapezoid LO in every RF bench
+but mixer and bench burst at 10 ps, the last section; 125 tests passed,
+lna, mixer and wurx SIGNOFF PASS, wurx 47 of 47 rows and 5 of 5 faults)
+printed 141 min 35 s and 948 core-minutes 39 s, with up to six other
+ngspice runs (the step checks of the last section) beside it in its first
+hour and one until its 90th minute. Its RF runs (`python3 -m
+wurx.costs`; analysis time elapsed):
+
+| bench | runs in CI | timepoints a run | rejected | Newton iterations a point | device load share | analysis time, summed (elapsed) |
+|---|---|---|---|---|---|---|
+| rx (locked rows) | 9 | 621k | 0.1 % | 2.96 | 69 % | 648.3 min |
+| burst (own rows, 10 ps) | 5 | 420k | 0.0 % | 2.98 | 69 % | 163.0 min |
+| strong (own rows) | 4 | 240k | 0.0 % | 3.06 | 70 % | 98.0 min |
+| model (chain and mixer runs) | 8 | 40k | 0.0 % | 2.95 | 71 % | 29.2 min |
+| conv | 4 | 40k | 0.0 % | 2.96 | 69 % | 17.6 min |
+
+Bench rx's nine runs took as long as with the pulse (648 against 630
+minutes summed, elapsed): with six to ten runs on the 8 cores through its
+first hour each rx run had less of a core, so the 15 % fewer Newton
+iterations do not show there; CI as a whole printed 151 core-minutes less,
+most of it bench burst's (163 against 354 minutes).
+
+Against the pulse (the CI run of 638952e), every figure of the rows the LO
+serves, at every corner and mismatch sample (values.csv of both runs; the
+second set of tolerances above: 5 ns, equal counts, 0.01 us, 0.1 pp, 1 %,
+0.3 dB): flag delays within 0.10 ns on rx (corners and the five samples),
+strong and burst at -45 dBm, and within 1.22 ns on burst at the
+sensitivity levels (ss_hot 88.71 against 87.50 ns at the pulse's 5 ps);
+false edges 0 everywhere; READY within 0.00001 us; settling within
+0.025 pp (settle_ifcm at ss_hot, 0.040 against 0.064 %); power 0.0002 %;
+conv_gain within 0.09 dB at tt, ss_cold and ss_hot; model sensitivity
+within 0.1 dB. Not within: **ff_hot's conversion gain, 65.374 against
+64.988 dB (+0.39 dB, over the 0.3 dB stated), and with it model_gain at
+ff_hot, 1.005 against 0.628 dB (limit 1.5)**. The halved-step check was run
+at tt and ss_hot only, so whether the trapezoid or the pulse is the
+converged one at ff_hot is not known; pending lo-trap-ff-hot.
+
 ## A breakpoint-free LO of the same trapezoid (taken; burst back at 10 ps)
 
 Review F6 names a breakpoint-free LO of the same edge time as one way to cut
@@ -426,10 +470,59 @@ core-minutes of the 1141 that CI printed on 13d1836's run; on every RF
 bench together about a tenth of CI, so it does not bring CI inside the
 budget of 200 core-minutes or inside 120 minutes on this machine.
 
-Not taken yet: a new LO stands only beside reference runs at every corner
-for every row it serves (rx, strong, burst, conv, mixer, the model's chain
-and mixer runs) and the halved-step check at tt and a slow corner for each
-RF bench. Run so far: conv at tt and ss_hot (both checks), rx at tt and
-at ss_hot (against the pulse only). Not run: rx at ss_cold and
-ff_hot, the mismatch samples, rx at 5 ps, strong, burst, mixer and the
-model's runs.
+### Taken (2026-12-25): the halved step with the trapezoid
+
+The halved-step check of every RF bench with the trapezoid as benches/lo.inc,
+the tolerances stated at the top, `signoff sim` with `--samples 0`, one run
+a corner and step (10 ps through signoff/wurx.toml, 5 ps through
+signoff/notes/wurx-fine.toml; the runs `make convergence` makes, started
+one by one), lna and mixer extracted, 2026-12-25, 8 to 12 runs on the 8
+cores. Bench rx's 10 ps column is the clean-clone CI run's (below).
+
+| bench (rows) | figure | tt 10 / 5 ps | ss_hot 10 / 5 ps | tolerance | within |
+|---|---|---|---|---|---|
+| conv (conv_gain) | gain_db | 63.535 / 63.648 | 62.465 / 62.564 | 0.2 dB | yes (0.11, 0.10) |
+| model, chain run | chain_gain_db | 63.539 / 63.648 | 62.465 / 62.564 | 0.2 dB | yes |
+| model, mixer run | mixer_gain_db | 1.465 / 1.482 | 1.414 / 1.430 | 0.2 dB | yes |
+| model (model_gain) | gain_err_db | 0.585 / 0.676 | 0.427 / 0.510 | 0.2 dB | yes (0.09, 0.08) |
+| model (sensitivity) | sensitivity_dbm | -66.9 / -66.9 | -66.1 / -66.2 | 0.2 dB | yes |
+| strong (wake_strong) | edge_ns | 137.87 / 137.52 | 182.64 / 182.44 | 2 ns | yes (0.35, 0.20) |
+| strong (quiet_strong) | false_edges | 0 / 0 | 0 / 0 | equal | yes |
+| burst at the sensitivity + 1 dB, +-6.4 mV (wake_sens_*) | edge_lo_ns (bursts 1 to 3) | 70.66 / 71.18 | 83.25 / 83.52 | 2 ns | yes (0.52, 0.27) |
+| burst, the same | edge_hi_ns (bursts 4 to 6) | 59.02 / 57.69 | 88.71 / 87.45 | 2 ns | yes (1.33, 1.26) |
+| burst, the same (quiet_sens_*) | false_edges | 0 / 0 | 0 / 0 | equal | yes |
+| rx (wake, wake_typical) | edge_ns | 109.34 / 109.47 | 139.55 / 139.51 | 2 ns | yes (0.13, 0.04) |
+| rx (quiet, quiet_typical) | false_edges | 0 / 0 | 0 / 0 | equal | yes |
+| rx (ready) | ready_us | 2.4606 / 2.4606 | 2.8673 / 2.8673 | 0.01 us | yes |
+| rx (settle_lna) | settle_lna_pct | 0.0226 / 0.0233 | 0.0959 / 0.0964 | 0.05 pp | yes |
+| rx (settle_ifcm) | settle_ifcm_pct | 0.0143 / 0.0148 | 0.0399 / 0.0339 | 0.05 pp | yes (0.0005, 0.006) |
+| rx (settle_det) | settle_det_pct | 0.0015 / 0.0016 | 0.0200 / 0.0201 | 0.05 pp | yes |
+| rx (active_power) | power_mw | 5.3083 / 5.3080 | 4.8987 / 4.8986 | 0.5 % | yes |
+| mixer, signoff/mixer.toml, with the trapezoid (not taken) | gain_db | 2.317 / 1.898 | 3.009 / 1.740 | 0.2 dB | **no (0.42, 1.27)** |
+| mixer, with lo_pulse.inc (as committed) | gain_db | 1.892 / 1.895 | 1.745 / 1.750 | 0.2 dB | yes (0.003, 0.005) |
+
+Bench burst at ss_cold's level (the other corner that failed at 10 ps with
+the pulse): edge_lo_ns 95.33 / 95.53 and edge_hi_ns 87.68 / 86.96 ns at 10 /
+5 ps, false edges 0 / 0, within 2 ns (0.20, 0.72). With the trapezoid every
+burst edge at the three corners' levels moves at most 1.33 ns when the step
+is halved, where the pulse's moved 3.0 ns at ss_hot; so bench burst is back
+at 10 ps (benches/burst.sp), 420k timepoints and 1.23 to 1.27 million
+Newton iterations a run against the pulse's 967k and about 2.4 million at
+5 ps. Row wake_offset (-45 dBm, ss_hot, +-6.4 mV): edge_lo_ns 156.57 / 156.53
+and edge_hi_ns 128.66 / 128.64 ns at 10 / 5 ps, false edges 0 / 0 (the pulse
+at 5 ps in 638952e's CI: 156.51 and 128.63 ns).
+
+Bench mixer (signoff/mixer.toml) reads the mixer's RF node by a Fourier
+integral over the run's timepoints. With the trapezoid its IF amplitude
+moves 0.01 dB between the steps, but the RF node's 2.43 GHz amplitude moves
+5 % at tt and 14 % at ss_hot: the switches' edges kick back onto that node,
+and without the breakpoints' fine steps at each edge the sum over 10 ps
+points takes in part of the kickback. That bench keeps the same waveform
+as pulse sources (benches/lo_pulse.inc); the model's mixer run, whose RF
+node is the 50 ohm source, is converged with the trapezoid (the table).
+
+What it buys, in Newton iterations (which set the device loading) on the
+runs above against the pulse's in 638952e's CI: rx 1.85 million against
+2.17 (-15 %), strong 0.74 against 0.88 (-16 %), burst (with its step back
+at 10 ps) 1.25 against about 2.4 (-48 %). The CI run with both: the cost
+table below.
