@@ -13,7 +13,7 @@
 * pulse(vdd 0 tlo/2 50p 50p tlo/2-50p tlo), pulse(vdd 0 0 ...) by under
 * 1e-14 V (benches/lo_trap_check.sp, run by make convergence); the benches'
 * figures against the pulse's: docs/convergence.md.
-* ph below is the phase in the period, time - tlo*floor(time/tlo).
+* Each expression writes out the phase in the period, time - tlo*floor(time/tlo).
 * Ports: LOP, LON (the mixer's LO pins), REF (the reference of the MCU's
 * on-chip nets: the die's VSS, VSSD of wurx).
 .param tlo = {1/2.45e9}

@@ -7,8 +7,7 @@
 * fine steps at the edges: with lo.inc's breakpoint-free trapezoid its gain
 * moved 0.42 dB at tt between 10 and 5 ps (2026-12-25, the RF node's
 * amplitude; the IF's 0.01 dB), over the 0.2 dB stated; with these pulses
-* 0.014 dB on issue 16's chain (docs/convergence.md). The same waveform as
-* lo.inc to under
+* 0.003 dB (docs/convergence.md). The same waveform as lo.inc to under
 * 1e-14 V (benches/lo_trap_check.sp). Ports as lo: LOP, LON, REF.
 .param tlo = {1/2.45e9}
 .subckt lo LOP LON REF

@@ -30,5 +30,6 @@ at ss_hot) 5 and 2.5 ps agree within 0.27 ns (docs/convergence.md, "Issue
 breakpoints (benches/lo.inc). With it bench burst at the sensitivity levels
 moves 0.20 and 0.72 ns (ss_cold, THR lowered and raised) and 0.27 and
 1.26 ns (ss_hot) between 10 and 5 ps, within the 2 ns stated, so the bench
-is back at the 10 ps step of the other RF benches (docs/convergence.md, the
+is back at the 10 ps step of the other RF benches (`signoff sim`,
+`--samples 0`, lna and mixer extracted, 2026-12-25; docs/convergence.md, the
 last section).

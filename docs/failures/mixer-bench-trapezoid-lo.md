@@ -3,7 +3,7 @@
 **Seen.** With benches/lo.inc as the pulse's trapezoid written without
 breakpoints (2026-12-25), bench mixer (signoff/mixer.toml) read 2.317 dB at
 10 ps and 1.898 dB at 5 ps at tt, 3.009 and 1.740 dB at ss_hot (`signoff
-sim`, `--samples 0`), against the 0.2 dB stated; the clean-clone CI of
+sim`, `--samples 0`, lna and mixer extracted), against the 0.2 dB stated; the clean-clone CI of
 c28449f's tree read 2.04 to 3.03 dB at the four corners against the pulse's
 1.75 to 1.96 dB.
 
