@@ -4,6 +4,9 @@
 #   make gds    the drawn core (lna, mixer) from layout/core.py into build/gds/
 #   make extract  Magic's extraction of the drawn core (signoff extract), with
 #               the parallel fingers merged (layout/merge.py) for the receiver's runs
+#   make lydrc  the kit's other KLayout deck, sky130A.lydrc, with its FEOL group on
+#               (a copy in build/drc/; signoff runs sky130A_mr.drc, which lacks
+#               licon.15), on the drawn core: each rule's count (docs/layout.md); outside CI
 #   make crossings  each block's shortest bench at the crossing corners, once,
 #                   outside CI (docs/crossings.md records the figures)
 #   make trim300    the trim bench with 300 samples at ss_cold and ff_hot, once,
@@ -34,7 +37,7 @@ GDSPY ?= $(or $(PYTHON_EXE),$(PY))
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNED := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all rx test pytest signoff clean gds extract crossings trim300 notes datasheet noiserates bondsweep convergence reference
+.PHONY: all rx test pytest signoff clean gds extract lydrc crossings trim300 notes datasheet noiserates bondsweep convergence reference
 J ?= 2
 XCORNERS := x_ss_cold_hv,x_ff_hot_lv,x_ss_rc_low,x_ff_rc_high
 XBENCHES ?= startup supply ready settle lna lnastab pdown conv trim back_ac slicer
@@ -62,6 +65,15 @@ extract: gds
 	signoff extract signoff/mixer.toml mixer
 	$(PY) layout/merge.py build/extracted/lna.spice build/extracted/lna.merged.spice
 	$(PY) layout/merge.py build/extracted/mixer.spice build/extracted/mixer.merged.spice
+
+LYDRC := $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A.lydrc
+lydrc: gds
+	@mkdir -p build/drc
+	sed -e 's/^FEOL    = false/FEOL    = true/' -e 's/^threads(4)/threads(1)/' $(LYDRC) > build/drc/sky130A_feol.lydrc
+	grep -q '^FEOL    = true' build/drc/sky130A_feol.lydrc
+	set -e; for c in lna mixer; do rm -f build/drc/$$c.lyrdb; \
+	  klayout -b -rd input=$(CURDIR)/build/gds/$$c.gds -rd report=$(CURDIR)/build/drc/$$c.lyrdb -r build/drc/sky130A_feol.lydrc > build/drc/$$c.log; done
+	$(GDSPY) layout/drc_counts.py lna=build/drc/lna.lyrdb mixer=build/drc/mixer.lyrdb
 
 test: pytest
 	@mkdir -p build

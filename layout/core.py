@@ -113,9 +113,8 @@ class Cell:
             xb = gx[i1] + l + (0 if any(j0 == i1 + 1 for j0, j1 in near) else 0.1)
             self.box('poly', xa, ya, xb, ya + 0.38)
             yc = ya + 0.12 if side == 't' else ya + 0.09
-            # npc 0.10 or more above and below the licon row (licon.15), 0.18 or more past its ends
-            self.box('npc', xa - (0.1 if xa < gx[i0] else 0.2), min(ya + 0.02, yc - 0.1),
-                     xb + (0.1 if xb > gx[i1] + l else 0.2), max(ya + 0.39, yc + 0.27))
+            # npc 0.10 above and below the licon row (licon.15), 0.18 or more past its ends
+            self.box('npc', xa - (0.1 if xa < gx[i0] else 0.2), yc - 0.1, xb + (0.1 if xb > gx[i1] + l else 0.2), yc + 0.27)
             self.cuts('licon', xa, yc, xb, yc + 0.17, 0.17, 0.17, 0.08)
             yl = ya + 0.04 if side == 't' else ya
             self.box('li', xa, yl, xb, yl + 0.34)

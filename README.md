@@ -52,7 +52,10 @@ passed again (125 tests; lna, mixer and wurx SIGNOFF PASS, 47 of 47 rows,
 it shares with the table below is within the tolerances stated in
 docs/convergence.md but ff_hot's conversion gain, 0.39 dB over the pulse's
 (pending lo-trap-ff-hot);
-the table keeps 56d9dd1's figures. The CPU budget of 200 core-minutes is
+the table keeps 56d9dd1's figures. The clean-clone run of 08708b5
+(2026-12-26, nothing else running) passed again (125 tests; lna, mixer
+and wurx SIGNOFF PASS, 47 of 47 rows, 5 of 5 faults) and printed 52 min 3 s
+and 376 core-minutes. The CPU budget of 200 core-minutes is
 not met (pending ci-time). In signoff/wurx.toml the lna
 and mixer are their extracted layout and iref, iffilt, ifamp, envdet and cmp their schematics;
 rows marked model are the Python model's figures (docs/model.md). All rows,
@@ -119,6 +122,8 @@ in docs/datasheet.md, with its note on which run each comes from.
                     # signoff run on each configuration in signoff/
     make gds        # the drawn core from layout/core.py into build/gds/ (never committed)
     make extract    # Magic's extraction of it, parallel fingers merged (layout/merge.py)
+    make lydrc      # the kit's sky130A.lydrc with its FEOL group on, on the drawn core:
+                    # each rule's count (layout/drc_counts.py; docs/layout.md)
     make crossings  # each block's shortest bench at the crossing corners (docs/crossings.md)
     make trim300    # 300-part trim lots at ss_cold and ff_hot, summarised (docs/lna.md)
     make notes      # the design notes' own benches (signoff/notes/), the LNA's S11/NF curves
@@ -143,8 +148,8 @@ shell; a line it cannot read fails CI).
 
 cells/ one block a file, the top (wurx.spice: the die wurx_die and the
 board's view wurx) and the package model (package.spice); benches/ one ngspice deck
-a bench; layout/ the klayout.db script of the drawn core, its plot and the
-finger merge; wurx/ the tester's trim procedure (trim.py), its bench
+a bench; layout/ the klayout.db script of the drawn core, its plot, the
+finger merge and the DRC report counts; wurx/ the tester's trim procedure (trim.py), its bench
 (trimbench.py), the lot summary (trimlot.py), the LNA stability measurement
 (stability.py), the receiver's model (model.py) and its bench (modelbench.py),
 the noise bench that counts the model's rates on the transistors (noisebench.py),

@@ -390,9 +390,9 @@ The lna (188 x 172 um) and the mixer (43 x 38 um) as drawn by layout/core.py
 sky130A_mr.drc and Magic) clean and LVS (netgen) matched in the clean-clone
 CI run of commit 56d9dd1 (signoff/lna.toml, signoff/mixer.toml, README.md).
 Rule licon.15 (npc 0.10 um around each poly licon), which only the kit's
-sky130A.lydrc holds, finds nothing in either cell since issue 26
-(docs/layout.md, "Results"); floorplan and matching choices in
-docs/layout.md.
+sky130A.lydrc holds, finds nothing in either cell (`make lydrc`, drawn GDS,
+2026-12-26; docs/layout.md, "Results"); floorplan and
+matching choices in docs/layout.md.
 
 ## FLAG waveform
 

@@ -97,7 +97,7 @@ Commands: `make gds`, then `signoff run signoff/lna.toml -j 2` and
 | check | lna | mixer |
 |---|---|---|
 | DRC, KLayout sky130A_mr.drc and Magic (signoff) | 0 errors | 0 errors |
-| licon.15 in KLayout sky130A.lydrc, FEOL on (below) | 0 | 0 |
+| licon.15, KLayout sky130A.lydrc with FEOL on (`make lydrc`, below) | 0 | 0 |
 | LVS, netgen | match | match |
 | area (CELL.area_um2) | 32,194 um2 | 1,633 um2 |
 | wiring capacitance (CELL.wiring_fF) | 2,951 fF | 82.8 fF |
@@ -114,15 +114,15 @@ area 32,276 um2 (then the caps row set the width, Cdd at its right end).
 
 signoff's DRC runs the kit's `sky130A_mr.drc`, which has no rule licon.15
 (npc encloses every poly licon by at least 0.10 um). The kit's other deck,
-`sky130A.lydrc`, has it in its FEOL group, which that deck leaves off; run
-from a copy outside the repository with `FEOL = true` (`klayout -b -rd
-input=build/gds/CELL.gds -rd report=R -r COPY`, 2026-12-26, on the GDS of
-issue 26's commit) it finds no licon.15 in lna or mixer. Every gate bar's
-npc is drawn from its licon row, 0.10 um or more above and below it and 0.18
-um or more past its ends (layout/core.py, `mos`). The same run reports, in
-rules not examined under issue 26: licon.7 (34 in lna, 30 in mixer), capm.6
-(1, lna), m3.3ab (6 lna, 1 mixer) and m4.5ab (4, lna); sky130A_mr.drc and
-Magic report none of them.
+`sky130A.lydrc`, has it in its FEOL group, which that deck leaves off. `make
+lydrc` runs a copy of it in build/drc/ with that group on, on the drawn GDS
+of both cells, and prints each rule's count. Run on 2026-12-26 on the
+drawing as committed, it finds no licon.15 in lna or mixer: every gate bar's
+npc is drawn 0.10 um above and below its licon row and 0.18 um or more past
+its ends (layout/core.py, `mos`). The same run counts, in rules not
+examined: licon.7 (34 in lna, 30 in mixer), capm.6 (1, lna), m3.3ab (6 lna,
+1 mixer) and m4.5ab (4, lna); sky130A_mr.drc and Magic report none of them.
+`make lydrc` is outside CI.
 
 The lna's capacitance in Magic's netlist (build/extracted/lna.spice,
 `make extract`, 2026-12-23, as redrawn for review F3) sums to 2,951 fF over

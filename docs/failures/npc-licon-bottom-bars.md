@@ -13,8 +13,8 @@ and passes.
 licons at 0.12 um, 0.10 um inside the npc; a bar below has them at 0.09 um,
 to leave the diffusion 0.25 um away, so only 0.07 um inside.
 
-**Fix.** The npc is drawn from the licon row: 0.10 um or more above and
-below it (layout/core.py, `mos`). The same run finds no licon.15 in either
-cell; signoff's DRC and LVS pass; Magic's extraction of both cells is the
-same file as before, byte for byte (npc carries no device or wire), so no
-figure of any bench moves (2026-12-26).
+**Fix.** The npc is drawn from the licon row: 0.10 um above and below it
+(layout/core.py, `mos`). `make lydrc` (the same deck with FEOL on) finds no
+licon.15 in either cell (2026-12-26); signoff's DRC and LVS pass; Magic's
+extraction of both cells is the same file as before, byte for byte (npc
+carries no device or wire), so no figure of any bench moves.
